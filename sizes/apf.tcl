@@ -1,0 +1,101 @@
+# Sizes of the apf block
+# Hand-written from the design equations in doc/sizing.md until whichwidth renders this file.
+# Lengths and widths in um. A device is w per finger, nf fingers and l, and a device that is a
+# multiple of another is that many repeated instances of the unit, never m=.
+
+# Filter core, input pair and tail
+set m0_w 5.0
+set m0_l 6.0
+set m0_nf 4
+set m1_w 5.0
+set m1_l 6.0
+set m1_nf 4
+set m4_w 5.0
+set m4_l 8.0
+set m4_nf 2
+set m4_count 2
+set m5_w 5.0
+set m5_l 8.0
+set m5_nf 2
+
+# Filter core, wideband mirrors
+set m2_w 4.0
+set m2_l 2.0
+set m2_nf 2
+set m3_w 4.0
+set m3_l 2.0
+set m3_nf 2
+set m6_w 2.0
+set m6_l 2.0
+set m6_nf 1
+set m7_w 2.0
+set m7_l 2.0
+set m7_nf 1
+
+# Filter core, capacitor node
+set m8_w 5.0
+set m8_l 4.0
+set m8_nf 2
+set m9_w 5.0
+set m9_l 4.0
+set m9_nf 2
+set m9_count 2
+
+# Pole capacitor, an array of cap_mim_m3_1 units
+set c_w 24.85
+set c_l 24.85
+set c_count 16
+
+# PTAT core
+set m13_w 5.0
+set m13_l 5.0
+set m13_nf 4
+set m14_w 5.0
+set m14_l 5.0
+set m14_nf 4
+set m14_count 8
+set m15_w 4.0
+set m15_l 4.0
+set m15_nf 1
+set m16_w 4.0
+set m16_l 4.0
+set m16_nf 1
+set r1_w 0.69
+set r1_l 12.0
+set r1_count 2
+
+# VB copy, diode and low-pass
+set m12_w 4.0
+set m12_l 4.0
+set m12_nf 1
+set m11_w 1.0
+set m11_l 8.0
+set m11_nf 1
+set r2_w 0.69
+set r2_l 40.0
+set r2_count 8
+set c2_w 15.0
+set c2_l 15.0
+set c2_count 4
+
+# VCG copy and diode stack
+set m17_w 4.0
+set m17_l 4.0
+set m17_nf 1
+set m18_w 1.0
+set m18_l 8.0
+set m18_nf 1
+set m19_w 1.0
+set m19_l 8.0
+set m19_nf 1
+
+# Start-up kick
+set m20_w 1.0
+set m20_l 1.0
+set m20_nf 1
+set m21_w 1.0
+set m21_l 1.0
+set m21_nf 1
+set m22_w 5.0
+set m22_l 5.0
+set m22_nf 2
