@@ -15,8 +15,9 @@ $(BUILD)/.deps: pyproject.toml
 	touch $@
 
 # Netlists from xschem
-netlist: $(BUILD)/.deps
-	@echo "netlist: to be written"
+netlist:
+	$(PYTHON) xschem/draw.py --check
+	@for cell in $(CELLS); do sh xschem/netlist.sh $$cell $(BUILD)/netlist/$$cell.spice || exit 1; done
 
 # Layouts from Magic
 layout: $(BUILD)/.deps

@@ -4,19 +4,19 @@
 # multiple of another is that many repeated instances of the unit, never m=.
 
 # Filter core, input pair and tail
-set m0_w 5.0
-set m0_l 6.0
-set m0_nf 4
-set m1_w 5.0
-set m1_l 6.0
-set m1_nf 4
-set m4_w 5.0
-set m4_l 8.0
-set m4_nf 2
+set m0_w 8.0
+set m0_l 6.5
+set m0_nf 2
+set m1_w 8.0
+set m1_l 6.5
+set m1_nf 2
+set m4_w 0.5
+set m4_l 7.0
+set m4_nf 16
 set m4_count 2
-set m5_w 5.0
-set m5_l 8.0
-set m5_nf 2
+set m5_w 0.5
+set m5_l 7.0
+set m5_nf 16
 
 # Filter core, wideband mirrors
 set m2_w 4.0
@@ -25,20 +25,20 @@ set m2_nf 2
 set m3_w 4.0
 set m3_l 2.0
 set m3_nf 2
-set m6_w 2.0
-set m6_l 2.0
+set m6_w 4.0
+set m6_l 4.0
 set m6_nf 1
-set m7_w 2.0
-set m7_l 2.0
+set m7_w 4.08
+set m7_l 4.0
 set m7_nf 1
 
 # Filter core, capacitor node
-set m8_w 5.0
+set m8_w 8.0
 set m8_l 4.0
-set m8_nf 2
-set m9_w 5.0
+set m8_nf 3
+set m9_w 8.0
 set m9_l 4.0
-set m9_nf 2
+set m9_nf 3
 set m9_count 2
 
 # Pole capacitor, an array of cap_mim_m3_1 units
@@ -47,47 +47,50 @@ set c_l 24.85
 set c_count 16
 
 # PTAT core
-set m13_w 5.0
-set m13_l 5.0
+set m13_w 10.0
+set m13_l 2.5
 set m13_nf 4
-set m14_w 5.0
-set m14_l 5.0
+set m14_w 10.0
+set m14_l 2.5
 set m14_nf 4
 set m14_count 8
-set m15_w 4.0
-set m15_l 4.0
+set m15_w 1.0
+set m15_l 10.0
 set m15_nf 1
-set m16_w 4.0
-set m16_l 4.0
+set m16_w 1.0
+set m16_l 10.0
 set m16_nf 1
 set r1_w 0.69
-set r1_l 12.0
+set r1_l 20.0
 set r1_count 2
 
 # VB copy, diode and low-pass
-set m12_w 4.0
-set m12_l 4.0
+set m12_w 1.0
+set m12_l 10.0
 set m12_nf 1
-set m11_w 1.0
-set m11_l 8.0
+set m11_w 0.5
+set m11_l 7.0
 set m11_nf 1
 set r2_w 0.69
-set r2_l 40.0
+set r2_l 39.6
 set r2_count 8
-set c2_w 15.0
-set c2_l 15.0
+set c2_w 17.5
+set c2_l 17.5
 set c2_count 4
 
-# VCG copy and diode stack
-set m17_w 4.0
-set m17_l 4.0
+# VCG copy, diode stack and bypass
+set m17_w 1.0
+set m17_l 10.0
 set m17_nf 1
 set m18_w 1.0
-set m18_l 8.0
+set m18_l 10.0
 set m18_nf 1
 set m19_w 1.0
-set m19_l 8.0
+set m19_l 10.0
 set m19_nf 1
+set c3_w 15.7
+set c3_l 15.7
+set c3_count 4
 
 # Start-up kick
 set m20_w 1.0
