@@ -28,7 +28,7 @@ set m3_nf 2
 set m6_w 4.0
 set m6_l 4.0
 set m6_nf 1
-set m7_w 4.08
+set m7_w 4.06
 set m7_l 4.0
 set m7_nf 1
 
@@ -54,19 +54,19 @@ set m14_w 10.0
 set m14_l 2.5
 set m14_nf 4
 set m14_count 8
-set m15_w 1.0
-set m15_l 10.0
+set m15_w 2.0
+set m15_l 8.0
 set m15_nf 1
-set m16_w 1.0
-set m16_l 10.0
+set m16_w 2.0
+set m16_l 8.0
 set m16_nf 1
 set r1_w 0.69
 set r1_l 20.0
 set r1_count 2
 
 # VB copy, diode and low-pass
-set m12_w 1.0
-set m12_l 10.0
+set m12_w 2.0
+set m12_l 8.0
 set m12_nf 1
 set m11_w 0.5
 set m11_l 7.0
@@ -79,13 +79,13 @@ set c2_l 17.5
 set c2_count 4
 
 # VCG copy, diode stack and bypass
-set m17_w 1.0
-set m17_l 10.0
+set m17_w 2.0
+set m17_l 8.0
 set m17_nf 1
-set m18_w 1.0
+set m18_w 1.5
 set m18_l 10.0
 set m18_nf 1
-set m19_w 1.0
+set m19_w 1.5
 set m19_l 10.0
 set m19_nf 1
 set c3_w 15.7
