@@ -20,8 +20,24 @@ netlist:
 	@for cell in $(CELLS); do sh xschem/netlist.sh $$cell $(BUILD)/netlist/$$cell.spice || exit 1; done
 
 # Layouts from Magic
-layout: $(BUILD)/.deps
-	@echo "layout: to be written"
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := apf_core
+
+layout:
+	@command -v $(MAGIC) >/dev/null || { echo "layout: $(MAGIC) is not on PATH" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "layout: no sky130A magicrc under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+	@mkdir -p $(BUILD)/gds $(BUILD)/layout
+	@for cell in $(LAYOUTS); do \
+	    echo "layout: layout/$$cell.tcl"; \
+	    rm -f $(BUILD)/gds/$$cell.gds; \
+	    if ! $(MAGIC) -dnull -noconsole -rcfile "$(MAGICRC)" layout/$$cell.tcl </dev/null >$(BUILD)/layout/$$cell.log 2>&1; then \
+	        tail -n 20 $(BUILD)/layout/$$cell.log >&2; \
+	        echo "layout: Magic failed on $$cell, see $(BUILD)/layout/$$cell.log" >&2; exit 1; \
+	    fi; \
+	    grep '^layout:' $(BUILD)/layout/$$cell.log; \
+	    test -s $(BUILD)/gds/$$cell.gds || { echo "layout: Magic wrote no $(BUILD)/gds/$$cell.gds" >&2; exit 1; }; \
+	done
 
 test: $(BUILD)/.deps
 	$(PYTHON) -m pytest -q tests

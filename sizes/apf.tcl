@@ -10,20 +10,20 @@ set m0_nf 2
 set m1_w 8.0
 set m1_l 6.5
 set m1_nf 2
-set m4_w 0.5
-set m4_l 7.0
+set m4_w 1.0
+set m4_l 14.0
 set m4_nf 16
 set m4_count 2
-set m5_w 0.5
-set m5_l 7.0
+set m5_w 1.0
+set m5_l 14.0
 set m5_nf 16
 
 # Filter core, wideband mirrors
-set m2_w 4.0
-set m2_l 2.0
+set m2_w 5.66
+set m2_l 2.83
 set m2_nf 2
-set m3_w 4.0
-set m3_l 2.0
+set m3_w 5.66
+set m3_l 2.83
 set m3_nf 2
 set m6_w 4.0
 set m6_l 4.0
@@ -33,11 +33,11 @@ set m7_l 4.0
 set m7_nf 1
 
 # Filter core, capacitor node
-set m8_w 8.0
-set m8_l 4.0
+set m8_w 12.0
+set m8_l 5.66
 set m8_nf 3
-set m9_w 8.0
-set m9_l 4.0
+set m9_w 12.0
+set m9_l 5.66
 set m9_nf 3
 set m9_count 2
 
@@ -47,29 +47,29 @@ set c_l 24.85
 set c_count 16
 
 # PTAT core
-set m13_w 10.0
-set m13_l 2.5
+set m13_w 14.1
+set m13_l 3.54
 set m13_nf 4
-set m14_w 10.0
-set m14_l 2.5
+set m14_w 14.1
+set m14_l 3.54
 set m14_nf 4
 set m14_count 8
-set m15_w 2.0
-set m15_l 8.0
+set m15_w 4.0
+set m15_l 16.0
 set m15_nf 1
-set m16_w 2.0
-set m16_l 8.0
+set m16_w 4.0
+set m16_l 16.0
 set m16_nf 1
 set r1_w 0.69
 set r1_l 20.0
 set r1_count 2
 
 # VB copy, diode and low-pass
-set m12_w 2.0
-set m12_l 8.0
+set m12_w 4.0
+set m12_l 16.0
 set m12_nf 1
-set m11_w 0.5
-set m11_l 7.0
+set m11_w 1.0
+set m11_l 14.0
 set m11_nf 1
 set r2_w 0.69
 set r2_l 39.6
@@ -79,8 +79,8 @@ set c2_l 17.5
 set c2_count 4
 
 # VCG copy, diode stack and bypass
-set m17_w 2.0
-set m17_l 8.0
+set m17_w 4.0
+set m17_l 16.0
 set m17_nf 1
 set m18_w 1.5
 set m18_l 10.0

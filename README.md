@@ -1,0 +1,59 @@
+# whichwidth
+
+whichwidth is a Python sizing tool for the SKY130 analog block catalogue. It turns a block's design equations and a noise budget into device sizes, writes them into xschem schematics and Magic layout scripts, and shows on real blocks that its predictions hold in ngspice and after extraction.
+
+The first block is `apf`, a resistor-less current-mode first-order all-pass filter with its PTAT bias, at 3.3 V with the kit's nfet_g5v0d10v5 and pfet_g5v0d10v5, a 20 pF cap_mim_m3_1 and a res_xhigh_po bias resistor. Its response is 1 − 2·LPF, T(s) = ½·(sC − gmp)/(sC + gmn), and its phase falls from 180 degrees to 0 through the pole frequency. The specification table is `signoff/apf.limits.toml`.
+
+## Quick start
+
+On a fresh machine with the tools below, two commands are enough:
+
+    make          # installs the Python package, writes the netlists and layouts into build/
+    make test     # installs the test tools and runs the tests
+
+`make signoff` then judges what was built. CI (`.ci/run`) runs all three and prints the open items.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| ngspice 45 | every simulation, with `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
+| xschem | the schematics and their netlists (`make netlist`) |
+| Magic | the layouts (`make layout`), extraction and LEF |
+| Netgen | LVS, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| signoff | the project's sign-off command |
+| Python 3.11 with pip | the whichwidth package and pytest |
+
+`PDK_ROOT` must point at the folder that holds `sky130A`. The Python packages come from PyPI by name: pytest is the only one so far, and it is served there.
+
+## Sign-off
+
+`signoff run signoff/apf.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches in `benches/` at every locked corner and the Monte Carlo seeds, holds each figure against the specification table and plants the faults listed in `signoff/apf.toml`. The project writes no check of its own for anything that the command judges.
+
+Read only its last line as the verdict:
+
+| Last line | Meaning |
+| --- | --- |
+| SIGNOFF PASS | every check passed; only this is signed off |
+| SIGNOFF OPEN | everything that failed is listed in `signoff/pending`; the block is not signed off |
+| SIGNOFF PARTIAL | `--only` left checks out |
+| SIGNOFF FAIL | a check failed that is not listed; CI fails |
+
+`signoff/pending` holds every row of the specification that is not met yet and every part of the first release that is not built yet, each with its reason. No release is cut while it holds a row.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| `whichwidth/` | the package (a stub until the sizing stages are built) |
+| `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts |
+| `xschem/` | schematics, symbols and the netlist script |
+| `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` |
+| `benches/` | ngspice testbenches in signoff's deck form |
+| `signoff/` | `apf.toml`, the locked limits and `pending` |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs applied to copies) |
+| `doc/` | the hand sizing, the design review table and study notes |
+| `runs/` | short reports of the runs that produced figures |
+
+Everything that is built goes into `build/`, which is never committed, and neither are GDS, waveforms or extraction output.
