@@ -74,8 +74,8 @@ set m11_nf 1
 set r2_w 0.69
 set r2_l 39.6
 set r2_count 8
-set c2_w 17.5
-set c2_l 17.5
+set c2_w 12.35
+set c2_l 12.35
 set c2_count 4
 
 # VCG copy, diode stack and bypass
