@@ -6,7 +6,7 @@ CELLS := apf_core ptat_bias apf
 
 .PHONY: all netlist layout test signoff clean
 
-all: netlist layout
+all: $(BUILD)/.deps netlist layout
 
 # Python packages
 $(BUILD)/.deps: pyproject.toml

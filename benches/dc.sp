@@ -20,11 +20,11 @@ vload load 0 1.65
 op
 if v(xdut.vb) lt 0.3
   echo "Error: VB is below 0.3 V, so the bias never started"
+else
+  * report the current drawn from VDD
+  let idd_ua = -i(vdd)*1e6
+  print idd_ua
 end
-
-* report the current drawn from VDD
-let idd_ua = -i(vdd)*1e6
-print idd_ua
 .endc
 
 .end

@@ -23,24 +23,24 @@ hsense sense 0 vsense 1
 op
 if v(xdut.vb) lt 0.3
   echo "Error: VB is below 0.3 V, so the bias never started"
+else
+  * Finish the band with a second sweep, because the decade sweep stops at
+  * its last point below 5 MHz (4.47 MHz).
+  noise v(sense) iin dec 20 100 5meg
+  set band = $curplot
+  setplot previous
+  let points = length(frequency)
+  let top = frequency[points-1]
+  set top = $&top
+  noise v(sense) iin lin 2 $top 5meg
+
+  * integrate over both sweeps, full scale 3.5355 uA rms
+  let out_rms = sqrt({$band}.onoise_total^2 + onoise_total^2)
+  let out_rms_na = out_rms*1e9
+  let dr_db = 20*log10(3.5355e-6/out_rms)
+  print out_rms_na
+  print dr_db
 end
-
-* Finish the band with a second sweep, because the decade sweep stops at
-* its last point below 5 MHz (4.47 MHz).
-noise v(sense) iin dec 20 100 5meg
-set band = $curplot
-setplot previous
-let points = length(frequency)
-let top = frequency[points-1]
-set top = $&top
-noise v(sense) iin lin 2 $top 5meg
-
-* integrate over both sweeps, full scale 3.5355 uA rms
-let out_rms = sqrt({$band}.onoise_total^2 + onoise_total^2)
-let out_rms_na = out_rms*1e9
-let dr_db = 20*log10(3.5355e-6/out_rms)
-print out_rms_na
-print dr_db
 .endc
 
 .end

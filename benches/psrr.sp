@@ -21,22 +21,22 @@ vload load 0 1.65
 op
 if v(xdut.vb) lt 0.3
   echo "Error: VB is below 0.3 V, so the bias never started"
+else
+  * measure the output for a 10 uA peak input
+  ac lin 1 100k 100k
+  let signal = 10e-6*mag(i(vsense))
+  set input_plot = $curplot
+
+  * measure the output for a 33 mV peak ripple on VDD
+  alter @iin[acmag] = 0
+  alter @vripple[acmag] = 1
+  ac lin 1 100k 100k
+  let ripple = 33e-3*mag(i(vsense))
+
+  * compare the two
+  let psrr_db = 20*log10({$input_plot}.signal/ripple)
+  print psrr_db
 end
-
-* measure the output for a 10 uA peak input
-ac lin 1 100k 100k
-let signal = 10e-6*mag(i(vsense))
-set input_plot = $curplot
-
-* measure the output for a 33 mV peak ripple on VDD
-alter @iin[acmag] = 0
-alter @vripple[acmag] = 1
-ac lin 1 100k 100k
-let ripple = 33e-3*mag(i(vsense))
-
-* compare the two
-let psrr_db = 20*log10({$input_plot}.signal/ripple)
-print psrr_db
 .endc
 
 .end

@@ -20,45 +20,45 @@ vload load 0 1.65
 op
 if v(xdut.vb) lt 0.3
   echo "Error: VB is below 0.3 V, so the bias never started"
-end
+else
+  * find the pole frequency
+  ac dec 20 10 50meg
+  let phase = 180/pi*ph(i(vsense))
+  let phase = phase - 360*floor(phase/360)
+  meas ac fp_hz when phase=90 fall=1
+  let fp_khz = fp_hz/1e3
+  print fp_khz
 
-* find the pole frequency
-ac dec 20 10 50meg
-let phase = 180/pi*ph(i(vsense))
-let phase = phase - 360*floor(phase/360)
-meas ac fp_hz when phase=90 fall=1
-let fp_khz = fp_hz/1e3
-print fp_khz
+  * run 20 periods at fp, 10 uA peak, 200 steps a period
+  set fsig = $&fp_hz
+  alter @iin[sin] = [ 0 10u $fsig ]
+  let step = 1/fp_hz/200
+  let stop = 20/fp_hz
+  let start = 10/fp_hz + step/2
+  set step = $&step
+  set stop = $&stop
+  set start = $&start
+  tran $step $stop 0 $step
+  linearize i(vsense)
 
-* run 20 periods at fp, 10 uA peak, 200 steps a period
-set fsig = $&fp_hz
-alter @iin[sin] = [ 0 10u $fsig ]
-let step = 1/fp_hz/200
-let stop = 20/fp_hz
-let start = 10/fp_hz + step/2
-set step = $&step
-set stop = $&stop
-set start = $&start
-tran $step $stop 0 $step
-linearize i(vsense)
-
-* sum harmonics 2 to 9 over the last 10 periods
-let window = time gt $start
-let share = mean(window)
-let iout = i(vsense)
-let power = 0
-foreach order 1 2 3 4 5 6 7 8 9
-  let in_phase = 2*mean(iout*window*cos(2*pi*$order*$fsig*time))/share
-  let quadrature = 2*mean(iout*window*sin(2*pi*$order*$fsig*time))/share
-  let harmonic = sqrt(in_phase^2 + quadrature^2)
-  if $order eq 1
-    let fundamental = harmonic
-  else
-    let power = power + harmonic^2
+  * sum harmonics 2 to 9 over the last 10 periods
+  let window = time gt $start
+  let share = mean(window)
+  let iout = i(vsense)
+  let power = 0
+  foreach order 1 2 3 4 5 6 7 8 9
+    let in_phase = 2*mean(iout*window*cos(2*pi*$order*$fsig*time))/share
+    let quadrature = 2*mean(iout*window*sin(2*pi*$order*$fsig*time))/share
+    let harmonic = sqrt(in_phase^2 + quadrature^2)
+    if $order eq 1
+      let fundamental = harmonic
+    else
+      let power = power + harmonic^2
+    end
   end
+  let thd_pct = 100*sqrt(power)/fundamental
+  print thd_pct
 end
-let thd_pct = 100*sqrt(power)/fundamental
-print thd_pct
 .endc
 
 .end
