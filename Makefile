@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 CELLS := apf_core ptat_bias apf
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout test signoff crossings mc500 clean
 
 all: $(BUILD)/.deps netlist layout
 
@@ -44,6 +44,15 @@ test: $(BUILD)/.deps
 
 signoff: all
 	signoff run signoff/apf.toml
+
+# Runs outside CI
+CROSSINGS := $(shell sed -n 's/^name = "\(cx_[a-z0-9_]*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
+
+crossings: all
+	signoff sim signoff/crossings.toml dc ac --corner $(CROSSINGS) --out $(BUILD)/crossings
+
+mc500: all
+	signoff sim signoff/apf.toml ac --samples 500 --out $(BUILD)/mc500
 
 clean:
 	rm -rf $(BUILD)
