@@ -33,10 +33,10 @@ set m7_l 4.0
 set m7_nf 1
 
 # Filter core, capacitor node
-set m8_w 12.0
+set m8_w 14.0
 set m8_l 5.66
 set m8_nf 3
-set m9_w 12.0
+set m9_w 14.0
 set m9_l 5.66
 set m9_nf 3
 set m9_count 2
