@@ -22,7 +22,7 @@ netlist:
 # Layouts from Magic
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := apf_core
+LAYOUTS := apf_core ptat_bias apf
 
 layout:
 	@command -v $(MAGIC) >/dev/null || { echo "layout: $(MAGIC) is not on PATH" >&2; exit 1; }

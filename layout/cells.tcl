@@ -1,0 +1,659 @@
+# Shared layout procedures
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# Spacings in um
+set unit_gap 0.42
+set group_gap 1.0
+set track_w 0.4
+set track_pitch 0.7
+set tap_h 0.5
+set tap_clear 0.3
+set diff_clear 0.4
+set gate_clear 0.35
+set band_gap 0.3
+set tap_reach 12.0
+set well_band_gap 2.0
+set well_margin 0.5
+set spine_w 0.6
+set rail_spine_w 1.5
+set spine_gap 0.5
+set cap_gap 1.2
+set strap_w 1.0
+set bus_h 1.2
+set band_overhead 3.5
+set res_gap 0.6
+set ring_w 0.6
+set ring_clear 1.0
+
+# Convert between um and internal units (5 nm)
+proc i {value} { return [expr {int(round($value * 200.0))}] }
+proc um {value} { return [expr {$value / 200.0}] }
+proc grid {value} { return [um [i $value]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    paint $layer
+}
+
+# Place one of the kit's vias centred at x y
+proc via {kind x y {width 0} {height 0}} {
+    set size [dict get {1 0.26 2 0.28 3 0.32} $kind]
+    set hw [expr {max($width, $size) / 2.0}]
+    set hh [expr {max($height, $size) / 2.0}]
+    box values [i [expr {$x - $hw}]] [i [expr {$y - $hh}]] [i [expr {$x + $hw}]] [i [expr {$y + $hh}]]
+    sky130::via${kind}_draw
+}
+
+# Open a cell for editing and remember it, so that measuring a device can come back to it
+proc open_cell {name} {
+    set ::cell $name
+    load $name
+    box values 0 0 0 0
+}
+
+# Measure one layer of the loaded cell, in um
+proc extent {layer {area {-1000 -1000 1000 1000}}} {
+    select clear
+    box values {*}[lmap value $area { i $value }]
+    select area $layer
+    set found [select bbox]
+    select clear
+    lassign $found x1 y1 x2 y2
+    if {[llength $found] != 4 || $x1 >= $x2 || $y1 >= $y2} {
+        error "no $layer in [cellname list self] within $area"
+    }
+    return [lmap value $found { um $value }]
+}
+
+# Make a single-finger transistor and measure it
+# Cells are kept by type and size, so that equal units share one definition.
+proc unit {kind w l} {
+    global units
+    set key "$kind $w $l"
+    if {[info exists units($key)]} { return $units($key) }
+    set device [dict get {n sky130_fd_pr__nfet_g5v0d10v5 p sky130_fd_pr__pfet_g5v0d10v5} $kind]
+    set cell [magic::gencell_makecell sky130::$device w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
+    load $cell
+    set gate [extent [dict get {n mvnfet p mvpfet} $kind]]
+    set diff [extent [dict get {n mvndiff p mvpdiff} $kind]]
+    lassign $gate gx1 gy1 gx2 gy2
+    set strip [extent m1 [list $gx2 $gy1 1000 $gy2]]
+    set pad [extent m1 [list $gx1 $gy2 $gx2 1000]]
+    load $::cell
+    set units($key) [dict create cell $cell kind $kind gate $gate diff $diff strip $strip pad $pad]
+    return $units($key)
+}
+
+# Make a MIM capacitor unit and measure its plates
+proc cap_unit {w l} {
+    global units
+    set key "mim $w $l"
+    if {[info exists units($key)]} { return $units($key) }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    load $cell
+    set plate [extent m3]
+    set mim [extent mimcap]
+    set top_plate [extent m4 $mim]
+    load $::cell
+    lassign $plate bx1 by1 bx2 by2
+    set units($key) [dict create cell $cell plate $plate top_plate $top_plate \
+        dx [expr {$bx2 - $bx1 + $::cap_gap}] dy [expr {$by2 - $by1 + $::cap_gap}]]
+    return $units($key)
+}
+
+# Make one straight res_xhigh_po segment and measure its end pads
+# The kit draws the segment along y; it is placed turned by 90 degrees, along x.
+proc res_unit {w l} {
+    global units
+    set key "xhigh $w $l"
+    if {[info exists units($key)]} { return $units($key) }
+    set device sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]]
+    set cell [magic::gencell_makecell sky130::$device w $w l $l nx 1 guard 0]
+    load $cell
+    lassign [extent xpres] - - - body_top
+    lassign [extent xpc] x1 y1 x2 y2
+    lassign [extent m1 [list -1000 $body_top 1000 1000]] px1 py1 px2 py2
+    load $::cell
+    set units($key) [dict create cell $cell length [expr {$y2 - $y1}] height [expr {$x2 - $x1}] \
+        pad_inner $py1 pad_outer $py2 pad_half [expr {($px2 - $px1) / 2.0}]]
+    return $units($key)
+}
+
+# Spread letters as evenly as their counts allow
+proc spread {counts} {
+    set total [tcl::mathop::+ 0 {*}[dict values $counts]]
+    set placed [dict map {letter count} $counts { set count 0 }]
+    set sequence {}
+    for {set slot 1} {$slot <= $total} {incr slot} {
+        set best {}
+        set lead -1e9
+        dict for {letter count} $counts {
+            set owed [expr {double($slot) * $count / $total - [dict get $placed $letter]}]
+            if {$owed > $lead + 1e-9} {
+                set lead $owed
+                set best $letter
+            }
+        }
+        dict incr placed $best
+        lappend sequence $best
+    }
+    return $sequence
+}
+
+# Fill a rows x columns grid so that every letter has its centroid at the centre
+# Cell k and cell N-1-k take the same letter. A letter with an odd count takes the centre
+# cell where there is one, and any other odd units pair up next to the centre, where the
+# centroid error is smallest. Cells left over are dummies (.) at the outer ends.
+proc centroid_grid {counts rows columns} {
+    set cells [expr {$rows * $columns}]
+    dict set counts . [expr {$cells - [tcl::mathop::+ 0 {*}[dict values $counts]]}]
+    set pairs {}
+    set odd {}
+    dict for {letter count} $counts {
+        if {$count / 2 > 0 && $letter ne "."} { dict set pairs $letter [expr {$count / 2}] }
+        if {$count % 2} { lappend odd $letter }
+    }
+    set grid [lrepeat $cells .]
+    if {$cells % 2} {
+        lset grid [expr {$cells / 2}] [lindex $odd 0]
+        set odd [lrange $odd 1 end]
+    }
+    set half [lrepeat [expr {[dict get $counts .] / 2}] {. .}]
+    if {[dict size $pairs]} {
+        foreach letter [spread $pairs] { lappend half [list $letter $letter] }
+    }
+    foreach {first second} $odd { lappend half [list $first $second] }
+    set k 0
+    foreach pair $half {
+        lset grid $k [lindex $pair 0]
+        lset grid [expr {$cells - 1 - $k}] [lindex $pair 1]
+        incr k
+    }
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend result [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+    }
+    return $result
+}
+
+# Find the unit pitch and the unit count of a matched group
+proc group_size {kind letters} {
+    set pitch 0
+    set total 0
+    foreach entry $letters {
+        lassign $entry - - count w l
+        lassign [dict get [unit $kind $w $l] diff] x1 - x2 -
+        set pitch [expr {max($pitch, $x2 - $x1 + $::unit_gap)}]
+        incr total $count
+    }
+    return [list [expr {ceil($pitch * 100.0) / 100.0}] $total]
+}
+
+# Arrange a matched group as rows of units with a dummy at both ends
+# Each letter is {letter device count w l gate drain source}. The group takes as few rows
+# as keep it within the target width.
+proc group {kind rail letters target} {
+    set counts {}
+    foreach entry $letters {
+        lassign $entry letter device count w l gate drain source
+        dict set counts $letter $count
+        set info [unit $kind $w $l]
+        dict set info gate_net $gate
+        dict set info drain_net $drain
+        dict set info source_net $source
+        dict set kinds $letter $info
+    }
+    lassign [group_size $kind $letters] pitch total
+    for {set rows 1} {$rows < $total} {incr rows} {
+        set columns [expr {($total + $rows - 1) / $rows}]
+        if {($columns + 2) * $pitch <= $target} { break }
+    }
+    set columns [expr {($total + $rows - 1) / $rows}]
+    set grid [centroid_grid $counts $rows $columns]
+    set first [lindex $letters 0 0]
+    set cells [expr {$rows * $columns}]
+    set result {}
+    set k 0
+    foreach line $grid {
+        set line [list D {*}$line D]
+        set row {}
+        set text ""
+        for {set c 0} {$c < [llength $line]} {incr c} {
+            set letter [lindex $line $c]
+            if {$letter in {D .}} {
+                set near [lindex $line [expr {$c == 0 ? 1 : $c - 1}]]
+                if {$near in {D .}} { set near $first }
+                set info [dict get $kinds $near]
+                dict set info role dummy
+            } else {
+                set info [dict get $kinds $letter]
+                dict set info role active
+            }
+            append text $letter
+            # Mirror the second half, so that partners face each other
+            dict set info drain_left 1
+            if {$letter ne "D"} {
+                dict set info drain_left [expr {$k < ($cells + 1) / 2}]
+                incr k
+            }
+            lappend row $info
+        }
+        lappend result [dict create kind $kind rail $rail pitch $pitch units $row text $text]
+    }
+    set legend [join [lmap entry $letters { format "%s=%s" [lindex $entry 0] [lindex $entry 1] }] " "]
+    puts "layout: $legend in $rows x $columns: [join [lmap row $result { dict get $row text }] " / "]"
+    return $result
+}
+
+proc row_width {row} {
+    return [expr {[llength [dict get $row units]] * [dict get $row pitch]}]
+}
+
+# Pack rows into bands of one kind
+# Groups of one row share a band while it fits; the rows of a larger group keep a band each.
+proc pack {groups target} {
+    set bands {}
+    foreach rows $groups {
+        set alone [expr {[llength $rows] > 1}]
+        foreach row $rows {
+            set width [row_width $row]
+            set last [lindex $bands end]
+            if {!$alone && [llength $bands] && [dict get $last shared]
+                    && [dict get $last kind] eq [dict get $row kind]
+                    && [dict get $last width] + $::group_gap + $width <= $target} {
+                dict lappend last rows $row
+                dict set last width [expr {[dict get $last width] + $::group_gap + $width}]
+                lset bands end $last
+            } else {
+                lappend bands [dict create kind [dict get $row kind] rail [dict get $row rail] \
+                    shared [expr {!$alone}] width $width rows [list $row]]
+            }
+        }
+    }
+    return $bands
+}
+
+proc widest {bands} {
+    set widest 0
+    foreach band $bands { set widest [expr {max($widest, [dict get $band width])}] }
+    return $widest
+}
+
+# Lay out the spines of the channel from x, in the given order
+proc lay_spines {order rails x} {
+    global spine_x spine_width
+    foreach net $order {
+        set spine_width($net) [expr {$net in $rails ? $::rail_spine_w : $::spine_w}]
+        set spine_x($net) [grid [expr {$x + $spine_width($net) / 2.0}]]
+        set x [expr {$x + $spine_width($net) + $::spine_gap}]
+    }
+    return $x
+}
+
+proc channel_width {order rails} {
+    set width 0
+    foreach net $order {
+        set width [expr {$width + ($net in $rails ? $::rail_spine_w : $::spine_w) + $::spine_gap}]
+    }
+    return $width
+}
+
+# Forget the connection heights of the previous cell
+proc clear_reach {} {
+    global spine_low spine_high
+    array unset spine_low
+    array unset spine_high
+}
+
+# Record a connection height on a spine
+proc reach {net y} {
+    global spine_low spine_high
+    if {![info exists spine_low($net)] || $y < $spine_low($net)} { set spine_low($net) $y }
+    if {![info exists spine_high($net)] || $y > $spine_high($net)} { set spine_high($net) $y }
+}
+
+# Run a metal 2 line from x to its net's spine and drop a via 2 there
+proc to_spine {net x y height} {
+    global spine_x spine_width
+    set sx $spine_x($net)
+    set hw [expr {$spine_width($net) / 2.0}]
+    rect m2 $x [expr {$y - $height / 2.0}] [expr {$sx + $hw}] [expr {$y + $height / 2.0}]
+    via 2 $sx $y [expr {2 * $hw - 0.2}] 0.28
+    reach $net $y
+}
+
+# Draw the spines of the listed nets between their lowest and highest connections
+proc draw_spines {nets} {
+    global spine_x spine_width spine_low spine_high
+    foreach net $nets {
+        if {![info exists spine_low($net)]} { error "the spine of $net joins nothing" }
+        set hw [expr {$spine_width($net) / 2.0}]
+        set sx $spine_x($net)
+        rect m3 [expr {$sx - $hw}] [expr {$spine_low($net) - 0.3}] [expr {$sx + $hw}] [expr {$spine_high($net) + 0.3}]
+    }
+}
+
+# Label the ports at the foot of their spines, in port order
+proc label_ports {ports} {
+    global spine_x spine_width spine_low
+    set index 1
+    set places {}
+    foreach net $ports {
+        set hw [expr {$spine_width($net) / 2.0}]
+        set sx $spine_x($net)
+        set sy [expr {$spine_low($net) - 0.3}]
+        box values [i [expr {$sx - $hw}]] [i $sy] [i [expr {$sx + $hw}]] [i [expr {$sy + 0.5}]]
+        label $net c m3
+        port make $index
+        dict set places $net [list $sx $sy [expr {2 * $hw}]]
+        incr index
+    }
+    return $places
+}
+
+# Draw a substrate or well tap strip from x1 to x2 with its bottom at y, tied to the rail
+proc tap {kind rail x1 x2 y} {
+    set height $::tap_h
+    set middle [expr {$y + $height / 2.0}]
+    lassign [dict get {n {mvpsd mvpsc} p {mvnsd mvnsc}} $kind] diff contact
+    rect $diff $x1 $y $x2 [expr {$y + $height}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$middle - 0.085}] [expr {$x2 - 0.12}] [expr {$middle + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$middle - 0.085}] [expr {$x2 - 0.04}] [expr {$middle + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
+    rect m1 $x1 $y $x2 [expr {$y + $height}]
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.5} {set x [expr {$x + 2.0}]} {
+        via 1 [grid $x] $middle
+    }
+    to_spine $rail $x1 $middle $height
+}
+
+# Draw one band: tap, source and drain tracks, units, gate tracks
+# Returns the top of the band, its left and right ends and the top of what the n-well must cover.
+proc draw_band {band y0 x0} {
+    global tap_h tap_clear diff_clear gate_clear track_w track_pitch group_gap
+    set kind [dict get $band kind]
+    set rail [dict get $band rail]
+
+    # Place the units along x
+    set placed {}
+    set x $x0
+    foreach row [dict get $band rows] {
+        set pitch [dict get $row pitch]
+        foreach info [dict get $row units] {
+            dict set info x [grid [expr {$x + $pitch / 2.0}]]
+            lappend placed $info
+            set x [expr {$x + $pitch}]
+        }
+        set x [expr {$x + $group_gap}]
+    }
+    set x1 [grid [expr {$x0 - 0.2}]]
+    set x2 [grid [expr {$x - $group_gap + 0.2}]]
+
+    # Collect the nets of the tracks
+    set below {}
+    set above {}
+    foreach info $placed {
+        if {[dict get $info role] ne "active"} { continue }
+        foreach net [list [dict get $info drain_net] [dict get $info source_net]] {
+            if {$net ne $rail && $net ni $below} { lappend below $net }
+        }
+        set net [dict get $info gate_net]
+        if {$net ni $above} { lappend above $net }
+    }
+
+    # Draw the tap and its rail
+    set tap_y [expr {$y0 + $tap_h / 2.0}]
+    tap $kind $rail $x1 $x2 $y0
+
+    # Draw the source and drain tracks
+    set track_y {}
+    set y [expr {$y0 + $tap_h + $tap_clear + $track_w / 2.0}]
+    foreach net $below {
+        dict set track_y $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set diff_y [expr {$y - $track_pitch + $track_w / 2.0 + $diff_clear}]
+    if {![llength $below]} { set diff_y [expr {$y0 + $tap_h + $diff_clear + 0.2}] }
+
+    # Place the units on a common diffusion edge
+    set pad_top 0
+    set units_here {}
+    set diff_top 0
+    foreach info $placed {
+        lassign [dict get $info diff] - dy1 - dy2
+        dict set info y [grid [expr {$diff_y - $dy1}]]
+        set origin [dict get $info y]
+        getcell [dict get $info cell] child 0 0 parent [i [dict get $info x]] [i $origin]
+        select clear
+        set pad_top [expr {max($pad_top, $origin + [lindex [dict get $info pad] 3])}]
+        set diff_top [expr {max($diff_top, $origin + $dy2)}]
+        lappend units_here $info
+    }
+    set gate_y {}
+    set y [expr {$pad_top + $gate_clear}]
+    foreach net $above {
+        dict set gate_y $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+
+    # Wire every unit
+    set start {}
+    set gate_start {}
+    foreach info $units_here {
+        set xc [dict get $info x]
+        set origin [dict get $info y]
+        lassign [dict get $info strip] sx1 sy1 sx2 sy2
+        lassign [dict get $info pad] px1 py1 px2 py2
+        if {[dict get $info role] eq "dummy"} {
+            # Tie gate, source and drain of a dummy to the rail
+            rect m1 [expr {$xc - $sx2}] $tap_y [expr {$xc + $sx2}] [expr {$origin + $py2}]
+            continue
+        }
+        set offset [expr {($sx1 + $sx2) / 2.0}]
+        set half [expr {($sx2 - $sx1) / 2.0}]
+        set left [dict get $info source_net]
+        set right [dict get $info drain_net]
+        if {[dict get $info drain_left]} { lassign [list $left $right] right left }
+        foreach side {-1 1} net [list $left $right] {
+            set x [grid [expr {$xc + $side * $offset}]]
+            set top [expr {$origin + $sy1 + 0.1}]
+            if {$net eq $rail} {
+                rect m1 [expr {$x - $half}] $tap_y [expr {$x + $half}] $top
+            } else {
+                set y [dict get $track_y $net]
+                rect m1 [expr {$x - $half}] $y [expr {$x + $half}] $top
+                via 1 $x $y
+                if {![dict exists $start $net]} { dict set start $net $x }
+            }
+        }
+        set y [dict get $gate_y [dict get $info gate_net]]
+        set rise [expr {min(0.36, $px2 - $px1) / 2.0}]
+        rect m1 [expr {$xc - $rise}] [expr {$origin + $py1}] [expr {$xc + $rise}] $y
+        via 1 $xc $y
+        if {![dict exists $gate_start [dict get $info gate_net]]} { dict set gate_start [dict get $info gate_net] $xc }
+    }
+
+    # Run each track from its first via to the channel
+    dict for {net y} $track_y { to_spine $net [expr {[dict get $start $net] - 0.3}] $y $track_w }
+    dict for {net y} $gate_y { to_spine $net [expr {[dict get $gate_start $net] - 0.3}] $y $track_w }
+
+    set top [expr {$y0 + $tap_h}]
+    if {[dict size $gate_y]} { set top [expr {[lindex [dict values $gate_y] end] + $track_w / 2.0}] }
+
+    # Add a second tap above wide units, to keep every diffusion within latch-up reach of a tap
+    set well_top $diff_top
+    if {$diff_top - $y0 > $::tap_reach} {
+        set y [grid [expr {$top + $::tap_clear}]]
+        tap $kind $rail $x1 $x2 $y
+        set top [expr {$y + $tap_h}]
+        set well_top $top
+    }
+    return [list $top $x1 $x2 $well_top]
+}
+
+# Draw bands from y upwards, right-aligned at x0 + widest, and return the top
+# Consecutive p bands share one n-well.
+proc draw_bands {bands x0 widest y} {
+    set kind [dict get [lindex $bands 0] kind]
+    set wells {}
+    set well {}
+    foreach band $bands {
+        if {[dict get $band kind] ne $kind} {
+            set y [expr {$y + $::well_band_gap}]
+            set kind [dict get $band kind]
+            if {[llength $well]} { lappend wells $well }
+            set well {}
+        }
+        set y [grid $y]
+        # Right-align every band on the channel, so that tracks stay short
+        set left [grid [expr {$x0 + $widest - [dict get $band width]}]]
+        lassign [draw_band $band $y $left] top x1 x2 well_top
+        if {$kind eq "p"} {
+            set edge $::well_margin
+            set box [list [expr {$x1 - $edge}] [expr {$y - $edge}] [expr {$x2 + $edge}] [expr {$well_top + $edge}]]
+            if {[llength $well]} {
+                set well [list [expr {min([lindex $well 0], [lindex $box 0])}] [lindex $well 1] \
+                    [expr {max([lindex $well 2], [lindex $box 2])}] [lindex $box 3]]
+            } else {
+                set well $box
+            }
+        }
+        set y [expr {$top + $::band_gap}]
+    }
+    if {[llength $well]} { lappend wells $well }
+    foreach well $wells { rect nwell {*}[lmap value $well { grid $value }] }
+    return $y
+}
+
+# Draw a resistor of straight segments in series, from one net's spine to another's
+# The segments run along x with their right ends at x2 and are stacked from y up. Neighbours
+# are joined in metal 1 at alternate ends, so that no bend changes the value.
+proc resistor {w l count from to x2 y} {
+    set info [res_unit $w $l]
+    set length [dict get $info length]
+    set height [dict get $info height]
+    set inner [dict get $info pad_inner]
+    set outer [dict get $info pad_outer]
+    set half [dict get $info pad_half]
+    set pitch [grid [expr {$height + $::res_gap}]]
+    set xc [grid [expr {$x2 - $length / 2.0}]]
+    set y [grid [expr {$y + $height / 2.0}]]
+    set centres {}
+    for {set k 0} {$k < $count} {incr k} {
+        set yc [expr {$y + $k * $pitch}]
+        getcell [dict get $info cell] 90 child 0 0 parent [i $xc] [i $yc]
+        select clear
+        lappend centres $yc
+    }
+
+    # Join the neighbours, left after even segments and right after odd ones
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set side [expr {$k % 2 ? 1 : -1}]
+        set a [expr {$xc + $side * $inner}]
+        set b [expr {$xc + $side * $outer}]
+        rect m1 [expr {min($a, $b)}] [expr {[lindex $centres $k] - $half}] [expr {max($a, $b)}] \
+            [expr {[lindex $centres [expr {$k + 1}]] + $half}]
+    }
+
+    # Take the free ends to their spines
+    # An odd chain ends on the left. That end rises one pitch in metal 1, so that its line
+    # to the spine passes over the chain instead of along the first line.
+    set middle [expr {($inner + $outer) / 2.0}]
+    set top [expr {[lindex $centres end] + $height / 2.0}]
+    set first [lindex $centres 0]
+    set x [grid [expr {$xc + $middle}]]
+    via 1 $x $first
+    to_spine $from [expr {$x - 0.3}] $first $::track_w
+    set y [lindex $centres end]
+    if {$count % 2} {
+        set x [grid [expr {$xc - $middle}]]
+        set y [expr {$y + $pitch}]
+        rect m1 [expr {$xc - $outer}] [expr {[lindex $centres end] - $half}] [expr {$xc - $inner}] \
+            [expr {$y + $half}]
+        set top [expr {$y + $half}]
+    } else {
+        set x [grid [expr {$xc + $middle}]]
+    }
+    via 1 $x $y
+    to_spine $to [expr {$x - 0.3}] $y $::track_w
+    puts "layout: $count res_xhigh_po segments of $w x $l from $from to $to"
+    return $top
+}
+
+# Place an array of MIM units above y and strap their top plates to one spine
+# A metal 4 bus under the array joins the straps and the top net's spine; the bottom plates
+# share one metal 3 sheet that reaches over the bottom net's spine. Returns the top of the sheet.
+proc capacitors {cap count columns top_net bottom_net x0 y} {
+    global spine_x spine_width
+    lassign [dict get $cap plate] bx1 by1 bx2 by2
+    lassign [dict get $cap top_plate] tx1 ty1 tx2 ty2
+    set cap_dx [dict get $cap dx]
+    set cap_dy [dict get $cap dy]
+    set cap_rows [expr {($count + $columns - 1) / $columns}]
+    set cap_width [expr {($columns - 1) * $cap_dx + $bx2 - $bx1}]
+    set bus_y1 [grid [expr {$y + 0.5}]]
+    set bus_y2 [expr {$bus_y1 + $::bus_h}]
+    set base_x [grid [expr {$x0 - 0.2}]]
+    set base_y [grid [expr {$bus_y2 + 1.6}]]
+    set placed 0
+    set strap_x {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set last_row -1
+        for {set row 0} {$row < $cap_rows} {incr row} {
+            if {$row * $columns + $column >= $count} { continue }
+            set ox [grid [expr {$base_x + $column * $cap_dx - $bx1}]]
+            set oy [grid [expr {$base_y + $row * $cap_dy - $by1}]]
+            getcell [dict get $cap cell] child 0 0 parent [i $ox] [i $oy]
+            select clear
+            set last_row $row
+            incr placed
+        }
+        set cx [grid [expr {$base_x + $column * $cap_dx - $bx1 + ($tx1 + $tx2) / 2.0}]]
+        set top [expr {$base_y + $last_row * $cap_dy - $by1 + $ty2}]
+        rect m4 [expr {$cx - $::strap_w / 2.0}] $bus_y1 [expr {$cx + $::strap_w / 2.0}] $top
+        lappend strap_x $cx
+    }
+    set hw [expr {$spine_width($bottom_net) / 2.0}]
+    set sheet_x1 [expr {min($base_x, $spine_x($bottom_net) - $hw)}]
+    set sheet_x2 [expr {max($base_x + $cap_width, $spine_x($bottom_net) + $hw)}]
+    set sheet_y2 [expr {$base_y + ($cap_rows - 1) * $cap_dy + $by2 - $by1}]
+    rect m3 $sheet_x1 $base_y $sheet_x2 $sheet_y2
+    reach $bottom_net [expr {$base_y + 1.0}]
+    set bus_x1 [expr {min([lindex $strap_x 0] - $::strap_w / 2.0, $spine_x($top_net) - 0.5)}]
+    set bus_x2 [expr {max([lindex $strap_x end] + $::strap_w / 2.0, $spine_x($top_net) + 0.5)}]
+    rect m4 $bus_x1 $bus_y1 $bus_x2 $bus_y2
+    set bus_y [expr {($bus_y1 + $bus_y2) / 2.0}]
+    via 3 $spine_x($top_net) $bus_y 0.32 [expr {$::bus_h - 0.3}]
+    reach $top_net [expr {$bus_y2 - 0.25}]
+    reach $top_net [expr {$bus_y1 + 0.25}]
+    return $sheet_y2
+}
+
+# Write the loaded cell to build/gds and report its size
+proc write_cell {name} {
+    select top cell
+    lassign [lmap value [box values] { um $value }] x1 y1 x2 y2
+    puts "layout: $name is [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um,\
+        [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]] um2"
+    file mkdir [file join $::root build gds]
+    gds write [file join $::root build gds $name.gds]
+    puts "layout: wrote build/gds/$name.gds"
+}
+
+# Run a cell's drawing procedure as a script, and exit non-zero when it fails
+proc run_cell {name body} {
+    if {[catch $body message]} {
+        puts stderr "layout: $message"
+        puts stderr $::errorInfo
+        exit 1
+    }
+    quit -noprompt
+}
+
+# Set up Magic for drawing
+proc start {} {
+    units internal
+    snap internal
+    drc off
+}

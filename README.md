@@ -25,7 +25,7 @@ On a fresh machine with the tools below, two commands are enough:
 | signoff | the project's sign-off command |
 | Python 3.11 with pip | the whichwidth package and pytest |
 
-`PDK_ROOT` must point at the folder that holds `sky130A`. The Python packages come from PyPI by name: pytest is the only one so far, and it is served there.
+`PDK_ROOT` must point at the folder that holds `sky130A`. The Python packages come from PyPI by name: pytest for the tests and klayout for the guard-ring check, both served there.
 
 ## Sign-off
 
