@@ -25,6 +25,9 @@ set band_overhead 3.5
 set res_gap 0.6
 set ring_w 0.6
 set ring_clear 1.0
+set stack_tap_clear 0.4
+set stack_poly_gap 0.3
+set line_clear 0.2
 
 # Convert between um and internal units (5 nm)
 proc i {value} { return [expr {int(round($value * 200.0))}] }
@@ -80,8 +83,9 @@ proc unit {kind w l} {
     lassign $gate gx1 gy1 gx2 gy2
     set strip [extent m1 [list $gx2 $gy1 1000 $gy2]]
     set pad [extent m1 [list $gx1 $gy2 $gx2 1000]]
+    set poly [extent poly]
     load $::cell
-    set units($key) [dict create cell $cell kind $kind gate $gate diff $diff strip $strip pad $pad]
+    set units($key) [dict create cell $cell kind $kind gate $gate diff $diff strip $strip pad $pad poly $poly]
     return $units($key)
 }
 
@@ -283,6 +287,8 @@ proc widest {bands} {
 # Lay out the spines of the channel from x, in the given order
 proc lay_spines {order rails x} {
     global spine_x spine_width
+    array unset spine_x
+    array unset spine_width
     foreach net $order {
         set spine_width($net) [expr {$net in $rails ? $::rail_spine_w : $::spine_w}]
         set spine_x($net) [grid [expr {$x + $spine_width($net) / 2.0}]]
@@ -323,6 +329,18 @@ proc to_spine {net x y height} {
     reach $net $y
 }
 
+# Run a metal 3 riser from a metal 1 line at x, from, up or down to the height to
+# A riser that lands ends on a metal 2 track with a via 2.
+proc riser {x from to {land 1}} {
+    set hw [expr {$::spine_w / 2.0}]
+    set step [expr {$to > $from ? 0.2 : -0.2}]
+    via 1 $x $from
+    via 2 $x $from
+    set end [expr {$land ? $to + $step : $to}]
+    rect m3 [expr {$x - $hw}] [expr {min($from - $step, $end)}] [expr {$x + $hw}] [expr {max($from - $step, $end)}]
+    if {$land} { via 2 $x $to }
+}
+
 # Draw the spines of the listed nets between their lowest and highest connections
 proc draw_spines {nets} {
     global spine_x spine_width spine_low spine_high
@@ -335,14 +353,20 @@ proc draw_spines {nets} {
 }
 
 # Label the ports at the foot of their spines, in port order
-proc label_ports {ports} {
+# A port with no spine is labelled where feet gives it, as {x y width}.
+proc label_ports {ports {feet {}}} {
     global spine_x spine_width spine_low
     set index 1
     set places {}
     foreach net $ports {
-        set hw [expr {$spine_width($net) / 2.0}]
-        set sx $spine_x($net)
-        set sy [expr {$spine_low($net) - 0.3}]
+        if {[dict exists $feet $net]} {
+            lassign [dict get $feet $net] sx sy width
+            set hw [expr {$width / 2.0}]
+        } else {
+            set hw [expr {$spine_width($net) / 2.0}]
+            set sx $spine_x($net)
+            set sy [expr {$spine_low($net) - 0.3}]
+        }
         box values [i [expr {$sx - $hw}]] [i $sy] [i [expr {$sx + $hw}]] [i [expr {$sy + 0.5}]]
         label $net c m3
         port make $index
@@ -352,8 +376,8 @@ proc label_ports {ports} {
     return $places
 }
 
-# Draw a substrate or well tap strip from x1 to x2 with its bottom at y, tied to the rail
-proc tap {kind rail x1 x2 y} {
+# Draw a substrate or well tap strip from x1 to x2 with its bottom at y, in metal 1
+proc tap_strip {kind x1 x2 y} {
     set height $::tap_h
     set middle [expr {$y + $height / 2.0}]
     lassign [dict get {n {mvpsd mvpsc} p {mvnsd mvnsc}} $kind] diff contact
@@ -362,6 +386,13 @@ proc tap {kind rail x1 x2 y} {
     rect li [expr {$x1 + 0.04}] [expr {$middle - 0.085}] [expr {$x2 - 0.04}] [expr {$middle + 0.085}]
     rect mcon [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
     rect m1 $x1 $y $x2 [expr {$y + $height}]
+}
+
+# Draw a tap strip and tie it to the rail's spine in metal 2
+proc tap {kind rail x1 x2 y} {
+    set height $::tap_h
+    set middle [expr {$y + $height / 2.0}]
+    tap_strip $kind $x1 $x2 $y
     for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.5} {set x [expr {$x + 2.0}]} {
         via 1 [grid $x] $middle
     }
@@ -439,6 +470,7 @@ proc draw_band {band y0 x0} {
 
     # Wire every unit
     set start {}
+    set finish {}
     set gate_start {}
     foreach info $units_here {
         set xc [dict get $info x]
@@ -465,6 +497,7 @@ proc draw_band {band y0 x0} {
                 rect m1 [expr {$x - $half}] $y [expr {$x + $half}] $top
                 via 1 $x $y
                 if {![dict exists $start $net]} { dict set start $net $x }
+                dict set finish $net $x
             }
         }
         set y [dict get $gate_y [dict get $info gate_net]]
@@ -475,7 +508,17 @@ proc draw_band {band y0 x0} {
     }
 
     # Run each track from its first via to the channel
-    dict for {net y} $track_y { to_spine $net [expr {[dict get $start $net] - 0.3}] $y $track_w }
+    # A net with no spine keeps its track between its end vias, and the caller joins it there.
+    dict for {net y} $track_y {
+        set x [expr {[dict get $start $net] - 0.3}]
+        if {[info exists ::spine_x($net)]} {
+            to_spine $net $x $y $track_w
+        } else {
+            set end [expr {[dict get $finish $net] + 0.3}]
+            rect m2 $x [expr {$y - $track_w / 2.0}] $end [expr {$y + $track_w / 2.0}]
+            set ::local_track($net) [list $y $x $end]
+        }
+    }
     dict for {net y} $gate_y { to_spine $net [expr {[dict get $gate_start $net] - 0.3}] $y $track_w }
 
     set top [expr {$y0 + $tap_h}]
@@ -490,6 +533,202 @@ proc draw_band {band y0 x0} {
         set well_top $top
     }
     return [list $top $x1 $x2 $well_top]
+}
+
+# Find the greatest common divisor
+proc gcd {a b} {
+    while {$b} { lassign [list $b [expr {$a % $b}]] a b }
+    return $a
+}
+
+# Find the fewest rows that fill every column pair of a stack within the target width
+# Returns the rows and the width.
+proc stack_shape {kind rail entries target} {
+    global unit_gap
+    set common 0
+    foreach entry $entries {
+        lassign $entry device count - - gate - source
+        set common [expr {$common ? [gcd $common $count] : $count}]
+        if {$source ne $rail} { error "$device has its source on $source, not on $rail" }
+        if {$gate ne [lindex $entries 0 4]} { error "$device has its gate apart from the stack" }
+    }
+    if {$common % 2} {
+        error "the units of [join [lmap entry $entries { lindex $entry 0 }] ", "] do not fill column pairs"
+    }
+    for {set rows 1} {$rows <= $common / 2} {incr rows} {
+        if {($common / 2) % $rows} { continue }
+        set width 0
+        foreach entry $entries {
+            lassign $entry - count w l
+            lassign [dict get [unit $kind $w $l] diff] x1 - x3 -
+            set width [expr {$width + $count / $rows * ($x3 - $x1 + $unit_gap)}]
+        }
+        if {$width <= $target || $rows == $common / 2} { break }
+    }
+    return [list $rows $width]
+}
+
+# Stack single-finger units in columns, two columns sharing one drain line
+# Each entry is {device count w l gate drain source}, on one gate and with the rail as source.
+# Rows alternate in orientation, so that two rows face each other with their gate pads and a tap
+# strip runs before the next two. A dummy row closes the stack at both ends. Returns the top,
+# the height of the gate join and the drain lines as {net x bottom top}, where bottom and top
+# are the middles of the end strips.
+proc stack {kind rail entries x2 y target} {
+    global tap_h stack_tap_clear stack_poly_gap line_clear unit_gap track_w
+    lassign [stack_shape $kind $rail $entries $target] rows width
+
+    # List the columns from the left
+    set columns {}
+    set edge [expr {$x2 - $width}]
+    set edges [list $edge]
+    foreach entry $entries {
+        lassign $entry device count w l gate drain
+        set info [unit $kind $w $l]
+        lassign [dict get $info diff] x1 - x3 -
+        set pitch [expr {$x3 - $x1 + $unit_gap}]
+        for {set k 0} {$k < $count / $rows} {incr k} {
+            dict set info x [grid [expr {$edge + $pitch / 2.0}]]
+            dict set info pitch $pitch
+            dict set info drain_net $drain
+            dict set info drain_right [expr {$k % 2 == 0}]
+            lappend columns $info
+            set edge [expr {$edge + $pitch}]
+            lappend edges $edge
+        }
+    }
+
+    # Stack the rows from the bottom tap
+    # A unit cell has its gate pad on top, and a row turned upside down has it below.
+    set dy1 1e9; set dy2 -1e9; set py1 1e9; set py2 -1e9
+    foreach column $columns {
+        lassign [dict get $column diff] - d1 - d2
+        lassign [dict get $column poly] - p1 - p2
+        set dy1 [expr {min($dy1, $d1)}]
+        set dy2 [expr {max($dy2, $d2)}]
+        set py1 [expr {min($py1, $p1)}]
+        set py2 [expr {max($py2, $p2)}]
+    }
+    set total [expr {$rows + 2}]
+    set taps [list $y]
+    set origins {}
+    set base [expr {$y + $tap_h}]
+    for {set row 0} {$row < $total} {incr row} {
+        set up [expr {$row % 2 == 0}]
+        if {$up} {
+            set origin [grid [expr {max($base + $stack_tap_clear - $dy1, $base + $line_clear - $py1)}]]
+            lappend origins $origin
+            if {$row == $total - 1} {
+                set diff_top [expr {$origin + $dy2}]
+                set poly_top [expr {$origin + $py2}]
+            } else {
+                continue
+            }
+        } else {
+            set origin [grid [expr {[lindex $origins end] + 2 * $py2 + $stack_poly_gap}]]
+            lappend origins $origin
+            set diff_top [expr {$origin - $dy1}]
+            set poly_top [expr {$origin - $py1}]
+        }
+        set tap_y [grid [expr {max($diff_top + $stack_tap_clear, $poly_top + $line_clear)}]]
+        lappend taps $tap_y
+        set base [expr {$tap_y + $tap_h}]
+    }
+
+    # Place the units, tie the dummies to the rail and drop a via on every active gate pad
+    set pad_low 1e9
+    foreach column $columns {
+        set xc [dict get $column x]
+        lassign [dict get $column strip] - sy1 sx2 sy2
+        lassign [dict get $column pad] - qy1 - qy2
+        for {set row 0} {$row < $total} {incr row} {
+            set origin [lindex $origins $row]
+            set up [expr {$row % 2 == 0}]
+            if {$up} {
+                getcell [dict get $column cell] child 0 0 parent [i $xc] [i $origin]
+            } else {
+                getcell [dict get $column cell] v child 0 0 parent [i $xc] [i $origin]
+            }
+            select clear
+            if {$row == 0 || $row == $total - 1} {
+                set low [expr {$up ? $origin + $sy1 : $origin - $qy2}]
+                set high [expr {$up ? $origin + $qy2 : $origin - $sy1}]
+                rect m1 [expr {$xc - $sx2}] $low [expr {$xc + $sx2}] $high
+            } else {
+                set pad_y [expr {$origin + ($up ? 1 : -1) * ($qy1 + $qy2) / 2.0}]
+                via 1 $xc $pad_y
+                set pad_low [expr {min($pad_low, $pad_y)}]
+            }
+        }
+    }
+
+    # Draw the lines on the column edges
+    # A line keeps clear of the gate pads on both sides and overlaps both contact strips.
+    # Rail lines run the whole height, and a drain line runs between its end strips.
+    set count [llength $columns]
+    set first [lindex $origins 1]
+    set last [lindex $origins end-1]
+    set last_up [expr {$total % 2 == 0}]
+    set lines {}
+    set drains {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set bx [grid [lindex $edges $k]]
+        set margins {}
+        foreach index [list [expr {$k - 1}] $k] {
+            set column [lindex $columns [expr {max(0, min($count - 1, $index))}]]
+            lassign [dict get $column pad] - - qx2 -
+            lappend margins [expr {[dict get $column pitch] / 2.0 - $qx2 - $line_clear}]
+        }
+        set lx1 [grid [expr {$bx - [lindex $margins 0]}]]
+        set lx2 [grid [expr {$bx + [lindex $margins 1]}]]
+        if {$k > 0 && [dict get [lindex $columns [expr {$k - 1}]] drain_right]} {
+            set column [lindex $columns $k]
+            lassign [dict get $column strip] - sy1 - sy2
+            set middle [expr {($sy1 + $sy2) / 2.0}]
+            set high [expr {$last_up ? $last + $sy2 : $last - $sy1}]
+            rect m1 $lx1 [expr {$first - $sy2}] $lx2 $high
+            lappend lines [list drain $lx1 $lx2]
+            lappend drains [list [dict get $column drain_net] $bx [expr {$first - $middle}] \
+                [expr {$last_up ? $last + $middle : $last - $middle}]]
+        } else {
+            rect m1 $lx1 $y $lx2 [expr {[lindex $taps end] + $tap_h}]
+            lappend lines [list rail $lx1 $lx2]
+        }
+    }
+
+    # Draw the taps, cut around the drain lines between the end rows
+    set x1 [lindex $lines 0 1]
+    set x3 [lindex $lines end 2]
+    tap $kind $rail $x1 $x3 [lindex $taps 0]
+    tap_strip $kind $x1 $x3 [lindex $taps end]
+    foreach tap_y [lrange $taps 1 end-1] {
+        set from $x1
+        foreach line $lines {
+            lassign $line role lx1 lx2
+            if {$role ne "drain"} { continue }
+            tap_strip $kind $from [grid [expr {$lx1 - 0.3}]] $tap_y
+            set from [grid [expr {$lx2 + 0.3}]]
+        }
+        tap_strip $kind $from $x3 $tap_y
+    }
+
+    # Join the gates of every column above the top tap
+    set gate [lindex $entries 0 4]
+    set join_y [grid [expr {[lindex $taps end] + $tap_h + 0.3 + $track_w / 2.0}]]
+    foreach column $columns {
+        set xc [dict get $column x]
+        rect m2 [expr {$xc - $track_w / 2.0}] [expr {$pad_low - 0.2}] [expr {$xc + $track_w / 2.0}] \
+            [expr {$join_y + $track_w / 2.0}]
+    }
+    to_spine $gate [expr {[dict get [lindex $columns 0] x] - 0.3}] $join_y $track_w
+
+    set layout {}
+    foreach entry $entries {
+        lassign $entry device count
+        lappend layout "$device [expr {$count / $rows}] columns"
+    }
+    puts "layout: [join $layout " and "] of $rows units, stacked in $total rows with a dummy row at both ends"
+    return [dict create top [expr {$join_y + $track_w / 2.0}] join $join_y drains $drains]
 }
 
 # Draw bands from y upwards, right-aligned at x0 + widest, and return the top

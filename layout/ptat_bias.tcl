@@ -98,7 +98,7 @@ proc draw_ptat_bias {} {
             [list A M12 $m12_nf $m12_w $m12_l pg vbr VDD] \
             [list B M17 $m17_nf $m17_w $m17_l pg VCG VDD]]] \
         [list p VDD [list \
-            [list A M22 $m22_nf $m22_w $m22_l su VDD VDD]]] \
+            [list A M22 $m22_nf $m22_w $m22_l VCG su VDD]]] \
         [list n VSS [list \
             [list A M11 $m11_nf $m11_w $m11_l vbr vbr VSS]]] \
         [list n VSS [list \

@@ -92,13 +92,13 @@ set c3_w 15.7
 set c3_l 15.7
 set c3_count 4
 
-# Start-up kick
+# Start-up, off once VCG is up
 set m20_w 1.0
 set m20_l 1.0
 set m20_nf 1
 set m21_w 1.0
 set m21_l 1.0
 set m21_nf 1
-set m22_w 5.0
-set m22_l 5.0
-set m22_nf 2
+set m22_w 0.5
+set m22_l 20.0
+set m22_nf 1

@@ -226,9 +226,11 @@ DEAD = {
     "thd": ("allpass", allpass(bias_share=0)),
     "psrr": ("resistive", {"bias_share": 0, "gain": 0.5, "supply_ohm": 1e6}),
     "startup": ("allpass", allpass(bias_share=0)),
+    "bias": ("bias_divider", {"bias_share": 0, "nr_share": 0.0245, "vcg_share": 0.775}),
 }
 FIGURES = {"ac": ["fp_khz", "gain_err_db"], "dc": ["idd_ua"], "noise": ["out_rms_na", "dr_db"],
-           "thd": ["thd_pct"], "psrr": ["psrr_db"], "startup": ["t_start_us"]}
+           "thd": ["thd_pct"], "psrr": ["psrr_db"], "startup": ["t_start_us"],
+           "bias": ["vr1_mv", "vb_v", "vcg_v"]}
 
 
 @pytest.mark.parametrize("bench", DEAD)
@@ -255,3 +257,14 @@ def test_broken_standin_fails(tmp_path, bench):
     run = run_bench(tmp_path, bench, "allpass", **params)
     assert run.failed
     assert not [name for name in FIGURES[bench] if name in run.figures]
+
+
+# bias
+
+
+@pytest.mark.parametrize("nr_share, bias_share, vcg_share", [(0.0245, 0.385, 0.775), (0.0318, 0.41, 0.78)])
+def test_bias_voltages(tmp_path, nr_share, bias_share, vcg_share):
+    run = run_bench(tmp_path, "bias", "bias_divider", nr_share=nr_share, bias_share=bias_share, vcg_share=vcg_share)
+    assert run.figure("vr1_mv") == pytest.approx(3.3e3 * nr_share, rel=1e-6)
+    assert run.figure("vb_v") == pytest.approx(3.3 * bias_share, rel=1e-6)
+    assert run.figure("vcg_v") == pytest.approx(3.3 * vcg_share, rel=1e-6)
