@@ -28,7 +28,7 @@ set m3_nf 2
 set m6_w 4.0
 set m6_l 4.0
 set m6_nf 1
-set m7_w 4.06
+set m7_w 4.1
 set m7_l 4.0
 set m7_nf 1
 
