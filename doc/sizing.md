@@ -2,7 +2,7 @@
 
 The sizes in `sizes/apf.tcl` are hand-written from the equations on this page, and they stay hand-written until the whichwidth stages render the same file. Every size there is a width per finger, a finger count and a length. A device that is a multiple of another is drawn as repeated instances of the unit.
 
-The operating points on this page were read from ngspice at tt and 27 °C on the netlist of `sizes/apf.tcl` as committed with this page, in a probe deck that is not part of the repository. The figures that the specification judges are the ones in `runs/signoff-schematic.md`, which names the sign-off run that made them.
+The operating points on this page were read from ngspice at tt and 27 °C on the netlist of `sizes/apf.tcl` as committed with this page, in a probe deck that is not part of the repository. The figures that the specification judges are the ones in `runs/signoff.md`, which names the sign-off run that made them.
 
 ## Bias current
 
@@ -30,11 +30,11 @@ The filter draws 5·I_B from VDD (M2, M3, M8 and the two instances of M9). With 
 
 ## Pole frequency
 
-C is sixteen cap_mim_m3_1 units of 24.85 µm square. The model adds 0.15 µm to each side, so each unit is 2 fF/µm² × 25² µm² = 1.25 pF and the array is 20.0 pF. The gates of M8 and the two M9 instances add 1.09 pF, so C_total is 21.1 pF before wiring.
+C is sixteen cap_mim_m3_1 units of 24.85 µm square. The model adds 0.15 µm to each side, so each unit is 2 fF/µm² × 25² µm² = 1.25 pF and the array is 20.0 pF. The gates of M8 and the two M9 instances add 1.25 pF, so C_total is 21.25 pF on the schematic. Magic's extraction of the array adds about 1 pF more on d1 (finding S5 in `doc/design_review.rst`), which lowers fp by about 5% after extraction. gm8 is therefore sized for about 530 kHz on the schematic, which puts fp near 500 kHz after extraction, close to the geometric middle of the 400 to 650 kHz window and of the crossings in `runs/crossings.md`.
 
-    gm8 = 2π × 500 kHz × 21.1 pF = 66 µS
+    gm8 = 2π × 541 kHz × 21.25 pF = 72 µS
 
-At 10.3 µA this is gm/ID = 6.4. M8 is three fingers of 12 µm at L = 5.66 µm, which gives 66.6 µS and a pole of 66.6 µS / (2π × 21.1 pF) = 502 kHz. The 90-degree point sits at p·sqrt(2b/a − 1), with a and b from the next section, which moves it to 493 kHz. The ac bench reads 491.0 kHz in the sign-off run.
+At 10.35 µA this is gm/ID = 7.0. M8 is three fingers of 14 µm at L = 5.66 µm, which gives 72.2 µS. The 90-degree point sits at p·sqrt(2b/a − 1), with a and b from the next section, which moves it from 541 kHz to 526 kHz. ngspice reads 529 kHz on the schematic, and the sign-off run reads 500.0 kHz after extraction.
 
 ## Wideband path and ratios
 
@@ -43,11 +43,11 @@ The all-pass condition rests on the wideband gain a, the low-pass gain b and the
     a = gm3 / (gm2 + gds2 + gds0) × gm7 / (gm6 + gds6 + gds3)
     b = gm9 / (2·(gm8 + gds8 + gds1))
 
-where gm9 is the sum of both M9 instances. With equal devices the first mirror gives 1.004 and the second 0.998 at tt and 27 °C. At 125 °C the gds terms grow and both mirrors drop by about 1%. M7 is therefore drawn 1.5% wider than M6 (4.06 µm against 4.0 µm), which puts a at 1.017 at tt and 27 °C. This centres the gain error over temperature instead of letting the hot corners pull the gain down at 5 MHz and up at 100 Hz. b is 0.999. The low-frequency gain is
+where gm9 is the sum of both M9 instances. With equal devices the first mirror gives 1.004 and the second 0.998 at tt and 27 °C. At 125 °C the gds terms grow and both mirrors drop by about 1%, and after extraction the parasitics of the input node and the mirrors take about 0.15 dB more at 5 MHz. M7 is therefore drawn 2.5% wider than M6 (4.1 µm against 4.0 µm), which puts a at 1.027 at tt and 27 °C. This balances the error between the 100 Hz edge, where it is largest at −40 °C, and the 5 MHz edge, where it is largest at 125 °C. b is 1.000. The low-frequency gain is
 
-    ½·(2b − a) = ½ × (1.998 − 1.017) = 0.491, or −6.19 dB
+    ½·(2b − a) = ½ × (2.000 − 1.027) = 0.486, or −6.27 dB
 
-and ngspice gives −6.16 dB at 100 Hz. The high-frequency gain before the parasitic poles is ½·a = 0.508 (−5.88 dB), and ngspice gives −6.10 dB at 5 MHz.
+and the high-frequency gain before the parasitic poles is ½·a = 0.514 (−5.79 dB). After extraction the sign-off run reads a gain error between 0.205 and 0.266 dB over the 15 corners.
 
 The wideband poles are set by the gate capacitance of each mirror and the wiring on its node (36 fF on d0 and 20 fF on d3 in the extracted core). At d0 this is 52.0 µS over 154 fF (53 MHz), and at d3 42.8 µS over 89 fF (77 MHz), both above the 45 MHz that the gain budget needs at ss and −40 °C.
 
@@ -60,21 +60,25 @@ The input node IN sees the gates of M0 and M1 through their gate-source capacita
 | M0, M1 | 16 × 6.5 | 10.33 | 70.4 | 6.8 | 1.44 | 0.80, 0.87 | 0.26 |
 | M4 (each), M5 | 16 × 14 | 10.34 | 41.7 | 4.0 | 1.27 | 1.12, 1.65 | 0.35 |
 | M2, M3 | 11.3 × 2.83 | 10.33 | 52.0 | 5.0 | 1.38 | 1.38, 2.04 | 0.32 |
-| M6, M7 | 4.0 (4.06) × 4 | 10.49 | 42.8 | 4.1 | 1.26 | 1.26, 1.65 | 0.37 |
-| M8, M9 (each) | 36 × 5.66 | 10.34 | 66.6 | 6.4 | 1.31 | 1.31, 1.65 | 0.27 |
+| M6, M7 | 4.0 (4.1) × 4 | 10.49 | 42.8 | 4.1 | 1.26 | 1.26, 1.65 | 0.37 |
+| M8, M9 (each) | 42 × 5.66 | 10.35 | 72.2 | 7.0 | 1.29 | 1.29, 1.65 | 0.25 |
 | M13 | 56.4 × 3.54 | 0.65 | 12.0 | 18.4 | 0.72 | 0.72 | 0.05 |
 | M14 (each of 8) | 56.4 × 3.54 | 0.08 | 1.4 | 17.7 | 0.64 | 1.82 | 0.04 |
 | M15, M16, M12, M17 | 4 × 16 | 0.64 | 3.1 | 4.8 | 1.40 | 0.74 to 2.58 | 0.33 |
 | M11 | 1 × 14 | 0.65 | 2.6 | 4.0 | 1.27 | 1.27 | 0.35 |
 | M18, M19 | 1.5 × 10 | 0.64 | 4.0 | 6.3 | 1.46, 1.10 | 1.46, 1.10 | 0.27 |
 
-The input pair runs at gm/ID = 6.8 with W·L = 104 µm² each. IN sits at 1.12 V, VCG at 2.56 V, d0 at 1.92 V and d1 at 1.99 V. M0, M4 and M17 keep at least 0.15 V above VDSAT at every locked corner.
+The input pair runs at gm/ID = 6.8 with W·L = 104 µm² each. IN sits at 1.12 V, VCG at 2.56 V, d0 at 1.92 V and d1 at 2.01 V. M0, M4 and M17 keep at least 0.15 V above VDSAT at every locked corner.
 
 ## Noise
 
 The thermal noise of a device reaches OUT roughly as sqrt(4kT·γ·gm·B), with γ near 0.6 for the PMOS and near 1.2 for the NMOS devices of this kit. At tt and 27 °C the largest terms are M6 and M7 (2.2 nA thermal and 1.6 nA flicker each), M0, M1 and M5 (about 2 nA thermal each) and the two M9 instances (1.7 nA each). The current sources and mirrors therefore sit at gm/ID between 4 and 5, as low as the headroom at 3.3 V allows, and M6 and M7 are the first place to look for more noise margin.
 
-VB is low-passed, so the whole bias chain adds only 0.85 nA. R2 is eight res_xhigh_po segments of 0.69 µm by 39.6 µm (8 × 124.9 kΩ = 1.0 MΩ). C2 is four cap_mim_m3_1 units of 12.35 µm square (1.25 pF), and the gates of M4 and M5 add 1.48 pF. The corner is 1 / (2π × 1.0 MΩ × 2.73 pF) = 58 kHz, below fp, and VB settles within 1% about 15 µs after the supply ramp.
+VB is low-passed, so the whole bias chain adds only 0.85 nA. R2 is eight res_xhigh_po segments of 0.69 µm by 39.6 µm (8 × 124.9 kΩ = 1.0 MΩ). C2 is four cap_mim_m3_1 units of 12.35 µm square (1.25 pF), and the gates of M4 and M5 add 1.48 pF. The corner is 1 / (2π × 1.0 MΩ × 2.73 pF) = 58 kHz, below fp, and VB settles within 1% at most 17.6 µs after the supply ramp in the sign-off run.
+
+## Start-up
+
+The core has a stable state with no current, so M20 pulls pg low while the start-up node su is high. M22, a PMOS of 0.5 µm by 20 µm with its gate on VCG, pulls su up while VCG is low, which it is whenever the core is off, so the start-up acts at DC as well as on a supply ramp. Once the core runs, VCG sits at 2.56 V and M22 has only 0.74 V across its gate, below its threshold, and M21 (gate on ng) holds su at VSS. M22 then leaks at most 4.2 nA (ff and 125 °C) and 63 pA at tt and 27 °C.
 
 ## Mismatch
 
@@ -82,18 +86,18 @@ Each threshold offset is σ = A_VT / sqrt(W·L), with 8.2 mV·µm for nfet_g5v0d
 
 | Device | dfp/fp per mV | σ(VT) (mV) | Share of σ(fp)/fp |
 | --- | --- | --- | --- |
-| M16 | 0.45% | 1.50 | 0.68% |
-| M2, M3 | 0.31% | 2.12 | 0.67% each |
-| M11 | 0.28% | 2.19 | 0.61% |
-| M0, M1 | 0.71% | 0.80 | 0.57% each |
-| M6, M7 | 0.28% | 2.05 | 0.57% each |
-| M12 | 0.31% | 1.50 | 0.47% |
-| M8 | 0.41% | 0.84 | 0.34% |
-| M13 | 0.53% | 0.58 | 0.31% |
+| M16 | 0.47% | 1.50 | 0.70% |
+| M2, M3 | 0.32% | 2.12 | 0.67%, 0.68% |
+| M11 | 0.29% | 2.19 | 0.63% |
+| M0, M1 | 0.72% | 0.80 | 0.58%, 0.59% |
+| M6, M7 | 0.28% | 2.05 | 0.58%, 0.57% |
+| M12 | 0.33% | 1.50 | 0.49% |
+| M8 | 0.46% | 0.78 | 0.36% |
+| M13 | 0.55% | 0.58 | 0.32% |
 | the rest | | | under 0.25% each |
 
-The sum is 1.89% against the 3% row. The sign-off run's 40 seeds at tt_m40c give 1.95%. The PMOS copies of the PTAT current and the wideband mirrors carry most of it, while the input pair that the plan expected to dominate is only a quarter.
+The sum is 1.94% against the 3% row. After extraction, 500 seeds at tt_m40c give 2.02% (`runs/mc500.md`) and the 40 seeds of the sign-off run give 1.58%. The PMOS copies of the PTAT current and the wideband mirrors carry most of it, while the input pair that the plan expected to dominate is only a quarter.
 
 ## Distortion
 
-The capacitor node sees a modulation index of i_pk / (2·I_B) = 10 µA / 20.7 µA = 0.48. The second harmonic at fp is about 0.11·κ·m, or 5.3% for a square-law M8 (κ = 1), and the thd bench reads 5.5% at tt and 27 °C in the sign-off run. This is far above the 2% row, so THD stays in `signoff/pending` as a row that is not met.
+The capacitor node sees a modulation index of i_pk / (2·I_B) = 10 µA / 20.7 µA = 0.48. The second harmonic at fp is about 0.11·κ·m, or 5.3% for a square-law M8 (κ = 1), and the thd bench reads 5.9% at tt and 27 °C in the sign-off run. This is far above the 2% row, so THD stays in `signoff/pending` as a row that is not met, with the three attempts of `doc/thd_study.md`.

@@ -14,7 +14,7 @@ Each attempt is a patch to `sizes/apf.tcl` in `doc/thd/`, applied to a copy of t
 | 2 | R1 shortened to 18.2 µm a segment (`attempt2_tail_at_budget.patch`) | 11.3 µA | 59.7 µA | 6.77% | 5.13% | 7.61% (sf_m40c) |
 | 3 | M3 one finger and M7 two fingers, so the wideband path draws I_B/2 in M3, and R1 at 16.6 µm (`attempt3_half_wideband_copy.patch`) | 12.5 µA | 59.0 µA | 6.21% | 4.67% | 6.83% (sf_m40c) |
 
-The sign-off run after extraction gives 7.95% at worst (fs_m40c) for attempt 1.
+The sign-off run after extraction gives 7.96% at worst (fs_m40c) for attempt 1.
 
 Attempts 2 and 3 both reach about 100 µA at 125 °C once the resistor's coefficient is applied (59.7 µA and 59.0 µA times 1.69), so neither is kept. Attempt 3 also doubles the mismatch weight of M3.
 
