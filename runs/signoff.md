@@ -48,3 +48,7 @@ The supply row reads low at 125 °C, because ngspice applies no temperature coef
 ## What was not run here
 
 The crossings, the 500-seed Monte Carlo and the PTAT check are separate runs, reported in `runs/crossings.md`, `runs/mc500.md` and `runs/bias-ptat.md`. The THD attempts are in `doc/thd_study.md`.
+
+## Run time
+
+The whole of `.ci/run` was timed on a clean clone of commit 12413d1, with the lock beside it and the run limited to two cores (`taskset -c 0,1`). It took 151 s: 30 s for the 92 tests, and within the sign-off run 83 s for the spec rows, 25 s for the faults and 20 s for DRC. Its table of rows was the same as the one above.
