@@ -2,6 +2,20 @@
 
 source [file join [file dirname [info script]] cells.tcl]
 
+# Draw a contact row along each side of the guard ring, held back from the ends
+proc ring_contacts {layer sides inset end} {
+    foreach side $sides {
+        lassign $side direction sx1 sy1 sx2 sy2
+        if {$direction eq "h"} {
+            set middle [expr {($sy1 + $sy2) / 2.0}]
+            rect $layer [expr {$sx1 + $inset}] [expr {$middle - 0.085}] [expr {$sx2 - $inset}] [expr {$middle + 0.085}]
+        } else {
+            set middle [expr {($sx1 + $sx2) / 2.0}]
+            rect $layer [expr {$middle - 0.085}] [expr {$sy1 + $::ring_w + $end}] [expr {$middle + 0.085}] [expr {$sy2 - $::ring_w - $end}]
+        }
+    }
+}
+
 # Draw the substrate guard ring of the PTAT core
 # The ring is a closed loop of p+ tap with licon along its whole length, covered by li1 and
 # metal 1 with mcon stitching. The contact strips stop short of the corners, where strips of
@@ -18,29 +32,14 @@ proc guard_ring {x1 y1 x2 y2} {
         lassign $side - sx1 sy1 sx2 sy2
         rect mvpsd $sx1 $sy1 $sx2 $sy2
     }
-    foreach side $sides {
-        lassign $side direction sx1 sy1 sx2 sy2
-        if {$direction eq "h"} {
-            set middle [expr {($sy1 + $sy2) / 2.0}]
-            rect mvpsc [expr {$sx1 + 0.12}] [expr {$middle - 0.085}] [expr {$sx2 - 0.12}] [expr {$middle + 0.085}]
-        } else {
-            set middle [expr {($sx1 + $sx2) / 2.0}]
-            rect mvpsc [expr {$middle - 0.085}] [expr {$sy1 + $w + 0.3}] [expr {$middle + 0.085}] [expr {$sy2 - $w - 0.3}]
-        }
-    }
+    ring_contacts mvpsc $sides 0.12 0.3
     foreach side $sides {
         lassign $side - sx1 sy1 sx2 sy2
         rect li $sx1 $sy1 $sx2 $sy2
     }
+    ring_contacts mcon $sides 0.2 0.38
     foreach side $sides {
-        lassign $side direction sx1 sy1 sx2 sy2
-        if {$direction eq "h"} {
-            set middle [expr {($sy1 + $sy2) / 2.0}]
-            rect mcon [expr {$sx1 + 0.2}] [expr {$middle - 0.085}] [expr {$sx2 - 0.2}] [expr {$middle + 0.085}]
-        } else {
-            set middle [expr {($sx1 + $sx2) / 2.0}]
-            rect mcon [expr {$middle - 0.085}] [expr {$sy1 + $w + 0.38}] [expr {$middle + 0.085}] [expr {$sy2 - $w - 0.38}]
-        }
+        lassign $side - sx1 sy1 sx2 sy2
         rect m1 $sx1 $sy1 $sx2 $sy2
     }
     foreach y [list [expr {$y1 + $w / 2.0}] [expr {$y2 - $w / 2.0}]] {
