@@ -13,6 +13,13 @@ On a fresh machine with the tools below, two commands are enough:
 
 `make signoff` then judges what was built. CI (`.ci/run`) runs all three and prints the open items.
 
+Two runs are kept outside CI because they take longer or use corners that the specification does not lock:
+
+    make crossings   # the dc and ac benches at the crossings of signoff/crossings.toml
+    make mc500       # the ac bench with 500 mismatch seeds at the three typical corners
+
+Their results, and the figures of the sign-off run, are reported in `runs/`.
+
 ## Tools
 
 | Tool | Used for |
@@ -40,6 +47,12 @@ Read only its last line as the verdict:
 | SIGNOFF PARTIAL | `--only` left checks out |
 | SIGNOFF FAIL | a check failed that is not listed; CI fails |
 
+Extraction here has no substrate coupling, so the project checks its bias guard ring with its own script, which signoff runs as one of the faults:
+
+    python3 checks/guard_ring.py build/gds/ptat_bias.gds ptat_bias
+
+It prints "guard ring present" and exits 0, or prints "guard ring missing" with the reason and exits 1. Bad input exits 2.
+
 `signoff/pending` holds every row of the specification that is not met yet and every part of the first release that is not built yet, each with its reason. No release is cut while it holds a row.
 
 ## Layout of the repository
@@ -51,9 +64,10 @@ Read only its last line as the verdict:
 | `xschem/` | schematics, symbols and the netlist script |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` |
 | `benches/` | ngspice testbenches in signoff's deck form |
-| `signoff/` | `apf.toml`, the locked limits and `pending` |
+| `checks/` | `guard_ring.py`, the KLayout check that the bias core has its closed substrate ring |
+| `signoff/` | `apf.toml`, the locked limits, `pending` and the crossings configuration |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs applied to copies) |
-| `doc/` | the hand sizing, the design review table and study notes |
+| `doc/` | the hand sizing, the design review table and the THD study |
 | `runs/` | short reports of the runs that produced figures |
 
 Everything that is built goes into `build/`, which is never committed, and neither are GDS, waveforms or extraction output.
