@@ -54,5 +54,15 @@ crossings: all
 mc500: all
 	signoff sim signoff/apf.toml ac --samples 500 --out $(BUILD)/mc500
 
+# gm/ID tables of both devices, one ngspice run per corner and temperature
+TABLE_CORNERS ?= tt,ss,ff,sf,fs
+TABLE_TEMPS ?= 27
+TABLE_JOBS ?= 2
+
+.PHONY: tables
+tables: $(BUILD)/.deps
+	$(PYTHON) -m whichwidth tables --corners $(TABLE_CORNERS) --temps $(TABLE_TEMPS) --jobs $(TABLE_JOBS) \
+	    --out $(BUILD)/tables --plots $(BUILD)/tables/plots
+
 clean:
 	rm -rf $(BUILD)

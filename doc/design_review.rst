@@ -45,8 +45,8 @@ Findings of the review
    * - R6
      - A dc sweep computes no noise, so the noise-per-microamp choice has no input.
      - medium
-     - The table builder is to run a ``noise`` analysis at each saturated grid point.
-     - Planned: the gm/ID table stage and its pytest against a direct ``noise`` run.
+     - The table builder runs a ``noise`` analysis at every saturated grid point in the same ngspice process, at 100 Hz and 1 MHz, and points within 0.1 V of VDSAT carry no noise because the kit's thermal noise goes negative near triode.
+     - Covered: ``tests/test_lookup.py`` holds the noise density read from the table against a direct ``noise`` run of one device at both frequencies, for both devices, to 5% (they lay 0.3% apart when the test was written).
    * - R7
      - The ten devices give 7 to 8 nA, so the dynamic range is 53 to 54 dB, and 60 dB needs 3.5 nA.
      - low

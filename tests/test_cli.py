@@ -1,7 +1,10 @@
-"""Command line of the stub package"""
+"""Command line of the package"""
 
+import pathlib
 import subprocess
 import sys
+
+import pytest
 
 import whichwidth
 from whichwidth.cli import main
@@ -15,9 +18,21 @@ def test_version_is_printed(capsys):
     assert whichwidth.__version__ in capsys.readouterr().out
 
 
-def test_unbuilt_stage_is_refused(capsys):
-    assert main(["tables"]) == 2
-    assert "not built yet" in capsys.readouterr().err
+def test_unbuilt_stages_are_refused(capsys):
+    for stage in whichwidth.STAGES:
+        if stage in ("tables", "lookup"):
+            continue
+        print(f"whichwidth {stage}")
+        assert main([stage]) == 2
+        assert "not built yet" in capsys.readouterr().err
+
+
+def test_tables_has_its_own_help(capsys):
+    try:
+        main(["tables", "--help"])
+    except SystemExit as stop:
+        assert stop.code == 0
+    assert "--corners" in capsys.readouterr().out
 
 
 def test_unknown_stage_is_refused(capsys):
@@ -28,3 +43,32 @@ def test_unknown_stage_is_refused(capsys):
 def test_module_runs():
     result = subprocess.run([sys.executable, "-m", "whichwidth", "apf"], capture_output=True, text=True)
     assert result.returncode == 2
+
+
+TABLE = pathlib.Path(__file__).resolve().parent / "cases" / "tables" / "nfet_tt_27.npz"
+
+
+def test_lookup_prints_the_point(capsys):
+    assert main(["lookup", str(TABLE), "--gm-id", "8", "--length", "2", "--vds", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(printed)
+    assert float(printed["gm_id"]) == 8.0
+    assert printed["saturated"] == "True"
+    assert float(printed["id_per_um"]) > 0
+
+
+@pytest.mark.parametrize("options", [["--gm-id", "40", "--length", "2", "--vds", "1.2"],
+                                     ["--gm-id", "8", "--length", "9", "--vds", "1.2"],
+                                     ["--gm-id", "8", "--length", "2", "--vds", "3.4"]])
+def test_lookup_outside_the_table_is_refused(capsys, options):
+    assert main(["lookup", str(TABLE)] + options) == 2
+    assert "outside" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("content", [None, b"garbled"])
+def test_lookup_of_a_bad_table_is_refused(tmp_path, capsys, content):
+    path = tmp_path / "nfet_tt_27.npz"
+    if content is not None:
+        path.write_bytes(content)
+    assert main(["lookup", str(path), "--gm-id", "8", "--length", "2", "--vds", "1.2"]) == 2
+    assert "whichwidth lookup:" in capsys.readouterr().err

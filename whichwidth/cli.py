@@ -1,26 +1,250 @@
 """whichwidth command line"""
 
 import argparse
+import math
+import pathlib
+import shlex
 import sys
+import time
 
 from . import STAGES, __version__
 
+BUILT = ("tables", "lookup")
+
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="whichwidth", description="Size SKY130 catalogue blocks.")
     parser.add_argument("--version", action="version", version=f"whichwidth {__version__}")
     parser.add_argument("stage", nargs="?", help="one of: " + ", ".join(STAGES))
+    parser.add_argument("options", nargs=argparse.REMAINDER, help="options of the stage")
     args = parser.parse_args(argv)
 
-    # Refuse every stage until it is built
+    # Refuse every stage that is not built yet
     if args.stage is None:
         parser.print_help()
         return 0
     if args.stage not in STAGES:
         print(f"whichwidth: unknown stage '{args.stage}'", file=sys.stderr)
         return 2
-    print(f"whichwidth: stage '{args.stage}' is not built yet; sizes/apf.tcl is hand-written", file=sys.stderr)
-    return 2
+    if args.stage not in BUILT:
+        print(f"whichwidth: stage '{args.stage}' is not built yet; sizes/apf.tcl is hand-written", file=sys.stderr)
+        return 2
+    if args.stage == "lookup":
+        return lookup_command(args.options)
+    return tables_command(args.options, "whichwidth " + shlex.join(argv))
+
+
+def lookup_command(argv):
+    from . import lookup, tables
+
+    parser = argparse.ArgumentParser(prog="whichwidth lookup",
+                                     description="Read one bias point of a device from a gm/ID table.")
+    parser.add_argument("table", help="a table file written by whichwidth tables")
+    parser.add_argument("--gm-id", type=float, required=True, help="gm/ID in 1/V")
+    parser.add_argument("--length", type=float, required=True, help="L in um")
+    parser.add_argument("--vds", type=float, required=True, help="VDS magnitude in V")
+    parser.add_argument("--vsb", type=float, default=0.0, help="VSB magnitude in V")
+    args = parser.parse_args(argv)
+
+    # Read the point and print every field
+    try:
+        point = lookup.load(args.table).at(args.gm_id, args.length, args.vds, args.vsb)
+    except (tables.TableError, ValueError) as error:
+        print(f"whichwidth lookup: {error}", file=sys.stderr)
+        return 2
+    for name, value in vars(point).items():
+        print(f"{name} = {value}")
+    return 0
+
+
+def tables_command(argv, command):
+    from . import lookup, tables
+
+    parser = argparse.ArgumentParser(prog="whichwidth tables",
+                                     description="Build or reuse the gm/ID tables of the kit's devices.")
+    parser.add_argument("--corners", default=",".join(tables.CORNERS), help="process corners, comma-separated")
+    parser.add_argument("--temps", default="27", help="temperatures in C, comma-separated")
+    parser.add_argument("--devices", default=",".join(tables.DEVICES), help="devices, comma-separated")
+    parser.add_argument("--jobs", type=int, default=1, help="corner runs at a time, one ngspice thread each")
+    parser.add_argument("--out", default="build/tables", help="folder of the tables")
+    parser.add_argument("--plots", metavar="DIR", help="write gm/ID plots of both devices at tt and 27 C here")
+    parser.add_argument("--sweep", choices=sorted(tables.SWEEPS), default="full", help="grid of the sweep")
+    parser.add_argument("--show", metavar="FILE", help="print what a table file holds and build nothing")
+    parser.add_argument("--per-point", type=int, default=0, metavar="N",
+                        help="also time N grid points with one kit load each, and print the ratio")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.show:
+            show(lookup.load(args.show))
+            return 0
+
+        # check the request before anything is run
+        corners = split(args.corners)
+        for corner in corners:
+            if corner not in tables.CORNERS:
+                raise tables.TableError(f"unknown corner '{corner}': the tables cover {', '.join(tables.CORNERS)}")
+        devices = split(args.devices)
+        for device in devices:
+            if device not in tables.DEVICES:
+                raise tables.TableError(f"unknown device '{device}': the tables cover {', '.join(tables.DEVICES)}")
+        try:
+            temperatures = [float(value) for value in split(args.temps)]
+        except ValueError:
+            raise tables.TableError(f"--temps takes numbers in C, not '{args.temps}'") from None
+        if not all(math.isfinite(value) for value in temperatures):
+            raise tables.TableError(f"--temps takes finite numbers in C, not '{args.temps}'")
+        if args.jobs < 1:
+            raise tables.TableError("--jobs must be at least 1")
+        if args.per_point < 0:
+            raise tables.TableError("--per-point must not be negative")
+        sweep = tables.SWEEPS[args.sweep]
+
+        # put the tables of the plots into the same build
+        build_corners, build_temperatures, build_devices = list(corners), list(temperatures), list(devices)
+        if args.plots:
+            if "tt" not in build_corners:
+                build_corners.append("tt")
+            if 27.0 not in build_temperatures:
+                build_temperatures.append(27.0)
+            build_devices = list(tables.DEVICES)
+
+        start = time.monotonic()
+        results = tables.build(build_corners, build_temperatures, build_devices, args.out, sweep, args.jobs,
+                               command=command)
+        summary(results)
+        print(f"tables: finished in {time.monotonic() - start:.1f} s with --jobs {args.jobs}")
+        if args.plots:
+            for device in tables.DEVICES:
+                for path in write_plots(lookup.find(device, "tt", 27.0, args.out), pathlib.Path(args.plots)):
+                    print(f"tables: wrote {path}")
+        if args.per_point:
+            compare(results, corners[0], temperatures[0], devices[0], sweep, args.per_point, args.jobs)
+    except (tables.TableError, lookup.OutOfTable) as error:
+        print(f"whichwidth: tables: {error}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("whichwidth: tables: interrupted, no table was left half-written", file=sys.stderr)
+        return 130
+    return 0
+
+
+def split(text):
+    from .tables import TableError
+
+    values = [value.strip() for value in text.split(",") if value.strip()]
+    if not values:
+        raise TableError(f"empty list '{text}'")
+    return values
+
+
+def summary(results):
+    rows = [("table", "points", "with noise", "time (s)", "status")]
+    for result in results:
+        status = "reused" if result.reused else "built"
+        if result.negative_noise:
+            status += f", {result.negative_noise} saturated points with no valid noise"
+        rows.append((result.path.name, str(result.points), str(result.noise_points), f"{result.seconds:.1f}", status))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    for row in rows:
+        cells = [row[0].ljust(widths[0])] + [cell.rjust(width) for cell, width in zip(row[1:4], widths[1:4])]
+        print("tables: " + "  ".join(cells + [row[4]]))
+    built = sorted({(result.corner, result.temperature): result.seconds
+                    for result in results if not result.reused}.values())
+    if built:
+        print(f"tables: {len(built)} ngspice runs, one per corner and temperature, "
+              f"the longest {built[-1]:.1f} s")
+
+
+def show(table):
+    import numpy
+
+    meta = table.meta
+    print(f"table: {table.path}")
+    print(f"generated by: {meta.get('command', 'unknown')}")
+    print(f"device: {meta.get('model')} ({table.device}), {table.corner}, {table.temperature:g} C")
+    print(f"kit: {meta.get('kit_library')}, hash {meta.get('kit_hash')}")
+    print(f"width: {meta['sweep']['width']:g} um, values per um")
+    print("lengths (um): " + ", ".join(f"{value:g}" for value in table.lengths))
+    print("VDS (V): " + ", ".join(f"{value:g}" for value in table.vds))
+    print("VSB (V): " + ", ".join(f"{value:g}" for value in table.vsb))
+    print(f"VGS (V): {table.vgs[0]:g} to {table.vgs[-1]:g}, {len(table.vgs)} points")
+    noise = int(numpy.isfinite(table.arrays["noise_low"]).sum())
+    print(f"points: {table.arrays['id'].size}, {noise} saturated with noise")
+    middle = len(table.vds) // 2
+    for length in table.lengths:
+        low, high = table.range(length, table.vds[middle], table.vsb[0])
+        print(f"gm/ID at L {length:g} um, VDS {table.vds[middle]:g} V, VSB {table.vsb[0]:g} V: "
+              f"{low:.2f} to {high:.2f} /V")
+
+
+def write_plots(table, folder):
+    """gm/ID against ID/W, and fT against gm/ID, one curve per length."""
+    import matplotlib
+    import numpy
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder.mkdir(parents=True, exist_ok=True)
+    vds = table.vds[len(table.vds) // 2]
+    vsb = table.vsb[0]
+    vds_index = int(list(table.vds).index(vds))
+    title = (f"{table.meta['model']}, {table.corner}, {table.temperature:g} C, "
+             f"VDS {vds:g} V, VSB {vsb:g} V")
+    stem = table.path.stem
+    colors = matplotlib.colormaps["viridis"](numpy.linspace(0, 0.9, len(table.lengths)))
+    paths = []
+
+    figure, axes = pyplot.subplots(figsize=(7, 5))
+    for index, length in enumerate(table.lengths):
+        curve = table.curve((index, vds_index, 0))
+        if curve.vgs is not None:
+            axes.semilogx(numpy.exp(curve.log_current), curve.gm_id, color=colors[index], label=f"L {length:g} um")
+    axes.set_xlabel("ID/W (A/um)")
+    axes.set_ylabel("gm/ID (1/V)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    paths.append(folder / f"{stem}_gmid.png")
+    figure.savefig(paths[-1], dpi=120, bbox_inches="tight")
+    pyplot.close(figure)
+
+    figure, axes = pyplot.subplots(figsize=(7, 5))
+    for index, length in enumerate(table.lengths):
+        curve = table.curve((index, vds_index, 0))
+        if curve.vgs is not None:
+            axes.semilogy(curve.gm_id, curve.gm_id / numpy.exp(curve.log_cgg) / (2 * math.pi), color=colors[index],
+                          label=f"L {length:g} um")
+    axes.set_xlabel("gm/ID (1/V)")
+    axes.set_ylabel("fT (Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    paths.append(folder / f"{stem}_ft.png")
+    figure.savefig(paths[-1], dpi=120, bbox_inches="tight")
+    pyplot.close(figure)
+    return paths
+
+
+def compare(results, corner, temperature, device, sweep, count, jobs):
+    """Time grid points with one kit load each against the batch runs, in ngspice seconds a point."""
+    from . import tables
+
+    runs = {(result.corner, result.temperature): result.seconds for result in results if not result.reused}
+    if not runs:
+        raise tables.TableError("every table was reused, so there is no batch time to compare; "
+                                "use an empty --out")
+    points = sum(sweep.points for result in results if not result.reused)
+    seconds = sum(runs.values())
+    each = tables.per_point_seconds(corner, temperature, device, sweep, count, jobs)
+    batch = seconds / points
+    print(f"tables: one kit load per point: {each:.2f} s of ngspice a point ({count} points of {device}, "
+          f"{corner} {temperature:g} C)")
+    print(f"tables: batch: {seconds:.1f} s of ngspice for {points} points, {batch * 1e3:.3f} ms a point")
+    print(f"tables: ratio {each / batch:.0f}; built one load per point, these tables would take "
+          f"{each * points / 3600 / jobs:.0f} h on {jobs} cores")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,260 @@
+"""Lookup in the gm/ID tables against ngspice"""
+
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from whichwidth import lookup, tables
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TABLES = ROOT / "tests" / "cases" / "tables"
+DEVICES = ("nfet", "pfet")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
+
+# bias of the direct checks, between grid points of the trimmed table
+GM_ID = 12.3
+LENGTH = 2.0
+VDS = 1.2
+WIDTH = 5.0
+
+
+def run_ngspice(folder, deck):
+    """Run a deck beside the kit's start-up file and return what it printed as name = value."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    root = tables.kit_root()
+    folder.mkdir(parents=True, exist_ok=True)
+    tables.write_spiceinit(root, folder)
+    (folder / "direct.sp").write_text(deck.replace("LIBRARY", str(root.joinpath(*tables.LIBRARY))))
+    print(f"ngspice direct.sp in {folder}")
+    done = subprocess.run([ngspice, "-b", "direct.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=120)
+    (folder / "direct.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in done.stdout.splitlines() if tables.ERROR.search(line)]
+    assert done.returncode == 0 and not errors, f"ngspice failed: {errors[:3]} (exit {done.returncode})"
+    values = {}
+    for line in done.stdout.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match[1].lower()] = float(match[2])
+    return values
+
+
+def table(device):
+    return lookup.find(device, "tt", 27, TABLES)
+
+
+@pytest.fixture(scope="module")
+def direct(tmp_path_factory):
+    """One ngspice run of single devices at the bias that the lookup gives."""
+    points = {device: table(device).at(GM_ID, LENGTH, VDS) for device in DEVICES}
+    for device, point in points.items():
+        print(f"{device}: lookup at gm/ID {GM_ID} gives VGS {point.vgs:.4f} V, ID/W {point.id_per_um:.4e} A/um")
+    nfet, pfet = tables.DEVICES["nfet"], tables.DEVICES["pfet"]
+    deck = f"""* direct check of the gm/ID tables
+.lib "LIBRARY" tt
+.temp 27
+vgn gn 0 dc {points['nfet'].vgs:.6f} ac 1
+vdn dn 0 dc {VDS}
+vsn dn dxn 0
+xn dxn gn 0 0 {nfet} w={WIDTH} l={LENGTH}
+hn sn 0 vsn 1
+vgp gp 0 dc {-points['pfet'].vgs:.6f} ac 1
+vdp dp 0 dc {-VDS}
+vsp dp dxp 0
+xp dxp gp 0 0 {pfet} w={WIDTH} l={LENGTH}
+hp sp 0 vsp 1
+* the nfet again with 1 um fingers, the width of M4, M5 and M11
+vdw dw 0 dc {VDS}
+xw dw gn 0 0 {nfet} w=1 l={LENGTH}
+.control
+save all @m.xn.m{nfet}[id] @m.xn.m{nfet}[gm] @m.xn.m{nfet}[gds] @m.xp.m{pfet}[id] @m.xp.m{pfet}[gm]
++ @m.xw.m{nfet}[gm] @m.xw.m{nfet}[gds]
+op
+let nfet_id = abs(@m.xn.m{nfet}[id])
+let nfet_gm = @m.xn.m{nfet}[gm]
+let nfet_gm_gds = @m.xn.m{nfet}[gm]/@m.xn.m{nfet}[gds]
+let pfet_id = abs(@m.xp.m{pfet}[id])
+let pfet_gm = @m.xp.m{pfet}[gm]
+let narrow_gm_gds = @m.xw.m{nfet}[gm]/@m.xw.m{nfet}[gds]
+print nfet_id
+print nfet_gm
+print nfet_gm_gds
+print pfet_id
+print pfet_gm
+print narrow_gm_gds
+noise v(sn) vgn lin 2 100 1meg
+setplot previous
+let nfet_low = onoise_spectrum[0]^2
+let nfet_high = onoise_spectrum[1]^2
+print nfet_low
+print nfet_high
+destroy all
+noise v(sp) vgp lin 2 100 1meg
+setplot previous
+let pfet_low = onoise_spectrum[0]^2
+let pfet_high = onoise_spectrum[1]^2
+print pfet_low
+print pfet_high
+.endc
+.end
+"""
+    values = run_ngspice(tmp_path_factory.mktemp("direct"), deck)
+    return points, values
+
+
+def close(measured, predicted, tolerance):
+    return abs(predicted / measured - 1) <= tolerance
+
+
+# Against ngspice
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_lookup_matches_operating_point(direct, device):
+    points, values = direct
+    point = points[device]
+    current = point.id_per_um * WIDTH
+    gm = point.gm_id * current
+    print(f"{device}: ID {current:.4e} A against {values[device + '_id']:.4e} A, "
+          f"gm {gm:.4e} S against {values[device + '_gm']:.4e} S")
+    assert close(values[device + "_id"], current, 0.02)
+    assert close(values[device + "_gm"], gm, 0.02)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_noise_matches_direct_run(direct, device):
+    points, values = direct
+    point = points[device]
+    microamps = point.id_per_um * WIDTH * 1e6
+    assert point.saturated
+    for name, frequency in (("low", 100.0), ("high", 1e6)):
+        predicted = microamps * point.noise_per_ua(frequency)
+        measured = values[f"{device}_{name}"]
+        print(f"{device}: drain noise at {frequency:g} Hz {predicted:.4e} A^2/Hz against {measured:.4e} A^2/Hz")
+        assert close(measured, predicted, 0.05)
+
+
+@pytest.mark.xfail(strict=True, reason="the kit bins nfet_g5v0d10v5 by finger width, and its gds at 1 um "
+                                       "fingers is about three times what the 5 um table gives per um")
+def test_nfet_gain_holds_at_narrow_fingers(direct):
+    points, values = direct
+    print(f"nfet gm/gds: table {points['nfet'].gm_gds:.0f}, 5 um {values['nfet_gm_gds']:.0f}, "
+          f"1 um fingers {values['narrow_gm_gds']:.0f}")
+    assert close(values["nfet_gm_gds"], points["nfet"].gm_gds, 0.05)
+    assert close(values["narrow_gm_gds"], points["nfet"].gm_gds, 0.10)
+
+
+@pytest.mark.xfail(strict=True, reason="the kit's length bins make gm/gds jump between swept lengths, so "
+                                       "L = 1 um read between 0.75 and 1.5 um is about half the simulated gain")
+def test_nfet_gain_between_swept_lengths(tmp_path):
+    sweep = dataclasses.replace(tables.TRIMMED, name="bins", lengths=(0.75, 1.5))
+    tables.build(["tt"], [27.0], ["nfet"], tmp_path, sweep)
+    point = lookup.find("nfet", "tt", 27, tmp_path).at(10.0, 1.0, VDS)
+    nfet = tables.DEVICES["nfet"]
+    values = run_ngspice(tmp_path / "direct", f"""* nfet between swept lengths
+.lib "LIBRARY" tt
+.temp 27
+vg g 0 dc {point.vgs:.6f}
+vd d 0 dc {VDS}
+xn d g 0 0 {nfet} w={WIDTH} l=1
+.control
+save all @m.xn.m{nfet}[id] @m.xn.m{nfet}[gm] @m.xn.m{nfet}[gds]
+op
+let gm_gds = @m.xn.m{nfet}[gm]/@m.xn.m{nfet}[gds]
+let id = abs(@m.xn.m{nfet}[id])
+print gm_gds
+print id
+.endc
+.end
+""")
+    print(f"nfet L 1 um: gm/gds {point.gm_gds:.0f} against {values['gm_gds']:.0f}, "
+          f"ID/W {point.id_per_um:.4e} against {values['id'] / WIDTH:.4e} A/um")
+    assert close(values["id"] / WIDTH, point.id_per_um, 0.05)
+    assert close(values["gm_gds"], point.gm_gds, 0.10)
+
+
+# Ranges
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_points_just_outside_are_refused(device):
+    data = table(device)
+    low, high = data.range(LENGTH, VDS)
+    print(f"{device}: gm/ID reaches {low:.3f} to {high:.3f} /V at L {LENGTH} um")
+    data.at(high, LENGTH, VDS)
+    data.at(low, LENGTH, VDS)
+    cases = [
+        (dict(gm_id=high * 1.001, length=LENGTH, vds=VDS), f"reaches {low:.3g} to {high:.3g} /V"),
+        (dict(gm_id=low * 0.999, length=LENGTH, vds=VDS), f"reaches {low:.3g} to {high:.3g} /V"),
+        (dict(gm_id=GM_ID, length=0.5 * 0.999, vds=VDS), "covers L 0.5 to 8 um"),
+        (dict(gm_id=GM_ID, length=8 * 1.001, vds=VDS), "covers L 0.5 to 8 um"),
+        (dict(gm_id=GM_ID, length=LENGTH, vds=VDS + 0.01), "covers VDS 1.2 to 1.2 V"),
+        (dict(gm_id=GM_ID, length=LENGTH, vds=VDS - 0.01), "covers VDS 1.2 to 1.2 V"),
+        (dict(gm_id=GM_ID, length=LENGTH, vds=VDS, vsb=0.01), "covers VSB 0 to 0 V"),
+        (dict(gm_id=GM_ID, length=LENGTH, vds=VDS, vsb=-0.01), "covers VSB 0 to 0 V"),
+    ]
+    for request, named in cases:
+        print(f"  {request} is refused")
+        with pytest.raises(lookup.OutOfTable) as caught:
+            data.at(**request)
+        assert named in str(caught.value)
+        assert isinstance(caught.value, ValueError)
+
+
+def swapped(device, folder):
+    """A copy of the committed table with its shortest and middle lengths exchanged."""
+    original = table(device)
+    with np.load(original.path, allow_pickle=False) as data:
+        contents = {name: data[name] for name in data.files}
+    for name in tables.ARRAYS:
+        contents[name] = contents[name][[1, 0, 2]]
+    path = folder / original.path.name
+    np.savez(path, **contents)
+    return lookup.load(path)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("order", ("as built", "swapped"))
+def test_narrower_length_sets_the_range(tmp_path, device, order):
+    data = table(device) if order == "as built" else swapped(device, tmp_path)
+    short = data.range(0.5, VDS)
+    middle = data.range(2.0, VDS)
+    between = data.range(1.0, VDS)
+    print(f"{device} {order}: L 0.5 reaches {short}, L 2 reaches {middle}, L 1 reaches {between}")
+    assert between == (max(short[0], middle[0]), min(short[1], middle[1]))
+    narrow = 0 if short[1] < middle[1] else 1
+    wide = (short, middle)[1 - narrow]
+    with pytest.raises(lookup.OutOfTable):
+        data.at(0.5 * (between[1] + wide[1]), 1.0, VDS)
+    data.at(0.5 * (between[1] + wide[1]), (0.5, 2.0)[1 - narrow], VDS)
+
+
+# What a point holds
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_triode_points_carry_no_noise(device):
+    data = table(device)
+    low, _ = data.range(8.0, VDS)
+    point = data.at(low, 8.0, VDS)
+    print(f"{device}: gm/ID {low:.3f} at L 8 um has VDSAT {point.vdsat:.3f} V at VDS {VDS} V")
+    assert point.vdsat > VDS - 0.1
+    assert not point.saturated
+    assert math.isnan(point.white_per_ua) and math.isnan(point.flicker_per_ua)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_gamma_agrees_with_white_noise(device):
+    point = table(device).at(GM_ID, LENGTH, VDS)
+    kt = lookup.BOLTZMANN * (27 + lookup.KELVIN)
+    print(f"{device}: gamma {point.gamma:.3f}, flicker slope {point.flicker_slope:.3f}, fT {point.ft:.3e} Hz")
+    assert point.white_per_ua == pytest.approx(4 * kt * point.gamma * GM_ID * 1e-6, rel=1e-9)
+    assert 0.1 < point.gamma < 3
+    assert 0.5 < point.flicker_slope < 1.5
+    assert point.noise_per_ua(1e12) == pytest.approx(point.white_per_ua, rel=1e-6)

@@ -1,0 +1,688 @@
+"""gm/ID tables from ngspice sweeps"""
+
+import concurrent.futures
+import dataclasses
+import hashlib
+import json
+import math
+import os
+import pathlib
+import re
+import shutil
+import signal
+import subprocess
+import tempfile
+import threading
+import time
+
+import numpy as np
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+LIBRARY = ("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+SPINIT = ("sky130A", "libs.tech", "combined", "spinit")
+FORMAT = 1
+
+# Sweep quantities and table arrays
+PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "vth", "vdsat")
+ARRAYS = ("id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat",
+          "noise_low", "noise_high", "flicker_low", "flicker_high")
+UNITS = {"id": "A/um", "gm": "S/um", "gds": "S/um", "gmbs": "S/um", "cgg": "F/um", "vth": "V", "vdsat": "V",
+         "noise_low": "A^2/Hz/um", "noise_high": "A^2/Hz/um", "flicker_low": "A^2/Hz/um",
+         "flicker_high": "A^2/Hz/um"}
+ERROR = re.compile(r"^\s*error\b|error:|aborted|unknown subckt|could not find|not found|cannot open"
+                   r"|fatal|timestep too small|singular matrix", re.I)
+
+
+class TableError(Exception):
+    """A table could not be built, read or trusted."""
+
+
+class KitError(TableError):
+    """The kit, a corner of it or ngspice is missing."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Sweep:
+    name: str = "full"
+    lengths: tuple = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 20.0)
+    vgs_stop: float = 3.3
+    vgs_step: float = 0.01
+    vds: tuple = (0.2, 0.4, 0.6, 0.9, 1.2, 1.6, 2.0, 2.5, 3.0, 3.3)
+    vsb: tuple = (0.0, 0.4, 0.8, 1.2)
+    width: float = 5.0
+    low_frequency: float = 100.0
+    high_frequency: float = 1e6
+    margin: float = 0.1
+
+    @property
+    def vgs(self):
+        count = int(round(self.vgs_stop / self.vgs_step)) + 1
+        return np.round(np.arange(count) * self.vgs_step, 9)
+
+    @property
+    def shape(self):
+        return (len(self.lengths), len(self.vds), len(self.vsb), len(self.vgs))
+
+    @property
+    def points(self):
+        return math.prod(self.shape)
+
+    def describe(self):
+        return {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
+
+
+FULL = Sweep()
+TRIMMED = Sweep(name="trimmed", lengths=(0.5, 2.0, 8.0), vgs_step=0.025, vds=(1.2,), vsb=(0.0,))
+SWEEPS = {"full": FULL, "trimmed": TRIMMED}
+
+
+@dataclasses.dataclass
+class Result:
+    device: str
+    corner: str
+    temperature: float
+    path: pathlib.Path
+    points: int
+    noise_points: int
+    seconds: float
+    reused: bool
+    negative_noise: int = 0
+
+
+def temperature_label(temperature):
+    return f"{temperature:g}".replace("-", "m").replace(".", "p")
+
+
+def table_name(device, corner, temperature):
+    return f"{device}_{corner}_{temperature_label(temperature)}.npz"
+
+
+# Kit and ngspice
+
+def kit_root(pdk_root=None):
+    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set, so the sky130A kit cannot be found")
+    root = pathlib.Path(pdk_root)
+    library = root.joinpath(*LIBRARY)
+    if not library.is_file():
+        raise KitError(f"no sky130A kit under PDK_ROOT ({root}): {'/'.join(LIBRARY)} is missing")
+    if not root.joinpath(*SPINIT).is_file():
+        raise KitError(f"the sky130A kit under PDK_ROOT ({root}) has no {'/'.join(SPINIT)}")
+    return root
+
+
+def library_sections(library):
+    sections = set()
+    for line in library.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            sections.add(words[1].lower())
+    return sections
+
+
+def check_corners(root, corners):
+    library = root.joinpath(*LIBRARY)
+    sections = library_sections(library)
+    for corner in corners:
+        if corner not in CORNERS:
+            raise KitError(f"unknown corner '{corner}': the tables cover {', '.join(CORNERS)}")
+        if corner not in sections:
+            raise KitError(f"the kit's {library.name} has no section '{corner}'")
+
+
+def model_files(library, section):
+    """Every file that the kit's library section reads, in the order ngspice reads them."""
+    files = []
+
+    def walk(path, wanted):
+        if not path.is_file():
+            raise KitError(f"the kit's model file {path} is missing")
+        if path in files and wanted is None:
+            return
+        if path not in files:
+            files.append(path)
+        active = wanted is None
+        for line in path.read_text(errors="replace").splitlines():
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if wanted is not None:
+                if keyword == ".lib" and len(words) == 2 and words[1].lower() == wanted:
+                    active = True
+                    continue
+                if keyword == ".endl" and active:
+                    return
+            if not active:
+                continue
+            if keyword in (".include", ".inc") and len(words) >= 2:
+                walk((path.parent / words[1].strip("'\"")).resolve(), None)
+            elif keyword == ".lib" and len(words) >= 3:
+                walk((path.parent / words[1].strip("'\"")).resolve(), words[2].lower())
+        if wanted is not None and not active:
+            raise KitError(f"{path.name} has no section '{wanted}'")
+
+    walk(library.resolve(), section)
+    return files
+
+
+def kit_digest(root, corner):
+    digest = hashlib.sha256()
+    base = root.resolve()
+    for path in model_files(root.joinpath(*LIBRARY), corner):
+        try:
+            name = str(path.relative_to(base))
+        except ValueError:
+            name = path.name
+        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def write_spiceinit(root, folder):
+    """Copy the kit's start-up file and hold ngspice to one thread."""
+    text = root.joinpath(*SPINIT).read_text()
+    # ngspice runs two OpenMP threads unless num_threads says otherwise, whatever OMP_NUM_THREADS holds,
+    # and the second one only spins during noise analyses
+    (folder / ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
+
+
+def ngspice_version():
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise KitError("ngspice is not on PATH")
+    done = subprocess.run([ngspice, "--version"], capture_output=True, text=True, timeout=60)
+    for line in done.stdout.splitlines():
+        match = re.search(r"ngspice-\S+", line)
+        if match:
+            return match.group(0)
+    raise KitError(f"ngspice --version printed no version:\n{done.stdout[-500:]}{done.stderr[-500:]}")
+
+
+def table_hash(kit, device, corner, temperature, sweep, version):
+    content = {
+        "format": FORMAT,
+        "model": DEVICES[device],
+        "corner": corner,
+        "temperature": temperature,
+        "sweep": sweep.describe(),
+        "deck": deck_digest(corner, temperature, device, sweep),
+        "kit": kit,
+        "ngspice": version,
+    }
+    return hashlib.sha256(json.dumps(content, sort_keys=True).encode()).hexdigest()
+
+
+def read_meta(path):
+    """The metadata of a table file, or None where the file is missing or unreadable."""
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            meta = json.loads(str(data["meta"]))
+            if any(name not in data.files for name in ARRAYS):
+                return None
+            return meta
+    except Exception:
+        return None
+
+
+# Deck
+
+def instance(device, index):
+    return f"x{device[0]}{index}"
+
+
+def vector(device, index, parameter):
+    return f"@m.{instance(device, index)}.m{DEVICES[device]}[{parameter}]"
+
+
+def noise_vector(device, index, flicker=False):
+    name = f"onoise.m.{instance(device, index)}.m{DEVICES[device]}"
+    return name + ".1overf" if flicker else name
+
+
+def deck(library, corner, temperature, devices, sweep):
+    """The sweep deck and the names of its dc and noise columns."""
+    vgs = sweep.vgs
+    lines = [
+        f"* whichwidth gm/ID sweep, {corner} {temperature:g} C",
+        f'.lib "{library}" {corner}',
+        f".temp {temperature:g}",
+        "",
+        "* gate, drain and bulk of the nfet, mirrored for the pfet",
+        "vg g 0 dc 0 ac 1",
+        f"vd d 0 dc {sweep.vds[0]:g}",
+        f"vb b 0 dc {0.0 - sweep.vsb[0]:g}",
+        "eg gp 0 g 0 -1",
+        "ed dp 0 d 0 -1",
+        "eb bp 0 b 0 -1",
+        "",
+        "* one device per length, drain currents summed along the h chain at 1 V per A",
+    ]
+    nodes = {"nfet": ("g", "d", "b"), "pfet": ("gp", "dp", "bp")}
+    chain = "0"
+    for device in devices:
+        gate, drain, bulk = nodes[device]
+        for index, length in enumerate(sweep.lengths):
+            name = instance(device, index)
+            lines.append(f"v{name} {drain} d{name} 0")
+            lines.append(f"{name} d{name} {gate} 0 {bulk} {DEVICES[device]} w={sweep.width:g} l={length:g}")
+            lines.append(f"h{name} s{name} {chain} v{name} 1")
+            chain = f"s{name}"
+
+    dc_columns = [vector(device, index, parameter)
+                  for device in devices for index in range(len(sweep.lengths)) for parameter in PARAMETERS]
+    noise_columns = [noise_vector(device, index, flicker)
+                     for device in devices for index in range(len(sweep.lengths)) for flicker in (False, True)]
+    vdsat = [vector(device, index, "vdsat") for device in devices for index in range(len(sweep.lengths))]
+
+    control = [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set appendwrite",
+        "save all " + " ".join(dc_columns),
+    ]
+    steps = len(sweep.vds) * len(sweep.vsb)
+    step = 0
+    for vds_index, vds in enumerate(sweep.vds):
+        for vsb_index, vsb in enumerate(sweep.vsb):
+            step += 1
+            control += [
+                f"echo whichwidth: dc {step} {steps} vds {vds:g} vsb {vsb:g}",
+                f"alter vd dc {vds:g}",
+                f"alter vb dc {0.0 - vsb:g}",
+                f"dc vg 0 {sweep.vgs_stop:g} {sweep.vgs_step:g}",
+                "wrdata dc.txt " + " ".join(dc_columns),
+                "let need = " + " + ".join(f"(abs({name}) lt {vds - sweep.margin:.6g})" for name in vdsat),
+                "set sweep = $curplot",
+                "setplot const",
+                "let need = {$sweep}.need",
+                "destroy all",
+            ]
+            for vgs_index, value in enumerate(vgs):
+                point = (vds_index * len(sweep.vsb) + vsb_index) * len(vgs) + vgs_index
+                control += [
+                    f"if need[{vgs_index}] > 0",
+                    f"alter vg dc {value:.6g}",
+                    f"noise v({chain}) vg lin 2 {sweep.low_frequency:g} {sweep.high_frequency:g} 1",
+                    "setplot previous",
+                    f"let point = unitvec(2)*{point}",
+                    "wrdata noise.txt point " + " ".join(noise_columns),
+                    "destroy all",
+                    f"echo whichwidth: noise {point}",
+                    "end",
+                ]
+    control += ["echo whichwidth: done", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n", dc_columns, noise_columns
+
+
+def deck_digest(corner, temperature, device, sweep):
+    """A digest of the deck that would sweep this device alone, with the kit's path left out."""
+    text, _, _ = deck("LIBRARY", corner, temperature, [device], sweep)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+# Output of the run
+
+def read_dc(path, columns, sweep):
+    """dc results as an array (vds, vsb, vgs, column)."""
+    if not path.is_file():
+        raise TableError("ngspice wrote no dc results")
+    values = np.loadtxt(path, ndmin=2)
+    shape = (len(sweep.vds) * len(sweep.vsb) * len(sweep.vgs), len(columns) + 1)
+    if values.shape != shape:
+        raise TableError(f"the dc results have shape {values.shape}, expected {shape}")
+    values = values.reshape(len(sweep.vds), len(sweep.vsb), len(sweep.vgs), len(columns) + 1)
+    if not np.allclose(values[..., 0], sweep.vgs, atol=1e-6):
+        raise TableError("the dc sweeps ran over other gate voltages than the sweep asks for")
+    return values[..., 1:]
+
+
+def read_noise(path, columns, sweep):
+    """Noise densities by grid point, as {point: (2 frequencies, column)}."""
+    found = {}
+    if not path.is_file():
+        return found
+    values = np.loadtxt(path, ndmin=2)
+    if values.shape[1] != len(columns) + 2 or values.shape[0] % 2:
+        raise TableError(f"the noise results have shape {values.shape}, expected pairs of "
+                         f"{len(columns) + 2} columns")
+    for start in range(0, values.shape[0], 2):
+        pair = values[start:start + 2]
+        if not np.allclose(pair[:, 0], (sweep.low_frequency, sweep.high_frequency), rtol=1e-6):
+            raise TableError("the noise results hold other frequencies than the sweep asks for")
+        found[int(round(pair[0, 1]))] = pair[:, 2:]
+    return found
+
+
+def assemble(dc, noise, devices, sweep):
+    """Per-micron arrays (length, vds, vsb, vgs) for each device."""
+    tables = {}
+    lengths = len(sweep.lengths)
+    negative = {}
+    for device_index, device in enumerate(devices):
+        arrays = {name: np.full(sweep.shape, np.nan) for name in ARRAYS}
+        for length_index in range(lengths):
+            base = (device_index * lengths + length_index) * len(PARAMETERS)
+            column = {parameter: dc[..., base + offset] for offset, parameter in enumerate(PARAMETERS)}
+            arrays["id"][length_index] = np.abs(column["id"]) / sweep.width
+            arrays["gm"][length_index] = np.abs(column["gm"]) / sweep.width
+            arrays["gds"][length_index] = np.abs(column["gds"]) / sweep.width
+            arrays["gmbs"][length_index] = np.abs(column["gmbs"]) / sweep.width
+            # add the overlap capacitances, which BSIM4 leaves out of cgg
+            total = np.abs(column["cgg"]) + np.abs(column["cgso"]) + np.abs(column["cgdo"])
+            arrays["cgg"][length_index] = total / sweep.width
+            arrays["vth"][length_index] = np.abs(column["vth"])
+            arrays["vdsat"][length_index] = np.abs(column["vdsat"])
+
+        # keep noise only in saturation, because the kit's thermal noise goes negative near triode
+        vds = np.asarray(sweep.vds)[None, :, None, None]
+        saturated = vds - arrays["vdsat"] > sweep.margin
+        count = 0
+        for point, pair in noise.items():
+            vds_index, rest = divmod(point, len(sweep.vsb) * len(sweep.vgs))
+            vsb_index, vgs_index = divmod(rest, len(sweep.vgs))
+            for length_index in range(lengths):
+                if not saturated[length_index, vds_index, vsb_index, vgs_index]:
+                    continue
+                column = 2 * (device_index * lengths + length_index)
+                total = pair[:, column] ** 2 / sweep.width
+                flicker = pair[:, column + 1] ** 2 / sweep.width
+                thermal = total[1] - flicker[1]
+                where = (length_index, vds_index, vsb_index, vgs_index)
+                if not np.all(np.isfinite(total)) or not thermal > 0:
+                    count += 1
+                    continue
+                arrays["noise_low"][where], arrays["noise_high"][where] = total
+                arrays["flicker_low"][where], arrays["flicker_high"][where] = flicker
+        tables[device] = arrays
+        negative[device] = count
+    return tables, negative
+
+
+def save_table(path, arrays, sweep, meta):
+    """Write a table under a temporary name and rename it, so no partial table is ever seen."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, partial = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=".partial", dir=path.parent)
+    try:
+        os.fchmod(handle, 0o644)
+        with os.fdopen(handle, "wb") as stream:
+            np.savez_compressed(
+                stream,
+                meta=np.array(json.dumps(meta, sort_keys=True)),
+                length=np.asarray(sweep.lengths, dtype=float),
+                vds=np.asarray(sweep.vds, dtype=float),
+                vsb=np.asarray(sweep.vsb, dtype=float),
+                vgs=sweep.vgs,
+                **{name: arrays[name] for name in ARRAYS},
+            )
+        os.replace(partial, path)
+    except BaseException:
+        pathlib.Path(partial).unlink(missing_ok=True)
+        raise
+
+
+def write_sidecar(path, meta, result):
+    lines = [
+        f"Generated by `{meta['command']}`. Do not edit.",
+        "",
+        f"device       {meta['model']}",
+        f"corner       {meta['corner']}, {meta['temperature']:g} C",
+        f"kit          {meta['kit_library']}",
+        f"kit hash     {meta['kit_hash']}",
+        f"table hash   {meta['hash']}",
+        f"ngspice      {meta['ngspice']}",
+        f"sweep        {meta['sweep']['name']}: L {', '.join(f'{value:g}' for value in meta['sweep']['lengths'])} um, "
+        f"VGS 0 to {meta['sweep']['vgs_stop']:g} V in {meta['sweep']['vgs_step']:g} V, "
+        f"VDS {', '.join(f'{value:g}' for value in meta['sweep']['vds'])} V, "
+        f"VSB {', '.join(f'{value:g}' for value in meta['sweep']['vsb'])} V, W {meta['sweep']['width']:g} um",
+        f"points       {result.points}, {result.noise_points} saturated with noise",
+    ]
+    path.with_suffix(".txt").write_text("\n".join(lines) + "\n")
+
+
+# Build
+
+class Runner:
+    """Runs ngspice jobs and ends every one of them on an interrupt."""
+
+    def __init__(self):
+        self.processes = set()
+        self.lock = threading.Lock()
+        self.stopping = False
+
+    def run(self, command, folder, report, label):
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        with self.lock:
+            if self.stopping:
+                raise TableError("the build was interrupted")
+            process = subprocess.Popen(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True, errors="replace",
+                                       start_new_session=True)
+            self.processes.add(process)
+        log = []
+        noise = 0
+        shown = time.monotonic()
+        try:
+            for line in process.stdout:
+                log.append(line)
+                if line.startswith("whichwidth: noise"):
+                    noise += 1
+                    if time.monotonic() - shown > 15:
+                        shown = time.monotonic()
+                        report(f"tables: {label}: {noise} noise analyses so far")
+                elif line.startswith("whichwidth: dc"):
+                    words = line.split()
+                    report(f"tables: {label}: dc sweep {words[2]} of {words[3]} (VDS {words[5]} V, VSB {words[7]} V)")
+            process.wait()
+        finally:
+            with self.lock:
+                self.processes.discard(process)
+        text = "".join(log)
+        (folder / "ngspice.log").write_text(text)
+        return process.returncode, text
+
+    def stop(self):
+        with self.lock:
+            self.stopping = True
+            for process in self.processes:
+                try:
+                    os.killpg(process.pid, signal.SIGTERM)
+                except ProcessLookupError:
+                    pass
+
+
+def build_corner(root, corner, temperature, devices, sweep, out, runner, report, command):
+    """Run one ngspice process for one corner and temperature and write a table per device."""
+    label = f"{corner} {temperature:g} C"
+    library = root.joinpath(*LIBRARY)
+    kit = kit_digest(root, corner)
+    version = ngspice_version()
+    ngspice = shutil.which("ngspice")
+
+    # write the deck beside the kit's start-up file
+    work = out / ".work" / f"{corner}_{temperature_label(temperature)}"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    write_spiceinit(root, work)
+    text, dc_columns, noise_columns = deck(library, corner, temperature, devices, sweep)
+    (work / "sweep.sp").write_text(text)
+
+    # run the sweep
+    start = time.monotonic()
+    steps = len(sweep.vds) * len(sweep.vsb)
+    report(f"tables: {label}: one ngspice run for {', '.join(devices)}, "
+           f"{len(sweep.lengths)} lengths, {steps} dc sweeps of {len(sweep.vgs)} points")
+    returncode, log = runner.run([ngspice, "-b", "sweep.sp"], work, report, label)
+    seconds = time.monotonic() - start
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if returncode != 0 or errors or "whichwidth: done" not in log:
+        reason = "; ".join(errors[:3]) or f"exit status {returncode}"
+        raise TableError(f"ngspice failed at {label}: {reason} (log in {work / 'ngspice.log'})")
+
+    # read the results
+    dc = read_dc(work / "dc.txt", dc_columns, sweep)
+    noise = read_noise(work / "noise.txt", noise_columns, sweep)
+    tables, negative = assemble(dc, noise, devices, sweep)
+
+    # write one table per device
+    results = []
+    for device in devices:
+        path = out / table_name(device, corner, temperature)
+        meta = {
+            "generated": True,
+            "command": command,
+            "format": FORMAT,
+            "device": device,
+            "model": DEVICES[device],
+            "corner": corner,
+            "temperature": temperature,
+            "kit_library": "$PDK_ROOT/" + "/".join(LIBRARY),
+            "kit_hash": kit,
+            "ngspice": version,
+            "sweep": sweep.describe(),
+            "hash": table_hash(kit, device, corner, temperature, sweep, version),
+            "units": UNITS,
+            "seconds": round(seconds, 1),
+        }
+        arrays = tables[device]
+        result = Result(device, corner, temperature, path, sweep.points,
+                        int(np.isfinite(arrays["noise_low"]).sum()), seconds, False, negative[device])
+        save_table(path, arrays, sweep, meta)
+        write_sidecar(path, meta, result)
+        results.append(result)
+    shutil.rmtree(work, ignore_errors=True)
+    try:
+        work.parent.rmdir()
+    except OSError:
+        pass
+    return results
+
+
+def plan(root, corners, temperatures, devices, sweep, out, report):
+    """Split the tables into those to reuse and the corner runs to make."""
+    version = ngspice_version()
+    reused = []
+    runs = []
+    for corner in corners:
+        kit = kit_digest(root, corner)
+        for temperature in temperatures:
+            stale = []
+            for device in devices:
+                path = out / table_name(device, corner, temperature)
+                meta = read_meta(path) if path.exists() else None
+                if meta is not None and meta.get("hash") == table_hash(kit, device, corner, temperature,
+                                                                        sweep, version):
+                    with np.load(path, allow_pickle=False) as data:
+                        noise_points = int(np.isfinite(data["noise_low"]).sum())
+                    reused.append(Result(device, corner, temperature, path, sweep.points, noise_points, 0.0, True))
+                    continue
+                if path.exists():
+                    why = "unreadable" if meta is None else "made from another kit, model or sweep"
+                    report(f"tables: {path.name} is {why}, so it is rebuilt")
+                stale.append(device)
+            if stale:
+                runs.append((corner, temperature, tuple(stale)))
+    return reused, runs
+
+
+def build(corners=CORNERS, temperatures=(27.0,), devices=tuple(DEVICES), out="build/tables", sweep=FULL,
+          jobs=1, pdk_root=None, report=print, command="whichwidth tables"):
+    """Build or reuse a table per device, corner and temperature, and return what was done."""
+    out = pathlib.Path(out)
+    root = kit_root(pdk_root)
+    check_corners(root, corners)
+    for device in devices:
+        if device not in DEVICES:
+            raise TableError(f"unknown device '{device}': the tables cover {', '.join(DEVICES)}")
+
+    # drop what an earlier, killed build left
+    for partial in out.glob(".*.partial"):
+        partial.unlink(missing_ok=True)
+
+    reused, runs = plan(root, corners, temperatures, devices, sweep, out, report)
+    runner = Runner()
+    results = list(reused)
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(build_corner, root, corner, temperature, stale, sweep, out, runner, report, command)
+                   for corner, temperature, stale in runs]
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                try:
+                    results.extend(future.result())
+                except TableError as error:
+                    failures.append(error)
+                    runner.stop()
+        except BaseException:
+            runner.stop()
+            for future in futures:
+                future.cancel()
+            raise
+    if failures:
+        raise failures[0]
+
+    order = [(device, corner, temperature) for corner in corners for temperature in temperatures for device in devices]
+    results.sort(key=lambda result: order.index((result.device, result.corner, result.temperature)))
+    return results
+
+
+# Benchmark with one model load per point
+
+def per_point_seconds(corner, temperature, device, sweep, count, jobs=1, pdk_root=None, report=print):
+    """Mean ngspice seconds of a grid point run on its own, loading the kit, for `count` points."""
+    root = kit_root(pdk_root)
+    check_corners(root, [corner])
+    library = root.joinpath(*LIBRARY)
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise KitError("ngspice is not on PATH")
+    picks = np.linspace(0, sweep.points - 1, count).round().astype(int)
+    work = pathlib.Path(tempfile.mkdtemp(prefix="whichwidth-points-"))
+    model = DEVICES[device]
+    sign = 1 if device == "nfet" else -1
+
+    def one(index):
+        length_index, vds_index, vsb_index, vgs_index = np.unravel_index(picks[index], sweep.shape)
+        folder = work / f"point{index}"
+        folder.mkdir()
+        write_spiceinit(root, folder)
+        deck = [
+            f"* one grid point of {device}",
+            f'.lib "{library}" {corner}',
+            f".temp {temperature:g}",
+            f"vg g 0 dc {sign * sweep.vgs[vgs_index]:g} ac 1",
+            f"vd d 0 dc {sign * sweep.vds[vds_index]:g}",
+            f"vb b 0 dc {-sign * sweep.vsb[vsb_index]:g}",
+            "vsense d dx 0",
+            f"x1 dx g 0 b {model} w={sweep.width:g} l={sweep.lengths[length_index]:g}",
+            "h1 sense 0 vsense 1",
+            ".control",
+            "save all " + " ".join(f"@m.x1.m{model}[{parameter}]" for parameter in PARAMETERS),
+            "op",
+            f"noise v(sense) vg lin 2 {sweep.low_frequency:g} {sweep.high_frequency:g} 1",
+            "echo whichwidth: done",
+            ".endc",
+            ".end",
+        ]
+        (folder / "point.sp").write_text("\n".join(deck) + "\n")
+        start = time.monotonic()
+        done = subprocess.run([ngspice, "-b", "point.sp"], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=300)
+        if done.returncode != 0 or "whichwidth: done" not in done.stdout:
+            raise TableError(f"ngspice failed on a single grid point (in {folder})")
+        return time.monotonic() - start
+
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            durations = []
+            for finished, seconds in enumerate(pool.map(one, range(count)), 1):
+                durations.append(seconds)
+                report(f"tables: one load per point, {finished} of {count} points, {seconds:.2f} s")
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+    return sum(durations) / count

@@ -13,6 +13,20 @@ On a fresh machine with the tools below, two commands are enough:
 
 `make signoff` then judges what was built. CI (`.ci/run`) runs all three and prints the open items.
 
+## Sizing tool
+
+The first stage of whichwidth builds gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5. One ngspice process per corner and temperature loads the kit once, sweeps VGS at twelve lengths from 0.5 to 20 µm, ten VDS and four VSB values, and runs a noise analysis at every saturated point:
+
+    make tables                                    # tt, ss, ff, sf and fs at 27 C into build/tables
+    whichwidth tables --corners tt --temps 27,125  # any other set, with --jobs, --devices and --plots
+    whichwidth tables --show build/tables/nfet_tt_27.npz
+
+A table is rebuilt only when the kit's model files, the sweep or the builder change. The build of the five corners at 27 °C takes about 6.5 minutes on two cores (`runs/tables-benchmark.md`), and CI runs it. You can read one bias point from a table by gm/ID, L, VDS and VSB:
+
+    whichwidth lookup build/tables/nfet_tt_27.npz --gm-id 8 --length 2 --vds 1.2
+
+It prints VGS, ID per µm, gm/gds, fT, VDSAT, the white and 1/f drain-noise densities per µA and gamma. A point outside the table exits with status 2 and names the range. The later stages (the filter and bias equations, rendering and the paper check) are not built yet, so `sizes/apf.tcl` is still hand-written.
+
 Two runs are kept outside CI because they take longer or use corners that the specification does not lock:
 
     make crossings   # the dc and ac benches at the crossings of signoff/crossings.toml
@@ -32,7 +46,7 @@ Their results, and the figures of the sign-off run, are reported in `runs/`.
 | signoff | the project's sign-off command |
 | Python 3.11 with pip | the whichwidth package and pytest |
 
-`PDK_ROOT` must point at the folder that holds `sky130A`. The Python packages come from PyPI by name: pytest for the tests and klayout for the guard-ring check, both served there.
+`PDK_ROOT` must point at the folder that holds `sky130A`. The Python packages come from PyPI by name: numpy and matplotlib for the tables, pytest for the tests and klayout for the guard-ring check, all served there.
 
 ## Sign-off
 
@@ -59,7 +73,7 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 
 | Folder | Contents |
 | --- | --- |
-| `whichwidth/` | the package (a stub until the sizing stages are built) |
+| `whichwidth/` | the package: the gm/ID tables and their lookup so far |
 | `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts |
 | `xschem/` | schematics, symbols and the netlist script |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` |
