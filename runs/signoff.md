@@ -2,7 +2,7 @@
 
 This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, at commit 5e65931. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`.
 
-The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is listed in `signoff/pending`. The sign-off run took 36 s on eight cores. The time of the whole of `.ci/run` on two cores is given at the end.
+The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is listed in `signoff/pending`. The sign-off run took 36 s on eight cores. The time of the whole of `.ci/run` on two cores, at a later commit with the same design, is given at the end.
 
 ## Checks
 
@@ -51,4 +51,4 @@ The crossings, the 500-seed Monte Carlo and the PTAT check are separate runs, re
 
 ## Run time
 
-The whole of `.ci/run` was timed on a clean clone of commit 12413d1, with the lock beside it and the run limited to two cores (`taskset -c 0,1`). It took 151 s: 30 s for the 92 tests, and within the sign-off run 83 s for the spec rows, 25 s for the faults and 20 s for DRC. Its table of rows was the same as the one above.
+The whole of `.ci/run` was timed on a clean clone of commit 06ccae0, with the lock beside it and the run limited to two cores (`taskset -c 0,1`). It took 545 s: 373 s for the gm/ID tables of the five corners at 27 °C, 46 s for the 126 tests, and within the sign-off run 78 s for the spec rows, 32 s for the faults and 14 s for DRC. Its table of rows was the same as the one above.
