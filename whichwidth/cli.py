@@ -202,14 +202,7 @@ def write_plots(table, folder):
         curve = table.curve((index, vds_index, 0))
         if curve.vgs is not None:
             axes.semilogx(numpy.exp(curve.log_current), curve.gm_id, color=colors[index], label=f"L {length:g} um")
-    axes.set_xlabel("ID/W (A/um)")
-    axes.set_ylabel("gm/ID (1/V)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    paths.append(folder / f"{stem}_gmid.png")
-    figure.savefig(paths[-1], dpi=120, bbox_inches="tight")
-    pyplot.close(figure)
+    paths.append(save_plot(pyplot, figure, axes, "ID/W (A/um)", "gm/ID (1/V)", title, folder / f"{stem}_gmid.png"))
 
     figure, axes = pyplot.subplots(figsize=(7, 5))
     for index, length in enumerate(table.lengths):
@@ -217,14 +210,7 @@ def write_plots(table, folder):
         if curve.vgs is not None:
             axes.semilogy(curve.gm_id, curve.gm_id / numpy.exp(curve.log_cgg) / (2 * math.pi), color=colors[index],
                           label=f"L {length:g} um")
-    axes.set_xlabel("gm/ID (1/V)")
-    axes.set_ylabel("fT (Hz)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    paths.append(folder / f"{stem}_ft.png")
-    figure.savefig(paths[-1], dpi=120, bbox_inches="tight")
-    pyplot.close(figure)
+    paths.append(save_plot(pyplot, figure, axes, "gm/ID (1/V)", "fT (Hz)", title, folder / f"{stem}_ft.png"))
     return paths
 
 
@@ -249,3 +235,14 @@ def compare(results, corner, temperature, device, sweep, count, jobs):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def save_plot(pyplot, figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.savefig(path, dpi=120, bbox_inches="tight")
+    pyplot.close(figure)
+    return path
