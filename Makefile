@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 CELLS := apf_core ptat_bias apf
 
-.PHONY: all netlist layout test signoff crossings mc500 clean
+.PHONY: all netlist layout test signoff crossings mc500 tables clean
 
 all: $(BUILD)/.deps netlist layout
 
@@ -46,7 +46,7 @@ signoff: all
 	signoff run signoff/apf.toml
 
 # Runs outside CI
-CROSSINGS := $(shell sed -n 's/^name = "\(cx_[a-z0-9_]*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
+CROSSINGS = $(shell sed -n 's/^name = "\(cx_[a-z0-9_]*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
 
 crossings: all
 	signoff sim signoff/crossings.toml dc ac --corner $(CROSSINGS) --out $(BUILD)/crossings
@@ -59,7 +59,6 @@ TABLE_CORNERS ?= tt,ss,ff,sf,fs
 TABLE_TEMPS ?= 27
 TABLE_JOBS ?= 2
 
-.PHONY: tables
 tables: $(BUILD)/.deps
 	$(PYTHON) -m whichwidth tables --corners $(TABLE_CORNERS) --temps $(TABLE_TEMPS) --jobs $(TABLE_JOBS) \
 	    --out $(BUILD)/tables --plots $(BUILD)/tables/plots
