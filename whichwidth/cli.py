@@ -9,9 +9,6 @@ import time
 
 from . import STAGES, __version__
 
-BUILT = ("tables", "lookup")
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="whichwidth", description="Size SKY130 catalogue blocks.")
@@ -27,12 +24,12 @@ def main(argv=None):
     if args.stage not in STAGES:
         print(f"whichwidth: unknown stage '{args.stage}'", file=sys.stderr)
         return 2
-    if args.stage not in BUILT:
-        print(f"whichwidth: stage '{args.stage}' is not built yet; sizes/apf.tcl is hand-written", file=sys.stderr)
-        return 2
+    if args.stage == "tables":
+        return tables_command(args.options, "whichwidth " + shlex.join(argv))
     if args.stage == "lookup":
         return lookup_command(args.options)
-    return tables_command(args.options, "whichwidth " + shlex.join(argv))
+    print(f"whichwidth: stage '{args.stage}' is not built yet; sizes/apf.tcl is hand-written", file=sys.stderr)
+    return 2
 
 
 def lookup_command(argv):
