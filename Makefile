@@ -49,7 +49,7 @@ signoff: all
 CROSSINGS = $(shell sed -n 's/^name = "\(cx_[a-z0-9_]*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
 
 crossings: all
-	signoff sim signoff/crossings.toml dc ac --corner $(CROSSINGS) --out $(BUILD)/crossings
+	signoff sim signoff/crossings.toml dc ac --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 
 mc500: all
 	signoff sim signoff/apf.toml ac --samples 500 --out $(BUILD)/mc500

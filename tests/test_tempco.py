@@ -210,3 +210,18 @@ def test_segment_matches_the_hand_value(tmp_path, temp):
     simulated = resistance(run_command(tmp_path, CASES / "resistance.sp", temp=temp))
     print(f"segment at {temp} C: {simulated:.1f} ohm simulated, {2 * head + body:.1f} ohm by hand")
     assert simulated == pytest.approx(2 * head + body, rel=0.002)
+
+
+def test_every_signoff_bench_applies_the_coefficient():
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "apf.toml").read_text())
+    benches = config.get("bench", [])
+    assert benches, "signoff/apf.toml lists no bench"
+    for bench in benches:
+        print(f"bench {bench['name']}: {bench.get('command', bench.get('deck'))}")
+        assert "deck" not in bench
+        words = bench["command"].split()
+        assert words[:2] == ["python3", "benches/res_tempco.py"] and len(words) == 3
+        assert (ROOT / words[2]).is_file()
+        assert bench["cell"] == "apf"

@@ -52,6 +52,12 @@ Their results, and the figures of the sign-off run, are reported in `runs/`.
 
 `signoff run signoff/apf.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches in `benches/` at every locked corner and the Monte Carlo seeds, holds each figure against the specification table and plants the faults listed in `signoff/apf.toml`. The project writes no check of its own for anything that the command judges.
 
+ngspice 45 ignores the temperature coefficient of the res_xhigh_po body, because the kit writes the body as an expression of its own voltage. Every bench is therefore run through `benches/res_tempco.py`, which signoff calls once for each corner and sample. It reads the corner's sheet resistance and the model card's coefficient from the kit files that signoff's header includes, scales every res_xhigh_po body length of the netlist so that the body has the model card's resistance at the corner's temperature, and runs the bench's deck on that copy. It prints `res_body_scale` beside the bench's own figures (0.780 at 125 °C and 1.172 at −40 °C with nominal resistors) and exits non-zero when ngspice reports an error. You can run a bench by hand in the same way:
+
+    signoff sim signoff/apf.toml dc --corner tt_125c
+
+The checks of this scaling, and the comparison of one corner with a hand-scaled copy, are in `runs/res-tempco.md`.
+
 Read only its last line as the verdict:
 
 | Last line | Meaning |
