@@ -102,7 +102,7 @@ proc draw_ptat_bias {} {
             [list A M11 $m11_nf $m11_w $m11_l vbr vbr VSS]]] \
         [list n VSS [list \
             [list A M20 $m20_nf $m20_w $m20_l su pg VSS] \
-            [list B M21 $m21_nf $m21_w $m21_l ng su VSS]]] \
+            [list B M21 $m21_nf $m21_w $m21_l VB su VSS]]] \
         [list n VSS [list \
             [list A M18 $m18_nf $m18_w $m18_l VCG VCG vs] \
             [list B M19 $m19_nf $m19_w $m19_l vs vs VSS]]]]

@@ -82,17 +82,17 @@ set c2_count 4
 set m17_w 4.0
 set m17_l 16.0
 set m17_nf 1
-set m18_w 1.5
+set m18_w 3.0
 set m18_l 10.0
 set m18_nf 1
-set m19_w 1.5
+set m19_w 3.0
 set m19_l 10.0
 set m19_nf 1
 set c3_w 15.7
 set c3_l 15.7
 set c3_count 4
 
-# Start-up, off once VCG is up
+# Start-up, off once VB is up
 set m20_w 1.0
 set m20_l 1.0
 set m20_nf 1

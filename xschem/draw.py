@@ -85,7 +85,7 @@ BIAS = {
     ],
     "Start-up": [
         ("M20", "nfet", "pg", "su", "VSS", "m20"),
-        ("M21", "nfet", "su", "ng", "VSS", "m21"),
+        ("M21", "nfet", "su", "VB", "VSS", "m21"),
         ("M22", "pfet", "su", "VCG", "VDD", "m22"),
     ],
 }
