@@ -139,7 +139,7 @@ proc draw_ptat_bias {} {
     # Draw the core in its own cell
     lassign [draw_ptat_core [list $r1_w $r1_l $r1_count] $core_bands $x0 $widest $channel_end] \
         ring_x1 ring_y1 ring_x2 ring_y2
-    foreach net {ng pg VDD VSS} { set core_high($net) $spine_high($net) }
+    foreach net {pg VDD VSS} { set core_high($net) $spine_high($net) }
     open_cell ptat_bias
     clear_reach
     getcell ptat_core child 0 0 parent 0 0
@@ -165,9 +165,9 @@ proc draw_ptat_bias {} {
     }
 
     # Join the spines to the core and take the ports down to the foot of the cell
-    foreach net {ng pg VDD VSS} { reach $net $core_high($net) }
+    foreach net {pg VDD VSS} { reach $net $core_high($net) }
     foreach net {VB VCG VDD VSS} { reach $net [expr {$ring_y1 + 0.3}] }
-    draw_spines {ng pg VDD vbr su vs VB VSS VCG}
+    draw_spines {pg VDD vbr su vs VB VSS VCG}
     return [label_ports {VB VCG VDD VSS}]
 }
 
