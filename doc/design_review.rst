@@ -90,7 +90,7 @@ These were found while the block was sized and simulated. They change the plan i
    * - S4
      - The start-up acts only through the capacitance of M22, so at DC the zero-current state remains a solution. At one seed of tt_m40c the plain Newton solve found a false state with nodes below VSS.
      - medium
-     - M22 is now a PMOS switch from VDD to su with its gate on VCG, so it pulls su up whenever the core is off and the zero-current state is no longer a DC solution. It leaks at most 4.2 nA once the core runs. The benches still solve the operating point by gmin stepping (``.option noopiter``), and each op-based bench fails when VB is below 0.3 V.
+     - M22 is now a PMOS from VDD to su with its gate on VCG, so it pulls su up whenever the core is off and the zero-current state is no longer a DC solution. M21, with its gate on VB, overpowers M22 once VB is up, so the start-up no longer depends on the level of VCG, and M22 then draws at most 30 nA (Hand sizing of the apf block, section Start-up). The benches still solve the operating point by gmin stepping (``.option noopiter``), and each op-based bench fails when VB is below 0.3 V.
      - Covered after extraction: ``startup`` at all 15 corners and the 120 mismatch seeds of ``ac``, all with VB up.
    * - S5
      - Magic's extraction of a kit MIM unit counts the top-plate strap over the bottom plate, about 55 fF a unit and 875 fF on d1 for the array, which reads fp about 4% low after extraction.

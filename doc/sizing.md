@@ -2,7 +2,7 @@
 
 The sizes in `sizes/apf.tcl` are hand-written from the equations on this page, and they stay hand-written until the whichwidth stages render the same file. Every size there is a width per finger, a finger count and a length. A device that is a multiple of another is drawn as repeated instances of the unit.
 
-The operating points on this page were read from ngspice at tt and 27 °C on the netlist of `sizes/apf.tcl` as committed with this page, in a probe deck that is not part of the repository. The figures that the specification judges are the ones in `runs/signoff.md`, which names the sign-off run that made them.
+The operating points, headroom margins and start-up currents on this page were read at commit c0b52eb with `signoff sim --schematic` and a probe deck that prints each device's operating point and is not part of the repository. Like every bench, the probe runs through `benches/res_tempco.py`, so R1 and R2 carry the model's coefficient at −40 °C and 125 °C. The figures that the specification judges are the ones in `runs/signoff.md`, which names the sign-off run that made them.
 
 ## Bias current
 
@@ -53,32 +53,50 @@ The wideband poles are set by the gate capacitance of each mirror and the wiring
 
 The input node IN sees the gates of M0 and M1 through their gate-source capacitance, 214 fF each. The VCG stack alone is a node of about 300 kΩ, so without a bypass VCG follows IN above a few megahertz and the input pair loses transconductance. C3 holds VCG to VSS for this reason. It is four cap_mim_m3_1 units of 15.7 µm square, 2.0 pF against the 0.43 pF of the two gates.
 
+## Gate bias of the input pair
+
+M17 copies I_PTAT into the diode stack of M18 and M19, whose top is VCG. IN sits one VGS of M0 below VCG, so VCG divides the supply between M17 and M0 above IN and M4 below it. M18 and M19 are 3 µm by 10 µm each and run at gm/ID of about 9, which puts VCG at 2.33 V and IN at 0.94 V at tt and 27 °C. At this inversion level the stack follows the rise of the PTAT current at 125 °C only weakly, and VCG stays between 2.22 V and 2.47 V over the locked corners.
+
+M17 and M0 have the least room at the fast process, 125 °C and a 3.0 V supply, and M4 has the least at 125 °C. The table gives VDS − VDSAT in volts on the schematic. The extraction adds no wire resistance, so the same DC margins hold after extraction.
+
+| Corner | VDD (V) | VCG (V) | M17 | M0 | M4 |
+| --- | --- | --- | --- | --- | --- |
+| tt, 27 °C | 3.3 | 2.33 | 0.64 | 0.73 | 0.58 |
+| ss, −40 °C | 3.3 | 2.42 | 0.65 | 0.69 | 0.75 |
+| ss, −40 °C | 3.0 | 2.42 | 0.35 | 0.39 | 0.75 |
+| ff, 125 °C | 3.0 | 2.28 | 0.21 | 0.36 | 0.33 |
+| worst of the 15 locked corners | 3.3 | | 0.34 (fs_125c) | 0.50 (ss_125c) | 0.30 (sf_125c) |
+
+Every other device outside the start-up keeps at least 0.45 V over VDSAT at these corners. If you move VCG, keep M17 and M0 at least 0.1 V clear of VDSAT in the 3.0 V fast and hot case, and M4 clear at 125 °C.
+
 ## Operating point at tt and 27 °C
 
 | Device | W × L (µm) | ID (µA) | gm (µS) | gm/ID (1/V) | VGS (V) | VDS (V) | VDSAT (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| M0, M1 | 16 × 6.5 | 10.33 | 70.4 | 6.8 | 1.44 | 0.80, 0.87 | 0.26 |
-| M4 (each), M5 | 16 × 14 | 10.34 | 41.7 | 4.0 | 1.27 | 1.12, 1.65 | 0.35 |
-| M2, M3 | 11.3 × 2.83 | 10.33 | 52.0 | 5.0 | 1.38 | 1.38, 2.04 | 0.32 |
-| M6, M7 | 4.0 (4.1) × 4 | 10.49 | 42.8 | 4.1 | 1.26 | 1.26, 1.65 | 0.37 |
-| M8, M9 (each) | 42 × 5.66 | 10.35 | 72.2 | 7.0 | 1.29 | 1.29, 1.65 | 0.25 |
+| M0, M1 | 16 × 6.5 | 10.36 | 70.2 | 6.8 | 1.39 | 0.98, 1.07 | 0.26 |
+| M4 (each), M5 | 16 × 14 | 10.37 | 41.7 | 4.0 | 1.27 | 0.94, 1.65 | 0.35 |
+| M2, M3 | 11.3 × 2.83 | 10.36 | 52.0 | 5.0 | 1.38 | 1.38, 2.04 | 0.32 |
+| M6, M7 | 4.0 (4.1) × 4 | 10.52 | 42.9 | 4.1 | 1.26 | 1.26, 1.65 | 0.37 |
+| M8, M9 (each) | 42 × 5.66 | 10.37 | 72.3 | 7.0 | 1.29 | 1.29, 1.65 | 0.25 |
 | M13 | 56.4 × 3.54 | 0.65 | 12.0 | 18.4 | 0.72 | 0.72 | 0.05 |
 | M14 (each of 8) | 56.4 × 3.54 | 0.08 | 1.4 | 17.7 | 0.64 | 1.82 | 0.04 |
-| M15, M16, M12, M17 | 4 × 16 | 0.64 | 3.1 | 4.8 | 1.40 | 0.74 to 2.58 | 0.33 |
+| M15, M16, M12, M17 | 4 × 16 | 0.64 | 3.1 | 4.8 | 1.40 | 0.97 to 2.58 | 0.33 |
 | M11 | 1 × 14 | 0.65 | 2.6 | 4.0 | 1.27 | 1.27 | 0.35 |
-| M18, M19 | 1.5 × 10 | 0.64 | 4.0 | 6.3 | 1.46, 1.10 | 1.46, 1.10 | 0.27 |
+| M18, M19 | 3 × 10 | 0.64 | 5.9, 5.5 | 9.2, 8.6 | 1.33, 1.00 | 1.33, 1.00 | 0.19, 0.18 |
 
-The input pair runs at gm/ID = 6.8 with W·L = 104 µm² each. IN sits at 1.12 V, VCG at 2.56 V, d0 at 1.92 V and d1 at 2.01 V. M0, M4 and M17 keep at least 0.15 V above VDSAT at every locked corner.
+The input pair runs at gm/ID = 6.8 with W·L = 104 µm² each. IN sits at 0.94 V, VCG at 2.33 V, d0 at 1.92 V and d1 at 2.01 V.
 
 ## Noise
 
 The thermal noise of a device reaches OUT roughly as sqrt(4kT·γ·gm·B), with γ near 0.6 for the PMOS and near 1.2 for the NMOS devices of this kit. At tt and 27 °C the largest terms are M6 and M7 (2.2 nA thermal and 1.6 nA flicker each), M0, M1 and M5 (about 2 nA thermal each) and the two M9 instances (1.7 nA each). The current sources and mirrors therefore sit at gm/ID between 4 and 5, as low as the headroom at 3.3 V allows, and M6 and M7 are the first place to look for more noise margin.
 
-VB is low-passed, so the whole bias chain adds only 0.85 nA. R2 is eight res_xhigh_po segments of 0.69 µm by 39.6 µm (8 × 124.9 kΩ = 1.0 MΩ). C2 is four cap_mim_m3_1 units of 12.35 µm square (1.25 pF), and the gates of M4 and M5 add 1.48 pF. The corner is 1 / (2π × 1.0 MΩ × 2.73 pF) = 58 kHz, below fp, and VB settles within 1% at most 17.6 µs after the supply ramp in the sign-off run.
+VB is low-passed, so the whole bias chain adds only 0.85 nA. R2 is eight res_xhigh_po segments of 0.69 µm by 39.6 µm (8 × 124.9 kΩ = 1.0 MΩ). C2 is four cap_mim_m3_1 units of 12.35 µm square (1.25 pF), and the gates of M4 and M5 add 1.48 pF. The corner is 1 / (2π × 1.0 MΩ × 2.73 pF) = 58 kHz, below fp, and VB settles within 1% at most 14.1 µs after the supply ramp after extraction (see Start-up).
 
 ## Start-up
 
-The core has a stable state with no current, so M20 pulls pg low while the start-up node su is high. M22, a PMOS of 0.5 µm by 20 µm with its gate on VCG, pulls su up while VCG is low, which it is whenever the core is off, so the start-up acts at DC as well as on a supply ramp. Once the core runs, VCG sits at 2.56 V and M22 has only 0.74 V across its gate, below its threshold, and M21 (gate on ng) holds su at VSS. M22 then leaks at most 4.2 nA (ff and 125 °C) and 63 pA at tt and 27 °C.
+The core has a stable state with no current, so M20 pulls pg low while the start-up node su is high. M22, a PMOS of 0.5 µm by 20 µm from VDD to su with its gate on VCG, pulls su up whenever the core is off, because VCG then sits at VSS. M21, an NMOS of 1 µm by 1 µm from su to VSS with its gate on VB, turns the start-up off. Once VB is up, M21 can sink between 5.8 µA (fs_m40c) and 18.8 µA (sf_125c) with su at 0.5 V, against at most 30 nA from M22, so su stays within 0.5 mV of VSS and M20 is off at every corner. The level of VCG therefore sets only what M22 draws while the core runs (3.6 nA at tt and 27 °C, 30 nA at ff and 125 °C), and you can move VCG without retuning the start-up. With M22 included, the bias draws 2.59 µA at tt and 27 °C.
+
+With the core held at zero current, su sits at VDD and M20 would draw between 140 µA and 255 µA from pg at every corner, so the zero-current state is not a DC solution. On a supply ramp M20 keeps the PMOS copies overdriven until VB reaches the threshold of M21, so vbr stands near 2.5 V and C2 takes most of its charge through R2 before M20 lets go. VB then settles within 1% at most 14.1 µs after the ramp (sf_m40c) in `signoff run signoff/apf.toml` at commit c0b52eb, and 12.9 µs at ss, −40 °C and 3.0 V in `signoff sim signoff/crossings.toml dc ac startup --corner cx_ff_125c_3v0,cx_ss_m40c_3v0` at the same commit, both after extraction.
 
 ## Mismatch
 
