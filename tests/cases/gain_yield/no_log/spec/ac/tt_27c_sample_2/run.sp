@@ -1,0 +1,2 @@
+apf ac response
+.end
