@@ -30,11 +30,11 @@ proc draw_apf_core {} {
         [list M5 $m5_nf $m5_w $m5_l VB OUT VSS]]
     set groups [list \
         [list n VSS [list \
-            [list A M0 $m0_nf $m0_w $m0_l VCG d0 IN] \
-            [list B M1 $m1_nf $m1_w $m1_l VCG d1 IN]]] \
+            [list A M1 $m1_nf $m1_w $m1_l VCG d1 IN] \
+            [list B M0 $m0_nf $m0_w $m0_l VCG d0 IN]]] \
         [list n VSS [list \
-            [list A M6 $m6_nf $m6_w $m6_l d3 d3 VSS] \
-            [list B M7 $m7_nf $m7_w $m7_l d3 OUT VSS]]] \
+            [list A M7 $m7_nf $m7_w $m7_l d3 OUT VSS] \
+            [list B M6 $m6_nf $m6_w $m6_l d3 d3 VSS]]] \
         [list p VDD [list \
             [list A M8 $m8_nf $m8_w $m8_l d1 d1 VDD] \
             [list B M9 [expr {$m9_count * $m9_nf}] $m9_w $m9_l d1 OUT VDD]]] \

@@ -21,15 +21,15 @@ set m5_nf 16
 # Filter core, wideband mirrors
 set m2_w 5.66
 set m2_l 2.83
-set m2_nf 2
+set m2_nf 3
 set m3_w 5.66
 set m3_l 2.83
-set m3_nf 2
-set m6_w 4.0
-set m6_l 4.0
+set m3_nf 3
+set m6_w 6.0
+set m6_l 3.0
 set m6_nf 1
-set m7_w 4.1
-set m7_l 4.0
+set m7_w 6.0
+set m7_l 3.0
 set m7_nf 1
 
 # Filter core, capacitor node
