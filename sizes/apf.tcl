@@ -20,10 +20,10 @@ set m5_nf 16
 
 # Filter core, wideband mirrors
 set m2_w 5.66
-set m2_l 2.83
+set m2_l 2.5
 set m2_nf 3
 set m3_w 5.66
-set m3_l 2.83
+set m3_l 2.5
 set m3_nf 3
 set m6_w 6.0
 set m6_l 3.0
