@@ -40,8 +40,8 @@ Findings of the review
    * - R5
      - M9/M8 counts twice and the split three times in the gain, M3 sees 2.35 V against 1.3 V on M2, and two 40 MHz mirror poles cost 0.6 dB at 5 MHz.
      - medium
-     - The ratios are taken at the real drain voltages, with the gds loading of each diode node. M7 is 2.5% wider than M6 to balance the error between the band edges over temperature, and the mirror poles are 53 MHz (d0) and 77 MHz (d3) at tt and 27 °C. In the core layout the IN wiring is kept away from OUT (23 fF on IN in all, none to OUT).
-     - Covered after extraction: ``gain_err_db`` at all 15 corners, 0.266 dB at worst (ss_125c), and the M3 fault, caught by ``spec:gain_flatness`` at 6.21 dB. Planned: the pytest on the tool's predicted gain at both band edges.
+     - The ratios are taken at the real drain voltages, with the gds loading of each diode node. M2 and M3 (17 × 2.5 µm) and M6 and M7 (6 × 3 µm) are sized so that the 5 MHz loss at 125 °C needs no trim, and M7 equals M6. The mirror poles are 54.9 MHz (d0) and 90.2 MHz (d3) at tt and 27 °C, and 51.9 MHz and 90.3 MHz at ss and −40 °C. In the core layout the IN wiring is kept away from OUT (23 fF on IN in all, none to OUT).
+     - Covered after extraction in the sign-off run at commit a1b9e95: ``gain_err_db`` at all 15 corners, 0.327 dB at worst (ss_125c), and the M3 fault, caught by ``spec:gain_flatness`` at 6.05 dB. Planned: the pytest on the tool's predicted gain at both band edges.
    * - R6
      - A dc sweep computes no noise, so the noise-per-microamp choice has no input.
      - medium

@@ -43,13 +43,22 @@ The all-pass condition rests on the wideband gain a, the low-pass gain b and the
     a = gm3 / (gm2 + gds2 + gds0) × gm7 / (gm6 + gds6 + gds3)
     b = gm9 / (2·(gm8 + gds8 + gds1))
 
-where gm9 is the sum of both M9 instances. With equal devices the first mirror gives 1.004 and the second 0.998 at tt and 27 °C. At 125 °C the gds terms grow and both mirrors drop by about 1%, and after extraction the parasitics of the input node and the mirrors take about 0.15 dB more at 5 MHz. M7 is therefore drawn 2.5% wider than M6 (4.1 µm against 4.0 µm), which puts a at 1.027 at tt and 27 °C. This balances the error between the 100 Hz edge, where it is largest at −40 °C, and the 5 MHz edge, where it is largest at 125 °C. b is 1.000. The low-frequency gain is
+where gm9 is the sum of both M9 instances. M3 sees 2.18 V against 1.29 V on M2, and M7 sees OUT (1.65 V) against 1.11 V on M6, so the output device of each mirror carries a little more current than its diode. With M7 equal to M6 the first mirror gives 1.015 and the second 0.998 at tt and 27 °C, and b is 1.000. The low-frequency gain is
 
-    ½·(2b − a) = ½ × (2.000 − 1.027) = 0.486, or −6.27 dB
+    ½·(2b − a) = ½ × (2.000 − 1.013) = 0.494, or −6.13 dB
 
-and the high-frequency gain before the parasitic poles is ½·a = 0.514 (−5.79 dB). After extraction the sign-off run reads a gain error between 0.205 and 0.266 dB over the 15 corners.
+and the high-frequency gain before the parasitic poles is ½·a = 0.507 (−5.91 dB).
 
-The wideband poles are set by the gate capacitance of each mirror and the wiring on its node (36 fF on d0 and 20 fF on d3 in the extracted core). At d0 this is 52.0 µS over 154 fF (53 MHz), and at d3 42.8 µS over 89 fF (77 MHz), both above the 45 MHz that the gain budget needs at ss and −40 °C.
+Above fp the wideband path lags the low-pass path by the time constants of d0 and d3, and the gain falls by a fraction of about 2·fp·(1/p0 + 1/p3), where p0 and p3 are the pole frequencies of the two nodes. This loss sets the 5 MHz edge, and it is largest at 125 °C, where fp is highest and the gds terms take about 1% more from a. Both mirrors are sized for it:
+
+| Device | W × L (µm) | gm/ID at tt, 27 °C | Effect |
+| --- | --- | --- | --- |
+| M2, M3 | 17.0 × 2.5, three fingers | 6.6 | more gm on d0 for the gate capacitance, and VSG of 1.29 V, which raises d0 to 2.01 V and keeps M0 0.34 V above VDSAT at ss and 125 °C |
+| M6, M7 | 6 × 3 | 5.8 | more gm on d3, and a lower d3 (1.11 V), which widens the drain-voltage difference of both mirrors so that a holds up at 125 °C |
+
+M7 is drawn equal to M6, without a trim. The remaining offset of a (about 1.3%) comes from the drain voltages, and it puts the 100 Hz edge at about −0.12 dB at −40 °C. A trim of about 1% on M7 would balance the nominal corners of the sign-off run near 0.24 dB, but it would move that edge back to about −0.2 dB, where mismatch makes most of the yield loss (see the report Monte Carlo with 500 seeds).
+
+In the core layout M0 sits in the middle of the input-pair row and M6 next to the channel, so that the d0 and d3 tracks start near their spines. The extracted `apf` carries 40 fF of wiring on d0 and 25 fF on d3. A unit current into each node gives a pole of 54.9 MHz on d0 and 90.2 MHz on d3 at tt and 27 °C, and 51.9 MHz and 90.3 MHz at ss and −40 °C, above the 45 MHz that the gain budget needs. The sign-off run at commit a1b9e95 reads a gain error between 0.135 and 0.327 dB over the 15 corners, worst at ss_125c on the 5 MHz edge.
 
 The input node IN sees the gates of M0 and M1 through their gate-source capacitance, 214 fF each. The VCG stack alone is a node of about 300 kΩ, so without a bypass VCG follows IN above a few megahertz and the input pair loses transconductance. C3 holds VCG to VSS for this reason. It is four cap_mim_m3_1 units of 15.7 µm square, 2.0 pF against the 0.43 pF of the two gates.
 
@@ -59,8 +68,8 @@ The input node IN sees the gates of M0 and M1 through their gate-source capacita
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | M0, M1 | 16 × 6.5 | 10.33 | 70.4 | 6.8 | 1.44 | 0.80, 0.87 | 0.26 |
 | M4 (each), M5 | 16 × 14 | 10.34 | 41.7 | 4.0 | 1.27 | 1.12, 1.65 | 0.35 |
-| M2, M3 | 11.3 × 2.83 | 10.33 | 52.0 | 5.0 | 1.38 | 1.38, 2.04 | 0.32 |
-| M6, M7 | 4.0 (4.1) × 4 | 10.49 | 42.8 | 4.1 | 1.26 | 1.26, 1.65 | 0.37 |
+| M2, M3 | 17.0 × 2.5 | 10.39 | 69.0 | 6.6 | 1.29 | 1.29, 2.18 | 0.25 |
+| M6, M7 | 6.0 × 3 | 10.67 | 61.8 | 5.8 | 1.11 | 1.11, 1.65 | 0.26 |
 | M8, M9 (each) | 42 × 5.66 | 10.35 | 72.2 | 7.0 | 1.29 | 1.29, 1.65 | 0.25 |
 | M13 | 56.4 × 3.54 | 0.65 | 12.0 | 18.4 | 0.72 | 0.72 | 0.05 |
 | M14 (each of 8) | 56.4 × 3.54 | 0.08 | 1.4 | 17.7 | 0.64 | 1.82 | 0.04 |
@@ -68,11 +77,11 @@ The input node IN sees the gates of M0 and M1 through their gate-source capacita
 | M11 | 1 × 14 | 0.65 | 2.6 | 4.0 | 1.27 | 1.27 | 0.35 |
 | M18, M19 | 1.5 × 10 | 0.64 | 4.0 | 6.3 | 1.46, 1.10 | 1.46, 1.10 | 0.27 |
 
-The input pair runs at gm/ID = 6.8 with W·L = 104 µm² each. IN sits at 1.12 V, VCG at 2.56 V, d0 at 1.92 V and d1 at 2.01 V. M0, M4 and M17 keep at least 0.15 V above VDSAT at every locked corner.
+The input pair runs at gm/ID = 6.8 with W·L = 104 µm² each. IN sits at 1.12 V, VCG at 2.56 V, d0 at 2.01 V, d1 at 2.01 V and d3 at 1.11 V. M0, M4 and M17 keep at least 0.15 V above VDSAT at every locked corner.
 
 ## Noise
 
-The thermal noise of a device reaches OUT roughly as sqrt(4kT·γ·gm·B), with γ near 0.6 for the PMOS and near 1.2 for the NMOS devices of this kit. At tt and 27 °C the largest terms are M6 and M7 (2.2 nA thermal and 1.6 nA flicker each), M0, M1 and M5 (about 2 nA thermal each) and the two M9 instances (1.7 nA each). The current sources and mirrors therefore sit at gm/ID between 4 and 5, as low as the headroom at 3.3 V allows, and M6 and M7 are the first place to look for more noise margin.
+The thermal noise of a device reaches OUT roughly as sqrt(4kT·γ·gm·B), with γ near 0.6 for the PMOS and near 1.2 for the NMOS devices of this kit. At tt and 27 °C the largest terms are M6 and M7 (2.2 nA thermal and 1.6 nA flicker each), M0, M1 and M5 (about 2 nA thermal each) and the two M9 instances (1.7 nA each). These figures were read with the earlier M6 and M7 (4 µm by 4 µm at gm/ID = 4.1). The current sources sit at gm/ID between 4 and 5, as low as the headroom at 3.3 V allows. M6 and M7 now run at gm/ID = 5.8 for the wideband poles, which raises the worst integrated noise from 8.38 to 9.14 nA rms (ff_125c, `signoff sim` at commit faba138 against the sign-off run at a1b9e95), so they remain the first place to look for more noise margin.
 
 VB is low-passed, so the whole bias chain adds only 0.85 nA. R2 is eight res_xhigh_po segments of 0.69 µm by 39.6 µm (8 × 124.9 kΩ = 1.0 MΩ). C2 is four cap_mim_m3_1 units of 12.35 µm square (1.25 pF), and the gates of M4 and M5 add 1.48 pF. The corner is 1 / (2π × 1.0 MΩ × 2.73 pF) = 58 kHz, below fp, and VB settles within 1% at most 17.6 µs after the supply ramp in the sign-off run.
 
@@ -96,7 +105,7 @@ Each threshold offset is σ = A_VT / sqrt(W·L), with 8.2 mV·µm for nfet_g5v0d
 | M13 | 0.55% | 0.58 | 0.32% |
 | the rest | | | under 0.25% each |
 
-The sum is 1.94% against the 3% row. After extraction, 500 seeds at tt_m40c give 2.02% (`runs/mc500.md`) and the 40 seeds of the sign-off run give 1.58%. The PMOS copies of the PTAT current and the wideband mirrors carry most of it, while the input pair that the plan expected to dominate is only a quarter.
+The sum is 1.94% against the 3% row, with the earlier mirrors (11.3 µm by 2.83 µm and 4 µm by 4 µm). With the present mirrors, 500 seeds after extraction give 2.47% at tt_m40c (see the report Monte Carlo with 500 seeds) and the 40 seeds of the sign-off run at commit a1b9e95 give 2.34%. The PMOS copies of the PTAT current and the wideband mirrors carry most of it, while the input pair that the plan expected to dominate is only a quarter.
 
 ## Distortion
 

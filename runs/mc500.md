@@ -1,13 +1,51 @@
 # Monte Carlo with 500 seeds
 
-`make mc500` (`signoff sim signoff/apf.toml ac --samples 500`) was run outside CI on the extracted netlist of `apf` at commit 5e65931, on four cores in about four minutes. The 40-seed figures are from the sign-off run in `runs/signoff.md`.
+The ac bench was run with 500 mismatch seeds at each typical corner on the extracted netlist of `apf`, outside CI, on two designs:
 
-| Corner | σ(fp)/fp, 500 seeds | σ(fp)/fp, 40 seeds | fp over the 500 seeds (kHz) |
-| --- | --- | --- | --- |
-| tt_m40c | 2.02% | 1.58% | 473.5 to 536.5 |
-| tt_27c | 1.50% | 1.11% | 478.3 to 524.4 |
-| tt_125c | 1.09% | 0.92% | 480.3 to 514.8 |
+| Run | Commit | M2, M3 (W × L, µm) | M6, M7 (W × L, µm) | M7 trim |
+| --- | --- | --- | --- | --- |
+| before | faba138 | 11.3 × 2.83 | 4.0 × 4, M7 4.1 × 4 | +2.5% |
+| after | a1b9e95 | 17.0 × 2.5 | 6.0 × 3 | none |
 
-All three meet the 3% row. The 40 fixed seeds read low against the 500 at every temperature, by about a fifth at tt_m40c, so the CI figure alone leaves less margin than it shows. The Pelgrom sum of `doc/sizing.md` (1.94% at tt and −40 °C) lies between the two.
+Each run was made after `make netlist layout` at its commit, with
 
-The gain-flatness row is judged without mismatch. Across the 500 seeds the gain error reaches 0.75 dB at tt_m40c and 0.58 dB at tt_27c, from the 100 Hz edge, so a share of real parts would miss 0.5 dB. This is not a row of the specification and is noted here only.
+    signoff sim signoff/apf.toml ac --samples 500 --corner tt_m40c,tt_27c,tt_125c --out build/mc500_before
+
+and `--out build/mc500_after` for the second. The tables below were printed from the sample logs by
+
+    python3 benches/gain_yield.py build/mc500_before --samples 500 --corner tt_m40c,tt_27c,tt_125c
+
+which exits with status 2 on a missing folder or sample log, a log with no or two `gain_err_db` or `fp_khz` lines, a value that is not a number, or a corner with fewer samples than asked.
+
+## Results
+
+Before (faba138):
+
+| Corner | σ(fp)/fp | fp (kHz) | gain_err_db (dB) | Above 0.5 dB |
+| --- | --- | --- | --- | --- |
+| tt_m40c | 2.15% | 433.4 to 497.6 | 0.070 to 0.813 | 52 (10.4%) |
+| tt_27c | 1.49% | 479.4 to 525.5 | 0.104 to 0.574 | 5 (1.0%) |
+| tt_125c | 1.02% | 539.9 to 577.2 | 0.179 to 0.495 | 0 (0.0%) |
+
+After (a1b9e95):
+
+| Corner | σ(fp)/fp | fp (kHz) | gain_err_db (dB) | Above 0.5 dB |
+| --- | --- | --- | --- | --- |
+| tt_m40c | 2.47% | 444.2 to 510.2 | 0.045 to 0.794 | 32 (6.4%) |
+| tt_27c | 1.67% | 488.6 to 535.5 | 0.106 to 0.549 | 3 (0.6%) |
+| tt_125c | 1.07% | 543.5 to 577.1 | 0.148 to 0.509 | 1 (0.2%) |
+
+With 500 seeds a share near 6% carries a statistical uncertainty of about ±1.1 points. σ(fp)/fp meets the 3% row at every corner in both runs. The 40 fixed seeds of the sign-off run at a1b9e95 give 2.34% at tt_m40c.
+
+## What limits the yield
+
+Before the change every sample above 0.5 dB failed on the 100 Hz edge at −40 °C, because the M7 trim put that edge at 0.26 dB before any mismatch. Without the trim the nominal errors at tt_m40c are 0.12 dB at 100 Hz and 0.14 dB at 5 MHz, and the 32 failing samples split between the 100 Hz edge (19) and the 5 MHz edge (13).
+
+| Edge at tt_m40c | Before, mean and σ of the error magnitude (dB) | After, mean and σ of the error magnitude (dB) |
+| --- | --- | --- |
+| 100 Hz | 0.274, 0.162 | 0.189, 0.145 |
+| 5 MHz | 0.116, 0.086 | 0.183, 0.126 |
+
+The spread now limits the yield, and most of it comes from the wideband mirrors. In a probe on the schematic of a1b9e95 outside the repository (tt_m40c, 120 seeds, with the mismatch of all but one group of devices switched off through the model's area term), the mirrors alone give σ of 0.17 dB on both edges, the input pair 0.08 dB and M8 with M9 0.09 dB at 100 Hz and almost nothing at 5 MHz, and the bias chain nothing. The same probe gives 0.13 dB for the earlier mirrors. The present mirrors run at a higher gm/ID (6.6 and 5.8 against 5.0 and 4.1 at tt and 27 °C), which is what moves their poles up, and their current mismatch grows with it. The same cause raises σ(fp)/fp at tt_m40c from 2.15% to 2.47%.
+
+A lower mirror mismatch needs longer channels at the same gm/ID, which lowers the d0 and d3 poles again and brings back the 5 MHz loss at 125 °C. The nominal margin at ss_125c (0.327 dB against 0.5 dB) is what you can spend on that.
