@@ -21,7 +21,7 @@ Findings of the review
      - M4 is a copy of M11 of about fifteen times, and above fp the noise of M4 and M5 adds at OUT, so an unfiltered VB gives about 14 nA rms against the 10 nA row.
      - high
      - VB reaches M4 and M5 through R2 (1.0 MΩ of res_xhigh_po) with C2 (1.25 pF) and the gates of M4 and M5 (1.48 pF) to VSS, a corner of 58 kHz. The bias chain then adds 0.85 nA at tt and 27 °C.
-     - Covered after extraction: ``noise`` at all 15 corners, 7.84 nA rms at worst (ff_125c), and ``startup`` at all 15 corners, 17.6 µs at worst. Planned: the tool's noise prediction within 10% of ngspice with the sizing stage.
+     - Covered after extraction: ``noise`` at all 15 corners, 9.16 nA rms at worst (ff_125c), and ``startup`` at all 15 corners, 14.1 µs at worst. Planned: the tool's noise prediction within 10% of ngspice with the sizing stage.
    * - R2
      - With M14's bulk on VSS the textbook slope factor cancels, so I = V_T·ln(n)/R1, and R1 from the bare sheet value misses the heads.
      - high
@@ -30,18 +30,18 @@ Findings of the review
    * - R3
      - The bias scales with the filter from 27 °C to 125 °C, so I_B = 11 µA with 5 µA of bias draws 101.5 µA at 125 °C.
      - high
-     - I_B is 10.3 µA and the bias 2.6 µA at tt and 27 °C, 54.3 µA in all, which is 92 µA at 125 °C with the resistor's model coefficient.
-     - Covered after extraction: ``dc`` at all 15 corners, 71.2 µA at worst (ff_125c), and the R1 fault's two entries, caught at 811.7 kHz and 139.4 µA. The simulated current reads low at 125 °C (finding S2). With the coefficient applied by hand the locked corners reach 92.5 µA at worst (``runs/crossings.md``).
+     - I_B is 10.4 µA and the bias 2.6 µA at tt and 27 °C, 54.9 µA in all, which is about 92 µA at 125 °C with the resistor's model coefficient.
+     - Covered after extraction with the resistor coefficient (T1): ``dc`` at all 15 corners, 90.2 µA at worst (ff_125c), the two entries of R1 cut to half its length, caught at 749.0 kHz and 175.9 µA, and R1 shortened by a fifth, caught at 111.8 µA.
    * - R4
      - The 40 seeds at tt_m40c with M0 and M1 near gm/ID = 12 to 18 and 12 µm² put σ(fp)/fp at 3% or more.
      - high
-     - M0 and M1 are 104 µm² each at gm/ID = 6.8, common-centroid with dummies. The sum of the Pelgrom terms is 1.94% at tt and −40 °C (``doc/sizing.md``). The largest terms turned out to be the PMOS copies of the PTAT current and the wideband mirrors, which were enlarged.
-     - Covered after extraction: ``fp_mismatch`` with 40 seeds, 1.58% at tt_m40c, and ``make mc500`` with 500 seeds, 2.02% at tt_m40c, 1.50% at tt_27c and 1.09% at tt_125c (``runs/mc500.md``). Planned: the tool's own σ(fp) estimate.
+     - M0 and M1 are 104 µm² each at gm/ID = 6.8, common-centroid with dummies. The sum of the Pelgrom terms is 1.94% at tt and −40 °C with the earlier wideband mirrors (Hand sizing of the apf block, section Mismatch). The largest terms turned out to be the PMOS copies of the PTAT current and the wideband mirrors, which were enlarged.
+     - Covered after extraction: ``fp_mismatch`` with 40 seeds, 2.66% at tt_m40c, and ``make mc500`` with 500 seeds, 2.39% at tt_m40c, 1.61% at tt_27c and 1.03% at tt_125c (``runs/mc500.md``). Planned: the tool's own σ(fp) estimate.
    * - R5
      - M9/M8 counts twice and the split three times in the gain, M3 sees 2.35 V against 1.3 V on M2, and two 40 MHz mirror poles cost 0.6 dB at 5 MHz.
      - medium
      - The ratios are taken at the real drain voltages, with the gds loading of each diode node. M2 and M3 (17 × 2.5 µm) and M6 and M7 (6 × 3 µm) are sized so that the 5 MHz loss at 125 °C needs no trim, and M7 equals M6. The mirror poles are 54.9 MHz (d0) and 90.2 MHz (d3) at tt and 27 °C, and 51.9 MHz and 90.3 MHz at ss and −40 °C. In the core layout the IN wiring is kept away from OUT (23 fF on IN in all, none to OUT).
-     - Covered after extraction in the sign-off run at commit a1b9e95: ``gain_err_db`` at all 15 corners, 0.327 dB at worst (ss_125c), and the M3 fault, caught by ``spec:gain_flatness`` at 6.05 dB. Planned: the pytest on the tool's predicted gain at both band edges.
+     - Covered after extraction: ``gain_err_db`` at all 15 corners, 0.399 dB at worst (sf_125c), and the M3 fault, caught by ``spec:gain_flatness`` at 6.11 dB. Planned: the pytest on the tool's predicted gain at both band edges.
    * - R6
      - A dc sweep computes no noise, so the noise-per-microamp choice has no input.
      - medium
@@ -51,17 +51,17 @@ Findings of the review
      - The ten devices give 7 to 8 nA, so the dynamic range is 53 to 54 dB, and 60 dB needs 3.5 nA.
      - low
      - The budget is corrected. The dynamic-range stretch row is expected to stay unmet at this current.
-     - Covered after extraction: ``dr_db`` from 53.1 dB (ff_125c) to 54.7 dB, unmet as expected.
+     - Covered after extraction: ``dr_db`` from 51.7 dB (ff_125c) to 54.5 dB, unmet as expected.
    * - R8
      - A row may stand at a release only with ``out_of_reach`` in the lock, which needs three recorded attempts.
      - medium
-     - THD stays in ``signoff/pending`` with its figures. Three attempts are recorded in ``doc/thd_study.md``, and adding ``out_of_reach`` to the locked row is for its owner.
-     - Covered: THD after extraction is 4.2% to 8.0% (8.0% at fs_m40c). The attempts reach 8.57%, 7.61% and 6.83% at worst on the schematic, and 2% would need about 4.3 times the tail current.
+     - Three attempts are recorded in ``doc/thd_study.md`` and its two patches, and the locked row now names them in ``out_of_reach``. THD stays in ``signoff/pending`` with its best figure.
+     - Covered: THD after extraction is 2.9% to 9.6% (9.6% at fs_m40c). The attempts reach 8.57%, 7.61% and 6.83% at worst on the schematic, and 2% would need about 4.3 times the tail current.
 
 Findings made while sizing
 --------------------------
 
-These were found while the block was sized and simulated. They change the plan in small ways and have not yet had the independent review that the plan had.
+These were found while the block was sized and simulated. They change the plan in small ways. S1 to S6 and the trim of M7 then had a review of their own, with the requirements, the plan and the project's documents and benches, which found T1 to T5 below. The trim has since been removed (T4).
 
 .. list-table::
    :header-rows: 1
@@ -76,29 +76,67 @@ These were found while the block was sized and simulated. They change the plan i
      - The plan's m = 1 for bulks on VSS gives 0.43 µA of PTAT current where the kit's model gives 0.64 µA with the same R1.
      - high
      - m is read from the device's source transconductance at its bias (1.51 at tt and 27 °C). The tool must do the same from its tables.
-     - Covered after extraction by ``dc`` at all 15 corners and by ``runs/bias-ptat.md``. Planned: the bias stage's pytest.
+     - Reviewed. Covered after extraction by ``dc`` at all 15 corners and by ``runs/bias-ptat.md``. Planned: the bias stage's pytest.
    * - S2
      - ngspice 45 applies no temperature coefficient to res_xhigh_po from this kit (63.08 kΩ at −40 °C, 63.06 kΩ at 125 °C), so every current reads about 22% low at 125 °C.
      - high
-     - None in the design, because the budget already follows the model's coefficient. With the coefficient applied by hand, every locked corner still meets its rows, but three crossings miss (low R and C at 125 °C on supply and fp, high R and C at ff and −40 °C on fp by 0.6 kHz).
-     - Covered: ``runs/crossings.md``. The crossing misses are listed in ``signoff/pending`` as ``handover:crossings_tempco``.
+     - None in the design, because the budget already follows the model's coefficient. The benches now apply it (T1).
+     - Reviewed. Covered by T1 and T2.
    * - S3
      - The VCG stack is a node of about 300 kΩ. Without a bypass, VCG follows IN through the gates of M0 and M1 at megahertz frequencies, and the gain at 5 MHz fell by 0.27 dB more at ss and 125 °C.
      - medium
      - C3, 2.0 pF of cap_mim_m3_1 from VCG to VSS.
-     - Covered on the schematic by ``gain_err_db`` at all 15 corners.
+     - Reviewed. Covered on the schematic by ``gain_err_db`` at all 15 corners.
    * - S4
      - The start-up acts only through the capacitance of M22, so at DC the zero-current state remains a solution. At one seed of tt_m40c the plain Newton solve found a false state with nodes below VSS.
      - medium
      - M22 is now a PMOS from VDD to su with its gate on VCG, so it pulls su up whenever the core is off and the zero-current state is no longer a DC solution. M21, with its gate on VB, overpowers M22 once VB is up, so the start-up no longer depends on the level of VCG, and M22 then draws at most 30 nA (Hand sizing of the apf block, section Start-up). The benches still solve the operating point by gmin stepping (``.option noopiter``), and each op-based bench fails when VB is below 0.3 V.
-     - Covered after extraction: ``startup`` at all 15 corners and the 120 mismatch seeds of ``ac``, all with VB up.
+     - Reviewed. Covered after extraction: ``startup`` at all 15 corners and the 120 mismatch seeds of ``ac``, all with VB up.
    * - S5
      - Magic's extraction of a kit MIM unit counts the top-plate strap over the bottom plate, about 55 fF a unit and 875 fF on d1 for the array, which reads fp about 4% low after extraction.
      - low
      - None, because the fp window has room for it. It is noted so that the extracted fp is not mistaken for a layout fault.
-     - Covered after extraction: fp is 500.0 kHz at tt_27c against 529 kHz on the schematic, and gm8 was raised to put it mid-window.
+     - Reviewed. Covered after extraction: fp is 500.0 kHz at tt_27c against 529 kHz on the schematic, and gm8 was raised to put it mid-window.
    * - S6
      - With M4 and M5 interleaved in one group, the IN and OUT drain tracks ran side by side, and extraction put 115 fF from IN to VSS and 58 fF from IN to OUT. The gain error after extraction was 0.45 dB at ss_125c against 0.21 dB on the schematic.
      - medium
      - M4 and M5 are separate groups, M4 beside M0 and M1 with short IN wiring and M5 with its OUT line away from IN. IN now carries 23 fF in all and nothing to OUT. Their ratio only sets the DC balance at OUT, so they need not be interleaved.
-     - Covered after extraction: ``gain_err_db``, 0.36 dB at ss_125c with the new layout, and 0.266 dB once M7 was trimmed.
+     - Reviewed. Covered after extraction: ``gain_err_db``, 0.36 dB at ss_125c with the new layout, and 0.399 dB at worst (sf_125c) in the present design, whose M7 carries no trim (T4).
+
+Findings of the review of the changes
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its state
+   * - T1
+     - The sign-off rows ran with R1 at its 27 °C value, so every current at 125 °C read about 22% low. R1 shortened by a fifth read about 88 µA at 125 °C and passed, where the model card gives about 112 µA.
+     - high
+     - Every bench runs through ``benches/res_tempco.py``, which scales each res_xhigh_po body length to the model card's resistance at the corner's temperature and sheet resistance, both read from the kit files of signoff's header.
+     - Covered: ``tests/test_tempco.py`` (opposite senses at 24.9 °C and 25.1 °C, one segment against the model equations at −40 °C and 125 °C, a netlist without res_xhigh_po, garbled lengths and headers fail), the fault ``r1_fifth_shorter_current``, caught at 111.8 µA where the plain benches read 88.3 µA, and fs_125c within 0.41% of the hand-scaled copy (``runs/res-tempco.md``).
+   * - T2
+     - The crossings with the coefficient were run on the schematic, where fp reads 1.058 times the extracted value, so two high R and C crossings at −40 °C sat under 400 kHz while the list named a 0.6 kHz miss.
+     - medium
+     - ``make crossings`` runs on the extracted netlist with the coefficient, and every miss stands in ``signoff/pending`` with its figure. The fp misses span 1.70 to 1 against the window's 1.625 to 1 and are already centred, and the supply misses would need a lower PTAT current that deepens the cold fp misses and THD, so none is mended.
+     - Covered: ``runs/crossings.md``. Four crossings miss fp (389.9 to 664.5 kHz) and two of them the supply (103.0 and 103.5 µA), all listed and waiting for the constant-gm bias of a later release.
+   * - T3
+     - At ff, 125 °C and 3.0 V with the coefficient, M17 had 0.41 V against a VDSAT of 0.51 V and M0 0.53 V against 0.42 V, and the gain error reached 0.62 dB after extraction. VCG could not be lowered because M22's gate sat on VCG.
+     - medium
+     - M21's gate moved from ng to VB, so VB switches the start-up off and the level of VCG only sets what M22 leaks. M18 and M19 are 3 µm wide, which puts VCG at 2.33 V at tt and 27 °C instead of 2.56 V. The cost is M4's headroom at 125 °C, about 0.04 dB of gain (Hand sizing of the apf block, section Wideband path and ratios).
+     - Covered: cx_ff_125c_3v0 after extraction with the coefficient, 0.407 dB (``runs/crossings.md``), with M17 0.21 V and M0 0.36 V over VDSAT on the schematic, and ``startup`` at all 15 corners, 14.1 µs at worst.
+   * - T4
+     - The 2.5% trim of M7 put tt_m40c near 0.25 dB before mismatch, so about 10% of the 500 seeds lay beyond 0.5 dB.
+     - medium
+     - M2 and M3 are 17.0 µm by 2.5 µm in three fingers and M6 and M7 are 6 µm by 3 µm, which moves the mirror poles to 54.9 MHz and 90.2 MHz at tt and 27 °C and lets M7 equal M6. The mismatch of the faster mirrors now limits the yield.
+     - Covered: ``make mc500`` before and after, 10.4% to 3.8% of the seeds above 0.5 dB at tt_m40c, 1.0% to 0.4% at tt_27c and 0% to 0.6% at tt_125c (``runs/mc500.md``).
+   * - T5
+     - R2 also kept its 27 °C value, so the VB filter corner read 58 kHz at 125 °C instead of 74 kHz, and VB's settling at −40 °C read about 2.2 µs short.
+     - low
+     - The scaling of T1 applies to every res_xhigh_po, R2 included.
+     - Covered: ``noise`` at ff_125c, 9.16 nA rms, and ``startup`` at the −40 °C corners, 11.2 to 14.1 µs, both with the coefficient (``runs/signoff.md``).

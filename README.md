@@ -32,6 +32,10 @@ Two runs are kept outside CI because they take longer or use corners that the sp
     make crossings   # the dc and ac benches at the crossings of signoff/crossings.toml
     make mc500       # the ac bench with 500 mismatch seeds at the three typical corners
 
+After `make mc500` you can count the seeds whose gain error passes 0.5 dB:
+
+    python3 benches/gain_yield.py build/mc500 --samples 500 --corner tt_m40c,tt_27c,tt_125c
+
 Their results, and the figures of the sign-off run, are reported in `runs/`.
 
 ## Tools

@@ -2,7 +2,7 @@
 
 The sizes in `sizes/apf.tcl` are hand-written from the equations on this page, and they stay hand-written until the whichwidth stages render the same file. Every size there is a width per finger, a finger count and a length. A device that is a multiple of another is drawn as repeated instances of the unit.
 
-The operating points, headroom margins and start-up currents on this page were read at commit c0b52eb with `signoff sim --schematic` and a probe deck that prints each device's operating point and is not part of the repository. Like every bench, the probe runs through `benches/res_tempco.py`, so R1 and R2 carry the model's coefficient at −40 °C and 125 °C. The figures that the specification judges are the ones in `runs/signoff.md`, which names the sign-off run that made them.
+The operating-point table below was read at commit 361a050, and the headroom margins and start-up currents at commit c0b52eb, with `signoff sim --schematic` and a probe deck that prints each device's operating point and is not part of the repository. Like every bench, the probe runs through `benches/res_tempco.py`, so R1 and R2 carry the model's coefficient at −40 °C and 125 °C. The figures that the specification judges are the ones in `runs/signoff.md`, which names the sign-off run that made them.
 
 ## Bias current
 
@@ -22,11 +22,11 @@ M12 copies I_PTAT into M11, one finger of 1 µm by 14 µm. M5 is sixteen such fi
 
 The four PMOS branches (M15, M16, M12 and M17, each 4 µm by 16 µm) carry I_PTAT each, which puts the bias at 2.6 µA, under the 3 µA it is allowed.
 
-Note that ngspice 45 applies no temperature coefficient to res_xhigh_po from this kit. One segment reads 63.08 kΩ at −40 °C and 63.06 kΩ at 125 °C, although the model card carries TC1 = −2.47e-3 /K. In simulation the PTAT current therefore rises only 1.30 times from 27 °C to 125 °C. With the model's coefficient it would rise about 1.66 times, which is what the supply budget below allows for.
+Note that ngspice 45 applies no temperature coefficient to res_xhigh_po from this kit. One segment reads 63.08 kΩ at −40 °C and 63.06 kΩ at 125 °C, although the model card carries TC1 = −2.47e-3 /K. Every bench therefore scales the resistor lengths to the model card's resistance at the corner's temperature (see the README, section Sign-off), and with that the PTAT current rises about 1.66 times from 27 °C to 125 °C, which is what the supply budget below allows for.
 
 ## Supply current
 
-The filter draws 5·I_B from VDD (M2, M3, M8 and the two instances of M9). With the bias, the total is 5 × 10.35 + 2.6 = 54.3 µA at tt and 27 °C, against 54.6 µA in ngspice. Scaled by 1.69 for 125 °C, as the budget assumes for the resistor's real coefficient, it is 92 µA, under the 100 µA limit.
+The filter draws 5·I_B from VDD (M2, M3, M8 and the two instances of M9). With the bias, the total is 5 × 10.37 + 2.6 = 54.5 µA at tt and 27 °C, against 54.9 µA in ngspice. Scaled by 1.69 for 125 °C, as the budget assumes for the resistor's real coefficient, it is 92 µA, under the 100 µA limit. The sign-off run of the design at commit 361a050 reads at most 90.2 µA (ff_125c).
 
 ## Pole frequency
 
@@ -58,7 +58,9 @@ Above fp the wideband path lags the low-pass path by the time constants of d0 an
 
 M7 is drawn equal to M6, without a trim. The remaining offset of a (about 1.3%) comes from the drain voltages, and it puts the 100 Hz edge at about −0.12 dB at −40 °C. A trim of about 1% on M7 would balance the nominal corners of the sign-off run near 0.24 dB, but it would move that edge back to about −0.2 dB, where mismatch makes most of the yield loss (see the report Monte Carlo with 500 seeds).
 
-In the core layout M0 sits in the middle of the input-pair row and M6 next to the channel, so that the d0 and d3 tracks start near their spines. The extracted `apf` carries 40 fF of wiring on d0 and 25 fF on d3. A unit current into each node gives a pole of 54.9 MHz on d0 and 90.2 MHz on d3 at tt and 27 °C, and 51.9 MHz and 90.3 MHz at ss and −40 °C, above the 45 MHz that the gain budget needs. The sign-off run at commit a1b9e95 reads a gain error between 0.135 and 0.327 dB over the 15 corners, worst at ss_125c on the 5 MHz edge.
+In the core layout M0 sits in the middle of the input-pair row and M6 next to the channel, so that the d0 and d3 tracks start near their spines. The extracted `apf` carries 40 fF of wiring on d0 and 25 fF on d3. A unit current into each node gives a pole of 54.9 MHz on d0 and 90.2 MHz on d3 at tt and 27 °C, and 51.9 MHz and 90.3 MHz at ss and −40 °C, above the 45 MHz that the gain budget needs. The sign-off run of the design at commit 361a050 reads a gain error between 0.136 and 0.399 dB over the 15 corners, worst at sf_125c on the 5 MHz edge.
+
+The lower VCG of the next section costs part of that margin at 125 °C. M4 then sits only 0.30 V above VDSAT at sf_125c, and its drain conductance takes 0.64% of the input current there, against 0.24% with the earlier VCG, so the gain falls by about 0.04 dB more at both edges (schematic probe of M4's gds and the input pair's gm + gmbs at commit 361a050 and at the mirror change alone).
 
 The input node IN sees the gates of M0 and M1 through their gate-source capacitance, 214 fF each. The VCG stack alone is a node of about 300 kΩ, so without a bypass VCG follows IN above a few megahertz and the input pair loses transconductance. C3 holds VCG to VSS for this reason. It is four cap_mim_m3_1 units of 15.7 µm square, 2.0 pF against the 0.43 pF of the two gates.
 
@@ -82,22 +84,22 @@ Every other device outside the start-up keeps at least 0.45 V over VDSAT at thes
 
 | Device | W × L (µm) | ID (µA) | gm (µS) | gm/ID (1/V) | VGS (V) | VDS (V) | VDSAT (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| M0, M1 | 16 × 6.5 | 10.36 | 70.2 | 6.8 | 1.39 | 0.98, 1.07 | 0.26 |
-| M4 (each), M5 | 16 × 14 | 10.37 | 41.7 | 4.0 | 1.27 | 0.94, 1.65 | 0.35 |
-| M2, M3 | 17.0 × 2.5 | 10.39 | 69.0 | 6.6 | 1.29 | 1.29, 2.18 | 0.25 |
-| M6, M7 | 6.0 × 3 | 10.67 | 61.8 | 5.8 | 1.11 | 1.11, 1.65 | 0.26 |
-| M8, M9 (each) | 42 × 5.66 | 10.37 | 72.3 | 7.0 | 1.29 | 1.29, 1.65 | 0.25 |
+| M0, M1 | 16 × 6.5 | 10.37 | 70.2 | 6.8 | 1.39 | 1.08, 1.07 | 0.26 |
+| M4 (each), M5 | 16 × 14 | 10.37, 10.42 | 41.7, 42.0 | 4.0 | 1.27 | 0.94, 1.65 | 0.35 |
+| M2, M3 | 17.0 × 2.5 | 10.37, 10.64 | 68.9, 70.3 | 6.6 | 1.29 | 1.29, 2.18 | 0.25 |
+| M6, M7 | 6.0 × 3 | 10.65, 10.70 | 61.7, 62.0 | 5.8 | 1.12 | 1.12, 1.65 | 0.26 |
+| M8, M9 (each) | 42 × 5.66 | 10.37, 10.43 | 72.3, 72.6 | 7.0 | 1.29 | 1.29, 1.65 | 0.25 |
 | M13 | 56.4 × 3.54 | 0.65 | 12.0 | 18.4 | 0.72 | 0.72 | 0.05 |
 | M14 (each of 8) | 56.4 × 3.54 | 0.08 | 1.4 | 17.7 | 0.64 | 1.82 | 0.04 |
-| M15, M16, M12, M17 | 4 × 16 | 0.64 | 3.1 | 4.8 | 1.40 | 0.97 to 2.58 | 0.33 |
+| M15, M16, M12, M17 | 4 × 16 | 0.64 to 0.65 | 3.1 | 4.8 | 1.40 | 0.97 to 2.58 | 0.33 |
 | M11 | 1 × 14 | 0.65 | 2.6 | 4.0 | 1.27 | 1.27 | 0.35 |
 | M18, M19 | 3 × 10 | 0.64 | 5.9, 5.5 | 9.2, 8.6 | 1.33, 1.00 | 1.33, 1.00 | 0.19, 0.18 |
 
-The input pair runs at gm/ID = 6.8 with W·L = 104 µm² each. IN sits at 0.94 V, VCG at 2.33 V, d0 at 2.01 V, d1 at 2.01 V and d3 at 1.11 V.
+The input pair runs at gm/ID = 6.8 with W·L = 104 µm² each. IN sits at 0.94 V, VCG at 2.33 V, d0 at 2.01 V, d1 at 2.01 V and d3 at 1.12 V, and the block draws 54.9 µA.
 
 ## Noise
 
-The thermal noise of a device reaches OUT roughly as sqrt(4kT·γ·gm·B), with γ near 0.6 for the PMOS and near 1.2 for the NMOS devices of this kit. At tt and 27 °C the largest terms are M6 and M7 (2.2 nA thermal and 1.6 nA flicker each), M0, M1 and M5 (about 2 nA thermal each) and the two M9 instances (1.7 nA each). These figures were read with the earlier M6 and M7 (4 µm by 4 µm at gm/ID = 4.1). The current sources sit at gm/ID between 4 and 5, as low as the headroom at 3.3 V allows. M6 and M7 now run at gm/ID = 5.8 for the wideband poles, which raises the worst integrated noise from 8.38 to 9.14 nA rms (ff_125c, `signoff sim` at commit faba138 against the sign-off run at a1b9e95), so they remain the first place to look for more noise margin.
+The thermal noise of a device reaches OUT roughly as sqrt(4kT·γ·gm·B), with γ near 0.6 for the PMOS and near 1.2 for the NMOS devices of this kit. At tt and 27 °C the largest terms are M6 and M7 (2.2 nA thermal and 1.6 nA flicker each), M0, M1 and M5 (about 2 nA thermal each) and the two M9 instances (1.7 nA each). These figures were read with the earlier M6 and M7 (4 µm by 4 µm at gm/ID = 4.1). The current sources sit at gm/ID between 4 and 5, as low as the headroom at 3.3 V allows. M6 and M7 now run at gm/ID = 5.8 for the wideband poles, which raises the worst integrated noise from 8.38 to 9.16 nA rms (ff_125c, the sign-off runs at commits faba138 and 361a050), so they remain the first place to look for more noise margin.
 
 VB is low-passed, so the whole bias chain adds only 0.85 nA. R2 is eight res_xhigh_po segments of 0.69 µm by 39.6 µm (8 × 124.9 kΩ = 1.0 MΩ). C2 is four cap_mim_m3_1 units of 12.35 µm square (1.25 pF), and the gates of M4 and M5 add 1.48 pF. The corner is 1 / (2π × 1.0 MΩ × 2.73 pF) = 58 kHz, below fp, and VB settles within 1% at most 14.1 µs after the supply ramp after extraction (see Start-up).
 
@@ -123,7 +125,7 @@ Each threshold offset is σ = A_VT / sqrt(W·L), with 8.2 mV·µm for nfet_g5v0d
 | M13 | 0.55% | 0.58 | 0.32% |
 | the rest | | | under 0.25% each |
 
-The sum is 1.94% against the 3% row, with the earlier mirrors (11.3 µm by 2.83 µm and 4 µm by 4 µm). With the present mirrors, 500 seeds after extraction give 2.47% at tt_m40c (see the report Monte Carlo with 500 seeds) and the 40 seeds of the sign-off run at commit a1b9e95 give 2.34%. The PMOS copies of the PTAT current and the wideband mirrors carry most of it, while the input pair that the plan expected to dominate is only a quarter.
+The sum is 1.94% against the 3% row, with the earlier mirrors (11.3 µm by 2.83 µm and 4 µm by 4 µm). With the present mirrors, 500 seeds after extraction give 2.39% at tt_m40c on the design at commit 361a050 (see the report Monte Carlo with 500 seeds), and the 40 seeds of its sign-off run give 2.66%. The PMOS copies of the PTAT current and the wideband mirrors carry most of it, while the input pair that the plan expected to dominate is only a quarter.
 
 ## Distortion
 

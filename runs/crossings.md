@@ -1,47 +1,34 @@
 # Crossings of the apf block
 
-The shortest benches of the block (`dc` and `ac`) were run once at the crossings that the specification's ranges allow, outside CI, with `make crossings` (`signoff sim signoff/crossings.toml dc ac --samples 0`) on the extracted netlist of `apf` at commit 5e65931. The corners are defined in `signoff/crossings.toml`: slow and cold and fast and hot at a 3.0 V supply, the passives against the transistors (ss with low R and C, ff with high R and C) and both aligned pairs, each of these four at −40 °C, 27 °C and 125 °C.
+The shortest benches of the block (`dc` and `ac`) were run once at the crossings that the specification's ranges allow, outside CI, with `make crossings` (`signoff sim signoff/crossings.toml dc ac --corner ... --samples 0`). The corners are defined in `signoff/crossings.toml`: slow and cold and fast and hot at a 3.0 V supply, the passives against the transistors (ss with low R and C, ff with high R and C) and both aligned pairs, each of these four at −40 °C, 27 °C and 125 °C.
 
-## As simulated
+Every run is on the extracted netlist of `apf`, and every bench applies the res_xhigh_po body coefficient of the model card at the corner's temperature and sheet resistance (`res_body_scale`, 0.765 to 1.182 here). The design is the one at commit 361a050. The column "Before" is the same run on the design at commit faba138, before the start-up was switched from VB, VCG lowered and the wideband mirrors resized.
 
-| Corner | fp (kHz) | Gain error (dB) | Supply (µA) |
-| --- | --- | --- | --- |
-| cx_ss_m40c_3v0 | 503.9 | 0.246 | 42.4 |
-| cx_ff_125c_3v0 | 506.9 | 0.347 | 70.6 |
-| cx_ss_lowrc_m40c | 603.9 | 0.224 | 50.2 |
-| cx_ss_lowrc_27c | 597.7 | 0.209 | 63.6 |
-| cx_ss_lowrc_125c | 596.5 | 0.381 | 82.9 |
-| cx_ff_highrc_m40c | 426.1 | 0.266 | 37.8 |
-| cx_ff_highrc_27c | 424.5 | 0.245 | 47.9 |
-| cx_ff_highrc_125c | 422.6 | 0.207 | 62.2 |
-| cx_ss_highrc_m40c | 419.0 | 0.258 | 37.6 |
-| cx_ss_highrc_27c | 417.7 | 0.228 | 47.6 |
-| cx_ss_highrc_125c | 416.7 | 0.199 | 61.9 |
-| cx_ff_lowrc_m40c | 614.3 | 0.243 | 50.6 |
-| cx_ff_lowrc_27c | 606.4 | 0.208 | 64.0 |
-| cx_ff_lowrc_125c | 600.6 | 0.287 | 83.3 |
+## Results
 
-Every crossing meets the fp, gain-flatness and supply rows as simulated. The closest are fp at cx_ss_highrc_125c (416.7 kHz, 4% above the limit) and the supply at cx_ff_lowrc_125c (83.3 µA).
+| Corner | fp (kHz) | Gain error (dB) | Supply (µA) | Before: fp, gain error, supply | Rows missed |
+| --- | --- | --- | --- | --- | --- |
+| cx_ss_m40c_3v0 | 467.0 | 0.234 | 36.4 | 462.1, 0.215, 36.4 | none |
+| cx_ff_125c_3v0 | 562.4 | 0.407 | 89.4 | 586.5, 0.620, 89.7 | none |
+| cx_ss_lowrc_m40c | 569.6 | 0.199 | 43.5 | 560.9, 0.243, 43.5 | none |
+| cx_ss_lowrc_27c | 604.9 | 0.265 | 63.9 | 599.0, 0.210, 63.9 | none |
+| cx_ss_lowrc_125c | 653.5 | 0.432 | 103.0 | 683.3, 0.663, 103.4 | fp, supply_current |
+| cx_ff_highrc_m40c | 396.3 | 0.146 | 32.3 | 390.5, 0.277, 32.3 | fp |
+| cx_ff_highrc_27c | 431.3 | 0.158 | 48.2 | 425.5, 0.244, 48.1 | none |
+| cx_ff_highrc_125c | 480.8 | 0.299 | 80.4 | 477.6, 0.213, 80.5 | none |
+| cx_ss_highrc_m40c | 389.9 | 0.134 | 32.1 | 383.4, 0.271, 32.0 | fp |
+| cx_ss_highrc_27c | 424.5 | 0.193 | 47.8 | 418.7, 0.227, 47.8 | none |
+| cx_ss_highrc_125c | 473.1 | 0.318 | 79.9 | 473.6, 0.293, 80.1 | none |
+| cx_ff_lowrc_m40c | 579.2 | 0.160 | 43.9 | 571.0, 0.256, 43.8 | none |
+| cx_ff_lowrc_27c | 615.5 | 0.234 | 64.3 | 607.7, 0.207, 64.3 | none |
+| cx_ff_lowrc_125c | 664.5 | 0.418 | 103.5 | 668.8, 0.397, 103.9 | fp, supply_current |
 
-## With the resistor's temperature coefficient
+The gain row now holds at every crossing. Before, the fast and hot corner at 3.0 V missed it by 0.12 dB, because M17 and M0 ran out of headroom, and the slow corner with low R and C at 125 °C missed it by 0.16 dB.
 
-ngspice 45 applies no temperature coefficient to res_xhigh_po from this kit (finding S2 in `doc/design_review.rst`), most likely because the model's body resistance is an expression of its own voltage, which ngspice turns into a behavioural resistor that ignores TC1 and TC2 of the model card. The run above therefore holds R1 at its 27 °C value at every temperature. To see the block as the model card intends, R1 was set by hand to the length that gives the model's resistance at each end of the range (body TC1 = −2.47e-3 /K and TC2 = 2.7e-6 /K² about 25 °C): 15.68 µm a segment for 125 °C and 23.56 µm for −40 °C. These copies were run on the schematic with `signoff sim signoff/crossings.toml dc ac --schematic --samples 0` at the corners of that temperature.
+## What still misses
 
-| Corner | fp (kHz) | Gain error (dB) | Supply (µA) | Rows missed |
-| --- | --- | --- | --- | --- |
-| tt_125c | 582.6 | 0.192 | 89.6 | none |
-| ss_125c | 588.2 | 0.282 | 90.6 | none |
-| ff_125c | 580.4 | 0.143 | 88.5 | none |
-| sf_125c | 568.2 | 0.199 | 86.7 | none |
-| fs_125c | 596.9 | 0.185 | 92.5 | none |
-| cx_ff_125c_3v0 | 604.8 | 0.451 | 87.8 | none |
-| cx_ss_lowrc_125c | 732.6 | 0.649 | 106.0 | fp, gain_flatness, supply_current |
-| cx_ff_lowrc_125c | 703.6 | 0.259 | 103.7 | fp, supply_current |
-| cx_ss_highrc_125c | 490.4 | 0.151 | 79.2 | none |
-| cx_ff_highrc_125c | 487.9 | 0.151 | 77.2 | none |
-| tt_m40c | 484.5 | 0.264 | 36.8 | none |
-| sf_m40c | 459.9 | 0.285 | 34.2 | none |
-| cx_ss_highrc_m40c | 408.5 | 0.268 | 33.2 | none |
-| cx_ff_highrc_m40c | 399.4 | 0.278 | 31.2 | fp |
+Four crossings miss six figures, listed in `signoff/pending`.
 
-Every locked corner still meets its rows with the coefficient applied, with at most 92.5 µA at fs_125c, as the supply budget planned. Three crossings miss. At 125 °C with low R and C, R1 is 15% under its nominal value and a further 22% under its 27 °C value, so the PTAT current and with it the supply and fp rise past 100 µA and 650 kHz. At −40 °C with high R and C, fp falls 0.6 kHz under 400 kHz. These misses are not mended, because a PTAT current through a resistor with a negative coefficient cannot hold both ends at this supply budget. They are listed in `signoff/pending` as `handover:crossings_tempco`. The constant-gm bias of a later release is the planned way out.
+The pole frequency follows the PTAT current, and the PTAT current follows R1 and the temperature. With R and C both low at 125 °C it reaches 653.5 and 664.5 kHz, and with both high at −40 °C it falls to 389.9 and 396.3 kHz. These extremes stand 1.70 to 1 apart, against the 1.625 to 1 of the window, and their geometric middle (509 kHz) is already the window's (510 kHz), so no choice of gm8 or of the tail current brings both ends inside.
+
+The supply misses by 3.0 and 3.5 µA at low R and C and 125 °C. Only a lower PTAT current mends it, about 4% lower, which would take the cold fp misses further below 400 kHz and raise THD, a locked row that is already out of reach, by the same share. These misses are therefore not mended. The constant-gm bias of a later release, which ties gm8 to a resistor instead of to V_T/R1, is the planned way out.

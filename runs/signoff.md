@@ -1,8 +1,8 @@
 # Sign-off run of apf after extraction
 
-This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, at commit 5e65931. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`.
+This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, on the design at commit 361a050. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
 
-The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is listed in `signoff/pending`. The sign-off run took 36 s on eight cores. The time of the whole of `.ci/run` on two cores, at a later commit with the same design, is given at the end.
+The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is recorded as out of reach and listed in `signoff/pending`. On six cores the spec rows took 55 s, the faults 24 s and DRC 22 s. The time of the whole of `.ci/run` on two cores is given at the end.
 
 ## Checks
 
@@ -11,44 +11,58 @@ The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is lis
 | lock | passed, 3 of 3 items |
 | drc | passed on all three cells, no violation in the KLayout deck or Magic's full rules |
 | lvs | passed on all three cells with pins and port order (28, 37 and 65 devices) |
-| pex | passed, 1763 fF of wiring in `apf_core`, 843 fF in `ptat_bias` and 2653 fF in `apf` |
+| pex | passed, 1744 fF of wiring in `apf_core`, 842 fF in `ptat_bias` and 2634 fF in `apf` |
 | spec | open, THD missed |
-| faults | passed, 5 of 5 |
+| faults | passed, 6 of 6 |
 | lef, rebuilt, goals | not applicable |
 
 | Fault | Caught by |
 | --- | --- |
-| M3 width halved | `spec:gain_flatness`, 6.21 dB at ss_125c |
-| R1 cut to half its length, first entry | `spec:fp`, 811.7 kHz at sf_125c |
-| R1 cut to half its length, second entry | `spec:supply_current`, 139.4 µA at sf_125c |
-| MIM plate halved in layout | `spec:fp`, 945.4 kHz at fs_m40c |
+| M3 width halved | `spec:gain_flatness`, 6.11 dB at ss_125c |
+| R1 cut to half its length, first entry | `spec:fp`, 749.0 kHz at fs_125c |
+| R1 cut to half its length, second entry | `spec:supply_current`, 175.9 µA at ff_125c |
+| R1 shortened by a fifth | `spec:supply_current`, 111.8 µA at ff_125c |
+| MIM plate halved in layout | `spec:fp`, 1040.3 kHz at fs_125c |
 | guard ring removed | the guard-ring check, which exited 1 and printed "guard ring missing" |
 
 ## Rows of the specification
 
 Every row was run at the 15 locked corners, and the mismatch row with 40 seeds at each of tt_m40c, tt_27c and tt_125c.
 
-| Row | Limit | Worst | Where | Range over the corners | At tt_27c | State |
+| Row | Limit | Worst | Where | Range over the corners | State |
+| --- | --- | --- | --- | --- | --- |
+| fp | 400 to 650 kHz | 466.0 kHz | sf_m40c | 466.0 to 563.6 kHz | met |
+| gain_flatness | at most 0.5 dB | 0.399 dB | sf_125c | 0.136 to 0.399 dB | met |
+| supply_current | at most 100 µA | 90.2 µA | ff_125c | 37.0 to 90.2 µA | met |
+| output_noise | at most 10 nA rms | 9.16 nA | ff_125c | 6.65 to 9.16 nA | met |
+| thd | at most 2% | 9.64% | fs_m40c | 2.94 to 9.64% | missed, out of reach |
+| fp_mismatch | σ/mean at most 3% | 2.66% | tt_m40c | 1.10% to 2.66% | met |
+| area (stretch) | under 50,000 µm² | 36,982 µm² | bounding box of apf | | met |
+| psrr (stretch) | at least 40 dB | 45.5 dB | fs_125c | 45.5 to 47.5 dB | met |
+| startup (stretch) | at most 20 µs | 14.1 µs | sf_m40c | 11.2 to 14.1 µs | met |
+| dynamic_range (stretch) | at least 60 dB | 51.7 dB | ff_125c | 51.7 to 54.5 dB | missed |
+
+The cell areas are 19,652 µm² for `apf_core` and 12,751 µm² for `ptat_bias`.
+
+## With and without the resistor coefficient
+
+The table compares, at every −40 °C and 125 °C corner, the same extracted design run with the plain deck benches of commit fbdd93d, which leave R1 and R2 at their 27 °C values, and with the benches of the sign-off run. The first figure of each cell is without the coefficient and the second with it. The plain run was `signoff sim` with a configuration that lists `benches/*.sp` as decks and has no faults, at commit 361a050.
+
+| Corner | fp (kHz) | Gain error (dB) | Supply (µA) | Noise (nA rms) | THD (%) | Start-up (µs) |
 | --- | --- | --- | --- | --- | --- | --- |
-| fp | 400 to 650 kHz | 491.3 kHz | sf_125c | 491.3 to 510.3 kHz | 500.0 kHz | met |
-| gain_flatness | at most 0.5 dB | 0.266 dB | ss_125c | 0.205 to 0.266 dB | 0.220 dB | met |
-| supply_current | at most 100 µA | 71.2 µA | ff_125c | 43.0 to 71.2 µA | 54.6 µA | met |
-| output_noise | at most 10 nA rms | 7.84 nA | ff_125c | 6.49 to 7.84 nA | 7.11 nA | met |
-| thd | at most 2% | 8.03% | fs_m40c | 4.20 to 8.03% | 5.87% | missed |
-| fp_mismatch | σ/mean at most 3% | 1.58% | tt_m40c | 0.92% to 1.58% | 1.11% | met |
-| area (stretch) | under 50,000 µm² | 35,594 µm² | bounding box of apf | | | met |
-| psrr (stretch) | at least 40 dB | 46.2 dB | fs_m40c | 46.2 to 47.2 dB | 46.7 dB | met |
-| startup (stretch) | at most 20 µs | 17.6 µs | sf_125c | 16.8 to 17.6 µs | 17.1 µs | met |
-| dynamic_range (stretch) | at least 60 dB | 53.1 dB | ff_125c | 53.1 to 54.7 dB | 53.9 dB | missed |
+| tt_m40c | 511.6, 471.7 | 0.155, 0.143 | 43.2, 37.1 | 7.08, 6.70 | 7.88, 9.61 | 11.1, 12.8 |
+| tt_125c | 501.1, 556.8 | 0.311, 0.358 | 70.9, 90.0 | 8.43, 9.08 | 4.06, 2.96 | 15.2, 12.4 |
+| ss_m40c | 507.3, 467.9 | 0.174, 0.163 | 43.0, 37.0 | 7.03, 6.65 | 7.88, 9.60 | 10.6, 12.3 |
+| ss_125c | 496.9, 552.0 | 0.321, 0.367 | 70.7, 89.7 | 8.37, 9.01 | 4.06, 2.97 | 15.3, 12.4 |
+| ff_m40c | 515.8, 475.4 | 0.135, 0.136 | 43.3, 37.2 | 7.14, 6.75 | 7.89, 9.62 | 11.5, 13.3 |
+| ff_125c | 505.5, 561.8 | 0.301, 0.351 | 71.1, 90.2 | 8.50, 9.16 | 4.06, 2.96 | 15.3, 12.4 |
+| sf_m40c | 505.2, 466.0 | 0.160, 0.148 | 43.1, 37.0 | 7.06, 6.68 | 7.87, 9.59 | 12.2, 14.1 |
+| sf_125c | 495.5, 550.4 | 0.343, 0.399 | 70.8, 89.8 | 8.41, 9.06 | 4.03, 2.94 | 15.7, 12.7 |
+| fs_m40c | 518.1, 477.3 | 0.149, 0.137 | 43.3, 37.2 | 7.11, 6.72 | 7.90, 9.64 | 9.6, 11.2 |
+| fs_125c | 507.0, 563.6 | 0.286, 0.329 | 71.0, 90.1 | 8.46, 9.11 | 4.09, 2.98 | 14.7, 12.0 |
 
-The cell areas are 18,894 µm² for `apf_core` and 12,621 µm² for `ptat_bias`.
-
-The supply row reads low at 125 °C, because ngspice applies no temperature coefficient to res_xhigh_po. With the coefficient applied by hand, the locked corners reach at most 92.5 µA (`runs/crossings.md`).
+With the coefficient the currents spread as the supply budget planned, 37 µA at −40 °C and 90 µA at 125 °C, where the plain benches read 43 and 71 µA. fp then follows the current and spreads from 466 to 564 kHz instead of sitting near 500 kHz. The plain benches read THD 1.7 points too well at −40 °C and the supply 19 µA too low at 125 °C.
 
 ## What was not run here
 
-The crossings, the 500-seed Monte Carlo and the PTAT check are separate runs, reported in `runs/crossings.md`, `runs/mc500.md` and `runs/bias-ptat.md`. The THD attempts are in `doc/thd_study.md`.
-
-## Run time
-
-The whole of `.ci/run` was timed on a clean clone of commit 06ccae0, with the lock beside it and the run limited to two cores (`taskset -c 0,1`). It took 545 s: 373 s for the gm/ID tables of the five corners at 27 °C, 46 s for the 126 tests, and within the sign-off run 78 s for the spec rows, 32 s for the faults and 14 s for DRC. Its table of rows was the same as the one above.
+The crossings, the 500-seed Monte Carlo, the coefficient checks and the PTAT check are separate runs, reported in `runs/crossings.md`, `runs/mc500.md`, `runs/res-tempco.md` and `runs/bias-ptat.md`. The PTAT check is from an earlier design without the coefficient. The THD attempts are in `doc/thd_study.md`.
