@@ -171,28 +171,16 @@ def run_command(tmp_path, bench, temp=None, env=None):
     return done
 
 
-def test_command_needs_signoff_settings(tmp_path):
-    done = run_command(tmp_path, CASES / "resistance.sp")
-    assert done.returncode == 2
-    assert "SIGNOFF_HEADER is not set" in done.stderr
-
-
-def test_command_refuses_a_missing_bench(tmp_path):
-    done = run_command(tmp_path, CASES / "nokit.sp", temp=27)
-    assert done.returncode == 2
-    assert "missing" in done.stderr
-
-
-def test_command_refuses_a_garbled_temperature(tmp_path):
-    done = run_command(tmp_path, CASES / "resistance.sp", temp=27, env={"SIGNOFF_TEMP": "hot"})
-    assert done.returncode == 2
-    assert "not a temperature" in done.stderr
-
-
-def test_command_fails_when_the_bench_reports_an_error(tmp_path):
-    done = run_command(tmp_path, CASES / "failing.sp", temp=27)
-    assert done.returncode == 1
-    assert "ngspice failed" in done.stderr
+@pytest.mark.parametrize("bench, temp, env, status, message", [
+    ("resistance.sp", None, {}, 2, "SIGNOFF_HEADER is not set"),
+    ("nokit.sp", 27, {}, 2, "missing"),
+    ("resistance.sp", 27, {"SIGNOFF_TEMP": "hot"}, 2, "not a temperature"),
+    ("failing.sp", 27, {}, 1, "ngspice failed"),
+], ids=["no settings", "missing bench", "garbled temperature", "bench reports an error"])
+def test_command_refuses(tmp_path, bench, temp, env, status, message):
+    done = run_command(tmp_path, CASES / bench, temp=temp, env=env)
+    assert done.returncode == status
+    assert message in done.stderr
 
 
 def resistance(done):
