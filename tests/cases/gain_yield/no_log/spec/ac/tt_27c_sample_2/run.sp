@@ -1,2 +1,0 @@
-apf ac response
-.end
