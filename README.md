@@ -87,7 +87,7 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 | `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts |
 | `xschem/` | schematics, symbols and the netlist script |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` |
-| `benches/` | ngspice testbenches in signoff's deck form |
+| `benches/` | ngspice testbenches, `res_tempco.py` that runs them with the resistor coefficient, and `gain_yield.py` for Monte Carlo runs |
 | `checks/` | `guard_ring.py`, the KLayout check that the bias core has its closed substrate ring |
 | `signoff/` | `apf.toml`, the locked limits, `pending` and the crossings configuration |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs applied to copies) |
