@@ -66,3 +66,7 @@ With the coefficient the currents spread as the supply budget planned, 37 µA at
 ## What was not run here
 
 The crossings, the 500-seed Monte Carlo, the coefficient checks and the PTAT check are separate runs, reported in `runs/crossings.md`, `runs/mc500.md`, `runs/res-tempco.md` and `runs/bias-ptat.md`. The PTAT check is from an earlier design without the coefficient. The THD attempts are in `doc/thd_study.md`.
+
+## Run time
+
+The whole of `.ci/run` was run on a clean clone of commit ad3b881, with the lock beside it and the run held to two cores (`taskset -c 2,3`). It took 961 s: 611 s for the gm/ID tables of the five corners at 27 °C, 95 s for the 166 tests, and within the sign-off run 169 s for the spec rows, 69 s for the faults and 24 s for DRC. A second clean-clone run shared the machine for most of that time, so these figures are an upper bound. Its table of rows was the same as the one above.
