@@ -1,0 +1,159 @@
+"""Schematic simulation of the apf block"""
+
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ("apf_core", "ptat_bias", "apf")
+CONFIG = "signoff/predictions.toml"
+BENCHES = ("op", "ac", "dc", "noise")
+CORNER = "tt_27c"
+OUT = "build/predictions"
+NETLIST_TIMEOUT = 120
+SIM_TIMEOUT = 900
+TAIL = 3000
+
+DEVICES = ("m0", "m1", "m4a", "m4b", "m5", "m2", "m3", "m6", "m7", "m8", "m9a", "m9b")
+QUANTITIES = ("id_{}_ua", "gm_{}_us", "gds_{}_us", "gmbs_{}_us", "vdsat_{}_v", "vds_{}_v", "vgs_{}_v", "cgg_{}_ff")
+NODES = ("vb_v", "vcg_v", "in_v", "d0_v", "d1_v", "d3_v")
+REQUIRED = {
+    "op": [quantity.format(device) for device in DEVICES for quantity in QUANTITIES]
+    + ["id_m11_ua", "id_m14a_na", "ir1_ua", *NODES],
+    "ac": ["fp_khz", "gain_err_db"],
+    "dc": ["idd_ua"],
+    "noise": ["out_rms_na", "dr_db"],
+}
+
+ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Simulation:
+    figures: dict
+    netlist_seconds: float
+    sim_seconds: float
+
+
+def tail(text, size=TAIL):
+    return text[-size:].rstrip()
+
+
+def parse_figures(bench, text, source="log"):
+    """The required figures of one bench log, by BENCH.NAME."""
+    found = {}
+    for line in text.splitlines():
+        match = ASSIGNMENT.match(line)
+        if not match or match[1].lower() not in REQUIRED[bench]:
+            continue
+        name, value = match[1].lower(), match[2]
+        try:
+            number = float(value)
+        except ValueError:
+            raise SimulationError(f"{source}: {bench}.{name} is '{value}', not a number") from None
+        if not math.isfinite(number):
+            raise SimulationError(f"{source}: {bench}.{name} is {value}")
+        found.setdefault(name, []).append(number)
+
+    # demand each figure once
+    missing = [name for name in REQUIRED[bench] if name not in found]
+    if missing:
+        shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+        raise SimulationError(f"{source}: {bench} printed no {shown}\n{tail(text)}")
+    repeated = [name for name, values in found.items() if len(values) > 1]
+    if repeated:
+        raise SimulationError(f"{source}: {bench} printed {', '.join(repeated)} more than once")
+    return {f"{bench}.{name}": values[0] for name, values in found.items()}
+
+
+def read_figures(out, benches=BENCHES, corner=CORNER):
+    """The figures of every bench from the logs that signoff sim leaves under out."""
+    figures = {}
+    for bench in benches:
+        log = pathlib.Path(out) / "spec" / bench / corner / "command.log"
+        if not log.is_file():
+            raise SimulationError(f"{log} is missing, so bench {bench} left no log at {corner}")
+        figures.update(parse_figures(bench, log.read_text(), source=str(log)))
+    return figures
+
+
+def copy_tracked(work):
+    listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True)
+    if listed.returncode != 0:
+        raise SimulationError(f"git ls-files failed in {ROOT}:\n{tail(listed.stderr)}")
+    names = [name for name in listed.stdout.split("\0") if name]
+    for name in names:
+        source = ROOT / name
+        if not source.exists():
+            raise SimulationError(f"{name} is tracked but missing from {ROOT}")
+        target = work / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(source, target, follow_symlinks=False)
+    return len(names)
+
+
+def run(command, work, environment, timeout, what):
+    try:
+        done = subprocess.run(command, cwd=work, env=environment, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        output = error.stdout.decode() if isinstance(error.stdout, bytes) else error.stdout or ""
+        raise SimulationError(f"{what} timed out after {timeout} s:\n{tail(output)}") from None
+    except FileNotFoundError as error:
+        raise SimulationError(f"{what} could not start: {error}") from None
+    log = done.stdout + done.stderr
+    if done.returncode != 0:
+        raise SimulationError(f"{what} exited with {done.returncode}:\n{tail(log)}")
+    return log
+
+
+def simulate(sizes_text, work, cores=None):
+    """Netlist a copy of the project with these sizes and run the schematic benches at tt_27c."""
+    work = pathlib.Path(work)
+    pin = ["taskset", "-c", ",".join(map(str, cores))] if cores else []
+
+    # copy the project and write the sizes
+    work.mkdir(parents=True, exist_ok=True)
+    total = copy_tracked(work)
+    (work / "sizes" / "apf.tcl").write_text(sizes_text)
+    shutil.rmtree(work / "build", ignore_errors=True)
+    home = work / "build" / "home"
+    (home / ".xschem").mkdir(parents=True)
+    environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
+    print(f"schematic_sim: copied {total} tracked files into {work}")
+
+    # Check the counts against the schematics first, because a count that
+    # differs would otherwise netlist the committed instances without a word.
+    start = time.monotonic()
+    run(["python3", "xschem/draw.py", "--check"], work, environment, NETLIST_TIMEOUT, "xschem/draw.py --check")
+    for cell in CELLS:
+        print(f"schematic_sim: netlisting {cell}")
+        run([*pin, "sh", "xschem/netlist.sh", cell, f"build/netlist/{cell}.spice"], work, environment,
+            NETLIST_TIMEOUT, f"netlist of {cell}")
+    netlist_seconds = time.monotonic() - start
+
+    # run the benches on the schematic
+    command = [*pin, "signoff", "sim", CONFIG, *BENCHES, "--corner", CORNER, "--schematic", "--samples", "0",
+               "--out", OUT]
+    if cores:
+        command += ["-j", str(len(cores))]
+    print(f"schematic_sim: {' '.join(command)}")
+    start = time.monotonic()
+    log = run(command, work, environment, SIM_TIMEOUT, "signoff sim")
+    sim_seconds = time.monotonic() - start
+
+    # read the figures
+    try:
+        figures = read_figures(work / OUT)
+    except SimulationError as error:
+        raise SimulationError(f"{error}\nsignoff sim said:\n{tail(log)}") from None
+    print(f"schematic_sim: {len(figures)} figures, netlist {netlist_seconds:.1f} s, sim {sim_seconds:.1f} s")
+    return Simulation(figures, netlist_seconds, sim_seconds)
