@@ -27,6 +27,12 @@ A table is rebuilt only when the kit's model files, the sweep or the builder cha
 
 It prints VGS, ID per µm, gm/gds, fT, VDSAT, the white and 1/f drain-noise densities per µA and gamma. A point outside the table exits with status 2 and names the range. The later stages (the filter and bias equations, rendering and the paper check) are not built yet, so `sizes/apf.tcl` is still hand-written.
 
+The predictions of the later stages are held against the schematic at tt and 27 °C. `signoff/predictions.toml` adds `benches/op.sp`, which prints the operating point of every core device, the bias currents and the inner node voltages, to the benches of `signoff/apf.toml`:
+
+    signoff sim signoff/predictions.toml op ac dc noise --corner tt_27c --schematic --samples 0 --out build/predictions
+
+Each figure is then `BENCH.NAME` (for example `op.gm_m8_us` or `ac.fp_khz`). `tests/schematic_sim.py` runs the same command on a copy of the project with any sizes file and returns these figures, and it raises on a netlist error, a failed bench or a figure that is missing or not a number.
+
 Two runs are kept outside CI because they take longer or use corners that the specification does not lock:
 
     make crossings   # the dc and ac benches at the crossings of signoff/crossings.toml
@@ -89,8 +95,8 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` |
 | `benches/` | ngspice testbenches, `res_tempco.py` that runs them with the resistor coefficient, and `gain_yield.py` for Monte Carlo runs |
 | `checks/` | `guard_ring.py`, the KLayout check that the bias core has its closed substrate ring |
-| `signoff/` | `apf.toml`, the locked limits, `pending` and the crossings configuration |
-| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs applied to copies) |
+| `signoff/` | `apf.toml`, the locked limits, `pending`, and the crossings and predictions configurations |
+| `tests/` | pytest, with `cases/`, `fixtures/`, `faults/` (deliberate test bugs applied to copies) and `schematic_sim.py`, the schematic run for the predictions |
 | `doc/` | the hand sizing, the design review table and the THD study |
 | `runs/` | short reports of the runs that produced figures |
 
