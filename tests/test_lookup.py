@@ -157,7 +157,7 @@ def test_nfet_gain_holds_at_narrow_fingers(direct):
 def test_nfet_gain_between_swept_lengths(tmp_path):
     sweep = dataclasses.replace(tables.TRIMMED, name="bins", lengths=(0.75, 1.5))
     tables.build(["tt"], [27.0], ["nfet"], tmp_path, sweep)
-    point = lookup.find("nfet", "tt", 27, tmp_path).at(10.0, 1.0, VDS)
+    point = lookup.find("nfet", "tt", 27, tmp_path, sweep).at(10.0, 1.0, VDS)
     nfet = tables.DEVICES["nfet"]
     values = run_ngspice(tmp_path / "direct", f"""* nfet between swept lengths
 .lib "LIBRARY" tt

@@ -66,7 +66,7 @@ class Point:
 class Curve:
     """One VGS sweep of the table, cut to the branch where gm/ID falls with VGS."""
 
-    def __init__(self, table, where):
+    def __init__(self, table, where, weak=False):
         current = table.arrays["id"][where]
         gm = table.arrays["gm"][where]
         usable = np.isfinite(current) & np.isfinite(gm) & (current >= CURRENT_FLOOR) & (gm > 0)
@@ -79,6 +79,12 @@ class Curve:
         if not usable[top] or top == len(ratio) - 1:
             self.vgs = None
             return
+
+        # A device held at a current, such as a PTAT core, may sit below the peak of gm/ID, so
+        # that branch goes on down while the current keeps falling.
+        if weak:
+            while top > 0 and usable[top - 1] and current[top - 1] < current[top]:
+                top -= 1
         branch = slice(top, None)
         self.vgs = table.vgs[branch]
         self.gm_id = ratio[branch]
@@ -113,18 +119,42 @@ class Curve:
                 low = middle
             else:
                 high = middle
-        vgs = 0.5 * (low + high)
+        return self._values(index, 0.5 * (low + high))
 
+    @property
+    def current_range(self):
+        return (float(self.log_current[0]), float(self.log_current[-1]))
+
+    def at_current(self, log_current):
+        """Quantities at the VGS where ln ID (A/um) equals `log_current`, which must lie on the branch."""
+        index = int(np.searchsorted(self.log_current, log_current, side="right")) - 1
+        index = min(max(index, 0), len(self.vgs) - 2)
+        low, high = self.vgs[index], self.vgs[index + 1]
+
+        # solve for VGS on the cubic of ln ID, which rises with VGS
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self._log_current(index, middle) < log_current:
+                low = middle
+            else:
+                high = middle
+        values = self._values(index, 0.5 * (low + high))
+        values["gm_id"] = self._cubic("gm_id", index, values["vgs"])
+        return values
+
+    def _log_current(self, index, vgs):
         # follow ln ID on the cubic whose slopes are gm/ID
         width = self.vgs[index + 1] - self.vgs[index]
         s = (vgs - self.vgs[index]) / width
-        log_current = (_h00(s) * self.log_current[index] + _h10(s) * width * self.gm_id[index]
-                       + _h01(s) * self.log_current[index + 1] + _h11(s) * width * self.gm_id[index + 1])
+        return (_h00(s) * self.log_current[index] + _h10(s) * width * self.gm_id[index]
+                + _h01(s) * self.log_current[index + 1] + _h11(s) * width * self.gm_id[index + 1])
 
+    def _values(self, index, vgs):
         # interpolate noise per microamp on a straight line in its logarithm, since it is smooth in VGS
+        s = (vgs - self.vgs[index]) / (self.vgs[index + 1] - self.vgs[index])
         values = {
             "vgs": vgs,
-            "log_current": log_current,
+            "log_current": self._log_current(index, vgs),
             "log_gds": self._cubic("log_gds", index, vgs),
             "log_cgg": self._cubic("log_cgg", index, vgs),
             "gmbs": self._cubic("gmbs", index, vgs),
@@ -195,10 +225,10 @@ class Table:
     def __repr__(self):
         return f"Table({self.device} {self.corner} {self.temperature:g} C, {self.path})"
 
-    def curve(self, where):
-        if where not in self.curves:
-            self.curves[where] = Curve(self, where)
-        return self.curves[where]
+    def curve(self, where, weak=False):
+        if (where, weak) not in self.curves:
+            self.curves[(where, weak)] = Curve(self, where, weak)
+        return self.curves[(where, weak)]
 
     def weights(self, length, vds, vsb):
         """The grid nodes around a request and their weights."""
@@ -261,6 +291,38 @@ class Table:
         for where, weight in nodes:
             for name, value in self.curve(where).at(gm_id).items():
                 total[name] = total.get(name, 0.0) + weight * value
+        return self._point(total, gm_id, length, vds, vsb)
+
+    def at_current(self, id_per_um, length, vds, vsb=0.0):
+        """The device that carries `id_per_um` (A/um) at L (um), VDS and VSB (V, magnitudes).
+
+        The inverse of `at`, for a device whose width and current are both fixed. The grid nodes
+        are blended at equal current density, so gm/ID is interpolated like every other figure.
+        """
+        nodes = self.weights(length, vds, vsb)
+        if not (math.isfinite(id_per_um) and id_per_um > 0):
+            raise OutOfTable(f"a drain current of {id_per_um:g} A/um is not a current", math.nan, math.nan)
+        log_current = math.log(id_per_um)
+        low, high = -math.inf, math.inf
+        for where, _ in nodes:
+            curve = self.curve(where, weak=True)
+            if curve.vgs is None:
+                low, high = math.nan, math.nan
+                break
+            low = max(low, curve.current_range[0])
+            high = min(high, curve.current_range[1])
+        if not (low <= log_current <= high):
+            reach = "nothing" if math.isnan(low) else f"{math.exp(low):.3g} to {math.exp(high):.3g} A/um"
+            raise OutOfTable(f"ID = {id_per_um:.4g} A/um is outside the {self.device} table ({self.corner} "
+                             f"{self.temperature:g} C) at L = {length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V, "
+                             f"which reaches {reach}", low, high)
+        total = {}
+        for where, weight in nodes:
+            for name, value in self.curve(where, weak=True).at_current(log_current).items():
+                total[name] = total.get(name, 0.0) + weight * value
+        return self._point(total, total["gm_id"], length, vds, vsb)
+
+    def _point(self, total, gm_id, length, vds, vsb):
         current = math.exp(total["log_current"])
         thermal = math.exp(total["log_white"]) if math.isfinite(total["log_white"]) else math.nan
         flicker = math.exp(total["log_flicker"]) if math.isfinite(total["log_flicker"]) else math.nan
@@ -294,9 +356,9 @@ def load(path):
     return Table(path)
 
 
-def find(device, corner, temperature, folder="build/tables"):
+def find(device, corner, temperature, folder="build/tables", sweep=None):
     """The table of a device at a corner and temperature from a folder of built tables."""
-    path = pathlib.Path(folder) / tables.table_name(device, corner, temperature)
+    path = pathlib.Path(folder) / tables.table_name(device, corner, temperature, sweep)
     if not path.is_file():
         raise TableError(f"no table for {device} at {corner} {temperature:g} C in {folder} "
                          "(`whichwidth tables` builds it)")

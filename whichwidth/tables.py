@@ -57,6 +57,7 @@ class Sweep:
     low_frequency: float = 100.0
     high_frequency: float = 1e6
     margin: float = 0.1
+    noise: bool = True
 
     @property
     def vgs(self):
@@ -72,12 +73,43 @@ class Sweep:
         return math.prod(self.shape)
 
     def describe(self):
-        return {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
+        # A sweep with noise runs is described as before the noise flag, so its tables keep their hash
+        fields = {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
+        if fields["noise"]:
+            del fields["noise"]
+        return fields
 
 
 FULL = Sweep()
 TRIMMED = Sweep(name="trimmed", lengths=(0.5, 2.0, 8.0), vgs_step=0.025, vds=(1.2,), vsb=(0.0,))
 SWEEPS = {"full": FULL, "trimmed": TRIMMED}
+
+# Smallest drawn sizes of both g5v0d10v5 devices, in um
+SMALLEST_WIDTH = 0.42
+SMALLEST_LENGTH = 0.5
+
+
+def sized(width, lengths=None, noise=True):
+    """The full sweep at another finger width or other lengths, or without the noise runs.
+
+    The kit bins both devices by finger width and length, so a design reads a table swept at its
+    own finger width and lengths. Its name carries them, for example w1 or w8_l6p5_dc.
+    """
+    width = float(width)
+    lengths = FULL.lengths if lengths is None else tuple(sorted({float(value) for value in lengths}))
+    if not (math.isfinite(width) and width >= SMALLEST_WIDTH):
+        raise TableError(f"a finger width of {width:g} um is below the kit's {SMALLEST_WIDTH:g} um")
+    if not lengths or not all(math.isfinite(value) and value >= SMALLEST_LENGTH for value in lengths):
+        raise TableError(f"lengths {', '.join(f'{value:g}' for value in lengths)} um: each must be at least "
+                         f"the kit's {SMALLEST_LENGTH:g} um")
+    if width == FULL.width and lengths == FULL.lengths and noise:
+        return FULL
+    name = "w" + temperature_label(width)
+    if lengths != FULL.lengths:
+        name += "_l" + "_".join(temperature_label(value) for value in lengths)
+    if not noise:
+        name += "_dc"
+    return dataclasses.replace(FULL, name=name, width=width, lengths=lengths, noise=noise)
 
 
 @dataclasses.dataclass
@@ -97,8 +129,15 @@ def temperature_label(temperature):
     return f"{temperature:g}".replace("-", "m").replace(".", "p")
 
 
-def table_name(device, corner, temperature):
-    return f"{device}_{corner}_{temperature_label(temperature)}.npz"
+def table_name(device, corner, temperature, sweep=None):
+    """The file of a table; a sweep of its own width or lengths adds its name."""
+    suffix = "" if sweep is None or sweep.name in SWEEPS else f"_{sweep.name}"
+    return f"{device}_{corner}_{temperature_label(temperature)}{suffix}.npz"
+
+
+def name_in(folder, device, corner, temperature, sweep):
+    """Whether a folder holds the table of a device at a corner, temperature and sweep."""
+    return (pathlib.Path(folder) / table_name(device, corner, temperature, sweep)).is_file()
 
 
 # Kit and ngspice
@@ -303,6 +342,8 @@ def deck(library, corner, temperature, devices, sweep):
                 "let need = {$sweep}.need",
                 "destroy all",
             ]
+            if not sweep.noise:
+                continue
             for vgs_index, value in enumerate(vgs):
                 point = (vds_index * len(sweep.vsb) + vsb_index) * len(vgs) + vgs_index
                 control += [
@@ -505,7 +546,7 @@ def build_corner(root, corner, temperature, devices, sweep, out, runner, report,
     ngspice = shutil.which("ngspice")
 
     # write the deck beside the kit's start-up file
-    work = out / ".work" / f"{corner}_{temperature_label(temperature)}"
+    work = out / ".work" / f"{corner}_{temperature_label(temperature)}_{sweep.name}"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     write_spiceinit(root, work)
@@ -532,7 +573,7 @@ def build_corner(root, corner, temperature, devices, sweep, out, runner, report,
     # write one table per device
     results = []
     for device in devices:
-        path = out / table_name(device, corner, temperature)
+        path = out / table_name(device, corner, temperature, sweep)
         meta = {
             "generated": True,
             "command": command,
@@ -573,7 +614,7 @@ def plan(root, corners, temperatures, devices, sweep, out, report):
         for temperature in temperatures:
             stale = []
             for device in devices:
-                path = out / table_name(device, corner, temperature)
+                path = out / table_name(device, corner, temperature, sweep)
                 meta = read_meta(path) if path.exists() else None
                 if meta is not None and meta.get("hash") == table_hash(kit, device, corner, temperature,
                                                                         sweep, version):
@@ -605,12 +646,20 @@ def build(corners=CORNERS, temperatures=(27.0,), devices=tuple(DEVICES), out="bu
         partial.unlink(missing_ok=True)
 
     reused, runs = plan(root, corners, temperatures, devices, sweep, out, report)
+    results = list(reused) + execute(root, [(*run, sweep) for run in runs], out, jobs, report, command)
+    order = [(device, corner, temperature) for corner in corners for temperature in temperatures for device in devices]
+    results.sort(key=lambda result: order.index((result.device, result.corner, result.temperature)))
+    return results
+
+
+def execute(root, runs, out, jobs, report, command):
+    """Make the corner runs (corner, temperature, devices, sweep), a few at a time, and return their results."""
     runner = Runner()
-    results = list(reused)
+    results = []
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(build_corner, root, corner, temperature, stale, sweep, out, runner, report, command)
-                   for corner, temperature, stale in runs]
+        futures = [pool.submit(build_corner, root, corner, temperature, devices, sweep, out, runner, report, command)
+                   for corner, temperature, devices, sweep in runs]
         try:
             for future in concurrent.futures.as_completed(futures):
                 try:
@@ -625,10 +674,33 @@ def build(corners=CORNERS, temperatures=(27.0,), devices=tuple(DEVICES), out="bu
             raise
     if failures:
         raise failures[0]
-
-    order = [(device, corner, temperature) for corner in corners for temperature in temperatures for device in devices]
-    results.sort(key=lambda result: order.index((result.device, result.corner, result.temperature)))
     return results
+
+
+def ensure(requests, out="build/tables", jobs=1, pdk_root=None, report=print, command="whichwidth"):
+    """Build what is missing of the tables (device, corner, temperature, sweep), and return their paths."""
+    out = pathlib.Path(out)
+    requests = list(dict.fromkeys(requests))
+    root = kit_root(pdk_root)
+    check_corners(root, sorted({corner for _, corner, _, _ in requests}))
+    for device, _, _, _ in requests:
+        if device not in DEVICES:
+            raise TableError(f"unknown device '{device}': the tables cover {', '.join(DEVICES)}")
+    for partial in out.glob(".*.partial"):
+        partial.unlink(missing_ok=True)
+
+    # plan one ngspice run per corner, temperature and sweep
+    groups = {}
+    for device, corner, temperature, sweep in requests:
+        groups.setdefault((corner, float(temperature), sweep), []).append(device)
+    runs = []
+    for (corner, temperature, sweep), devices in groups.items():
+        _, stale = plan(root, [corner], [temperature], devices, sweep, out, report)
+        runs += [(*run, sweep) for run in stale]
+    if runs:
+        report(f"tables: building {sum(len(run[2]) for run in runs)} tables in {len(runs)} ngspice runs")
+    execute(root, runs, out, jobs, report, command)
+    return {request: out / table_name(request[0], request[1], request[2], request[3]) for request in requests}
 
 
 # Benchmark with one model load per point
