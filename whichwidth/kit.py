@@ -1,0 +1,69 @@
+"""Parameters of the kit's model files"""
+
+import functools
+import re
+
+from . import tables, tempco
+from .tables import KitError
+
+PARAM = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
+
+
+@functools.lru_cache(maxsize=None)
+def _definitions(root, corner):
+    """Every .param definition that the corner's library section reads, the last one winning."""
+    library = root.joinpath(*tables.LIBRARY)
+    found = {}
+    for path in tables.model_files(library, corner):
+        text = path.read_text(errors="replace")
+        if path == library.resolve():
+            text = _section(text, corner)
+        for line in tempco.logical_lines(text):
+            if line.lower().startswith(".param"):
+                for name, value in PARAM.findall(line[6:]):
+                    found[name.lower()] = value.strip("{}'")
+    return found
+
+
+def _section(text, corner):
+    lines = []
+    active = False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            active = words[1].lower() == corner
+            continue
+        if words and words[0].lower() == ".endl":
+            active = False
+            continue
+        if active:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def parameter(corner, name, pdk_root=None, fixed=None):
+    """The value of a kit parameter at a corner, with Monte Carlo switched off and nominal passives."""
+    root = tables.kit_root(pdk_root)
+    tables.check_corners(root, [corner])
+    definitions = _definitions(root, corner)
+    values = {"mc_mm_switch": 0.0, "mc_pr_switch": 0.0, "corner_factor": 0.0, **(fixed or {})}
+
+    def resolve(key, depth):
+        key = key.lower()
+        if key in values:
+            return values[key]
+        if key not in definitions:
+            raise KitError(f"the kit's {corner} section sets no parameter {key}")
+        if depth > 20:
+            raise KitError(f"the kit's parameter {key} refers to itself")
+        expression = definitions[key]
+        names = {word: None for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression)}
+        for word in names:
+            names[word] = resolve(word, depth + 1)
+        try:
+            values[key] = tempco.evaluate(expression, names)
+        except tempco.TempcoError as error:
+            raise KitError(f"the kit's parameter {key} = {expression} cannot be read ({error})") from None
+        return values[key]
+
+    return resolve(name, 0)

@@ -1,0 +1,62 @@
+"""Sizes files"""
+
+import math
+import pathlib
+import re
+
+LINE = re.compile(r"^set\s+(\w+)\s+(\S+)$")
+
+
+class SizesError(ValueError):
+    """A sizes file that cannot be read."""
+
+
+def parse(text, source="sizes"):
+    """The sizes of a file of Tcl `set name value` lines, each a positive number."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        match = LINE.match(stripped)
+        if not match:
+            raise SizesError(f"{source}, line {number}: '{stripped}' is not a 'set name value' line")
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise SizesError(f"{source}, line {number}: {name} is '{word}', not a number") from None
+        if not (math.isfinite(value) and value > 0):
+            raise SizesError(f"{source}, line {number}: {name} is {word}, which is not a positive size")
+        if name in values:
+            raise SizesError(f"{source}, line {number}: {name} is set twice")
+        values[name] = value
+    if not values:
+        raise SizesError(f"{source} sets no size")
+    return values
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path} is missing")
+    return parse(path.read_text(), str(path))
+
+
+def number(value):
+    return f"{value:.6g}" if value != int(value) else str(int(value))
+
+
+def replace(text, updates, title):
+    """The file with some values changed and a first line that says where they came from."""
+    missing = set(updates)
+    lines = [title]
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if match and match[1] in updates:
+            line = f"set {match[1]} {number(updates[match[1]])}"
+            missing.discard(match[1])
+        lines.append(line)
+    if missing:
+        raise SizesError(f"the sizes file has no {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
