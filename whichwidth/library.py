@@ -1,0 +1,83 @@
+"""Tables that a block's devices read"""
+
+import dataclasses
+import re
+
+from . import lookup, tables
+
+# Progress lines of each sweep, which a sizing run leaves out
+PROGRESS = re.compile(r"dc sweep \d+ of|noise analyses so far")
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """One drawn device: finger width and length in um, fingers, and repeated instances."""
+
+    kind: str
+    width: float
+    length: float
+    fingers: int
+    count: int = 1
+
+    @property
+    def total_width(self):
+        return self.width * self.fingers
+
+
+class Library:
+    """The tables of a design, each swept at the finger width and length that it reads.
+
+    A width in `full_widths` is swept over every length of the full sweep, so a search can read
+    it at any of them. Any other width is swept at the one length that the device draws.
+    """
+
+    def __init__(self, folder="build/tables", jobs=1, pdk_root=None, report=print, full_widths=None):
+        self.folder = folder
+        self.jobs = jobs
+        self.pdk_root = pdk_root
+        self.report = lambda line: None if PROGRESS.search(line) else report(line)
+        self.full_widths = full_widths or {"nfet": (tables.FULL.width,), "pfet": (tables.FULL.width,)}
+        self.requests = []
+        self.loaded = {}
+
+    def sweep(self, kind, width, length, noise):
+        if length in tables.FULL.lengths and width in self.full_widths.get(kind, ()):
+            return tables.sized(width, noise=noise)
+        return tables.sized(width, [length], noise=noise)
+
+    def need(self, kind, corner, temperature, width, length, noise=False):
+        request = (kind, corner, float(temperature), self.sweep(kind, width, length, noise))
+        if request not in self.requests:
+            self.requests.append(request)
+
+    def build(self, command="whichwidth"):
+        """Build every table asked for that is not built yet."""
+        wanted = []
+        for kind, corner, temperature, sweep in self.requests:
+            if not sweep.noise:
+                noisy = self.sweep(kind, sweep.width, sweep.lengths[0], True)
+                if (tables.name_in(self.folder, kind, corner, temperature, noisy)
+                        or (kind, corner, temperature, noisy) in self.requests):
+                    continue
+            wanted.append((kind, corner, temperature, sweep))
+        tables.ensure(wanted, self.folder, self.jobs, self.pdk_root, self.report, command)
+        self.requests = []
+
+    def table(self, kind, corner, temperature, width, length, noise=False):
+        """The table of a device; one with noise serves a request without it."""
+        choices = [self.sweep(kind, width, length, True)]
+        if not noise:
+            choices.append(self.sweep(kind, width, length, False))
+        for sweep in choices:
+            key = (kind, corner, float(temperature), sweep)
+            if key in self.loaded:
+                return self.loaded[key]
+            if tables.name_in(self.folder, kind, corner, temperature, sweep):
+                self.loaded[key] = lookup.find(kind, corner, temperature, self.folder, sweep)
+                return self.loaded[key]
+        return lookup.find(kind, corner, temperature, self.folder, choices[-1])
+
+    def point(self, device, corner, temperature, current, vds, vsb=0.0, noise=False):
+        """The operating point of a device that carries `current` (A) in each instance."""
+        table = self.table(device.kind, corner, temperature, device.width, device.length, noise)
+        return table.at_current(current / device.total_width, device.length, vds, vsb)
