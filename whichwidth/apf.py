@@ -1,0 +1,777 @@
+"""Equations of the current-mode all-pass filter"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from . import bias, kit, noise, search, tables
+from .library import Device
+from .lookup import OutOfTable
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+NOMINAL = ("tt", 27.0)
+MODELS = {"nfet": tables.DEVICES["nfet"], "pfet": tables.DEVICES["pfet"]}
+
+# Devices of the sizes file: kind and the key of a repeated-instance count
+CORE = {
+    "m0": ("nfet", None), "m1": ("nfet", None), "m4": ("nfet", "m4_count"), "m5": ("nfet", None),
+    "m2": ("pfet", None), "m3": ("pfet", None), "m6": ("nfet", None), "m7": ("nfet", None),
+    "m8": ("pfet", None), "m9": ("pfet", "m9_count"),
+}
+BIAS = {"m11": ("nfet", None), "m12": ("pfet", None), "m15": ("pfet", None), "m16": ("pfet", None),
+        "m17": ("pfet", None), "m18": ("nfet", None), "m19": ("nfet", None)}
+GROUPS = {
+    "input pair": ("m0", "m1"),
+    "tail and M5": ("m4", "m5", "m11"),
+    "wideband mirror on d0": ("m2", "m3"),
+    "wideband mirror on d3": ("m6", "m7"),
+    "M8 and M9": ("m8", "m9"),
+}
+# Kinds of constraint, and those that a group is held to on the first pass from its rough start
+KINDS = ("fp", "gain", "supply", "noise", "headroom", "poles", "mismatch")
+FIRST_PASS = {
+    "M8 and M9": ("fp", "supply"),
+    "wideband mirror on d0": ("poles", "headroom"),
+    "wideband mirror on d3": ("poles", "headroom"),
+    "input pair": ("headroom",),
+    "tail and M5": ("headroom",),
+}
+# Devices that sit in series with a signal node and need room above VDSAT
+HEADROOM = ("m0", "m1", "m3", "m4", "m5", "m7", "m9", "m12", "m17")
+
+
+class DesignError(ValueError):
+    """Sizes that the equations cannot use."""
+
+
+def devices(sizes):
+    """Every device of the core and of the bias copies, from a sizes file's values."""
+    found = {}
+    for name, (kind, count) in {**CORE, **BIAS}.items():
+        try:
+            fingers = sizes[f"{name}_nf"]
+            instances = sizes[count] if count else 1
+            found[name] = Device(kind, sizes[f"{name}_w"], sizes[f"{name}_l"], int(fingers), int(instances))
+        except KeyError as error:
+            raise DesignError(f"the sizes have no {error.args[0]}") from None
+        if fingers != int(fingers) or instances != int(instances):
+            raise DesignError(f"{name} has a finger or instance count that is not whole")
+    for name in ("m4", "m5"):
+        if (found[name].width, found[name].length) != (found["m11"].width, found["m11"].length):
+            raise DesignError(f"{name} must be drawn of M11's finger ({found['m11'].width:g} by "
+                              f"{found['m11'].length:g} um), so that its current is a whole ratio of the PTAT current")
+    return found
+
+
+@dataclasses.dataclass
+class Operating:
+    """The DC solution of the filter at one corner."""
+
+    process: str
+    temperature: float
+    vdd: float
+    ptat: object
+    currents: dict
+    points: dict
+    voltages: dict
+    exponents: dict
+    parts: dict
+    r2: float = math.nan
+    vb_corner_hz: float = math.nan
+
+    @property
+    def supply(self):
+        parts = self.parts
+        core = (self.currents["m2"] + self.currents["m3"] + self.currents["m8"]
+                + parts["m9"].count * self.currents["m9"])
+        return core + 4 * self.ptat.current
+
+    def small(self, name):
+        """gm, gds, gmbs and cgg of one instance of a device."""
+        point = self.points[name]
+        gm = point.gm_id * self.currents[name]
+        return gm, gm / point.gm_gds, gm * point.gmbs_gm, gm / (2 * math.pi * point.ft)
+
+    def margins(self):
+        return {name: self.points[name].vds - self.points[name].vdsat for name in HEADROOM}
+
+
+def operating_point(block, library, sizes, process, temperature, vdd, bias_cache=None):
+    """Solve the bias, the node voltages and every device's point from the tables."""
+    parts = devices(sizes)
+    key = (process, float(temperature), float(vdd))
+    if bias_cache is not None and key in bias_cache:
+        ptat = bias_cache[key]
+    else:
+        ptat = bias.ptat(library, sizes, process, temperature, vdd)
+        if bias_cache is not None:
+            bias_cache[key] = ptat
+    out = block["filter.output_v"]
+    i_ptat = ptat.current
+
+    def point(name, current, vds, vsb=0.0):
+        return library.point(parts[name], process, temperature, current, vds, vsb)
+
+    def diode(name, current, guess, vsb=0.0):
+        vgs = guess
+        for _ in range(3):
+            found = point(name, current, vgs, vsb)
+            vgs = found.vgs
+        return found
+
+    def lam(found):
+        return found.gm_id / found.gm_gds
+
+    # the VCG stack and the VB diode
+    points = {}
+    points["m19"] = diode("m19", i_ptat, 1.0)
+    points["m18"] = diode("m18", i_ptat, 1.3, points["m19"].vgs)
+    vcg = points["m18"].vgs + points["m19"].vgs
+    points["m11"] = diode("m11", i_ptat, 1.2)
+    vb = points["m11"].vgs
+
+    # settle the core's node voltages
+    unit = parts["m11"].total_width
+    inp, d3 = vcg - 1.4, 1.1
+    currents = {}
+    for _ in range(4):
+        currents["m4"] = i_ptat * parts["m4"].total_width / unit * (1 + (inp - vb) * lam(points["m11"]))
+        currents["m5"] = i_ptat * parts["m5"].total_width / unit * (1 + (out - vb) * lam(points["m11"]))
+        currents["m0"] = currents["m1"] = currents["m4"] * parts["m4"].count / 2
+        points["m2"] = diode("m2", currents["m0"], 1.3)
+        points["m8"] = diode("m8", currents["m1"], 1.3)
+        d0, d1 = vdd - points["m2"].vgs, vdd - points["m8"].vgs
+        points["m0"] = point("m0", currents["m0"], d0 - inp, inp)
+        inp = vcg - points["m0"].vgs
+        currents["m3"] = (currents["m0"] * parts["m3"].total_width / parts["m2"].total_width
+                          * (1 + (vdd - d3 - points["m2"].vgs) * lam(points["m2"])))
+        points["m6"] = diode("m6", currents["m3"], d3)
+        d3 = points["m6"].vgs
+        currents["m7"] = (currents["m3"] * parts["m7"].total_width / parts["m6"].total_width
+                          * (1 + (out - d3) * lam(points["m6"])))
+        currents["m9"] = (currents["m1"] * parts["m9"].total_width / parts["m8"].total_width
+                          * (1 + (vdd - out - points["m8"].vgs) * lam(points["m8"])))
+    currents.update({name: i_ptat for name in ("m11", "m12", "m15", "m16", "m17", "m18", "m19")})
+    currents["m6"], currents["m2"], currents["m8"] = currents["m3"], currents["m0"], currents["m1"]
+
+    # read every device at its own voltages
+    points["m1"] = point("m1", currents["m1"], d1 - inp, inp)
+    points["m4"] = point("m4", currents["m4"], inp)
+    points["m5"] = point("m5", currents["m5"], out)
+    points["m3"] = point("m3", currents["m3"], vdd - d3)
+    points["m7"] = point("m7", currents["m7"], out)
+    points["m9"] = point("m9", currents["m9"], vdd - out)
+    points["m12"] = point("m12", i_ptat, vdd - vb)
+    points["m17"] = point("m17", i_ptat, vdd - vcg)
+    points["m16"] = diode("m16", i_ptat, ptat.vsg16)
+    points["m15"] = points["m16"]
+
+    # the power of ID that gm follows at a fixed width, for the mismatch terms
+    exponents = {}
+    for name in CORE:
+        vds, vsb = points[name].vds, points[name].vsb
+        higher = point(name, currents[name] * 1.02, vds, vsb)
+        exponents[name] = math.log(higher.gm_id * 1.02 / points[name].gm_id) / math.log(1.02)
+    voltages = {"vcg": vcg, "vb": vb, "in": inp, "d0": d0, "d1": d1, "d3": d3, "out": out}
+    return Operating(process, float(temperature), float(vdd), ptat, currents, points, voltages, exponents, parts)
+
+
+# Small-signal response
+
+@dataclasses.dataclass
+class Response:
+    """The transfer of the filter and its poles, from one operating point."""
+
+    a: float
+    b: float
+    split: tuple
+    pole_hz: float
+    d0_pole_hz: float
+    d3_pole_hz: float
+    c_total: float
+    gm: dict
+
+    def transfer(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        wideband = 1 / ((1 + 1j * frequency / self.d0_pole_hz) * (1 + 1j * frequency / self.d3_pole_hz))
+        lowpass = 1 / (1 + 1j * frequency / self.pole_hz)
+        return self.split[0] * self.a * wideband - self.split[1] * 2 * self.b * lowpass
+
+    def fp(self):
+        """The frequency where the phase of iout/iin falls through 90 degrees."""
+        frequency = np.geomspace(self.pole_hz / 30, self.pole_hz * 30, 3000)
+        phase = np.degrees(np.angle(self.transfer(frequency))) % 360
+        falling = np.nonzero((phase[:-1] > 90) & (phase[1:] <= 90))[0]
+        if not len(falling):
+            raise DesignError("the phase of the response never falls through 90 degrees")
+        index = falling[0]
+        share = (phase[index] - 90) / (phase[index] - phase[index + 1])
+        return float(frequency[index] * (frequency[index + 1] / frequency[index]) ** share)
+
+    def error_db(self, frequency):
+        return np.abs(20 * np.log10(np.abs(self.transfer(frequency))) + 20 * math.log10(2))
+
+
+def response(block, operating, extracted=False, scale=None):
+    """The small-signal response; `scale` multiplies the gm of some devices, for mismatch."""
+    scale = scale or {}
+    parts = operating.parts
+    values = {}
+    for name in CORE:
+        gm, gds, gmbs, cgg = operating.small(name)
+        values[name] = (gm * scale.get(name, 1.0), gds, gmbs, cgg)
+    gm = {name: value[0] for name, value in values.items()}
+    gds = {name: value[1] for name, value in values.items()}
+    cgg = {name: value[3] for name, value in values.items()}
+    count9, count4 = parts["m9"].count, parts["m4"].count
+
+    # d1, the capacitor node, with the wiring that extraction adds
+    c_total = block["filter.capacitance_pf"] * 1e-12 + cgg["m8"] + count9 * cgg["m9"]
+    d0_cap = cgg["m2"] + cgg["m3"]
+    d3_cap = cgg["m6"] + cgg["m7"]
+    if extracted:
+        c_total += block["filter.extraction_pf"] * 1e-12
+        d0_cap += block["mirrors.d0_wiring_ff"] * 1e-15
+        d3_cap += block["mirrors.d3_wiring_ff"] * 1e-15
+    d1_load = gm["m8"] + gds["m8"] + gds["m1"]
+    d0_load = gm["m2"] + gds["m2"] + gds["m0"]
+    d3_load = gm["m6"] + gds["m6"] + gds["m3"]
+    a = gm["m3"] / d0_load * gm["m7"] / d3_load
+    b = count9 * gm["m9"] / (2 * d1_load)
+
+    # the input current splits by the source admittances at IN
+    source0 = gm["m0"] + values["m0"][2] + gds["m0"]
+    source1 = gm["m1"] + values["m1"][2] + gds["m1"]
+    total = source0 + source1 + count4 * gds["m4"]
+    return Response(a, b, (source0 / total, source1 / total), d1_load / (2 * math.pi * c_total),
+                    d0_load / (2 * math.pi * d0_cap), d3_load / (2 * math.pi * d3_cap), c_total, gm)
+
+
+# Output noise
+
+def need(library, sizes, process, temperature, noisy=False):
+    """Ask the library for the tables of every device at one corner."""
+    for name, device in devices(sizes).items():
+        library.need(device.kind, process, temperature, device.width, device.length,
+                     noisy and name in (*CORE, "m11", "m12"))
+    bias.need(library, sizes, process, temperature)
+
+
+def noise_terms(block, library, operating, reply, frequencies):
+    """Integrated output noise (A rms) of each device at tt and 27 C, carried to OUT by its transfer."""
+    parts = operating.parts
+    process, temperature = operating.process, operating.temperature
+    gains = _gains(operating, reply, frequencies)
+    r2_gain = gains.pop("r2")
+
+    contributions = {}
+    for name, gain in gains.items():
+        table = library.table(parts[name].kind, process, temperature, parts[name].width, parts[name].length, True)
+        point = operating.points[name]
+        noisy = table.at(point.gm_id, point.length, point.vds, point.vsb)
+        density = parts[name].count * noise.density(noisy, operating.currents[name] * 1e6, frequencies, name.upper())
+        contributions[name] = noise.rms(frequencies, density * gain ** 2)
+    thermal = 4 * BOLTZMANN * (temperature + KELVIN) * operating.r2
+    contributions["r2"] = noise.rms(frequencies, thermal * r2_gain ** 2)
+    return contributions
+
+
+def vb_filter(block, library, sizes, operating):
+    """R2 and the corner of the VB low-pass with C2 and the gates of M4 and M5."""
+    parts = operating.parts
+    process, temperature = operating.process, operating.temperature
+    r2 = bias.resistance(process, temperature, sizes["r2_w"], sizes["r2_l"], int(sizes["r2_count"]))
+    area = kit.parameter(process, "sw_cap_mim_ca")
+    grow = kit.parameter(process, "sw_cap_mim_dw") * 1e6
+    c2 = int(sizes["c2_count"]) * area * (sizes["c2_w"] + grow) * (sizes["c2_l"] + grow)
+    gates = parts["m4"].count * operating.small("m4")[3] + operating.small("m5")[3]
+    operating.r2 = r2
+    operating.vb_corner_hz = 1 / (2 * math.pi * r2 * (c2 + gates))
+    return operating.vb_corner_hz
+
+
+# Mismatch
+
+def avt(kind, process):
+    """The kit's threshold mismatch coefficient in V*um."""
+    return (kit.parameter(process, f"sw_mm_vth0_{MODELS[kind]}")
+            * kit.parameter(process, "mismatch_factor"))
+
+
+def sigma_vt(device, process):
+    return avt(device.kind, process) / math.sqrt(device.total_width * device.length)
+
+
+def bias_terms(block, library, sizes, operating):
+    """Relative change of the tail current for one sigma of each bias device's threshold."""
+    parts = operating.parts
+    process, temperature, vdd = operating.process, operating.temperature, operating.vdd
+    base = operating.ptat.current
+    core = bias.devices(sizes)
+    g16 = operating.points["m16"].gm_id
+    g12 = operating.points["m12"].gm_id
+    g4 = operating.points["m4"].gm_id
+
+    def shifted(**options):
+        return bias.ptat(library, sizes, process, temperature, vdd, **options).current / base - 1
+
+    terms = {}
+    sigma13 = sigma_vt(core["m13"], process)
+    sigma14 = sigma_vt(core["m14"], process) / math.sqrt(core["m14"].count)
+    terms["m13"] = shifted(offsets={"m13": sigma13})
+    terms["m14"] = shifted(offsets={"m14": sigma14})
+    sigma15 = sigma_vt(parts["m15"], process)
+    sigma16 = sigma_vt(parts["m16"], process)
+    terms["m15"] = shifted(ratio=1 + g16 * sigma15)
+    terms["m16"] = shifted(ratio=1 + g16 * sigma16) + g12 * sigma16
+    terms["m12"] = g12 * sigma_vt(parts["m12"], process)
+    terms["m11"] = g4 * sigma_vt(parts["m11"], process)
+    return terms
+
+
+def mismatch(block, operating, extracted, bias_relative):
+    """sigma(fp)/fp and sigma of the 100 Hz gain error (dB), from the sum of Pelgrom terms."""
+    parts = operating.parts
+    process = operating.process
+    base = response(block, operating, extracted)
+    fp0 = base.fp()
+    low = block["filter.low_hz"]
+    gain0 = float(20 * np.log10(np.abs(base.transfer(low))))
+    x = operating.exponents
+    g = {name: operating.points[name].gm_id for name in CORE}
+    core = ("m0", "m1", "m2", "m3", "m6", "m7", "m8", "m9")
+
+    # each term: the gm factors that one sigma of its threshold gives
+    terms = {}
+    for diode_name, copy in (("m2", "m3"), ("m6", "m7"), ("m8", "m9")):
+        terms[diode_name] = {copy: 1 + x[copy] * g[copy] * sigma_vt(parts[diode_name], process)}
+    for name in ("m3", "m7"):
+        terms[name] = {name: 1 + x[name] * g[name] * sigma_vt(parts[name], process)}
+    count9 = parts["m9"].count
+    for index in range(count9):
+        terms[f"m9.{index}"] = {"m9": 1 + x["m9"] * g["m9"] * sigma_vt(parts["m9"], process) / count9}
+    for name, other in (("m0", "m1"), ("m1", "m0")):
+        share = g[name] * sigma_vt(parts[name], process) / 2
+        side = ("m2", "m3", "m6", "m7") if name == "m0" else ("m8", "m9")
+        rest = ("m8", "m9") if name == "m0" else ("m2", "m3", "m6", "m7")
+        factors = {name: 1 + x[name] * share, other: 1 - x[other] * share}
+        factors.update({item: 1 + x[item] * share for item in side})
+        factors.update({item: 1 - x[item] * share for item in rest})
+        terms[name] = factors
+    count4 = parts["m4"].count
+    for index in range(count4):
+        share = g["m4"] * sigma_vt(parts["m4"], process) / count4
+        terms[f"m4.{index}"] = {item: 1 + x[item] * share for item in core}
+    for name, relative in bias_relative.items():
+        terms[name] = {item: 1 + x[item] * relative for item in core}
+
+    fp_parts, gain_parts = {}, {}
+    for name, factors in terms.items():
+        moved = response(block, operating, extracted, factors)
+        fp_parts[name] = moved.fp() / fp0 - 1
+        gain_parts[name] = float(20 * np.log10(np.abs(moved.transfer(low)))) - gain0
+    fp_sigma = math.sqrt(sum(value ** 2 for value in fp_parts.values()))
+    gain_sigma = math.sqrt(sum(value ** 2 for value in gain_parts.values()))
+    return fp_sigma, gain_sigma, fp_parts
+
+
+# Predictions
+
+def corners_at(block, temperature):
+    return [name for name, (_, temp, _) in block.corners.items() if temp == temperature]
+
+
+def mismatch_corners(block):
+    return block.mismatch_corners
+
+
+def need_all(block, library, sizes, search_corners=()):
+    """Ask for every table that the predictions of a design read."""
+    need(library, sizes, "tt", 27.0, noisy=True)
+    for name in [*mismatch_corners(block), *search_corners]:
+        process, temperature, _ = block.corners[name]
+        need(library, sizes, process, temperature)
+    for name in corners_at(block, 125.0):
+        process, temperature, _ = block.corners[name]
+        bias.need(library, sizes, process, temperature)
+
+
+class Evaluator:
+    """Predictions of one design, with the bias solutions kept between designs."""
+
+    def __init__(self, block, library):
+        self.block = block
+        self.library = library
+        self.bias_cache = {}
+        self.bias_shift_cache = {}
+        self.frequencies = noise.band(block["filter.low_hz"], block["filter.high_hz"])
+
+    def operating(self, sizes, corner, vdd=None):
+        process, temperature, corner_vdd = self.block.corners[corner] if corner in self.block.corners \
+            else (corner[0], corner[1], self.block["supply.vdd"])
+        return operating_point(self.block, self.library, sizes, process, temperature,
+                               vdd or corner_vdd, self.bias_cache)
+
+    def bias_relative(self, sizes, operating):
+        key = (operating.process, operating.temperature, operating.vdd)
+        if key not in self.bias_shift_cache:
+            self.bias_shift_cache[key] = bias_terms(self.block, self.library, sizes, operating)
+        terms = dict(self.bias_shift_cache[key])
+        terms["m11"] = operating.points["m4"].gm_id * sigma_vt(operating.parts["m11"], operating.process)
+        return terms
+
+    def noise(self, sizes, operating):
+        vb_filter(self.block, self.library, sizes, operating)
+        reply = response(self.block, operating)
+        return noise_terms(self.block, self.library, operating, reply, self.frequencies)
+
+    def supply_hot(self, sizes, operating):
+        """Supply current at each 125 C corner, the tt 27 C figure scaled by the PTAT current."""
+        found = {}
+        for name in corners_at(self.block, 125.0):
+            process, temperature, vdd = self.block.corners[name]
+            key = (process, temperature, vdd)
+            if key not in self.bias_cache:
+                self.bias_cache[key] = bias.ptat(self.library, sizes, process, temperature, vdd)
+            found[name] = operating.supply * self.bias_cache[key].current / operating.ptat.current
+        return found
+
+    def predict(self, sizes):
+        """Every prediction of a design at tt and 27 C, with the corner figures it needs."""
+        block = self.block
+        nominal = self.operating(sizes, "tt_27c")
+        schematic = response(block, nominal)
+        extracted = response(block, nominal, extracted=True)
+        terms = self.noise(sizes, nominal)
+        edges = [block["filter.low_hz"], block["filter.high_hz"]]
+        band = np.geomspace(edges[0], edges[1], 400)
+        sigma_fp, sigma_gain = {}, {}
+        for name in mismatch_corners(block):
+            operating = nominal if name == "tt_27c" else self.operating(sizes, name)
+            sigma_fp[name], sigma_gain[name], _ = mismatch(block, operating, True,
+                                                           self.bias_relative(sizes, operating))
+        gm = {name: nominal.small(name)[0] for name in CORE}
+        gm["m11"] = nominal.small("m11")[0]
+        return {
+            "operating": nominal,
+            "gm_us": {name: value * 1e6 for name, value in gm.items()},
+            "fp_khz": schematic.fp() / 1e3,
+            "fp_extracted_khz": extracted.fp() / 1e3,
+            "pole_khz": schematic.pole_hz / 1e3,
+            "c_total_pf": schematic.c_total * 1e12,
+            "a": schematic.a,
+            "b": schematic.b,
+            "d0_pole_mhz": extracted.d0_pole_hz / 1e6,
+            "d3_pole_mhz": extracted.d3_pole_hz / 1e6,
+            "gain_error_db": {"100 Hz": float(extracted.error_db(edges[0])),
+                              "5 MHz": float(extracted.error_db(edges[1])),
+                              "band": float(np.max(extracted.error_db(band)))},
+            "supply_ua": {"tt_27c": nominal.supply * 1e6,
+                          **{name: value * 1e6 for name, value in self.supply_hot(sizes, nominal).items()}},
+            "ptat_ua": nominal.ptat.current * 1e6,
+            "tail_ua": nominal.currents["m0"] * 1e6,
+            "noise_na": noise.total(terms) * 1e9,
+            "noise_terms_na": {name: value * 1e9 for name, value in terms.items()},
+            "vb_corner_khz": nominal.vb_corner_hz / 1e3,
+            "sigma_fp": sigma_fp,
+            "sigma_gain_db": sigma_gain,
+            "thd_pct": 100 * 0.11 * block["filter.input_peak_ua"] * 1e-6 / (2 * nominal.currents["m0"]),
+        }
+
+    # Constraints of a design
+
+    def shortfalls(self, sizes, only=None, group=None):
+        """The constraints of the block on a design, in order of cost, stopping at the first miss.
+
+        `only` limits them to some kinds: fp, gain, supply, noise, headroom, poles and mismatch,
+        and `group` limits the headroom to the devices of one group.
+        """
+        block = self.block
+        kinds = set(only or KINDS)
+        limits = block.limits
+        found = []
+
+        def judge(kind, item):
+            if kind not in kinds:
+                return False
+            item.kind = kind
+            found.append(item)
+            return not item.met
+
+        # fp and the gain after extraction at tt and 27 C
+        try:
+            nominal = self.operating(sizes, "tt_27c")
+        except (OutOfTable, DesignError, tables.TableError) as error:
+            return [search.at_least(f"a solution at tt_27c ({error})", 0.0, 1.0)]
+        extracted = response(block, nominal, extracted=True)
+        target, tolerance = block["filter.fp_khz"], block["filter.fp_tolerance"]
+        try:
+            fp = extracted.fp() / 1e3
+        except DesignError:
+            fp = math.nan
+        gain_bound = block["budgets.gain_db"] * limits["gain_flatness.max"]
+        edges = [block["filter.low_hz"], block["filter.high_hz"]]
+        if (judge("fp", search.at_least("fp after extraction", fp, target * (1 - tolerance), "kHz"))
+                or judge("fp", search.at_most("fp after extraction", fp, target * (1 + tolerance), "kHz"))
+                or judge("gain", search.at_most("gain error at tt_27c", float(np.max(extracted.error_db(edges))),
+                                                gain_bound, "dB"))):
+            return found
+
+        # supply, noise and room above VDSAT
+        supply = max(self.supply_hot(sizes, nominal).values()) * 1e6
+        if judge("supply", search.at_most("supply current at 125 C", supply,
+                                block["budgets.supply"] * limits["supply_current.max"], "uA")):
+            return found
+        if "noise" in kinds:
+            try:
+                total = noise.total(self.noise(sizes, nominal)) * 1e9
+            except noise.NoiseError as error:
+                return found + [search.at_most(f"output noise ({error})", math.inf, 0.0, "nA", "noise")]
+            if judge("noise", search.at_most("output noise", total,
+                                             block["budgets.noise"] * limits["output_noise.max"], "nA")):
+                return found
+        supplies = [block["supply.vdd"], block["supply.lowest_vdd"]]
+        for name in block["headroom.corners"] if kinds & {"headroom", "gain"} else ():
+            for vdd in supplies:
+                try:
+                    operating = self.operating(sizes, name, vdd)
+                except (OutOfTable, DesignError) as error:
+                    return found + [search.at_least(f"a solution at {name}, {vdd:g} V ({error})", 0.0, 1.0)]
+                margins = {name: value for name, value in operating.margins().items()
+                           if group is None or name in GROUPS[group]}
+                if not margins:
+                    continue
+                device, margin = search.worst_corner(margins, "min")
+                if judge("headroom", search.at_least(f"VDS - VDSAT of {device.upper()} at {name}, {vdd:g} V", margin,
+                                         block["headroom.margin_v"], "V")):
+                    return found
+                if vdd == block["supply.vdd"]:
+                    error = float(np.max(response(block, operating, True).error_db(edges)))
+                    if judge("gain", search.at_most(f"gain error at {name}", error, gain_bound, "dB")):
+                        return found
+
+        # the wideband poles and the mismatch of fp
+        operating = self.operating(sizes, block["mirrors.pole_corner"])
+        reply = response(block, operating, extracted=True)
+        for node, pole in (("d0", reply.d0_pole_hz), ("d3", reply.d3_pole_hz)):
+            if judge("poles", search.at_least(f"{node} pole at {block['mirrors.pole_corner']}", pole / 1e6,
+                                     block["mirrors.pole_mhz"], "MHz")):
+                return found
+        bound = block["budgets.mismatch"] * limits["fp_mismatch.max"]
+        for name in mismatch_corners(block) if "mismatch" in kinds else ():
+            operating = nominal if name == "tt_27c" else self.operating(sizes, name)
+            sigma = mismatch(block, operating, True, self.bias_relative(sizes, operating))[0]
+            if judge("mismatch", search.at_most(f"sigma(fp)/fp at {name}", 100 * sigma, 100 * bound, "%")):
+                return found
+        return found
+
+
+# Sizing
+
+def fingers(current, id_per_um, width):
+    return max(1, int(round(current / id_per_um / width)))
+
+
+def widths(block, kind):
+    return block[f"search.{kind}_widths"]
+
+
+def gm_id_grid(block):
+    low, high, step = block["search.gm_id"]
+    return [round(low + step * index, 6) for index in range(int(round((high - low) / step)) + 1)]
+
+
+class Sizer:
+    """The least-noise choice of gm/ID and L for each device group, under the block's constraints."""
+
+    def __init__(self, block, library, report=print):
+        self.block = block
+        self.library = library
+        self.report = report
+        self.evaluator = Evaluator(block, library)
+        self.checks = 0
+
+    def tables_needed(self, sizes):
+        block, library = self.block, self.library
+        for kind in ("nfet", "pfet"):
+            for width in widths(block, kind):
+                for length in block["search.lengths"]:
+                    library.need(kind, "tt", 27.0, width, length, noise=True)
+                    for name in {*block["headroom.corners"], block["mirrors.pole_corner"],
+                                 *mismatch_corners(block)}:
+                        process, temperature, _ = block.corners[name]
+                        library.need(kind, process, temperature, width, length)
+        need_all(block, library, sizes, [*block["headroom.corners"], block["mirrors.pole_corner"]])
+
+    def gains(self, sizes, nominal):
+        """Noise transfer of each device of the present design, and the band."""
+        evaluator = self.evaluator
+        vb_filter(self.block, self.library, sizes, nominal)
+        reply = response(self.block, nominal)
+        frequencies = evaluator.frequencies
+        found = {}
+        for name, gain in _gains(nominal, reply, frequencies).items():
+            found[name] = gain
+        return found
+
+    def group_noise(self, updates, nominal, gains):
+        """Noise power of the devices that a candidate changes, at their present currents and voltages."""
+        frequencies = self.evaluator.frequencies
+        total = 0.0
+        for name, device in updates.items():
+            if name not in gains:
+                continue
+            point = nominal.points[name]
+            table = self.library.table(device.kind, "tt", 27.0, device.width, device.length, True)
+            try:
+                found = table.at_current(nominal.currents[name] / device.total_width, device.length,
+                                         point.vds, point.vsb)
+                density = device.count * noise.density(found, nominal.currents[name] * 1e6, frequencies)
+            except (OutOfTable, noise.NoiseError):
+                return None
+            total += noise.rms(frequencies, density * gains[name] ** 2) ** 2
+        return total
+
+    def candidates(self, group, sizes, nominal):
+        """Size updates of one group: every gm/ID, length and finger width of the search."""
+        block = self.block
+        parts = devices(sizes)
+        names = GROUPS[group]
+        kind = parts[names[0]].kind
+        found = []
+        if group == "tail and M5":
+            for width in widths(block, kind):
+                for length in block["search.lengths"]:
+                    unit = parts["m5"].fingers
+                    found.append({"m4": Device(kind, width, length, unit, parts["m4"].count),
+                                  "m5": Device(kind, width, length, unit),
+                                  "m11": Device(kind, width, length, 1)})
+            return found
+        reference = names[0]
+        point = nominal.points[reference]
+        current = nominal.currents[reference]
+        for width in widths(block, kind):
+            for length in block["search.lengths"]:
+                table = self.library.table(kind, "tt", 27.0, width, length, True)
+                counts = set()
+                for gm_id in gm_id_grid(block):
+                    try:
+                        density = table.at(gm_id, length, point.vds, point.vsb).id_per_um
+                    except OutOfTable:
+                        continue
+                    counts.add(fingers(current, density, width))
+                for count in sorted(counts):
+                    found.append({name: Device(kind, width, length, count, parts[name].count) for name in names})
+        return found
+
+    def apply(self, sizes, updates):
+        changed = dict(sizes)
+        for name, device in updates.items():
+            changed[f"{name}_w"] = device.width
+            changed[f"{name}_l"] = device.length
+            changed[f"{name}_nf"] = device.fingers
+        return changed
+
+    def check(self, sizes, only=None, group=None):
+        self.checks += 1
+        return self.evaluator.shortfalls(sizes, only, group)
+
+    def improve(self, group, sizes, first=False):
+        """The least-noise candidate of one group that meets the constraints, or failing that the nearest."""
+        only, scope = (FIRST_PASS[group], group) if first else (None, None)
+        nominal = self.evaluator.operating(sizes, "tt_27c")
+        gains = self.gains(sizes, nominal)
+        choices = self.candidates(group, sizes, nominal)
+        try:
+            chosen, cost = search.best(
+                choices,
+                lambda updates: self.group_noise(updates, nominal, gains),
+                lambda updates: self.check(self.apply(sizes, updates), only, scope),
+                group)
+        except search.Infeasible as error:
+            # A budget of the whole block that the least-noise choice misses is out of reach
+            if error.candidate is None or error.kind in ("noise", "supply"):
+                raise
+            self.report(f"size: {error}; keeping the nearest for now")
+            chosen, cost = error.candidate, error.cost
+        return self.apply(sizes, chosen), chosen, cost
+
+    def start(self):
+        """The tail ratio from the modulation limit, and a first design at the middle of the grid."""
+        block = self.block
+        sizes = dict(block.sizes)
+        vdd = block["supply.vdd"]
+        ptat = bias.ptat(self.library, sizes, "tt", 27.0, vdd)
+        tail = block["filter.input_peak_ua"] * 1e-6 / (2 * block["topology.modulation"])
+        unit = math.ceil(tail / ptat.current)
+        middle = block["search.lengths"][len(block["search.lengths"]) // 2]
+        guesses = {"m0": (1.0, 0.9), "m1": (1.0, 0.9), "m2": (1.3, 0.0), "m3": (1.3, 0.0), "m6": (1.1, 0.0),
+                   "m7": (1.1, 0.0), "m8": (1.3, 0.0), "m9": (1.3, 0.0)}
+        for name, (vds, vsb) in guesses.items():
+            kind = CORE[name][0]
+            width = widths(block, kind)[-1]
+            table = self.library.table(kind, "tt", 27.0, width, middle, True)
+            density = table.at(8.0, middle, vds, vsb).id_per_um
+            sizes.update({f"{name}_w": width, f"{name}_l": middle,
+                          f"{name}_nf": fingers(unit * ptat.current, density, width)})
+        tail_width = widths(block, "nfet")[0]
+        for name, count in (("m4", unit), ("m5", unit), ("m11", 1)):
+            sizes.update({f"{name}_w": tail_width, f"{name}_l": middle, f"{name}_nf": count})
+        return sizes, unit
+
+    def size(self, passes=3):
+        sizes, unit = self.start()
+        self.report(f"size: the tail is {unit} fingers of M11's unit, for a modulation index of at most "
+                    f"{self.block['topology.modulation']:g}")
+        order = ("M8 and M9", "wideband mirror on d0", "wideband mirror on d3", "input pair", "tail and M5")
+        supply = max(self.evaluator.supply_hot(sizes, self.evaluator.operating(sizes, "tt_27c")).values()) * 1e6
+        bound = self.block["budgets.supply"] * self.block.limits["supply_current.max"]
+        if supply > bound:
+            shortfall = search.at_most("supply current at 125 C", supply, bound, "uA")
+            raise search.Infeasible(f"the tail that the modulation limit needs draws too much: {shortfall} "
+                                    f"(short by {100 * shortfall.fraction:.1f}%)", shortfall)
+        for index in range(passes):
+            for group in order:
+                sizes, chosen, cost = self.improve(group, sizes, first=index == 0)
+                device = next(iter(chosen.values()))
+                self.report(f"size: pass {index + 1}, {group}: {device.width:g} um fingers, L = {device.length:g} um, "
+                            f"{device.fingers} fingers, {math.sqrt(cost) * 1e9:.2f} nA rms of its own")
+        missing = search.worst(self.check(sizes))
+        if not missing.met:
+            raise search.Infeasible(f"the sized design misses as {missing}", missing)
+        return sizes
+
+
+def _gains(operating, reply, frequencies):
+    """What reaches OUT of a unit noise current in each device."""
+    parts = operating.parts
+    transfer = reply.transfer(frequencies)
+    wideband = 1 / ((1 + 1j * frequencies / reply.d0_pole_hz) * (1 + 1j * frequencies / reply.d3_pole_hz))
+    lowpass = 1 / (1 + 1j * frequencies / reply.pole_hz)
+    d3_only = 1 / (1 + 1j * frequencies / reply.d3_pole_hz)
+    split0, split1 = reply.split
+    gm = reply.gm
+    gds6, gds3 = operating.small("m6")[1], operating.small("m3")[1]
+    mirror3 = gm["m7"] / (gm["m6"] + gds6 + gds3)
+    gains = {
+        "m0": np.abs((1 - split0) * reply.a * wideband + split1 * 2 * reply.b * lowpass),
+        "m1": np.abs(split0 * reply.a * wideband + (1 - split1) * 2 * reply.b * lowpass),
+        "m4": np.abs(transfer),
+        "m5": np.ones_like(frequencies),
+        "m2": np.abs(reply.a * wideband),
+        "m3": np.abs(mirror3 * d3_only),
+        "m6": np.abs(mirror3 * d3_only),
+        "m7": np.ones_like(frequencies),
+        "m8": np.abs(2 * reply.b * lowpass),
+        "m9": np.ones_like(frequencies),
+    }
+
+    # VB reaches M5 directly and M4 through the filter, after the R2 and C2 low-pass
+    vb_gain = np.abs(gm["m5"] + parts["m4"].count * gm["m4"] * transfer)
+    filter_gain = np.abs(1 / (1 + 1j * frequencies / operating.vb_corner_hz))
+    gains["m11"] = vb_gain * filter_gain / operating.small("m11")[0]
+    gains["m12"] = gains["m11"]
+    gains["r2"] = vb_gain * filter_gain
+    return gains
