@@ -20,11 +20,25 @@ def test_version_is_printed(capsys):
 
 def test_unbuilt_stages_are_refused(capsys):
     for stage in whichwidth.STAGES:
-        if stage in ("tables", "lookup"):
+        if stage in ("tables", "lookup", "apf"):
             continue
         print(f"whichwidth {stage}")
         assert main([stage]) == 2
         assert "not built yet" in capsys.readouterr().err
+
+
+def test_apf_stage_points_at_size_and_predict(capsys):
+    assert main(["apf"]) == 2
+    assert "whichwidth size apf" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["size", "predict"])
+def test_size_and_predict_have_their_own_help(capsys, command):
+    try:
+        main([command, "--help"])
+    except SystemExit as stop:
+        assert stop.code == 0
+    assert "--tables" in capsys.readouterr().out
 
 
 def test_tables_has_its_own_help(capsys):

@@ -77,7 +77,7 @@ vdw dw 0 dc {VDS}
 xw dw gn 0 0 {nfet} w=1 l={LENGTH}
 .control
 save all @m.xn.m{nfet}[id] @m.xn.m{nfet}[gm] @m.xn.m{nfet}[gds] @m.xp.m{pfet}[id] @m.xp.m{pfet}[gm]
-+ @m.xw.m{nfet}[gm] @m.xw.m{nfet}[gds]
++ @m.xw.m{nfet}[gm] @m.xw.m{nfet}[gds] @m.xw.m{nfet}[id]
 op
 let nfet_id = abs(@m.xn.m{nfet}[id])
 let nfet_gm = @m.xn.m{nfet}[gm]
@@ -85,12 +85,14 @@ let nfet_gm_gds = @m.xn.m{nfet}[gm]/@m.xn.m{nfet}[gds]
 let pfet_id = abs(@m.xp.m{pfet}[id])
 let pfet_gm = @m.xp.m{pfet}[gm]
 let narrow_gm_gds = @m.xw.m{nfet}[gm]/@m.xw.m{nfet}[gds]
+let narrow_id = abs(@m.xw.m{nfet}[id])
 print nfet_id
 print nfet_gm
 print nfet_gm_gds
 print pfet_id
 print pfet_gm
 print narrow_gm_gds
+print narrow_id
 noise v(sn) vgn lin 2 100 1meg
 setplot previous
 let nfet_low = onoise_spectrum[0]^2
@@ -143,7 +145,9 @@ def test_noise_matches_direct_run(direct, device):
 
 
 @pytest.mark.xfail(strict=True, reason="the kit bins nfet_g5v0d10v5 by finger width, and its gds at 1 um "
-                                       "fingers is about three times what the 5 um table gives per um")
+                                       "fingers is about three times what the 5 um table gives per um; so the "
+                                       "sizer reads a finger only from a table swept at its own width, which "
+                                       "test_nfet_gain_at_narrow_fingers_from_their_own_table holds")
 def test_nfet_gain_holds_at_narrow_fingers(direct):
     points, values = direct
     print(f"nfet gm/gds: table {points['nfet'].gm_gds:.0f}, 5 um {values['nfet_gm_gds']:.0f}, "
@@ -152,8 +156,22 @@ def test_nfet_gain_holds_at_narrow_fingers(direct):
     assert close(values["narrow_gm_gds"], points["nfet"].gm_gds, 0.10)
 
 
+def test_nfet_gain_at_narrow_fingers_from_their_own_table(direct, tmp_path):
+    # the 1 um finger of the direct run, read from a table swept at 1 um
+    sweep = tables.sized(1.0, [LENGTH])
+    sweep = dataclasses.replace(sweep, vgs_step=tables.TRIMMED.vgs_step, vds=(VDS,), vsb=(0.0,), noise=False)
+    tables.build(["tt"], [27.0], ["nfet"], tmp_path, sweep)
+    narrow = lookup.find("nfet", "tt", 27, tmp_path, sweep).at_current(
+        direct[1]["narrow_id"], LENGTH, VDS)
+    _, values = direct
+    print(f"nfet gm/gds at 1 um fingers: table {narrow.gm_gds:.0f}, ngspice {values['narrow_gm_gds']:.0f}")
+    assert close(values["narrow_gm_gds"], narrow.gm_gds, 0.05)
+
+
 @pytest.mark.xfail(strict=True, reason="the kit's length bins make gm/gds jump between swept lengths, so "
-                                       "L = 1 um read between 0.75 and 1.5 um is about half the simulated gain")
+                                       "L = 1 um read between 0.75 and 1.5 um is about half the simulated gain; "
+                                       "so the sizer draws only swept lengths, and a fixed size is read from a "
+                                       "table swept at its own length")
 def test_nfet_gain_between_swept_lengths(tmp_path):
     sweep = dataclasses.replace(tables.TRIMMED, name="bins", lengths=(0.75, 1.5))
     tables.build(["tt"], [27.0], ["nfet"], tmp_path, sweep)
@@ -258,3 +276,30 @@ def test_gamma_agrees_with_white_noise(device):
     assert 0.1 < point.gamma < 3
     assert 0.5 < point.flicker_slope < 1.5
     assert point.noise_per_ua(1e12) == pytest.approx(point.white_per_ua, rel=1e-6)
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+@pytest.mark.parametrize("weak", [False, True])
+def test_current_lookup_agrees_with_halving(device, weak):
+    # The inverse lookup takes Newton steps inside a bracket. Each point is held against
+    # 60 halvings of the same cubic, which an early version missed by 2 mV where a step
+    # landed on the root and the bracket was halved once more.
+    table = lookup.find(device, "tt", 27.0, TABLES)
+    worst = 0.0
+    for where in [(index, 0, 0) for index in range(len(table.lengths))]:
+        curve = table.curve(where, weak)
+        if curve.vgs is None:
+            continue
+        for target in np.linspace(curve.log_current[0], curve.log_current[-1], 23)[1:-1]:
+            found = curve.at_current(target)["vgs"]
+            index = int(np.searchsorted(curve.log_current, target, side="right")) - 1
+            low, high = curve.vgs[index], curve.vgs[index + 1]
+            for _ in range(60):
+                middle = 0.5 * (low + high)
+                if curve._log_current(index, middle) < target:
+                    low = middle
+                else:
+                    high = middle
+            worst = max(worst, abs(found - 0.5 * (low + high)))
+    print(f"{device}: largest difference {worst:.3g} V")
+    assert worst < 1e-9

@@ -6,7 +6,8 @@ import tomllib
 
 import pytest
 
-from schematic_sim import CORNER, REQUIRED, ROOT, SimulationError, read_figures, simulate
+from whichwidth.ngspice import (BENCHES, BODE, CORNER, REQUIRED, ROOT, SimulationError, judged_rows, read_bode,
+                               read_figures, simulate)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "schematic_sim.toml"
 
@@ -43,7 +44,7 @@ def hand(tmp_path_factory):
 def test_reader_takes_every_figure(tmp_path, logs):
     figures = read_figures(write_logs(tmp_path, logs))
     print(f"read {len(figures)} figures")
-    assert len(figures) == sum(len(names) for names in REQUIRED.values())
+    assert len(figures) == sum(len(REQUIRED[bench]) for bench in BENCHES)
     assert figures["ac.fp_khz"] == pytest.approx(531.6515)
     assert figures["op.gm_m8_us"] == pytest.approx(72.304738482)
     assert figures["op.cgg_m9b_ff"] == pytest.approx(417.91215827)
@@ -101,3 +102,50 @@ def test_m8_sets_the_pole(hand):
     print(f"gm of M8 {figures['op.gm_m8_us']:.2f} uS, 2 pi fp C_total {expected:.2f} uS "
           f"with {gates * 1e12:.3f} pF of gates")
     assert figures["op.gm_m8_us"] == pytest.approx(expected, rel=0.05)
+
+
+# the bode bench's response file
+
+def write_bode(folder, text):
+    path = folder / "spec" / "bode" / CORNER / BODE
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return folder
+
+
+def test_bode_file_is_read(tmp_path):
+    text = " 1.0e+01 -6.02e+00  1.0e+01  3.59e+02\n 1.0e+02 -6.03e+00  1.0e+02  3.50e+02\n"
+    frequency, gain, phase = read_bode(write_bode(tmp_path, text))
+    assert frequency == [10.0, 100.0] and gain == [-6.02, -6.03] and phase == [359.0, 350.0]
+
+
+@pytest.mark.parametrize("text", [None, "", " 1.0e+01 -6.02e+00\n 1.0e+02 -6.03e+00\n",
+                                  " 1.0e+01 -6.02e+00 1.0e+01 nan\n 1.0e+02 -6.03e+00 1.0e+02 3.5e+02\n",
+                                  " 1.0e+01 gain 1.0e+01 3.5e+02\n"])
+def test_missing_or_garbled_bode_file_fails(tmp_path, text):
+    if text is not None:
+        write_bode(tmp_path, text)
+    with pytest.raises(SimulationError):
+        read_bode(tmp_path)
+
+
+# what signoff sim prints
+
+FIGURES = "ac tt_27c: fp_hz=5.3165e+05, fp_khz=531.65, gain_err_db=0.11544, res_body_scale=0.99507"
+MET = "row fp, met on the schematic: 531.6515 kHz (at least 400, at most 650) at tt_27c"
+MISSED = "row gain_flatness, missed on the schematic: 0.8656003 dB (at most 0.5) at tt_27c"
+LAST = "Not a sign-off. Schematic of apf; runs in build/predictions/spec"
+FAILED = ("bode tt_27c: the command of bench bode exited with 1: Error: RHS \"nosuchvector\" invalid; "
+          "see build/predictions/spec/bode/tt_27c/command.log")
+
+
+def test_a_missed_row_is_reported_and_not_a_failure():
+    assert judged_rows("\n".join([FIGURES, MET, LAST]), 0) == []
+    assert judged_rows("\n".join([FIGURES, MET, MISSED, LAST]), 1) == [MISSED]
+
+
+@pytest.mark.parametrize("lines, status", [([FIGURES, FAILED, MET, LAST], 1), ([FIGURES, FAILED, MISSED, LAST], 1),
+                                           ([FIGURES, MET, LAST], 1), ([FIGURES, "ac tt_27c: garbled", LAST], 0)])
+def test_a_failed_bench_or_an_unread_line_fails(lines, status):
+    with pytest.raises(SimulationError):
+        judged_rows("\n".join(lines), status)

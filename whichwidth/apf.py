@@ -33,13 +33,20 @@ GROUPS = {
 KINDS = ("fp", "gain", "supply", "noise", "headroom", "poles", "mismatch")
 FIRST_PASS = {
     "M8 and M9": ("fp", "supply"),
-    "wideband mirror on d0": ("poles", "headroom"),
-    "wideband mirror on d3": ("poles", "headroom"),
-    "input pair": ("headroom",),
-    "tail and M5": ("headroom",),
+    "wideband mirror on d0": ("poles", "headroom", "gain"),
+    "wideband mirror on d3": ("poles", "headroom", "gain"),
+    "input pair": ("headroom", "poles", "gain", "mismatch"),
+    "tail and M5": ("headroom", "gain", "mismatch"),
 }
-# Devices that sit in series with a signal node and need room above VDSAT
-HEADROOM = ("m0", "m1", "m3", "m4", "m5", "m7", "m9", "m12", "m17")
+# The order of the groups in each pass, and the group that sets fp
+ORDER = ("M8 and M9", "wideband mirror on d0", "wideband mirror on d3", "input pair", "tail and M5")
+FIT = "M8 and M9"
+# Devices that sit in series with a signal node and need room above VDSAT. The sizer holds the
+# core's; M12 and M17 belong to the bias, whose stage sizes them, so their room is only reported.
+HEADROOM = ("m0", "m1", "m3", "m4", "m5", "m7", "m9")
+BIAS_HEADROOM = ("m12", "m17")
+# Candidates of a group that a step checks at most, in order of noise, when none meets every constraint
+CHECKS_PER_STEP = 80
 
 
 class DesignError(ValueError):
@@ -94,8 +101,8 @@ class Operating:
         gm = point.gm_id * self.currents[name]
         return gm, gm / point.gm_gds, gm * point.gmbs_gm, gm / (2 * math.pi * point.ft)
 
-    def margins(self):
-        return {name: self.points[name].vds - self.points[name].vdsat for name in HEADROOM}
+    def margins(self, names=HEADROOM):
+        return {name: self.points[name].vds - self.points[name].vdsat for name in names}
 
 
 def operating_point(block, library, sizes, process, temperature, vdd, bias_cache=None):
@@ -192,12 +199,14 @@ class Response:
     d3_pole_hz: float
     c_total: float
     gm: dict
+    in_pole_hz: float = math.inf
 
     def transfer(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
         wideband = 1 / ((1 + 1j * frequency / self.d0_pole_hz) * (1 + 1j * frequency / self.d3_pole_hz))
         lowpass = 1 / (1 + 1j * frequency / self.pole_hz)
-        return self.split[0] * self.a * wideband - self.split[1] * 2 * self.b * lowpass
+        entry = 1 / (1 + 1j * frequency / self.in_pole_hz)
+        return entry * (self.split[0] * self.a * wideband - self.split[1] * 2 * self.b * lowpass)
 
     def fp(self):
         """The frequency where the phase of iout/iin falls through 90 degrees."""
@@ -241,21 +250,25 @@ def response(block, operating, extracted=False, scale=None):
     a = gm["m3"] / d0_load * gm["m7"] / d3_load
     b = count9 * gm["m9"] / (2 * d1_load)
 
-    # the input current splits by the source admittances at IN
+    # The input current splits by the source admittances at IN, and above the pole of IN it
+    # charges the gates of the pair instead, whose cgg stands for their gate-source capacitance.
     source0 = gm["m0"] + values["m0"][2] + gds["m0"]
     source1 = gm["m1"] + values["m1"][2] + gds["m1"]
     total = source0 + source1 + count4 * gds["m4"]
+    in_cap = cgg["m0"] + cgg["m1"]
     return Response(a, b, (source0 / total, source1 / total), d1_load / (2 * math.pi * c_total),
-                    d0_load / (2 * math.pi * d0_cap), d3_load / (2 * math.pi * d3_cap), c_total, gm)
+                    d0_load / (2 * math.pi * d0_cap), d3_load / (2 * math.pi * d3_cap), c_total, gm,
+                    total / (2 * math.pi * in_cap))
 
 
 # Output noise
 
-def need(library, sizes, process, temperature, noisy=False):
-    """Ask the library for the tables of every device at one corner."""
+def need(library, sizes, process, temperature, noisy=False, names=None):
+    """Ask the library for the tables of every device, or of the named ones, at one corner."""
     for name, device in devices(sizes).items():
-        library.need(device.kind, process, temperature, device.width, device.length,
-                     noisy and name in (*CORE, "m11", "m12"))
+        if names is None or name in names:
+            library.need(device.kind, process, temperature, device.width, device.length,
+                         noisy and name in (*CORE, "m11", "m12"))
     bias.need(library, sizes, process, temperature)
 
 
@@ -270,7 +283,8 @@ def noise_terms(block, library, operating, reply, frequencies):
     for name, gain in gains.items():
         table = library.table(parts[name].kind, process, temperature, parts[name].width, parts[name].length, True)
         point = operating.points[name]
-        noisy = table.at(point.gm_id, point.length, point.vds, point.vsb)
+        noisy = table.at_current(operating.currents[name] / parts[name].total_width, point.length, point.vds,
+                                 point.vsb)
         density = parts[name].count * noise.density(noisy, operating.currents[name] * 1e6, frequencies, name.upper())
         contributions[name] = noise.rms(frequencies, density * gain ** 2)
     thermal = 4 * BOLTZMANN * (temperature + KELVIN) * operating.r2
@@ -387,12 +401,12 @@ def mismatch_corners(block):
     return block.mismatch_corners
 
 
-def need_all(block, library, sizes, search_corners=()):
-    """Ask for every table that the predictions of a design read."""
-    need(library, sizes, "tt", 27.0, noisy=True)
+def need_all(block, library, sizes, search_corners=(), names=None):
+    """Ask for every table that the predictions of a design read, or those of the named devices."""
+    need(library, sizes, "tt", 27.0, noisy=True, names=names)
     for name in [*mismatch_corners(block), *search_corners]:
         process, temperature, _ = block.corners[name]
-        need(library, sizes, process, temperature)
+        need(library, sizes, process, temperature, names=names)
     for name in corners_at(block, 125.0):
         process, temperature, _ = block.corners[name]
         bias.need(library, sizes, process, temperature)
@@ -454,6 +468,13 @@ class Evaluator:
                                                            self.bias_relative(sizes, operating))
         gm = {name: nominal.small(name)[0] for name in CORE}
         gm["m11"] = nominal.small("m11")[0]
+        room = {}
+        for name in block["headroom.corners"]:
+            for vdd in (block["supply.vdd"], block["supply.lowest_vdd"]):
+                margins = self.operating(sizes, name, vdd).margins((*HEADROOM, *BIAS_HEADROOM))
+                for device, value in margins.items():
+                    if device not in room or value < room[device][1]:
+                        room[device] = (f"{name}, {vdd:g} V", value)
         return {
             "operating": nominal,
             "gm_us": {name: value * 1e6 for name, value in gm.items()},
@@ -465,6 +486,7 @@ class Evaluator:
             "b": schematic.b,
             "d0_pole_mhz": extracted.d0_pole_hz / 1e6,
             "d3_pole_mhz": extracted.d3_pole_hz / 1e6,
+            "in_pole_mhz": extracted.in_pole_hz / 1e6,
             "gain_error_db": {"100 Hz": float(extracted.error_db(edges[0])),
                               "5 MHz": float(extracted.error_db(edges[1])),
                               "band": float(np.max(extracted.error_db(band)))},
@@ -475,6 +497,7 @@ class Evaluator:
             "noise_na": noise.total(terms) * 1e9,
             "noise_terms_na": {name: value * 1e9 for name, value in terms.items()},
             "vb_corner_khz": nominal.vb_corner_hz / 1e3,
+            "headroom_v": {device: {"corner": corner, "margin": value} for device, (corner, value) in room.items()},
             "sigma_fp": sigma_fp,
             "sigma_gain_db": sigma_gain,
             "thd_pct": 100 * 0.11 * block["filter.input_peak_ua"] * 1e-6 / (2 * nominal.currents["m0"]),
@@ -482,11 +505,11 @@ class Evaluator:
 
     # Constraints of a design
 
-    def shortfalls(self, sizes, only=None, group=None):
+    def shortfalls(self, sizes, only=None, group=None, every=False):
         """The constraints of the block on a design, in order of cost, stopping at the first miss.
 
         `only` limits them to some kinds: fp, gain, supply, noise, headroom, poles and mismatch,
-        and `group` limits the headroom to the devices of one group.
+        and `group` limits the headroom to the devices of one group. With `every`, all are judged.
         """
         block = self.block
         kinds = set(only or KINDS)
@@ -498,7 +521,7 @@ class Evaluator:
                 return False
             item.kind = kind
             found.append(item)
-            return not item.met
+            return not item.met and not every
 
         # fp and the gain after extraction at tt and 27 C
         try:
@@ -527,7 +550,7 @@ class Evaluator:
         if "noise" in kinds:
             try:
                 total = noise.total(self.noise(sizes, nominal)) * 1e9
-            except noise.NoiseError as error:
+            except (noise.NoiseError, OutOfTable) as error:
                 return found + [search.at_most(f"output noise ({error})", math.inf, 0.0, "nA", "noise")]
             if judge("noise", search.at_most("output noise", total,
                                              block["budgets.noise"] * limits["output_noise.max"], "nA")):
@@ -555,7 +578,7 @@ class Evaluator:
         # the wideband poles and the mismatch of fp
         operating = self.operating(sizes, block["mirrors.pole_corner"])
         reply = response(block, operating, extracted=True)
-        for node, pole in (("d0", reply.d0_pole_hz), ("d3", reply.d3_pole_hz)):
+        for node, pole in (("d0", reply.d0_pole_hz), ("d3", reply.d3_pole_hz), ("IN", reply.in_pole_hz)):
             if judge("poles", search.at_least(f"{node} pole at {block['mirrors.pole_corner']}", pole / 1e6,
                                      block["mirrors.pole_mhz"], "MHz")):
                 return found
@@ -603,7 +626,25 @@ class Sizer:
                                  *mismatch_corners(block)}:
                         process, temperature, _ = block.corners[name]
                         library.need(kind, process, temperature, width, length)
-        need_all(block, library, sizes, [*block["headroom.corners"], block["mirrors.pole_corner"]])
+        # the sizer keeps the bias devices other than M11, which it draws of the tail's finger
+        kept = [name for name in BIAS if name != "m11"]
+        need_all(block, library, sizes, [*block["headroom.corners"], block["mirrors.pole_corner"]], kept)
+
+    def check_grid(self):
+        """Refuse a search whose gm/ID grid reaches past every table of a device."""
+        block = self.block
+        grid = gm_id_grid(block)
+        for kind in ("nfet", "pfet"):
+            lowest, highest = math.inf, -math.inf
+            for width in widths(block, kind):
+                for length in block["search.lengths"]:
+                    table = self.library.table(kind, "tt", 27.0, width, length, True)
+                    vds = float(table.vds[len(table.vds) // 2])
+                    low, high = table.range(length, vds)
+                    lowest, highest = min(lowest, low), max(highest, high)
+            if grid[0] < lowest or grid[-1] > highest:
+                raise OutOfTable(f"the search's gm/ID of {grid[0]:g} to {grid[-1]:g} /V lies outside the {kind} "
+                                 f"tables, which reach {lowest:.2f} to {highest:.2f} /V", lowest, highest)
 
     def gains(self, sizes, nominal):
         """Noise transfer of each device of the present design, and the band."""
@@ -674,29 +715,85 @@ class Sizer:
             changed[f"{name}_nf"] = device.fingers
         return changed
 
-    def check(self, sizes, only=None, group=None):
+    def check(self, sizes, only=None, group=None, every=False):
         self.checks += 1
-        return self.evaluator.shortfalls(sizes, only, group)
+        return self.evaluator.shortfalls(sizes, only, group, every)
+
+    def kinds(self, group, first):
+        """The constraints that a step of one group is held to.
+
+        On the first pass each group meets only its own (FIRST_PASS). Later, every group but
+        M8 and M9 is held to all but fp, and M8 and M9 are then tuned again for fp.
+        """
+        if first:
+            return FIRST_PASS[group], group
+        if group == FIT:
+            return KINDS, None
+        return tuple(kind for kind in KINDS if kind != "fp"), None
 
     def improve(self, group, sizes, first=False):
-        """The least-noise candidate of one group that meets the constraints, or failing that the nearest."""
-        only, scope = (FIRST_PASS[group], group) if first else (None, None)
+        """The least-noise candidate of one group that meets its constraints.
+
+        Without such a candidate the nearest one is taken if its missed constraints add up to less
+        than those of the present design, and otherwise the present design is kept.
+        """
+        only, scope = self.kinds(group, first)
         nominal = self.evaluator.operating(sizes, "tt_27c")
         gains = self.gains(sizes, nominal)
         choices = self.candidates(group, sizes, nominal)
+        self.noise_floor(group, choices, nominal, gains)
+        if group == FIT and "fp" in only:
+            choices = self.in_window(sizes, choices)
+        judged = {}
+
+        def full(updates):
+            key = tuple(sorted(updates.items()))
+            if key not in judged:
+                judged[key] = self.check(self.apply(sizes, updates), only, scope, every=True)
+            return judged[key]
+
+        # An infeasible design has every candidate judged in full, so each is judged once
+        present = self.check(sizes, only, scope, every=True)
+        feasible = not search.excess(present)
         try:
             chosen, cost = search.best(
                 choices,
                 lambda updates: self.group_noise(updates, nominal, gains),
-                lambda updates: self.check(self.apply(sizes, updates), only, scope),
-                group)
+                (lambda updates: self.check(self.apply(sizes, updates), only, scope)) if feasible else full,
+                group, CHECKS_PER_STEP, full)
         except search.Infeasible as error:
-            # A budget of the whole block that the least-noise choice misses is out of reach
-            if error.candidate is None or error.kind in ("noise", "supply"):
+            if error.candidate is None:
                 raise
-            self.report(f"size: {error}; keeping the nearest for now")
-            chosen, cost = error.candidate, error.cost
-        return self.apply(sizes, chosen), chosen, cost
+            if search.excess(present) <= error.excess:
+                return sizes, None, None, search.worst(present)
+            return self.apply(sizes, error.candidate), error.candidate, error.cost, error.shortfall
+        return self.apply(sizes, chosen), chosen, cost, None
+
+    def in_window(self, sizes, choices):
+        """The candidates of M8 and M9 whose fp after extraction lies in the window, or all if none does."""
+        block = self.block
+        target, tolerance = block["filter.fp_khz"] * 1e3, block["filter.fp_tolerance"]
+        kept = []
+        for updates in choices:
+            try:
+                changed = self.apply(sizes, updates)
+                fp = response(block, self.evaluator.operating(changed, "tt_27c"), extracted=True).fp()
+            except (OutOfTable, DesignError):
+                continue
+            if abs(fp / target - 1) <= tolerance:
+                kept.append(updates)
+        return kept or choices
+
+    def noise_floor(self, group, choices, nominal, gains):
+        """Refuse a noise budget that the quietest candidate of one group misses on its own."""
+        costs = [self.group_noise(updates, nominal, gains) for updates in choices]
+        costs = [value for value in costs if value is not None]
+        bound = self.block["budgets.noise"] * self.block.limits["output_noise.max"]
+        if costs and math.sqrt(min(costs)) * 1e9 > bound:
+            shortfall = search.at_most(f"output noise of the {group} alone", math.sqrt(min(costs)) * 1e9, bound,
+                                       "nA", "noise")
+            raise search.Infeasible(f"{shortfall} (short by {100 * shortfall.fraction:.1f}%), at the least-noise "
+                                    f"size of the group", shortfall, kind="noise")
 
     def start(self):
         """The tail ratio from the modulation limit, and a first design at the middle of the grid."""
@@ -721,26 +818,44 @@ class Sizer:
             sizes.update({f"{name}_w": tail_width, f"{name}_l": middle, f"{name}_nf": count})
         return sizes, unit
 
-    def size(self, passes=3):
+    def step(self, index, group, sizes):
+        sizes, chosen, cost, missing = self.improve(group, sizes, first=index == 0)
+        if chosen is None:
+            self.report(f"pass {index + 1}, {group}: kept, as no candidate misses by less"
+                        + (f" than {missing}" if missing else ""))
+            return sizes
+        device = next(iter(chosen.values()))
+        self.report(f"pass {index + 1}, {group}: {device.width:g} um fingers, L = {device.length:g} um, "
+                    f"{device.fingers} fingers, {math.sqrt(cost) * 1e9:.2f} nA rms of its own"
+                    + (f", nearest as {missing}" if missing else ""))
+        return sizes
+
+    def size(self, passes=5):
+        self.check_grid()
         sizes, unit = self.start()
-        self.report(f"size: the tail is {unit} fingers of M11's unit, for a modulation index of at most "
+        self.report(f"the tail is {unit} fingers of M11's unit, for a modulation index of at most "
                     f"{self.block['topology.modulation']:g}")
-        order = ("M8 and M9", "wideband mirror on d0", "wideband mirror on d3", "input pair", "tail and M5")
         supply = max(self.evaluator.supply_hot(sizes, self.evaluator.operating(sizes, "tt_27c")).values()) * 1e6
         bound = self.block["budgets.supply"] * self.block.limits["supply_current.max"]
         if supply > bound:
-            shortfall = search.at_most("supply current at 125 C", supply, bound, "uA")
+            shortfall = search.at_most("supply current at 125 C", supply, bound, "uA", "supply")
             raise search.Infeasible(f"the tail that the modulation limit needs draws too much: {shortfall} "
-                                    f"(short by {100 * shortfall.fraction:.1f}%)", shortfall)
+                                    f"(short by {100 * shortfall.fraction:.1f}%)", shortfall, kind="supply")
         for index in range(passes):
-            for group in order:
-                sizes, chosen, cost = self.improve(group, sizes, first=index == 0)
-                device = next(iter(chosen.values()))
-                self.report(f"size: pass {index + 1}, {group}: {device.width:g} um fingers, L = {device.length:g} um, "
-                            f"{device.fingers} fingers, {math.sqrt(cost) * 1e9:.2f} nA rms of its own")
+            before = dict(sizes)
+            for group in ORDER:
+                stepped = self.step(index, group, sizes)
+                # fp moves with every group, so M8 and M9 follow any change of another group
+                if group != FIT and index > 0 and stepped != sizes:
+                    stepped = self.step(index, FIT, stepped)
+                sizes = stepped
+            if index > 0 and sizes == before:
+                self.report(f"pass {index + 1} changed nothing, so the search has settled")
+                break
         missing = search.worst(self.check(sizes))
         if not missing.met:
-            raise search.Infeasible(f"the sized design misses as {missing}", missing)
+            raise search.Infeasible(f"the sized design misses as {missing} (short by {100 * missing.fraction:.2f}%)",
+                                    missing, kind=missing.kind)
         return sizes
 
 

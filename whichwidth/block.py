@@ -6,6 +6,7 @@ import pathlib
 import tomllib
 
 from . import sizes as sizes_file
+from . import tables
 
 SECTIONS = {
     "filter": ("fp_khz", "fp_tolerance", "capacitance_pf", "extraction_pf", "input_peak_ua", "output_v", "low_hz", "high_hz"),
@@ -74,6 +75,10 @@ def _limits(path):
             raise BlockError(f"{path} has a corner without a name, process, temp and vdd") from None
     if not corners:
         raise BlockError(f"{path} has no corners")
+    for name, (process, _, _) in corners.items():
+        if process not in tables.CORNERS:
+            raise BlockError(f"{path}: the corner {name} has the process '{process}', which the kit's tables "
+                             f"do not cover ({', '.join(tables.CORNERS)})")
     spread = rows["fp_mismatch"].get("corners", list(corners))
     if not isinstance(spread, list) or not spread or any(name not in corners for name in spread):
         raise BlockError(f"{path}: the row 'fp_mismatch' names corners that the file does not define")

@@ -9,11 +9,14 @@ import time
 
 from . import STAGES, __version__
 
+# Commands: the stages, with the apf stage run as size and predict
+COMMANDS = (*STAGES, "size", "predict")
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="whichwidth", description="Size SKY130 catalogue blocks.")
     parser.add_argument("--version", action="version", version=f"whichwidth {__version__}")
-    parser.add_argument("stage", nargs="?", help="one of: " + ", ".join(STAGES))
+    parser.add_argument("stage", nargs="?", help="one of: " + ", ".join(COMMANDS))
     parser.add_argument("options", nargs=argparse.REMAINDER, help="options of the stage")
     args = parser.parse_args(argv)
 
@@ -21,15 +24,109 @@ def main(argv=None):
     if args.stage is None:
         parser.print_help()
         return 0
-    if args.stage not in STAGES:
+    if args.stage not in COMMANDS:
         print(f"whichwidth: unknown stage '{args.stage}'", file=sys.stderr)
         return 2
     if args.stage == "tables":
         return tables_command(args.options, "whichwidth " + shlex.join(argv))
     if args.stage == "lookup":
         return lookup_command(args.options)
+    if args.stage in ("size", "predict"):
+        return size_command(args.stage, args.options, "whichwidth " + shlex.join(argv))
+    if args.stage == "apf":
+        print("whichwidth: the apf stage runs as 'whichwidth size apf' and 'whichwidth predict apf SIZES'",
+              file=sys.stderr)
+        return 2
     print(f"whichwidth: stage '{args.stage}' is not built yet; sizes/apf.tcl is hand-written", file=sys.stderr)
     return 2
+
+
+def size_command(command_name, argv, command):
+    """Size a block, or predict the figures of sizes already chosen."""
+    from . import apf, block as block_file, ngspice, noise, report, search, sizes as sizes_file, tables
+    from .library import Library
+    from .lookup import OutOfTable
+
+    sizing = command_name == "size"
+    parser = argparse.ArgumentParser(
+        prog=f"whichwidth {command_name}",
+        description="Choose the sizes of a block from its equations and budgets." if sizing
+        else "Predict the figures of a block for sizes already chosen.")
+    parser.add_argument("block", help="the block's name; the catalogue holds apf")
+    if not sizing:
+        parser.add_argument("sizes", help="a sizes file of 'set name value' lines, such as sizes/apf.tcl")
+    parser.add_argument("--block-file", metavar="FILE", help="the block file (default blocks/BLOCK.toml)")
+    parser.add_argument("--root", default=".", help="the folder that the block file's paths start from")
+    parser.add_argument("--tables", default="build/tables", metavar="DIR", help="folder of the gm/ID tables")
+    parser.add_argument("--jobs", type=int, default=1, help="table builds at a time, one ngspice thread each")
+    parser.add_argument("--out", default="build/sizes", metavar="DIR", help="where the report is written")
+    parser.add_argument("--plots", metavar="DIR", help="also draw the noise per uA and the Bode plot here")
+    args = parser.parse_args(argv)
+
+    def say(line):
+        print(f"{command_name}: {line}" if line and not line.startswith(" ") else line, flush=True)
+
+    try:
+        if args.block != "apf":
+            raise block_file.BlockError(f"the catalogue has no block '{args.block}'; it holds apf")
+        if args.jobs < 1:
+            raise tables.TableError("--jobs must be at least 1")
+        root = pathlib.Path(args.root)
+        path = pathlib.Path(args.block_file) if args.block_file else root / "blocks" / f"{args.block}.toml"
+        block = block_file.load(path, root)
+        full = {"nfet": apf.widths(block, "nfet"), "pfet": apf.widths(block, "pfet")}
+        library = Library(args.tables, args.jobs, report=say, full_widths=full)
+        sizes = dict(block.sizes) if sizing else sizes_file.read(args.sizes)
+        apf.devices(sizes)
+
+        # build every table that the run reads before any time is counted
+        sizer = apf.Sizer(block, library, report=say)
+        if sizing:
+            sizer.tables_needed(sizes)
+        else:
+            apf.need_all(block, library, sizes)
+        library.build(command)
+        start = time.monotonic()
+        if sizing:
+            sizes = sizer.size()
+            apf.need_all(block, library, sizes)
+            library.build(command)
+        prediction = sizer.evaluator.predict(sizes)
+        seconds = time.monotonic() - start
+        report.print_all(prediction, block, say)
+        say(f"{'sized and predicted' if sizing else 'predicted'} in {seconds:.1f} s with the tables built, "
+            f"{sizer.checks} designs checked")
+
+        # write the report, and the sizes file that size chose
+        out = pathlib.Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        name = args.block if sizing else f"{args.block}_predicted"
+        extra = {"command": command, "seconds": seconds, "checks": sizer.checks,
+                 "sizes_file": None if sizing else str(args.sizes)}
+        (out / f"{name}.json").write_text(report.as_json(prediction, sizes, extra))
+        say(f"wrote {out / f'{name}.json'}")
+        if sizing:
+            text = sizes_file.replace(block.sizes_path.read_text(), report.written_sizes(block, sizes),
+                                      report.sizes_title(command))
+            (out / f"{args.block}.tcl").write_text(text)
+            say(f"wrote {out / f'{args.block}.tcl'}")
+        else:
+            text = pathlib.Path(args.sizes).read_text()
+        if args.plots:
+            from . import plots
+
+            drawn = plots.draw(block, library, sizer, sizes, prediction, pathlib.Path(args.plots), say,
+                               sizes_text=text, root=root.resolve(), work=out / f"{name}_ngspice")
+            for written in drawn:
+                say(f"wrote {written}")
+    except search.Infeasible as error:
+        print(f"whichwidth {command_name}: no size meets the budgets: {error}", file=sys.stderr)
+        return 2
+    except (block_file.BlockError, sizes_file.SizesError, tables.TableError, OutOfTable,
+            apf.DesignError, noise.NoiseError, ngspice.SimulationError) as error:
+        print(f"whichwidth {command_name}: {error}", file=sys.stderr)
+        return 2
+    return 0
 
 
 def lookup_command(argv):

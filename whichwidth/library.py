@@ -39,6 +39,7 @@ class Library:
         self.full_widths = full_widths or {"nfet": (tables.FULL.width,), "pfet": (tables.FULL.width,)}
         self.requests = []
         self.loaded = {}
+        self.found = {}
 
     def sweep(self, kind, width, length, noise):
         if length in tables.FULL.lengths and width in self.full_widths.get(kind, ()):
@@ -65,6 +66,12 @@ class Library:
 
     def table(self, kind, corner, temperature, width, length, noise=False):
         """The table of a device; one with noise serves a request without it."""
+        key = (kind, corner, float(temperature), float(width), float(length), noise)
+        if key not in self.found:
+            self.found[key] = self._table(kind, corner, temperature, width, length, noise)
+        return self.found[key]
+
+    def _table(self, kind, corner, temperature, width, length, noise):
         choices = [self.sweep(kind, width, length, True)]
         if not noise:
             choices.append(self.sweep(kind, width, length, False))

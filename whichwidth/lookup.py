@@ -99,8 +99,13 @@ class Curve:
             self.log_white = np.log((high - flicker_high) / current[branch])
             self.log_flicker = np.log(table.arrays["flicker_low"][where][branch] / current[branch])
             self.log_flicker_high = np.log(flicker_high / current[branch])
-        self.slopes = {name: _pchip_slopes(self.vgs, getattr(self, name))
+        self.slopes = {name: _pchip_slopes(self.vgs, getattr(self, name)).tolist()
                        for name in ("gm_id", "log_gds", "log_cgg", "gmbs", "vdsat")}
+
+        # plain lists for the point-by-point arithmetic, which numpy scalars slow down
+        self.lists = {name: getattr(self, name).tolist()
+                      for name in ("vgs", "gm_id", "log_current", "log_gds", "log_cgg", "gmbs", "vdsat",
+                                   "log_white", "log_flicker", "log_flicker_high")}
 
     @property
     def range(self):
@@ -131,27 +136,44 @@ class Curve:
         index = min(max(index, 0), len(self.vgs) - 2)
         low, high = self.vgs[index], self.vgs[index + 1]
 
-        # solve for VGS on the cubic of ln ID, which rises with VGS
+        # solve for VGS on the cubic of ln ID, which rises with VGS: Newton steps kept inside
+        # the bracket, and a halving wherever a step would leave it
+        vgs = 0.5 * (low + high)
         for _ in range(60):
-            middle = 0.5 * (low + high)
-            if self._log_current(index, middle) < log_current:
-                low = middle
+            error = self._log_current(index, vgs) - log_current
+            if abs(error) < 1e-13 or high - low < 1e-12:
+                break
+            if error < 0:
+                low = vgs
             else:
-                high = middle
-        values = self._values(index, 0.5 * (low + high))
+                high = vgs
+            slope = self._log_current_slope(index, vgs)
+            step = vgs - error / slope if slope > 0 else math.nan
+            vgs = step if low < step < high else 0.5 * (low + high)
+        values = self._values(index, vgs)
         values["gm_id"] = self._cubic("gm_id", index, values["vgs"])
         return values
 
     def _log_current(self, index, vgs):
         # follow ln ID on the cubic whose slopes are gm/ID
-        width = self.vgs[index + 1] - self.vgs[index]
-        s = (vgs - self.vgs[index]) / width
-        return (_h00(s) * self.log_current[index] + _h10(s) * width * self.gm_id[index]
-                + _h01(s) * self.log_current[index + 1] + _h11(s) * width * self.gm_id[index + 1])
+        grid, current, gm_id = self.lists["vgs"], self.lists["log_current"], self.lists["gm_id"]
+        width = grid[index + 1] - grid[index]
+        s = (vgs - grid[index]) / width
+        return (_h00(s) * current[index] + _h10(s) * width * gm_id[index]
+                + _h01(s) * current[index + 1] + _h11(s) * width * gm_id[index + 1])
+
+    def _log_current_slope(self, index, vgs):
+        # the derivative of that cubic in VGS
+        grid, current, gm_id = self.lists["vgs"], self.lists["log_current"], self.lists["gm_id"]
+        width = grid[index + 1] - grid[index]
+        s = (vgs - grid[index]) / width
+        return ((6 * s * s - 6 * s) * (current[index] - current[index + 1]) / width
+                + (3 * s * s - 4 * s + 1) * gm_id[index] + (3 * s * s - 2 * s) * gm_id[index + 1])
 
     def _values(self, index, vgs):
         # interpolate noise per microamp on a straight line in its logarithm, since it is smooth in VGS
-        s = (vgs - self.vgs[index]) / (self.vgs[index + 1] - self.vgs[index])
+        grid = self.lists["vgs"]
+        s = (vgs - grid[index]) / (grid[index + 1] - grid[index])
         values = {
             "vgs": vgs,
             "log_current": self._log_current(index, vgs),
@@ -161,15 +183,16 @@ class Curve:
             "vdsat": self._cubic("vdsat", index, vgs),
         }
         for name in ("log_white", "log_flicker", "log_flicker_high"):
-            array = getattr(self, name)
+            array = self.lists[name]
             values[name] = array[index] + s * (array[index + 1] - array[index])
         return values
 
     def _cubic(self, name, index, vgs):
-        values = getattr(self, name)
+        values = self.lists[name]
         slopes = self.slopes[name]
-        width = self.vgs[index + 1] - self.vgs[index]
-        s = (vgs - self.vgs[index]) / width
+        grid = self.lists["vgs"]
+        width = grid[index + 1] - grid[index]
+        s = (vgs - grid[index]) / width
         return (_h00(s) * values[index] + _h10(s) * width * slopes[index]
                 + _h01(s) * values[index + 1] + _h11(s) * width * slopes[index + 1])
 

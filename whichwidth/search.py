@@ -71,12 +71,19 @@ def worst_corner(values, sense):
     return corner, values[corner]
 
 
-def best(candidates, cost, check, what):
+def excess(shortfalls):
+    """The sum of the fractions by which the missed constraints miss: 0 when all are met."""
+    return sum(max(item.fraction, 0.0) for item in shortfalls)
+
+
+def best(candidates, cost, check, what, limit=None, full=None):
     """The candidate of least cost that meets every constraint.
 
     `cost` is cheap and ranks every candidate; `check` returns the candidate's shortfalls and is
-    called in order of cost until one meets them all. A candidate whose cost cannot be found
-    (None) is left out. Without a feasible candidate, Infeasible names the smallest shortfall.
+    called in order of cost until one meets them all, on at most `limit` candidates. A candidate
+    whose cost cannot be found (None) is left out. Without a feasible candidate, Infeasible holds
+    the nearest of those checked: the one whose missed constraints add up to the least excess,
+    judged on all of them by `full` (which defaults to `check`).
     """
     ranked = []
     for candidate in candidates:
@@ -86,16 +93,20 @@ def best(candidates, cost, check, what):
     if not ranked:
         raise Infeasible(f"{what}: no candidate lies inside the tables", None)
     ranked.sort(key=lambda item: item[0])
-    nearest = None
-    for value, candidate in ranked:
+    checked = []
+    for value, candidate in ranked[:limit]:
         judged = check(candidate)
-        if not judged:
+        if not judged or worst(judged).met:
             return candidate, value
-        missing = worst(judged)
-        if missing.met:
-            return candidate, value
-        if nearest is None or missing.fraction < nearest[0].fraction:
-            nearest = (missing, candidate, value)
-    missing, candidate, value = nearest
-    raise Infeasible(f"{what}: no size meets every constraint; the nearest misses as {missing} "
-                     f"(short by {100 * missing.fraction:.1f}%)", missing, candidate, value, missing.kind)
+        checked.append((value, candidate))
+    nearest = None
+    for value, candidate in checked:
+        judged = (full or check)(candidate)
+        total = excess(judged)
+        if nearest is None or total < nearest[0]:
+            nearest = (total, worst(judged), candidate, value)
+    total, missing, candidate, value = nearest
+    error = Infeasible(f"{what}: no size meets every constraint; the nearest misses as {missing} "
+                       f"(short by {100 * missing.fraction:.1f}%)", missing, candidate, value, missing.kind)
+    error.excess = total
+    raise error

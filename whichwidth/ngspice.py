@@ -1,4 +1,4 @@
-"""Schematic simulation of the apf block"""
+"""Schematic simulation of the apf block in ngspice, through signoff sim"""
 
 import dataclasses
 import math
@@ -28,8 +28,12 @@ REQUIRED = {
     "ac": ["fp_khz", "gain_err_db"],
     "dc": ["idd_ua"],
     "noise": ["out_rms_na", "dr_db"],
+    "bode": ["bode_points"],
 }
+BODE = "bode.txt"
 
+FIGURE_LINE = re.compile(r"^\w+ \w+: \w+=\S+(, \w+=\S+)*( and \d+ more)?$")
+ROW_LINE = re.compile(r"^row \w+, (met|missed) on the schematic: ")
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
@@ -42,6 +46,7 @@ class Simulation:
     figures: dict
     netlist_seconds: float
     sim_seconds: float
+    missed: list = dataclasses.field(default_factory=list)
 
 
 def tail(text, size=TAIL):
@@ -86,22 +91,27 @@ def read_figures(out, benches=BENCHES, corner=CORNER):
     return figures
 
 
-def copy_tracked(work):
-    listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True)
+def copy_tracked(work, root=ROOT):
+    try:
+        listed = subprocess.run(["git", "ls-files", "-z"], cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("git is not on PATH, so the project cannot be copied") from None
     if listed.returncode != 0:
-        raise SimulationError(f"git ls-files failed in {ROOT}:\n{tail(listed.stderr)}")
+        raise SimulationError(f"git ls-files failed in {root}:\n{tail(listed.stderr)}")
     names = [name for name in listed.stdout.split("\0") if name]
+    if not names:
+        raise SimulationError(f"{root} tracks no file")
     for name in names:
-        source = ROOT / name
+        source = root / name
         if not source.exists():
-            raise SimulationError(f"{name} is tracked but missing from {ROOT}")
+            raise SimulationError(f"{name} is tracked but missing from {root}")
         target = work / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(source, target, follow_symlinks=False)
     return len(names)
 
 
-def run(command, work, environment, timeout, what):
+def run(command, work, environment, timeout, what, allowed=(0,)):
     try:
         done = subprocess.run(command, cwd=work, env=environment, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
@@ -110,50 +120,97 @@ def run(command, work, environment, timeout, what):
     except FileNotFoundError as error:
         raise SimulationError(f"{what} could not start: {error}") from None
     log = done.stdout + done.stderr
-    if done.returncode != 0:
+    if done.returncode not in allowed:
         raise SimulationError(f"{what} exited with {done.returncode}:\n{tail(log)}")
-    return log
+    return (log, done.returncode) if allowed != (0,) else log
 
 
-def simulate(sizes_text, work, cores=None):
+def judged_rows(log, status):
+    """The rows that signoff sim found missed; any line it printed that is not a figure or a row fails.
+
+    signoff sim exits 1 both for a missed row and for a bench that failed, so every line is read.
+    """
+    missed = []
+    for line in log.splitlines():
+        if not line.strip() or line.startswith("Not a sign-off."):
+            continue
+        row = ROW_LINE.match(line)
+        if row:
+            if row[1] == "missed":
+                missed.append(line)
+            continue
+        if not FIGURE_LINE.match(line):
+            raise SimulationError(f"signoff sim said: {line}")
+    if status != 0 and not missed:
+        raise SimulationError(f"signoff sim exited with {status} without a missed row:\n{tail(log)}")
+    return missed
+
+
+def read_bode(out, corner=CORNER):
+    """Frequency (Hz), gain (dB) and phase (degrees) of iout/iin from the bode bench."""
+    path = pathlib.Path(out) / "spec" / "bode" / corner / BODE
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing, so the bode bench wrote no response")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise SimulationError(f"{path}, line {number}: '{line.strip()}' is not numbers") from None
+        # wrdata writes the frequency before each vector
+        if len(values) != 4 or not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"{path}, line {number}: '{line.strip()}' is not frequency, gain, frequency, phase")
+        rows.append((values[0], values[1], values[3]))
+    if len(rows) < 2:
+        raise SimulationError(f"{path} holds {len(rows)} points")
+    return [list(column) for column in zip(*rows)]
+
+
+def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print):
     """Netlist a copy of the project with these sizes and run the schematic benches at tt_27c."""
     work = pathlib.Path(work)
+    root = pathlib.Path(root)
     pin = ["taskset", "-c", ",".join(map(str, cores))] if cores else []
 
     # copy the project and write the sizes
     work.mkdir(parents=True, exist_ok=True)
-    total = copy_tracked(work)
+    total = copy_tracked(work, root)
     (work / "sizes" / "apf.tcl").write_text(sizes_text)
     shutil.rmtree(work / "build", ignore_errors=True)
     home = work / "build" / "home"
     (home / ".xschem").mkdir(parents=True)
     environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
-    print(f"schematic_sim: copied {total} tracked files into {work}")
+    say(f"schematic: copied {total} tracked files into {work}")
 
     # Check the counts against the schematics first, because a count that
     # differs would otherwise netlist the committed instances without a word.
     start = time.monotonic()
     run(["python3", "xschem/draw.py", "--check"], work, environment, NETLIST_TIMEOUT, "xschem/draw.py --check")
     for cell in CELLS:
-        print(f"schematic_sim: netlisting {cell}")
+        say(f"schematic: netlisting {cell}")
         run([*pin, "sh", "xschem/netlist.sh", cell, f"build/netlist/{cell}.spice"], work, environment,
             NETLIST_TIMEOUT, f"netlist of {cell}")
     netlist_seconds = time.monotonic() - start
 
     # run the benches on the schematic
-    command = [*pin, "signoff", "sim", CONFIG, *BENCHES, "--corner", CORNER, "--schematic", "--samples", "0",
+    command = [*pin, "signoff", "sim", CONFIG, *benches, "--corner", CORNER, "--schematic", "--samples", "0",
                "--out", OUT]
     if cores:
         command += ["-j", str(len(cores))]
-    print(f"schematic_sim: {' '.join(command)}")
+    say(f"schematic: {' '.join(command)}")
     start = time.monotonic()
-    log = run(command, work, environment, SIM_TIMEOUT, "signoff sim")
+    log, status = run(command, work, environment, SIM_TIMEOUT, "signoff sim", allowed=(0, 1))
     sim_seconds = time.monotonic() - start
+    missed = judged_rows(log, status)
 
     # read the figures
     try:
-        figures = read_figures(work / OUT)
+        figures = read_figures(work / OUT, benches)
     except SimulationError as error:
         raise SimulationError(f"{error}\nsignoff sim said:\n{tail(log)}") from None
-    print(f"schematic_sim: {len(figures)} figures, netlist {netlist_seconds:.1f} s, sim {sim_seconds:.1f} s")
-    return Simulation(figures, netlist_seconds, sim_seconds)
+    say(f"schematic: {len(figures)} figures, netlist {netlist_seconds:.1f} s, sim {sim_seconds:.1f} s")
+    for line in missed:
+        say(f"schematic: {line}")
+    return Simulation(figures, netlist_seconds, sim_seconds, missed)

@@ -1,0 +1,223 @@
+"""Machinery of the sizing stage: sizes files, block files, the kit's parameters, noise and search"""
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from whichwidth import block, kit, noise, search, sizes, tables
+from whichwidth.library import Device, Library
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BLOCK = ROOT / "blocks" / "apf.toml"
+
+
+# Sizes files
+
+def test_sizes_are_read():
+    values = sizes.parse("# title\nset m0_w 16\n\nset m0_l 6.5\n")
+    assert values == {"m0_w": 16.0, "m0_l": 6.5}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("set m0_w\n", "not a 'set name value' line"),
+    ("set m0_w sixteen\n", "not a number"),
+    ("set m0_w 0\n", "not a positive size"),
+    ("set m0_w -1\n", "not a positive size"),
+    ("set m0_w nan\n", "not a positive size"),
+    ("set m0_w 1\nset m0_w 2\n", "set twice"),
+    ("# nothing\n", "sets no size"),
+])
+def test_garbled_sizes_fail(text, message):
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.parse(text)
+
+
+def test_missing_sizes_file_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="missing"):
+        sizes.read(tmp_path / "none.tcl")
+
+
+def test_replace_keeps_every_other_line():
+    text = "# hand\nset m0_w 16\nset m0_l 6.5 \nset r1_l 20\n"
+    changed = sizes.replace(text, {"m0_w": 5.0, "m0_l": 0.75}, "# generated")
+    assert changed.splitlines() == ["# generated", "# hand", "set m0_w 5", "set m0_l 0.75", "set r1_l 20"]
+    with pytest.raises(sizes.SizesError, match="no m9_w"):
+        sizes.replace(text, {"m9_w": 5.0}, "# generated")
+
+
+# Block files
+
+def test_the_apf_block_reads_its_limits_from_the_specification():
+    found = block.load(BLOCK, ROOT)
+    limits = ROOT / "signoff" / "apf.limits.toml"
+    print(found.limits)
+    assert found.limits["supply_current.max"] == 100.0
+    row = limits.read_text().split('name = "output_noise"')[1].split("[[spec]]")[0]
+    assert f"max = {found.limits['output_noise.max']:g}\n" in row
+    assert found["filter.fp_khz"] == 500.0
+    assert "tt_27c" in found.corners and found.corners["ff_125c"][1] == 125.0
+    assert found.sizes["m0_nf"] > 0
+
+
+def write_block(tmp_path, edit=None, limits_edit=None):
+    """A copy of the apf block whose text, and whose limits' text, an edit changes."""
+    text = BLOCK.read_text()
+    limits_text = (ROOT / "signoff" / "apf.limits.toml").read_text()
+    if limits_edit:
+        limits_text = limits_edit(limits_text)
+    (tmp_path / "limits.toml").write_text(limits_text)
+    text = text.replace('limits = "signoff/apf.limits.toml"', f'limits = "{tmp_path / "limits.toml"}"')
+    if edit:
+        text = edit(text)
+    path = tmp_path / "apf.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text + "\n[extra]\nkey = 1\n", "unknown keys extra"),
+    (lambda text: text.replace("fp_khz = 500", "fp_khz = 'five hundred'"), "not a number"),
+    (lambda text: text.replace("fp_khz = 500", "fp_khz = -500"), "must be positive"),
+    (lambda text: text.replace("fp_khz = 500\n", ""), "has no fp_khz"),
+    (lambda text: text.replace("[budgets]", "[budget]"), "unknown keys budget"),
+    (lambda text: text.replace('pole_corner = "ss_m40c"', 'pole_corner = "nokit_27c"'), "not in"),
+    (lambda text: text.replace("gm_id = [3.0, 16.0, 0.5]", "gm_id = [16.0, 3.0, 0.5]"), "gm_id must be"),
+    (lambda text: text.replace("split = 0.5", "split = 1.5"), "split must lie"),
+    (lambda text: text.replace('sizes = "sizes/apf.tcl"', 'sizes = "sizes/none.tcl"'), "missing"),
+    (lambda text: text.replace("[filter]", "[filter"), "not valid TOML"),
+])
+def test_bad_block_files_fail(tmp_path, edit, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.load(write_block(tmp_path, edit), ROOT)
+
+
+def test_missing_block_file_fails(tmp_path):
+    with pytest.raises(block.BlockError, match="missing"):
+        block.load(tmp_path / "none.toml", ROOT)
+
+
+@pytest.mark.parametrize("limits_edit, message", [
+    (lambda text: text.replace('name = "output_noise"', 'name = "output_hiss"'), "no spec row 'output_noise'"),
+    (lambda text: text.replace("[[corner]]", "[[corners]]"), "no corners"),
+    (lambda text: text.replace('process = "ss"', 'process = "nokit"', 1), "process 'nokit'"),
+])
+def test_limits_without_a_row_or_corners_fail(tmp_path, limits_edit, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.load(write_block(tmp_path, limits_edit=limits_edit), ROOT)
+
+
+# The kit's parameters
+
+def test_kit_parameters_match_the_model_files():
+    # the mismatch coefficient of both devices, read by hand from the kit's parameter files
+    assert kit.parameter("tt", "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5") == pytest.approx(8.2e-3)
+    assert kit.parameter("tt", "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5") == pytest.approx(12e-3)
+    assert kit.parameter("tt", "sw_cap_mim_ca") == pytest.approx(2e-15)
+
+
+def test_kit_corner_that_is_not_in_the_kit_fails():
+    with pytest.raises(tables.KitError, match="nokit"):
+        kit.parameter("nokit", "sw_mm_vth0_nfet_g5v0d10v5")
+
+
+def test_kit_parameter_that_is_not_set_fails():
+    with pytest.raises(tables.KitError, match="sets no parameter"):
+        kit.parameter("tt", "nokit_parameter")
+
+
+# Noise integration
+
+def test_noise_of_a_white_density_integrates_to_its_bandwidth():
+    frequencies = noise.band(100.0, 5e6)
+    rms = noise.rms(frequencies, np.full_like(frequencies, 1e-24))
+    assert rms == pytest.approx(math.sqrt(1e-24 * (5e6 - 100)), rel=1e-9)
+
+
+def test_noise_of_a_flicker_density_integrates_to_its_logarithm():
+    frequencies = noise.band(100.0, 5e6, points=4000)
+    rms = noise.rms(frequencies, 1e-20 / frequencies)
+    assert rms == pytest.approx(math.sqrt(1e-20 * math.log(5e4)), rel=1e-3)
+
+
+def test_empty_band_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.band(5e6, 100.0)
+
+
+def test_noise_outside_saturation_fails():
+    class Point:
+        saturated = False
+        vds = 0.05
+
+    with pytest.raises(noise.NoiseError, match="not saturated"):
+        noise.density(Point(), 1.0, np.array([1e3]), "M0")
+
+
+# Search
+
+def test_shortfall_just_past_each_sense():
+    assert search.at_most("noise", 10.0, 10.0).met
+    assert not search.at_most("noise", 10.001, 10.0).met
+    assert search.at_least("margin", 0.1, 0.1).met
+    assert not search.at_least("margin", 0.0999, 0.1).met
+    assert not search.at_least("fp", math.nan, 485.0).met
+
+
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])
+def test_worst_corner_in_both_orders(values):
+    assert search.worst_corner(values, "min") == ("a", 1.0)
+    assert search.worst_corner(values, "max") == ("b", 2.0)
+
+
+def test_worst_corner_refuses_nothing_and_an_unknown_sense():
+    with pytest.raises(ValueError):
+        search.worst_corner({}, "min")
+    with pytest.raises(ValueError):
+        search.worst_corner({"a": 1.0}, "least")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_shortfall_in_both_orders(order):
+    items = [search.at_most("noise", 11.0, 10.0), search.at_least("margin", 0.05, 0.1)]
+    picked = search.worst([items[index] for index in order])
+    assert picked.constraint == "margin"
+
+
+def test_best_takes_the_cheapest_feasible_candidate():
+    candidates = [3, 1, 2]
+    checked = []
+
+    def check(value):
+        checked.append(value)
+        return [search.at_least("value", value, 2)]
+
+    assert search.best(candidates, lambda value: value, check, "test") == (2, 2)
+    assert checked == [1, 2]
+
+
+def test_best_reports_the_smallest_shortfall_when_nothing_fits():
+    with pytest.raises(search.Infeasible, match="short by") as caught:
+        search.best([1, 2, 3], lambda value: value,
+                    lambda value: [search.at_least("value", value, 10, kind="noise")], "test")
+    assert caught.value.shortfall.value == 3
+    assert caught.value.candidate == 3 and caught.value.kind == "noise"
+
+
+def test_best_without_any_candidate_in_the_tables_fails():
+    with pytest.raises(search.Infeasible, match="inside the tables"):
+        search.best([1, 2], lambda value: None, lambda value: [], "test")
+
+
+# Library
+
+def test_library_sweeps_a_search_width_fully_and_any_other_at_its_length():
+    library = Library("unused", full_widths={"nfet": (1.0, 5.0), "pfet": (5.0,)})
+    assert library.sweep("nfet", 1.0, 2.0, True).lengths == tables.FULL.lengths
+    assert library.sweep("nfet", 16.0, 6.5, False).lengths == (6.5,)
+    assert library.sweep("pfet", 5.0, 6.5, True).lengths == (6.5,)
+
+
+def test_device_total_width():
+    assert Device("nfet", 5.0, 2.0, 3, 2).total_width == 15.0

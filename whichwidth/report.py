@@ -1,0 +1,154 @@
+"""Printed and written reports of a sized block"""
+
+import json
+import math
+
+from . import apf
+
+# Devices of the printed tables, the core first
+ORDER = ("m0", "m1", "m4", "m5", "m2", "m3", "m6", "m7", "m8", "m9", "m11", "m12", "m15", "m16", "m17", "m18",
+         "m19")
+
+
+def device_rows(operating):
+    """One row per device: its drawing and its operating point at tt and 27 C."""
+    rows = []
+    for name in ORDER:
+        part = operating.parts[name]
+        point = operating.points[name]
+        current = operating.currents[name]
+        rows.append({
+            "device": name.upper(),
+            "kind": part.kind,
+            "gm_id": point.gm_id,
+            "l_um": part.length,
+            "w_finger_um": part.width,
+            "fingers": part.fingers,
+            "instances": part.count,
+            "id_ua": current * 1e6,
+            "gm_us": point.gm_id * current * 1e6,
+            "vgs_v": point.vgs,
+            "vds_v": point.vds,
+            "vdsat_v": point.vdsat,
+        })
+    return rows
+
+
+def table(rows, columns):
+    """A plain text table, the first column to the left and the rest to the right."""
+    cells = [[title for title, _ in columns]]
+    for row in rows:
+        cells.append([form(row) if callable(form) else form.format(row) for _, form in columns])
+    widths = [max(len(line[index]) for line in cells) for index in range(len(columns))]
+    return ["  ".join([line[0].ljust(widths[0])] + [cell.rjust(width) for cell, width in zip(line[1:], widths[1:])])
+            for line in cells]
+
+
+def design_lines(operating):
+    rows = device_rows(operating)
+    sizes = table(rows, [
+        ("device", lambda row: row["device"]),
+        ("kind", lambda row: row["kind"]),
+        ("gm/ID (1/V)", lambda row: f"{row['gm_id']:.2f}"),
+        ("L (um)", lambda row: f"{row['l_um']:g}"),
+        ("W/finger (um)", lambda row: f"{row['w_finger_um']:g}"),
+        ("fingers", lambda row: str(row["fingers"])),
+        ("instances", lambda row: str(row["instances"])),
+    ])
+    points = table(rows, [
+        ("device", lambda row: row["device"]),
+        ("ID (uA)", lambda row: f"{row['id_ua']:.3f}"),
+        ("gm (uS)", lambda row: f"{row['gm_us']:.2f}"),
+        ("VGS (V)", lambda row: f"{row['vgs_v']:.3f}"),
+        ("VDS (V)", lambda row: f"{row['vds_v']:.3f}"),
+        ("VDSAT (V)", lambda row: f"{row['vdsat_v']:.3f}"),
+    ])
+    return sizes, points
+
+
+def prediction_lines(prediction, block):
+    """The predictions in the order of the specification's rows."""
+    limits = block.limits
+    lines = []
+    gm = prediction["gm_us"]
+    lines.append("gm (uS): " + ", ".join(f"{name.upper()} {value:.2f}" for name, value in gm.items()))
+    lines.append(f"C_total: {prediction['c_total_pf']:.3f} pF, pole {prediction['pole_khz']:.2f} kHz, "
+                 f"a {prediction['a']:.4f}, b {prediction['b']:.4f}")
+    lines.append(f"fp: {prediction['fp_khz']:.2f} kHz on the schematic, {prediction['fp_extracted_khz']:.2f} kHz "
+                 f"with the extraction allowance (row {limits['fp.min']:g} to {limits['fp.max']:g} kHz)")
+    gain = prediction["gain_error_db"]
+    lines.append(f"gain error with the allowance: {gain['100 Hz']:.3f} dB at 100 Hz, {gain['5 MHz']:.3f} dB at "
+                 f"5 MHz, {gain['band']:.3f} dB over the band (row at most {limits['gain_flatness.max']:g} dB)")
+    lines.append(f"wideband poles at tt_27c: d0 {prediction['d0_pole_mhz']:.1f} MHz, "
+                 f"d3 {prediction['d3_pole_mhz']:.1f} MHz, IN {prediction['in_pole_mhz']:.1f} MHz")
+    room = prediction["headroom_v"]
+    lines.append("least VDS - VDSAT over " + ", ".join(block["headroom.corners"])
+                 + f" at {block['supply.vdd']:g} and {block['supply.lowest_vdd']:g} V (at least "
+                 + f"{block['headroom.margin_v']:g} V for the core): "
+                 + ", ".join(f"{name.upper()} {item['margin']:.3f} V ({item['corner']})" for name, item in room.items()))
+    supply = prediction["supply_ua"]
+    hot = ", ".join(f"{name} {value:.2f}" for name, value in supply.items() if name != "tt_27c")
+    lines.append(f"supply current (uA): tt_27c {supply['tt_27c']:.2f}, with the resistor coefficient {hot} "
+                 f"(row at most {limits['supply_current.max']:g})")
+    lines.append(f"PTAT current {prediction['ptat_ua']:.3f} uA, tail {2 * prediction['tail_ua']:.2f} uA")
+    terms = sorted(prediction["noise_terms_na"].items(), key=lambda item: -item[1])
+    lines.append(f"output noise, 100 Hz to 5 MHz: {prediction['noise_na']:.3f} nA rms "
+                 f"(row at most {limits['output_noise.max']:g}); largest "
+                 + ", ".join(f"{name.upper()} {value:.2f}" for name, value in terms[:4]))
+    lines.append("sigma(fp)/fp with the allowance: "
+                 + ", ".join(f"{name} {100 * value:.2f}%" for name, value in prediction["sigma_fp"].items())
+                 + f" (row at most {100 * limits['fp_mismatch.max']:g}%)")
+    lines.append("sigma of the 100 Hz gain error: "
+                 + ", ".join(f"{name} {value:.3f} dB" for name, value in prediction["sigma_gain_db"].items()))
+    lines.append(f"THD estimate at fp: {prediction['thd_pct']:.1f}% (row at most {limits['thd.max']:g}%)")
+    return lines
+
+
+def print_all(prediction, block, say=print):
+    sizes, points = design_lines(prediction["operating"])
+    say("devices:")
+    for line in sizes:
+        say("  " + line)
+    say("operating point at tt_27c:")
+    for line in points:
+        say("  " + line)
+    say("predictions at tt_27c:")
+    for line in prediction_lines(prediction, block):
+        say("  " + line)
+
+
+def as_json(prediction, sizes, extra):
+    """Everything that a report holds, without the operating-point objects."""
+    data = {key: value for key, value in prediction.items() if key != "operating"}
+    data["devices"] = device_rows(prediction["operating"])
+    data["voltages_v"] = prediction["operating"].voltages
+    data["sizes"] = sizes
+    data.update(extra)
+    return json.dumps(clean(data), indent=1, sort_keys=False) + "\n"
+
+
+def clean(value):
+    """JSON has no NaN, so a figure that could not be found is written as null."""
+    if isinstance(value, dict):
+        return {str(key): clean(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [clean(item) for item in value]
+    if isinstance(value, float) and not math.isfinite(value):
+        return None
+    return value
+
+
+def sizes_title(command):
+    return f"# Generated by {command}; do not edit, size again instead"
+
+
+def written_sizes(block, sizes):
+    """The updates of a sizes file: every size of the core that the sizer chooses."""
+    updates = {}
+    for name in apf.CORE:
+        for suffix in ("w", "l", "nf"):
+            updates[f"{name}_{suffix}"] = sizes[f"{name}_{suffix}"]
+    for name in ("m11",):
+        for suffix in ("w", "l", "nf"):
+            updates[f"{name}_{suffix}"] = sizes[f"{name}_{suffix}"]
+    return updates

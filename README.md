@@ -25,13 +25,21 @@ A table is rebuilt only when the kit's model files, the sweep or the builder cha
 
     whichwidth lookup build/tables/nfet_tt_27.npz --gm-id 8 --length 2 --vds 1.2
 
-It prints VGS, ID per µm, gm/gds, fT, VDSAT, the white and 1/f drain-noise densities per µA and gamma. A point outside the table exits with status 2 and names the range. The later stages (the filter and bias equations, rendering and the paper check) are not built yet, so `sizes/apf.tcl` is still hand-written.
+It prints VGS, ID per µm, gm/gds, fT, VDSAT, the white and 1/f drain-noise densities per µA and gamma. A point outside the table exits with status 2 and names the range.
 
-The predictions of the later stages are held against the schematic at tt and 27 °C. `signoff/predictions.toml` adds `benches/op.sp`, which prints the operating point of every core device, the bias currents and the inner node voltages, to the benches of `signoff/apf.toml`:
+The second stage sizes the filter core from its equations and its noise budget. `blocks/apf.toml` holds what a designer asks of the block (fp, C, the input amplitude, the supply, the band, the shares of each limit that the predictions may use, the extraction allowance on d1 and the ratios of the topology); the limits themselves are read from `signoff/apf.limits.toml`.
+
+    whichwidth size apf                          # choose the sizes; writes build/sizes/apf.json and apf.tcl
+    whichwidth size apf --plots build/sizes/plots --jobs 2
+    whichwidth predict apf sizes/apf.tcl         # the same predictions for sizes already chosen
+
+`size` builds the tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which takes about 15 minutes on two cores the first time. It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp. It prints each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C and the predictions. A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block or sizes file, a corner that the kit does not have, or a device outside its table. `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice. The tool sizes only with finger widths and lengths that it has tables for, because the kit bins both devices by both. `sizes/apf.tcl` stays hand-written until the render stage; `doc/sizing.md` compares it with the tool's choice, and `runs/predictions.md` holds the errors against ngspice and the timing.
+
+The predictions are held against the schematic at tt and 27 °C. `signoff/predictions.toml` adds `benches/op.sp`, which prints the operating point of every core device, the bias currents and the inner node voltages, and `benches/bode.sp`, which writes the response for the plot, to the benches of `signoff/apf.toml`:
 
     signoff sim signoff/predictions.toml op ac dc noise --corner tt_27c --schematic --samples 0 --out build/predictions
 
-Each figure is then `BENCH.NAME` (for example `op.gm_m8_us` or `ac.fp_khz`). `tests/schematic_sim.py` runs the same command on a copy of the project with any sizes file and returns these figures, and it raises on a netlist error, a failed bench or a figure that is missing or not a number.
+Each figure is then `BENCH.NAME` (for example `op.gm_m8_us` or `ac.fp_khz`). `whichwidth/ngspice.py` runs the same command on a copy of the project with any sizes file and returns these figures, and it raises on a netlist error, a failed bench, a line of signoff's output that it cannot read, or a figure that is missing or not a number. A row that the schematic misses is returned, not raised, so that its figures can still be compared. `tests/test_predictions.py` holds gm of every core device, fp, the supply current and the noise within 10% of ngspice for the hand sizes and for the tool's.
 
 Two runs are kept outside CI because they take longer or use corners that the specification does not lock:
 
@@ -56,7 +64,7 @@ Their results, and the figures of the sign-off run, are reported in `runs/`.
 | signoff | the project's sign-off command |
 | Python 3.11 with pip | the whichwidth package and pytest |
 
-`PDK_ROOT` must point at the folder that holds `sky130A`. The Python packages come from PyPI by name: numpy and matplotlib for the tables, pytest for the tests and klayout for the guard-ring check, all served there.
+`PDK_ROOT` must point at the folder that holds `sky130A`. The Python packages come from PyPI by name: numpy and matplotlib for the tables and plots, pytest for the tests and klayout for the guard-ring check, all served there. The noise integration uses `numpy.trapezoid`, so numpy must be 2.0 or later.
 
 ## Sign-off
 
@@ -89,14 +97,15 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 
 | Folder | Contents |
 | --- | --- |
-| `whichwidth/` | the package: the gm/ID tables and their lookup so far |
+| `whichwidth/` | the package: the gm/ID tables and their lookup (`tables.py`, `lookup.py`), the machinery that every block reuses (`library.py`, `noise.py`, `search.py`, `kit.py`, `sizes.py`, `block.py`), the apf equations (`apf.py`, `bias.py`), the reports and plots, and `ngspice.py`, the schematic run for the predictions |
+| `blocks/` | `apf.toml`, what a designer asks of the block |
 | `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts |
 | `xschem/` | schematics, symbols and the netlist script |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` |
 | `benches/` | ngspice testbenches, `res_tempco.py` that runs them with the resistor coefficient, and `gain_yield.py` for Monte Carlo runs |
 | `checks/` | `guard_ring.py`, the KLayout check that the bias core has its closed substrate ring |
 | `signoff/` | `apf.toml`, the locked limits, `pending`, and the crossings and predictions configurations |
-| `tests/` | pytest, with `cases/`, `fixtures/`, `faults/` (deliberate test bugs applied to copies) and `schematic_sim.py`, the schematic run for the predictions |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs applied to copies) |
 | `doc/` | the hand sizing, the design review table and the THD study |
 | `runs/` | short reports of the runs that produced figures |
 
