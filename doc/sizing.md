@@ -130,3 +130,36 @@ The sum is 1.94% against the 3% row, with the earlier mirrors (11.3 µm by 2.83 
 ## Distortion
 
 The capacitor node sees a modulation index of i_pk / (2·I_B) = 10 µA / 20.7 µA = 0.48. The second harmonic at fp is about 0.11·κ·m, or 5.3% for a square-law M8 (κ = 1), and the thd bench reads 5.9% at tt and 27 °C in the sign-off run. This is far above the 2% row, so THD stays in `signoff/pending` as a row that is not met, with the three attempts of `doc/thd_study.md`.
+
+## Hand sizes beside the tool's
+
+`whichwidth size apf` chose the sizes below at commit 545270e from `blocks/apf.toml`. Both designs were simulated on the schematic at tt and 27 °C by `tests/test_predictions.py` in the same run (`runs/predictions.md`), where every prediction of both lies within 2% of ngspice. The tool's sizes are not in `sizes/apf.tcl`: they were not drawn or extracted, because rendering is the next stage. The bias devices other than M11 are the same in both.
+
+| Device | Hand: W per finger × L (µm), fingers | gm/ID (1/V) | Tool: W per finger × L (µm), fingers | gm/ID (1/V) |
+| --- | --- | --- | --- | --- |
+| M0, M1 | 8 × 6.5, 2 | 6.72 | 5 × 6, 2 | 5.52 |
+| M4 (each of 2), M5 | 1 × 14, 16 | 4.00 | 5 × 20, 16 | 7.99 |
+| M11 | 1 × 14, 1 | 4.00 | 5 × 20, 1 | 7.99 |
+| M2, M3 | 5.66 × 2.5, 3 | 6.60 | 5 × 2, 2 | 5.62 |
+| M6, M7 | 6 × 3, 1 | 5.74 | 5 × 4, 1 | 4.54 |
+| M8, M9 (each of 2) | 14 × 5.66, 3 | 6.92 | 5 × 4, 5 | 6.36 |
+
+| Figure in ngspice, schematic, tt_27c | Hand | Tool | Difference |
+| --- | --- | --- | --- |
+| gm of M0 (µS) | 70.23 | 57.89 | −17.6% |
+| gm of M4A (µS) | 41.70 | 83.76 | +100.9% |
+| gm of M5 (µS) | 41.97 | 83.97 | +100.1% |
+| gm of M2 (µS) | 68.95 | 58.99 | −14.4% |
+| gm of M6 (µS) | 61.72 | 48.92 | −20.7% |
+| gm of M8 (µS) | 72.30 | 66.74 | −7.7% |
+| fp (kHz) | 531.65 | 515.12 | −3.1% |
+| supply current (µA) | 54.85 | 55.14 | +0.5% |
+| output noise (nA rms) | 7.744 | 7.732 | −0.2% |
+
+Every finger width differs, because the tool sizes only with the widths that it has tables for (1 and 5 µm for the nfet, 5 µm for the pfet) and only at swept lengths, where the hand sizes took any width. The reasons for the differences above 10%:
+
+- M0 and M1 run at a lower gm/ID. Their noise reaches OUT through both paths and grows with gm, so the search lowers gm/ID until the room above VDSAT at ss, 125 °C and 3.0 V (0.27 V left on M0) and the pole of IN at ss, −40 °C hold it.
+- The tail (M4, M5 and M11) runs at twice the gm/ID on seven times the gate area (1600 µm² against 224 µm² for each of M4A, M4B and M5). M4 and M5 must be drawn of M11's one finger, so M11's threshold mismatch moves the whole tail current, and a wider finger lowers it. In the run, the tail step of the first pass took σ(fp)/fp at tt, −40 °C from 3.41% to 2.56% (the budget is 2.4%), more than any other step in the search's log; this reason is read from that log and the mismatch terms, not from a run that forces a 1 µm finger. The block file sets no area budget, so nothing weighs the tail's gate area. This costs noise: M5 gives 3.30 nA rms against 2.19 nA in the hand design.
+- M2 and M3, and M6 and M7, run at lower gm/ID with less gate area. Their thermal noise falls with gm, and they stop where the d0, d3 and IN poles and the gain error at 125 °C hold them. M6 and M7 give 2.90 and 2.98 nA rms against 3.41 and 3.50 nA by hand.
+
+M8's gm differs by less than 10%: the tool's M8 and M9 have less gate area (100 µm² each against 238 µm²), so the capacitor node carries 0.74 pF less and fp needs less gm. The total noise of the two designs is the same to 0.2%, because what the mirrors save the tail spends. The predicted gain errors with the extraction allowance are 0.231 dB (hand) and 0.235 dB (tool), and σ(fp)/fp at tt, −40 °C is 2.34% and 2.35%. The tool also predicts only 0.069 V above VDSAT for M17 at ss, 125 °C and 3.0 V in both designs; M17 belongs to the bias, whose stage is not built, and that figure was not simulated here.

@@ -1,0 +1,63 @@
+# Predictions against ngspice
+
+`tests/test_predictions.py` was run with `pytest -s` at commit 545270e, on four cores of this machine (`taskset -c 0-3`). It predicts each figure with whichwidth from the gm/ID tables and simulates the same sizes on the schematic with `signoff sim signoff/predictions.toml op ac dc noise --corner tt_27c --schematic --samples 0`, on a copy of the project netlisted with those sizes. The hand sizes are `sizes/apf.tcl`; the tool's sizes are those that `whichwidth size apf` chose in the same run. Every figure is at tt and 27 °C, and the error is the prediction over ngspice, less one. The test fails on an error beyond 10%; the catalogue aims at 5%.
+
+## Hand sizes
+
+| Figure | whichwidth | ngspice | Error | Within 5% |
+| --- | --- | --- | --- | --- |
+| gm of M0, input pair (µS) | 70.754 | 70.232 | +0.74% | yes |
+| gm of M1, input pair (µS) | 70.751 | 70.228 | +0.74% | yes |
+| gm of M4A, tail (µS) | 42.016 | 41.698 | +0.76% | yes |
+| gm of M4B, tail (µS) | 42.016 | 41.698 | +0.76% | yes |
+| gm of M5 (µS) | 42.292 | 41.971 | +0.76% | yes |
+| gm of M2, mirror on d0 (µS) | 69.465 | 68.949 | +0.75% | yes |
+| gm of M3, mirror on d0 (µS) | 70.957 | 70.318 | +0.91% | yes |
+| gm of M6, mirror on d3 (µS) | 62.248 | 61.718 | +0.86% | yes |
+| gm of M7, mirror on d3 (µS) | 62.615 | 62.024 | +0.95% | yes |
+| gm of M8 (µS) | 72.840 | 72.305 | +0.74% | yes |
+| gm of M9A (µS) | 73.147 | 72.603 | +0.75% | yes |
+| gm of M9B (µS) | 73.147 | 72.603 | +0.75% | yes |
+| fp (kHz) | 534.202 | 531.652 | +0.48% | yes |
+| supply current (µA) | 55.733 | 54.846 | +1.62% | yes |
+| output noise, 100 Hz to 5 MHz (nA rms) | 7.864 | 7.744 | +1.55% | yes |
+
+## Tool sizes
+
+| Figure | whichwidth | ngspice | Error | Within 5% |
+| --- | --- | --- | --- | --- |
+| gm of M0, input pair (µS) | 58.199 | 57.891 | +0.53% | yes |
+| gm of M1, input pair (µS) | 58.211 | 57.905 | +0.53% | yes |
+| gm of M4A, tail (µS) | 84.284 | 83.761 | +0.62% | yes |
+| gm of M4B, tail (µS) | 84.284 | 83.761 | +0.62% | yes |
+| gm of M5 (µS) | 84.542 | 83.972 | +0.68% | yes |
+| gm of M2, mirror on d0 (µS) | 59.308 | 58.990 | +0.54% | yes |
+| gm of M3, mirror on d0 (µS) | 60.547 | 60.138 | +0.68% | yes |
+| gm of M6, mirror on d3 (µS) | 49.261 | 48.920 | +0.70% | yes |
+| gm of M7, mirror on d3 (µS) | 49.422 | 49.062 | +0.73% | yes |
+| gm of M8 (µS) | 67.086 | 66.744 | +0.51% | yes |
+| gm of M9A (µS) | 67.454 | 67.093 | +0.54% | yes |
+| gm of M9B (µS) | 67.454 | 67.093 | +0.54% | yes |
+| fp (kHz) | 515.326 | 515.124 | +0.04% | yes |
+| supply current (µA) | 55.827 | 55.141 | +1.24% | yes |
+| output noise, 100 Hz to 5 MHz (nA rms) | 7.790 | 7.732 | +0.75% | yes |
+
+Every figure of both designs lies within 2%. The gm of every device is 0.5% to 1% high because the tables give a PTAT current of 0.660 µA where the schematic carries 0.650 µA in M11 (`op.id_m11_ua`), 1.5% more, every core current is a copy of it, and gm grows as a power of the current below one at these inversion levels. The supply current carries the whole 1.5%.
+
+During this change, before it was committed, the model of the response had no pole at IN. It predicted 0.22 dB of gain error at 5 MHz for a design whose input pair was 32 fingers of 1 µm by 20 µm, where the ac bench read 0.87 dB on the schematic, because the pair's gate capacitance put the pole of IN near 8 MHz. The IN pole is now part of the response and of the pole check, and the Bode plot of `whichwidth size apf --plots` lies on the ngspice one up to 50 MHz for the sizes above. The gain error itself is not a figure of this test.
+
+## Timing
+
+| Step | Time |
+| --- | --- |
+| `whichwidth size apf`, tables built, 1000 designs judged | 148.7 s (`--jobs 2 --plots`, commit 545270e, two cores) and 150.0 s (inside the test) |
+| `whichwidth predict apf sizes/apf.tcl`, tables built | 2.9 s, of which the corner and mismatch solutions are most |
+| one design judged inside the search | 0.15 s on average (148.7 s over 1000) |
+| ngspice: netlist of the three cells from xschem | 1.6 s |
+| ngspice: op, ac, dc and noise benches at tt_27c on the schematic | 1.1 s |
+
+One design costs the search 0.15 s and covers eleven operating points (tt and 27 °C, ss and ff at −40 and 125 °C at 3.3 and 3.0 V, the pole corner and two mismatch corners) with the noise and the Pelgrom sums. The netlist and the benches of one design at one corner take 2.7 s in ngspice, so the tool judges a design about 18 times as fast as ngspice simulates it at one corner, and the 1000 designs of one search would take about 45 minutes of ngspice at tt_27c alone. The tables are not counted: the five corners at 27 °C take about 6.5 minutes on two cores (`runs/tables-benchmark.md`), and the tables that the search adds (the nfet at 1 µm fingers with noise, and both devices at 1 and 5 µm at the six other corners) took about 10 minutes of ngspice at five jobs when they were first built here.
+
+## What was not run
+
+The tool's sizes were simulated only on the schematic at tt_27c. They were not drawn, extracted or run at the other corners: rendering them into the schematics and layouts is the next stage, and `sizes/apf.tcl` stays hand-written until then. The predictions at other corners (the 125 °C supply current, the gain error at ss and ff, the room above VDSAT, the poles and σ(fp)/fp) were not compared with ngspice in this run; for the hand sizes `runs/signoff.md` holds the sign-off figures of the extracted design, and the predicted 91.7 µA at 125 °C lies beside 89.7 to 90.2 µA there.
