@@ -169,20 +169,6 @@ def test_mismatch_just_either_side(hand, step, misses):
 
 # Bad input ends with a message and exit status 2
 
-def block_copy(tmp_path, edit=None, limits_edit=None):
-    text = BLOCK.read_text()
-    limits = (ROOT / "signoff" / "apf.limits.toml").read_text()
-    if limits_edit:
-        limits = limits_edit(limits)
-    (tmp_path / "limits.toml").write_text(limits)
-    text = text.replace('limits = "signoff/apf.limits.toml"', f'limits = "{tmp_path / "limits.toml"}"')
-    if edit:
-        text = edit(text)
-    path = tmp_path / "apf.toml"
-    path.write_text(text)
-    return str(path)
-
-
 def refused(capsys, argv, message):
     status = main([*argv, "--root", str(ROOT), "--tables", TABLES, "--jobs", str(JOBS)])
     error = capsys.readouterr().err
@@ -206,32 +192,28 @@ def test_unknown_block(capsys, tmp_path):
     refused(capsys, ["size", "nokit", "--out", str(tmp_path)], "no block 'nokit'")
 
 
-def test_corner_not_in_the_kit(capsys, tmp_path):
-    path = block_copy(tmp_path, limits_edit=lambda text: text.replace('process = "ss"', 'process = "nokit"', 1))
-    refused(capsys, ["predict", "apf", str(HAND), "--block-file", path, "--out", str(tmp_path)], "nokit")
+def test_corner_not_in_the_kit(capsys, tmp_path, block_copy):
+    path = block_copy(limits_edit=lambda text: text.replace('process = "ss"', 'process = "nokit"', 1))
+    refused(capsys, ["predict", "apf", str(HAND), "--block-file", str(path), "--out", str(tmp_path)], "nokit")
 
 
-def test_gm_id_outside_the_table(capsys, tmp_path):
-    path = block_copy(tmp_path, lambda text: text.replace("gm_id = [3.0, 16.0, 0.5]", "gm_id = [3.0, 60.0, 0.5]"))
-    refused(capsys, ["size", "apf", "--block-file", path, "--out", str(tmp_path)], "outside the")
+def test_gm_id_outside_the_table(capsys, tmp_path, block_copy):
+    path = block_copy(lambda text: text.replace("gm_id = [3.0, 16.0, 0.5]", "gm_id = [3.0, 60.0, 0.5]"))
+    refused(capsys, ["size", "apf", "--block-file", str(path), "--out", str(tmp_path)], "outside the")
 
 
-def test_device_outside_the_table(capsys, tmp_path):
+@pytest.mark.parametrize("value, message", [("30000", "outside"), ("three", "not a number")])
+def test_sizes_outside_the_table_or_garbled(capsys, tmp_path, value, message):
+    # M8 of 30000 fingers lies below the table's least current density
     sizes = tmp_path / "apf.tcl"
-    sizes.write_text(HAND.read_text().replace("set m8_nf 3", "set m8_nf 30000"))
+    sizes.write_text(HAND.read_text().replace("set m8_nf 3", f"set m8_nf {value}"))
     assert sizes.read_text() != HAND.read_text()
-    refused(capsys, ["predict", "apf", str(sizes), "--out", str(tmp_path)], "outside")
+    refused(capsys, ["predict", "apf", str(sizes), "--out", str(tmp_path)], message)
 
 
-def test_length_outside_the_kit(capsys, tmp_path):
-    path = block_copy(tmp_path, lambda text: text.replace("lengths = [0.5,", "lengths = [0.3, 0.5,"))
-    refused(capsys, ["size", "apf", "--block-file", path, "--out", str(tmp_path)], "0.5 um")
-
-
-def test_garbled_sizes(capsys, tmp_path):
-    sizes = tmp_path / "apf.tcl"
-    sizes.write_text(HAND.read_text().replace("set m8_nf 3", "set m8_nf three"))
-    refused(capsys, ["predict", "apf", str(sizes), "--out", str(tmp_path)], "not a number")
+def test_length_outside_the_kit(capsys, tmp_path, block_copy):
+    path = block_copy(lambda text: text.replace("lengths = [0.5,", "lengths = [0.3, 0.5,"))
+    refused(capsys, ["size", "apf", "--block-file", str(path), "--out", str(tmp_path)], "0.5 um")
 
 
 def limit(name, value):
@@ -244,15 +226,11 @@ def limit(name, value):
     return edit
 
 
-def test_a_noise_budget_of_one_nanoamp_is_out_of_reach(capsys, tmp_path):
-    path = block_copy(tmp_path, limits_edit=limit("output_noise", 1))
-    error = refused(capsys, ["size", "apf", "--block-file", path, "--out", str(tmp_path)], "no size meets")
-    assert "output noise" in error and "short by" in error
-    assert not (tmp_path / "apf.tcl").exists()
-
-
-def test_a_supply_budget_of_ten_microamps_is_out_of_reach(capsys, tmp_path):
-    path = block_copy(tmp_path, limits_edit=limit("supply_current", 10))
-    error = refused(capsys, ["size", "apf", "--block-file", path, "--out", str(tmp_path)], "no size meets")
-    assert "supply current" in error and "short by" in error
+@pytest.mark.parametrize("row, value, figure", [("output_noise", 1, "output noise"),
+                                               ("supply_current", 10, "supply current")])
+def test_a_budget_that_no_size_meets_is_out_of_reach(capsys, tmp_path, block_copy, row, value, figure):
+    # a noise budget of 1 nA rms and a supply budget of 10 uA
+    path = block_copy(limits_edit=limit(row, value))
+    error = refused(capsys, ["size", "apf", "--block-file", str(path), "--out", str(tmp_path)], "no size meets")
+    assert figure in error and "short by" in error
     assert not (tmp_path / "apf.tcl").exists()

@@ -61,21 +61,6 @@ def test_the_apf_block_reads_its_limits_from_the_specification():
     assert found.sizes["m0_nf"] > 0
 
 
-def write_block(tmp_path, edit=None, limits_edit=None):
-    """A copy of the apf block whose text, and whose limits' text, an edit changes."""
-    text = BLOCK.read_text()
-    limits_text = (ROOT / "signoff" / "apf.limits.toml").read_text()
-    if limits_edit:
-        limits_text = limits_edit(limits_text)
-    (tmp_path / "limits.toml").write_text(limits_text)
-    text = text.replace('limits = "signoff/apf.limits.toml"', f'limits = "{tmp_path / "limits.toml"}"')
-    if edit:
-        text = edit(text)
-    path = tmp_path / "apf.toml"
-    path.write_text(text)
-    return path
-
-
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text + "\n[extra]\nkey = 1\n", "unknown keys extra"),
     (lambda text: text.replace("fp_khz = 500", "fp_khz = 'five hundred'"), "not a number"),
@@ -88,9 +73,9 @@ def write_block(tmp_path, edit=None, limits_edit=None):
     (lambda text: text.replace('sizes = "sizes/apf.tcl"', 'sizes = "sizes/none.tcl"'), "missing"),
     (lambda text: text.replace("[filter]", "[filter"), "not valid TOML"),
 ])
-def test_bad_block_files_fail(tmp_path, edit, message):
+def test_bad_block_files_fail(block_copy, edit, message):
     with pytest.raises(block.BlockError, match=message):
-        block.load(write_block(tmp_path, edit), ROOT)
+        block.load(block_copy(edit), ROOT)
 
 
 def test_missing_block_file_fails(tmp_path):
@@ -103,9 +88,9 @@ def test_missing_block_file_fails(tmp_path):
     (lambda text: text.replace("[[corner]]", "[[corners]]"), "no corners"),
     (lambda text: text.replace('process = "ss"', 'process = "nokit"', 1), "process 'nokit'"),
 ])
-def test_limits_without_a_row_or_corners_fail(tmp_path, limits_edit, message):
+def test_limits_without_a_row_or_corners_fail(block_copy, limits_edit, message):
     with pytest.raises(block.BlockError, match=message):
-        block.load(write_block(tmp_path, limits_edit=limits_edit), ROOT)
+        block.load(block_copy(limits_edit=limits_edit), ROOT)
 
 
 # The kit's parameters

@@ -305,16 +305,23 @@ class Table:
         low, high = self.range(length, vds, vsb)
         if not (low <= gm_id <= high):
             reach = "nothing" if math.isnan(low) else f"{low:.3g} to {high:.3g} /V"
-            raise OutOfTable(f"gm/ID = {gm_id:g} /V is outside the {self.device} table ({self.corner} "
-                             f"{self.temperature:g} C) at L = {length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V, "
-                             f"which reaches {reach}", low, high)
+            raise self._outside(f"gm/ID = {gm_id:g} /V", reach, length, vds, vsb, low, high)
 
         # blend the nodes, positive figures in their logarithm
+        total = self._blend(nodes, lambda where: self.curve(where).at(gm_id))
+        return self._point(total, gm_id, length, vds, vsb)
+
+    def _outside(self, what, reach, length, vds, vsb, low, high):
+        return OutOfTable(f"{what} is outside the {self.device} table ({self.corner} {self.temperature:g} C) at "
+                          f"L = {length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V, which reaches {reach}", low, high)
+
+    @staticmethod
+    def _blend(nodes, solve):
         total = {}
         for where, weight in nodes:
-            for name, value in self.curve(where).at(gm_id).items():
+            for name, value in solve(where).items():
                 total[name] = total.get(name, 0.0) + weight * value
-        return self._point(total, gm_id, length, vds, vsb)
+        return total
 
     def at_current(self, id_per_um, length, vds, vsb=0.0):
         """The device that carries `id_per_um` (A/um) at L (um), VDS and VSB (V, magnitudes).
@@ -336,13 +343,8 @@ class Table:
             high = min(high, curve.current_range[1])
         if not (low <= log_current <= high):
             reach = "nothing" if math.isnan(low) else f"{math.exp(low):.3g} to {math.exp(high):.3g} A/um"
-            raise OutOfTable(f"ID = {id_per_um:.4g} A/um is outside the {self.device} table ({self.corner} "
-                             f"{self.temperature:g} C) at L = {length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V, "
-                             f"which reaches {reach}", low, high)
-        total = {}
-        for where, weight in nodes:
-            for name, value in self.curve(where, weak=True).at_current(log_current).items():
-                total[name] = total.get(name, 0.0) + weight * value
+            raise self._outside(f"ID = {id_per_um:.4g} A/um", reach, length, vds, vsb, low, high)
+        total = self._blend(nodes, lambda where: self.curve(where, weak=True).at_current(log_current))
         return self._point(total, total["gm_id"], length, vds, vsb)
 
     def _point(self, total, gm_id, length, vds, vsb):
