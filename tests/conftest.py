@@ -1,4 +1,4 @@
-"""Fixtures that more than one test file uses"""
+"""Shared fixtures"""
 
 import pathlib
 

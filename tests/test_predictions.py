@@ -1,9 +1,4 @@
-"""The tool's predictions held against ngspice at tt and 27 C, its constraints and its refusals of bad input
-
-The predictions of gm, fp, supply current and noise must lie within 10% of the schematic in
-ngspice, for the hand sizes of sizes/apf.tcl and for the sizes that whichwidth size chooses.
-Every error is printed, and the catalogue's aim of 5% is printed beside it.
-"""
+"""Predictions against ngspice"""
 
 import dataclasses
 import json

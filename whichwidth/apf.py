@@ -647,15 +647,9 @@ class Sizer:
                                  f"tables, which reach {lowest:.2f} to {highest:.2f} /V", lowest, highest)
 
     def gains(self, sizes, nominal):
-        """Noise transfer of each device of the present design, and the band."""
-        evaluator = self.evaluator
+        """Noise transfer to OUT of each device of the present design, over the band."""
         vb_filter(self.block, self.library, sizes, nominal)
-        reply = response(self.block, nominal)
-        frequencies = evaluator.frequencies
-        found = {}
-        for name, gain in _gains(nominal, reply, frequencies).items():
-            found[name] = gain
-        return found
+        return _gains(nominal, response(self.block, nominal), self.evaluator.frequencies)
 
     def group_noise(self, updates, nominal, gains):
         """Noise power of the devices that a candidate changes, at their present currents and voltages."""

@@ -106,7 +106,7 @@ def size_command(command_name, argv, command):
         (out / f"{name}.json").write_text(report.as_json(prediction, sizes, extra))
         say(f"wrote {out / f'{name}.json'}")
         if sizing:
-            text = sizes_file.replace(block.sizes_path.read_text(), report.written_sizes(block, sizes),
+            text = sizes_file.replace(block.sizes_path.read_text(), report.written_sizes(sizes),
                                       report.sizes_title(command))
             (out / f"{args.block}.tcl").write_text(text)
             say(f"wrote {out / f'{args.block}.tcl'}")

@@ -1,4 +1,4 @@
-"""Schematic simulation of the apf block in ngspice, through signoff sim"""
+"""Schematic simulation in ngspice"""
 
 import dataclasses
 import math

@@ -1,4 +1,4 @@
-"""Plots of a sized block: noise per microamp of each group, and the Bode plot beside ngspice"""
+"""Plots of a sized block"""
 
 import math
 import pathlib
