@@ -71,6 +71,15 @@ else
   print id_m14a_na
   print ir1_ua
 
+  * print the room of the PMOS copies that feed VB and VCG
+  set model = "msky130_fd_pr__pfet_g5v0d10v5"
+  foreach device m12 m17
+    let vds_{$device}_v = @m.xdut.xbias.x{$device}.{$model}[vds]
+    let vdsat_{$device}_v = @m.xdut.xbias.x{$device}.{$model}[vdsat]
+    print vds_{$device}_v
+    print vdsat_{$device}_v
+  end
+
   * print the node voltages
   let vb_v = v(xdut.vb)
   let vcg_v = v(xdut.vcg)

@@ -487,6 +487,8 @@ class Evaluator:
             "d0_pole_mhz": extracted.d0_pole_hz / 1e6,
             "d3_pole_mhz": extracted.d3_pole_hz / 1e6,
             "in_pole_mhz": extracted.in_pole_hz / 1e6,
+            "gain_error_schematic_db": {"100 Hz": float(schematic.error_db(edges[0])),
+                                        "5 MHz": float(schematic.error_db(edges[1]))},
             "gain_error_db": {"100 Hz": float(extracted.error_db(edges[0])),
                               "5 MHz": float(extracted.error_db(edges[1])),
                               "band": float(np.max(extracted.error_db(band)))},

@@ -24,15 +24,15 @@ QUANTITIES = ("id_{}_ua", "gm_{}_us", "gds_{}_us", "gmbs_{}_us", "vdsat_{}_v", "
 NODES = ("vb_v", "vcg_v", "in_v", "d0_v", "d1_v", "d3_v")
 REQUIRED = {
     "op": [quantity.format(device) for device in DEVICES for quantity in QUANTITIES]
-    + ["id_m11_ua", "id_m14a_na", "ir1_ua", *NODES],
-    "ac": ["fp_khz", "gain_err_db"],
+    + ["id_m11_ua", "id_m14a_na", "ir1_ua", "vds_m12_v", "vdsat_m12_v", "vds_m17_v", "vdsat_m17_v", *NODES],
+    "ac": ["fp_khz", "gain_err_db", "err_100hz_db", "err_5mhz_db"],
     "dc": ["idd_ua"],
     "noise": ["out_rms_na", "dr_db"],
     "bode": ["bode_points"],
 }
 BODE = "bode.txt"
 
-FIGURE_LINE = re.compile(r"^\w+ \w+: \w+=\S+(, \w+=\S+)*( and \d+ more)?$")
+FIGURE_LINE = re.compile(r"^\w+ \w+( \w+=\S+)?: \w+=\S+(, \w+=\S+)*( and \d+ more)?$")
 ROW_LINE = re.compile(r"^row \w+, (met|missed) on the schematic: ")
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -168,8 +168,13 @@ def read_bode(out, corner=CORNER):
     return [list(column) for column in zip(*rows)]
 
 
-def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print):
-    """Netlist a copy of the project with these sizes and run the schematic benches at tt_27c."""
+def run_folder(corner, at=None):
+    """The folder that signoff sim gives a corner, with a parameter such as vdd=3.0."""
+    return corner if at is None else f"{corner}_{at.replace('=', '_')}"
+
+
+def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print, corner=CORNER, at=None):
+    """Netlist a copy of the project with these sizes and run the schematic benches at one corner."""
     work = pathlib.Path(work)
     root = pathlib.Path(root)
     pin = ["taskset", "-c", ",".join(map(str, cores))] if cores else []
@@ -195,8 +200,8 @@ def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print
     netlist_seconds = time.monotonic() - start
 
     # run the benches on the schematic
-    command = [*pin, "signoff", "sim", CONFIG, *benches, "--corner", CORNER, "--schematic", "--samples", "0",
-               "--out", OUT]
+    command = [*pin, "signoff", "sim", CONFIG, *benches, "--corner", corner, "--schematic", "--samples", "0",
+               "--out", OUT, *(["--at", at] if at else [])]
     if cores:
         command += ["-j", str(len(cores))]
     say(f"schematic: {' '.join(command)}")
@@ -207,7 +212,7 @@ def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print
 
     # read the figures
     try:
-        figures = read_figures(work / OUT, benches)
+        figures = read_figures(work / OUT, benches, run_folder(corner, at))
     except SimulationError as error:
         raise SimulationError(f"{error}\nsignoff sim said:\n{tail(log)}") from None
     say(f"schematic: {len(figures)} figures, netlist {netlist_seconds:.1f} s, sim {sim_seconds:.1f} s")
