@@ -75,18 +75,67 @@ def tool(tmp_path_factory):
     return json.loads((out / "apf.json").read_text()), (out / "apf.tcl").read_text()
 
 
-def test_hand_sizes_are_predicted_within_ten_percent(hand, tmp_path):
+@pytest.fixture(scope="module")
+def hand_run(tmp_path_factory):
+    return ngspice.simulate(HAND.read_text(), tmp_path_factory.mktemp("hand"))
+
+
+@pytest.fixture(scope="module")
+def tool_run(tool, tmp_path_factory):
+    return ngspice.simulate(tool[1], tmp_path_factory.mktemp("tool"))
+
+
+def test_hand_sizes_are_predicted_within_ten_percent(hand, hand_run):
     _, _, prediction = hand
-    simulation = ngspice.simulate(HAND.read_text(), tmp_path / "work")
-    hold("hand sizes", json.loads(report.as_json(prediction, {}, {})), simulation.figures)
+    hold("hand sizes", json.loads(report.as_json(prediction, {}, {})), hand_run.figures)
 
 
-def test_tool_sizes_are_predicted_within_ten_percent(tool, tmp_path):
-    predicted, text = tool
+def test_tool_sizes_are_predicted_within_ten_percent(tool, tool_run):
+    predicted, _ = tool
     print(f"sized in {predicted['seconds']:.1f} s, {predicted['checks']} designs checked")
-    simulation = ngspice.simulate(text, tmp_path / "work")
-    print(f"ngspice: netlists {simulation.netlist_seconds:.1f} s, benches {simulation.sim_seconds:.1f} s")
-    hold("tool sizes", predicted, simulation.figures)
+    print(f"ngspice: netlists {tool_run.netlist_seconds:.1f} s, benches {tool_run.sim_seconds:.1f} s")
+    hold("tool sizes", predicted, tool_run.figures)
+
+
+# Figures that the ten-percent test does not hold, each at one point against ngspice
+
+@pytest.mark.parametrize("design", ["hand", "tool"])
+def test_gain_error_at_both_edges(request, hand, tool, design):
+    # The error is a small difference of two paths, so it is held to a factor of 1.6 either way
+    # at each edge, which still tells a halved or doubled edge, and to the same larger edge.
+    if design == "hand":
+        predicted = json.loads(report.as_json(hand[2], {}, {}))["gain_error_schematic_db"]
+    else:
+        predicted = tool[0]["gain_error_schematic_db"]
+    figures = request.getfixturevalue(f"{design}_run").figures
+    simulated = {"100 Hz": figures["ac.err_100hz_db"], "5 MHz": figures["ac.err_5mhz_db"]}
+    for edge in simulated:
+        ratio = predicted[edge] / simulated[edge]
+        print(f"{design}: gain error at {edge}: predicted {predicted[edge]:.4f} dB, ngspice {simulated[edge]:.4f} dB, "
+              f"ratio {ratio:.2f}")
+        assert 1 / 1.6 <= ratio <= 1.6
+    low, high = sorted(simulated.values())
+    if high > 2 * low:
+        assert max(predicted, key=predicted.get) == max(simulated, key=simulated.get)
+
+
+def test_supply_at_125_c_with_the_coefficient(hand, tmp_path):
+    _, _, prediction = hand
+    run = ngspice.simulate(HAND.read_text(), tmp_path / "work", benches=("dc",), corner="tt_125c")
+    predicted, simulated = prediction["supply_ua"]["tt_125c"], run.figures["dc.idd_ua"]
+    print(f"supply at tt_125c: predicted {predicted:.2f} uA, ngspice {simulated:.2f} uA")
+    assert abs(predicted / simulated - 1) <= 0.05
+
+
+def test_room_above_vdsat_at_three_volts(hand, tmp_path):
+    block, evaluator, _ = hand
+    evaluator.block = block
+    run = ngspice.simulate(HAND.read_text(), tmp_path / "work", benches=("op",), corner="ss_125c", at="vdd=3.0")
+    margins = evaluator.operating(block.sizes, "ss_125c", 3.0).margins(("m0", "m1", "m17"))
+    for name, predicted in margins.items():
+        simulated = run.figures[f"op.vds_{name}_v"] - run.figures[f"op.vdsat_{name}_v"]
+        print(f"{name.upper()} at ss_125c, 3.0 V: VDS - VDSAT predicted {predicted:.3f} V, ngspice {simulated:.3f} V")
+        assert abs(predicted - simulated) <= 0.03
 
 
 def test_tool_sizes_meet_the_budgets(tool):

@@ -162,4 +162,4 @@ Every finger width differs, because the tool sizes only with the widths that it 
 - The tail (M4, M5 and M11) runs at twice the gm/ID on seven times the gate area (1600 µm² against 224 µm² for each of M4A, M4B and M5). M4 and M5 must be drawn of M11's one finger, so M11's threshold mismatch moves the whole tail current, and a wider finger lowers it. In the run, the tail step of the first pass took σ(fp)/fp at tt, −40 °C from 3.41% to 2.56% (the budget is 2.4%), more than any other step in the search's log; this reason is read from that log and the mismatch terms, not from a run that forces a 1 µm finger. The block file sets no area budget, so nothing weighs the tail's gate area. This costs noise: M5 gives 3.30 nA rms against 2.19 nA in the hand design.
 - M2 and M3, and M6 and M7, run at lower gm/ID with less gate area. Their thermal noise falls with gm, and they stop where the d0, d3 and IN poles and the gain error at 125 °C hold them. M6 and M7 give 2.90 and 2.98 nA rms against 3.41 and 3.50 nA by hand.
 
-M8's gm differs by less than 10%: the tool's M8 and M9 have less gate area (100 µm² each against 238 µm²), so the capacitor node carries 0.74 pF less and fp needs less gm. The total noise of the two designs is the same to 0.2%, because what the mirrors save the tail spends. The predicted gain errors with the extraction allowance are 0.231 dB (hand) and 0.235 dB (tool), and σ(fp)/fp at tt, −40 °C is 2.34% and 2.35%. The tool also predicts only 0.069 V above VDSAT for M17 at ss, 125 °C and 3.0 V in both designs; M17 belongs to the bias, whose stage is not built, and that figure was not simulated here.
+M8's gm differs by less than 10%: the tool's M8 and M9 have less gate area (100 µm² each against 238 µm²), so the capacitor node carries 0.74 pF less and fp needs less gm. The total noise of the two designs is the same to 0.2%, because what the mirrors save the tail spends. The predicted gain errors with the extraction allowance are 0.231 dB (hand) and 0.235 dB (tool), and σ(fp)/fp at tt, −40 °C is 2.34% and 2.35%. The tool also predicts only 0.069 V above VDSAT for M17 at ss, 125 °C and 3.0 V in both designs, and ngspice gives 0.091 V for the hand sizes (`runs/predictions.md`). M17 belongs to the bias, whose stage is not built yet, and the 3.0 V supply is not one of the locked corners, so the sizer reports M17's room without holding it.

@@ -46,6 +46,23 @@ Every figure of both designs lies within 2%. The gm of every device is 0.5% to 1
 
 During this change, before it was committed, the model of the response had no pole at IN. It predicted 0.22 dB of gain error at 5 MHz for a design whose input pair was 32 fingers of 1 µm by 20 µm, where the ac bench read 0.87 dB on the schematic, because the pair's gate capacitance put the pole of IN near 8 MHz. The IN pole is now part of the response and of the pole check, and the Bode plot of `whichwidth size apf --plots` lies on the ngspice one up to 50 MHz for the sizes above. The gain error itself is not a figure of this test.
 
+## Other figures against ngspice
+
+The ten-percent test covers gm, fp, the supply current and the noise at tt and 27 °C. Each other kind of figure that `whichwidth size` reports was compared once, at one point, in the same test run unless said otherwise.
+
+| Figure | Point | whichwidth | ngspice or hand calculation | Test |
+| --- | --- | --- | --- | --- |
+| gain error at 100 Hz, schematic | hand sizes, tt_27c | 0.134 dB | 0.098 dB (ac bench) | within a factor of 1.6 |
+| gain error at 5 MHz, schematic | hand sizes, tt_27c | 0.167 dB | 0.115 dB (ac bench) | within a factor of 1.6 |
+| supply current with the coefficient | hand sizes, tt_125c | 91.73 µA | 89.69 µA (dc bench) | within 5% |
+| VDS − VDSAT of M0 | hand sizes, ss_125c at 3.0 V | 0.339 V | 0.350 V (op bench) | within 30 mV |
+| VDS − VDSAT of M17 | hand sizes, ss_125c at 3.0 V | 0.069 V | 0.091 V (op bench) | within 30 mV |
+| σ(fp)/fp | hand sizes, tt_m40c, tt_27c, tt_125c | 2.34%, 1.49%, 0.85% | 2.39%, 1.61%, 1.03% (500 seeds, `runs/mc500.md`) | not in a test |
+| σ of the 100 Hz gain error | hand sizes, tt_m40c | 0.191 dB | mean 0.183 dB and σ 0.140 dB of the error's magnitude over 500 seeds (`runs/mc500.md`), where a normal spread of 0.191 dB about the nominal 0.12 dB gives 0.181 dB and 0.133 dB | not in a test |
+| THD at fp | hand sizes, tt_27c | 5.2% | 5.9% (thd bench, `doc/sizing.md`) | not in a test |
+
+The gain error is the small difference of the wideband and low-pass paths, so the tool reads it about 40% high at both edges, and the test holds it only to a factor of 1.6, which still tells a halved or doubled edge. For the tool's sizes the test also demands that the larger edge be the same in both, because there the two edges differ by more than a factor of two. The σ(fp)/fp and gain-spread comparisons are with the 500-seed run of the extracted design at commit 361a050, whose sizes, schematics and layouts are those of this run, and the THD figure is from `doc/sizing.md`; none of the three was re-run here. M17 keeps less than the 0.1 V that the core is held to at ss, 125 °C and 3.0 V in ngspice too; M17 belongs to the bias stage, and the 3.0 V supply is not one of the locked corners.
+
 ## Timing
 
 | Step | Time |
