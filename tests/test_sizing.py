@@ -182,12 +182,32 @@ def test_best_takes_the_cheapest_feasible_candidate():
     assert checked == [1, 2]
 
 
-def test_best_reports_the_smallest_shortfall_when_nothing_fits():
+@pytest.mark.parametrize("candidates", [[1, 2, 3], [3, 2, 1]])
+def test_best_reports_the_smallest_shortfall_when_nothing_fits(candidates):
     with pytest.raises(search.Infeasible, match="short by") as caught:
-        search.best([1, 2, 3], lambda value: value,
+        search.best(candidates, lambda value: value,
                     lambda value: [search.at_least("value", value, 10, kind="noise")], "test")
     assert caught.value.shortfall.value == 3
     assert caught.value.candidate == 3 and caught.value.kind == "noise"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_excess_adds_the_missed_constraints_only(order):
+    items = [search.at_most("noise", 11.0, 10.0), search.at_least("margin", 0.05, 0.1), search.at_most("fp", 1.0, 2.0)]
+    assert search.excess([items[index] for index in order] + [items[2]]) == pytest.approx(0.1 + 0.5)
+    assert search.excess([items[2]]) == 0.0
+
+
+def test_best_checks_no_more_than_its_limit():
+    checked = []
+
+    def check(value):
+        checked.append(value)
+        return [search.at_least("value", value, 10)]
+
+    with pytest.raises(search.Infeasible):
+        search.best(range(20), lambda value: value, check, "test", limit=5)
+    assert sorted(set(checked)) == [0, 1, 2, 3, 4]
 
 
 def test_best_without_any_candidate_in_the_tables_fails():

@@ -468,13 +468,12 @@ class Evaluator:
                                                            self.bias_relative(sizes, operating))
         gm = {name: nominal.small(name)[0] for name in CORE}
         gm["m11"] = nominal.small("m11")[0]
-        room = {}
+        margins = {device: {} for device in (*HEADROOM, *BIAS_HEADROOM)}
         for name in block["headroom.corners"]:
             for vdd in (block["supply.vdd"], block["supply.lowest_vdd"]):
-                margins = self.operating(sizes, name, vdd).margins((*HEADROOM, *BIAS_HEADROOM))
-                for device, value in margins.items():
-                    if device not in room or value < room[device][1]:
-                        room[device] = (f"{name}, {vdd:g} V", value)
+                for device, value in self.operating(sizes, name, vdd).margins(tuple(margins)).items():
+                    margins[device][f"{name}, {vdd:g} V"] = value
+        room = {device: search.worst_corner(values, "min") for device, values in margins.items()}
         return {
             "operating": nominal,
             "gm_us": {name: value * 1e6 for name, value in gm.items()},
