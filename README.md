@@ -33,7 +33,7 @@ The second stage sizes the filter core from its equations and its noise budget. 
     whichwidth size apf --plots build/sizes/plots --jobs 2
     whichwidth predict apf sizes/apf.tcl         # the same predictions for sizes already chosen
 
-`size` builds the tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which takes about 15 minutes on two cores the first time. It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp. It prints each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C and the predictions. A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block or sizes file, a corner that the kit does not have, or a device outside its table. `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice. The tool sizes only with finger widths and lengths that it has tables for, because the kit bins both devices by both. `sizes/apf.tcl` stays hand-written until the render stage; `doc/sizing.md` compares it with the tool's choice, and `runs/predictions.md` holds the errors against ngspice and the timing.
+`size` builds the tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which took 478 s of ngspice in 73 runs here, together with the tables of the hand sizes (`runs/predictions.md`). It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp. It prints each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C and the predictions. A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block or sizes file, a corner that the kit does not have, or a device outside its table. `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice. The tool sizes only with finger widths and lengths that it has tables for, because the kit bins both devices by both. `sizes/apf.tcl` stays hand-written until the render stage; `doc/sizing.md` compares it with the tool's choice, and `runs/predictions.md` holds the errors against ngspice and the timing.
 
 The predictions are held against the schematic at tt and 27 °C. `signoff/predictions.toml` adds `benches/op.sp`, which prints the operating point of every core device, the bias currents and the inner node voltages, and `benches/bode.sp`, which writes the response for the plot, to the benches of `signoff/apf.toml`:
 

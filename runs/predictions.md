@@ -73,7 +73,7 @@ The gain error is the small difference of the wideband and low-pass paths, so th
 | ngspice: netlist of the three cells from xschem | 1.6 s |
 | ngspice: op, ac, dc and noise benches at tt_27c on the schematic | 1.1 s |
 
-One design costs the search 0.15 s and covers eleven operating points (tt and 27 °C, ss and ff at −40 and 125 °C at 3.3 and 3.0 V, the pole corner and two mismatch corners) with the noise and the Pelgrom sums. The netlist and the benches of one design at one corner take 2.7 s in ngspice, so the tool judges a design about 18 times as fast as ngspice simulates it at one corner, and the 1000 designs of one search would take about 45 minutes of ngspice at tt_27c alone. The tables are not counted: the five corners at 27 °C take about 6.5 minutes on two cores (`runs/tables-benchmark.md`), and the tables that the search adds (the nfet at 1 µm fingers with noise, and both devices at 1 and 5 µm at the six other corners) took about 10 minutes of ngspice at five jobs when they were first built here.
+One design costs the search 0.15 s and covers eleven operating points (tt and 27 °C, ss and ff at −40 and 125 °C at 3.3 and 3.0 V, the pole corner and two mismatch corners) with the noise and the Pelgrom sums. The netlist and the benches of one design at one corner take 2.7 s in ngspice, so the tool judges a design about 18 times as fast as ngspice simulates it at one corner, and the 1000 designs of one search would take about 45 minutes of ngspice at tt_27c alone. The tables are not counted: the five corners at 27 °C take about 6.5 minutes on two cores (`runs/tables-benchmark.md`), and the tables that the search adds (the nfet at 1 µm fingers with noise, and both devices at 1 and 5 µm at the six other corners), together with the single-length tables of the hand sizes and of the tests' bad sizes, took 478 s of ngspice in 73 runs when they were first built here (the `seconds` that each table file records).
 
 ## What was not run
 
