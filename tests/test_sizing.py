@@ -251,3 +251,16 @@ def test_size_refuses_no_jobs(capsys):
 
     assert main(["size", "apf", "--root", str(ROOT), "--jobs", "0"]) == 2
     assert "--jobs" in capsys.readouterr().err
+
+
+def test_predictions_ask_for_every_corner_they_read(tmp_path):
+    from whichwidth import apf
+
+    found = block.load(BLOCK, ROOT)
+    library = Library(tmp_path, full_widths={"nfet": (1.0, 5.0), "pfet": (5.0,)})
+    apf.need_all(found, library, found.sizes)
+    asked = {(corner, temperature) for _, corner, temperature, _ in library.requests}
+    print(sorted(asked))
+    read = [*found.mismatch_corners, *found["headroom.corners"], found["mirrors.pole_corner"]]
+    for name in read:
+        assert found.corners[name][:2] in asked, name

@@ -401,10 +401,10 @@ def mismatch_corners(block):
     return block.mismatch_corners
 
 
-def need_all(block, library, sizes, search_corners=(), names=None):
-    """Ask for every table that the predictions of a design read, or those of the named devices."""
+def need_all(block, library, sizes, names=None):
+    """Ask for every table that the predictions and constraints of a design read, or those of the named devices."""
     need(library, sizes, "tt", 27.0, noisy=True, names=names)
-    for name in [*mismatch_corners(block), *search_corners]:
+    for name in dict.fromkeys([*mismatch_corners(block), *block["headroom.corners"], block["mirrors.pole_corner"]]):
         process, temperature, _ = block.corners[name]
         need(library, sizes, process, temperature, names=names)
     for name in corners_at(block, 125.0):
@@ -629,7 +629,7 @@ class Sizer:
                         library.need(kind, process, temperature, width, length)
         # the sizer keeps the bias devices other than M11, which it draws of the tail's finger
         kept = [name for name in BIAS if name != "m11"]
-        need_all(block, library, sizes, [*block["headroom.corners"], block["mirrors.pole_corner"]], kept)
+        need_all(block, library, sizes, kept)
 
     def check_grid(self):
         """Refuse a search whose gm/ID grid reaches past every table of a device."""
