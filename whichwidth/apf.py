@@ -736,7 +736,8 @@ class Sizer:
         nominal = self.evaluator.operating(sizes, "tt_27c")
         gains = self.gains(sizes, nominal)
         choices = self.candidates(group, sizes, nominal)
-        self.noise_floor(group, choices, nominal, gains)
+        costs = {id(updates): self.group_noise(updates, nominal, gains) for updates in choices}
+        self.noise_floor(group, costs.values())
         if group == FIT and "fp" in only:
             choices = self.in_window(sizes, choices)
         judged = {}
@@ -753,7 +754,7 @@ class Sizer:
         try:
             chosen, cost = search.best(
                 choices,
-                lambda updates: self.group_noise(updates, nominal, gains),
+                lambda updates: costs[id(updates)],
                 (lambda updates: self.check(self.apply(sizes, updates), only, scope)) if feasible else full,
                 group, CHECKS_PER_STEP, full)
         except search.Infeasible as error:
@@ -779,9 +780,8 @@ class Sizer:
                 kept.append(updates)
         return kept or choices
 
-    def noise_floor(self, group, choices, nominal, gains):
+    def noise_floor(self, group, costs):
         """Refuse a noise budget that the quietest candidate of one group misses on its own."""
-        costs = [self.group_noise(updates, nominal, gains) for updates in choices]
         costs = [value for value in costs if value is not None]
         bound = self.block["budgets.noise"] * self.block.limits["output_noise.max"]
         if costs and math.sqrt(min(costs)) * 1e9 > bound:
