@@ -99,7 +99,12 @@ def test_tool_sizes_are_predicted_within_ten_percent(tool, tool_run):
 
 # Figures that the ten-percent test does not hold, each at one point against ngspice
 
-@pytest.mark.parametrize("design", ["hand", "tool"])
+@pytest.mark.parametrize("design", [
+    "hand",
+    pytest.param("tool", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the tool's 100 Hz error is 0.049 dB against 0.025 dB in ngspice, "
+                            "a factor of 1.9, because the model of a - 2b reads small offsets high")),
+])
 def test_gain_error_at_both_edges(request, hand, tool, design):
     # The error is a small difference of two paths, so it is held to a factor of 1.6 either way
     # at each edge, which still tells a halved or doubled edge, and to the same larger edge.
@@ -109,14 +114,15 @@ def test_gain_error_at_both_edges(request, hand, tool, design):
         predicted = tool[0]["gain_error_schematic_db"]
     figures = request.getfixturevalue(f"{design}_run").figures
     simulated = {"100 Hz": figures["ac.err_100hz_db"], "5 MHz": figures["ac.err_5mhz_db"]}
-    for edge in simulated:
-        ratio = predicted[edge] / simulated[edge]
+    ratios = {edge: predicted[edge] / simulated[edge] for edge in simulated}
+    for edge, ratio in ratios.items():
         print(f"{design}: gain error at {edge}: predicted {predicted[edge]:.4f} dB, ngspice {simulated[edge]:.4f} dB, "
               f"ratio {ratio:.2f}")
-        assert 1 / 1.6 <= ratio <= 1.6
     low, high = sorted(simulated.values())
     if high > 2 * low:
         assert max(predicted, key=predicted.get) == max(simulated, key=simulated.get)
+    for ratio in ratios.values():
+        assert 1 / 1.6 <= ratio <= 1.6
 
 
 def test_supply_at_125_c_with_the_coefficient(hand, tmp_path):

@@ -54,6 +54,8 @@ The ten-percent test covers gm, fp, the supply current and the noise at tt and 2
 | --- | --- | --- | --- | --- |
 | gain error at 100 Hz, schematic | hand sizes, tt_27c | 0.134 dB | 0.098 dB (ac bench) | within a factor of 1.6 |
 | gain error at 5 MHz, schematic | hand sizes, tt_27c | 0.167 dB | 0.115 dB (ac bench) | within a factor of 1.6 |
+| gain error at 100 Hz, schematic | tool sizes, tt_27c | 0.049 dB | 0.025 dB (ac bench) | misses the factor of 1.6, listed as a strict xfail |
+| gain error at 5 MHz, schematic | tool sizes, tt_27c | 0.160 dB | 0.241 dB (ac bench) | within a factor of 1.6, and the larger edge in both |
 | supply current with the coefficient | hand sizes, tt_125c | 91.73 µA | 89.69 µA (dc bench) | within 5% |
 | VDS − VDSAT of M0 | hand sizes, ss_125c at 3.0 V | 0.339 V | 0.350 V (op bench) | within 30 mV |
 | VDS − VDSAT of M17 | hand sizes, ss_125c at 3.0 V | 0.069 V | 0.091 V (op bench) | within 30 mV |
@@ -61,7 +63,7 @@ The ten-percent test covers gm, fp, the supply current and the noise at tt and 2
 | σ of the 100 Hz gain error | hand sizes, tt_m40c | 0.191 dB | mean 0.183 dB and σ 0.140 dB of the error's magnitude over 500 seeds (`runs/mc500.md`), where a normal spread of 0.191 dB about the nominal 0.12 dB gives 0.181 dB and 0.133 dB | not in a test |
 | THD at fp | hand sizes, tt_27c | 5.2% | 5.9% (thd bench, `doc/sizing.md`) | not in a test |
 
-The gain error is the small difference of the wideband and low-pass paths, so the tool reads it about 40% high at both edges, and the test holds it only to a factor of 1.6, which still tells a halved or doubled edge. For the tool's sizes the test also demands that the larger edge be the same in both, because there the two edges differ by more than a factor of two. The σ(fp)/fp and gain-spread comparisons are with the 500-seed run of the extracted design at commit 361a050, whose sizes, schematics and layouts are those of this run, and the THD figure is from `doc/sizing.md`; none of the three was re-run here. M17 keeps less than the 0.1 V that the core is held to at ss, 125 °C and 3.0 V in ngspice too; M17 belongs to the bias stage, and the 3.0 V supply is not one of the locked corners.
+The gain error is the small difference of the wideband and low-pass paths, so the tool reads the hand design about 40% high at both edges, and the test holds it only to a factor of 1.6, which still tells a halved or doubled edge. For the tool's sizes the test also demands that the larger edge be the same in both, because there the two edges differ by more than a factor of two, and it is. The tool's 100 Hz edge misses: 0.049 dB predicted against 0.025 dB in ngspice, a factor of 1.9, and its 5 MHz edge reads a third low. The 100 Hz error there is an offset of 0.3% between the two paths, and the model's error in that offset is about 0.4% for the hand sizes, as large as the offset itself. The case stays in the test as a strict xfail. These tool figures are from the clean-clone CI run at commit 4116e9c and a schematic run of the same sizes beside it. The σ(fp)/fp and gain-spread comparisons are with the 500-seed run of the extracted design at commit 361a050, whose sizes, schematics and layouts are those of this run, and the THD figure is from `doc/sizing.md`; none of the three was re-run here. M17 keeps less than the 0.1 V that the core is held to at ss, 125 °C and 3.0 V in ngspice too; M17 belongs to the bias stage, and the 3.0 V supply is not one of the locked corners.
 
 ## Timing
 
