@@ -160,6 +160,19 @@ def test_tool_sizes_meet_the_budgets(tool):
             "M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M11")
 
 
+def test_one_evaluator_keeps_the_bias_of_each_design_apart(hand):
+    # A longer R1 lowers the PTAT current, so a bias solution kept from the hand sizes must not serve it
+    block, evaluator, _ = hand
+    evaluator.block = block
+    longer = {**block.sizes, "r1_l": block.sizes["r1_l"] * 1.2}
+    first = evaluator.supply_hot(block.sizes, evaluator.operating(block.sizes, "tt_27c"))
+    second = evaluator.supply_hot(longer, evaluator.operating(longer, "tt_27c"))
+    print(f"supply at tt_125c: {first['tt_125c'] * 1e6:.2f} uA, with R1 1.2 times longer "
+          f"{second['tt_125c'] * 1e6:.2f} uA")
+    assert evaluator.operating(longer, "tt_27c").ptat.current < 0.9 * evaluator.operating(block.sizes, "tt_27c").ptat.current
+    assert second["tt_125c"] < 0.9 * first["tt_125c"]
+
+
 # A case just past each constraint, on both sides
 
 def edited(block, **values):

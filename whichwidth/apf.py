@@ -105,16 +105,26 @@ class Operating:
         return {name: self.points[name].vds - self.points[name].vdsat for name in names}
 
 
+def bias_key(sizes, process, temperature, vdd):
+    """What a bias solution depends on: the corner and every size outside the core and M11."""
+    drawn = tuple(sorted(item for item in sizes.items() if item[0].split("_")[0] not in (*CORE, "m11")))
+    return drawn, process, float(temperature), float(vdd)
+
+
+def cached_ptat(library, sizes, process, temperature, vdd, cache=None):
+    """The PTAT solution at a corner, kept in `cache` between designs that share the bias."""
+    key = bias_key(sizes, process, temperature, vdd)
+    if cache is None:
+        return bias.ptat(library, sizes, process, temperature, vdd)
+    if key not in cache:
+        cache[key] = bias.ptat(library, sizes, process, temperature, vdd)
+    return cache[key]
+
+
 def operating_point(block, library, sizes, process, temperature, vdd, bias_cache=None):
     """Solve the bias, the node voltages and every device's point from the tables."""
     parts = devices(sizes)
-    key = (process, float(temperature), float(vdd))
-    if bias_cache is not None and key in bias_cache:
-        ptat = bias_cache[key]
-    else:
-        ptat = bias.ptat(library, sizes, process, temperature, vdd)
-        if bias_cache is not None:
-            bias_cache[key] = ptat
+    ptat = cached_ptat(library, sizes, process, temperature, vdd, bias_cache)
     out = block["filter.output_v"]
     i_ptat = ptat.current
 
@@ -397,14 +407,10 @@ def corners_at(block, temperature):
     return [name for name, (_, temp, _) in block.corners.items() if temp == temperature]
 
 
-def mismatch_corners(block):
-    return block.mismatch_corners
-
-
 def need_all(block, library, sizes, names=None):
     """Ask for every table that the predictions and constraints of a design read, or those of the named devices."""
     need(library, sizes, "tt", 27.0, noisy=True, names=names)
-    for name in dict.fromkeys([*mismatch_corners(block), *block["headroom.corners"], block["mirrors.pole_corner"]]):
+    for name in dict.fromkeys([*block.mismatch_corners, *block["headroom.corners"], block["mirrors.pole_corner"]]):
         process, temperature, _ = block.corners[name]
         need(library, sizes, process, temperature, names=names)
     for name in corners_at(block, 125.0):
@@ -429,7 +435,7 @@ class Evaluator:
                                vdd or corner_vdd, self.bias_cache)
 
     def bias_relative(self, sizes, operating):
-        key = (operating.process, operating.temperature, operating.vdd)
+        key = bias_key(sizes, operating.process, operating.temperature, operating.vdd)
         if key not in self.bias_shift_cache:
             self.bias_shift_cache[key] = bias_terms(self.block, self.library, sizes, operating)
         terms = dict(self.bias_shift_cache[key])
@@ -445,11 +451,8 @@ class Evaluator:
         """Supply current at each 125 C corner, the tt 27 C figure scaled by the PTAT current."""
         found = {}
         for name in corners_at(self.block, 125.0):
-            process, temperature, vdd = self.block.corners[name]
-            key = (process, temperature, vdd)
-            if key not in self.bias_cache:
-                self.bias_cache[key] = bias.ptat(self.library, sizes, process, temperature, vdd)
-            found[name] = operating.supply * self.bias_cache[key].current / operating.ptat.current
+            hot = cached_ptat(self.library, sizes, *self.block.corners[name], self.bias_cache)
+            found[name] = operating.supply * hot.current / operating.ptat.current
         return found
 
     def predict(self, sizes):
@@ -462,7 +465,7 @@ class Evaluator:
         edges = [block["filter.low_hz"], block["filter.high_hz"]]
         band = np.geomspace(edges[0], edges[1], 400)
         sigma_fp, sigma_gain = {}, {}
-        for name in mismatch_corners(block):
+        for name in block.mismatch_corners:
             operating = nominal if name == "tt_27c" else self.operating(sizes, name)
             sigma_fp[name], sigma_gain[name], _ = mismatch(block, operating, True,
                                                            self.bias_relative(sizes, operating))
@@ -584,7 +587,7 @@ class Evaluator:
                                      block["mirrors.pole_mhz"], "MHz")):
                 return found
         bound = block["budgets.mismatch"] * limits["fp_mismatch.max"]
-        for name in mismatch_corners(block) if "mismatch" in kinds else ():
+        for name in block.mismatch_corners if "mismatch" in kinds else ():
             operating = nominal if name == "tt_27c" else self.operating(sizes, name)
             sigma = mismatch(block, operating, True, self.bias_relative(sizes, operating))[0]
             if judge("mismatch", search.at_most(f"sigma(fp)/fp at {name}", 100 * sigma, 100 * bound, "%")):
@@ -624,7 +627,7 @@ class Sizer:
                 for length in block["search.lengths"]:
                     library.need(kind, "tt", 27.0, width, length, noise=True)
                     for name in {*block["headroom.corners"], block["mirrors.pole_corner"],
-                                 *mismatch_corners(block)}:
+                                 *block.mismatch_corners}:
                         process, temperature, _ = block.corners[name]
                         library.need(kind, process, temperature, width, length)
         # the sizer keeps the bias devices other than M11, which it draws of the tail's finger
