@@ -122,7 +122,7 @@ def run(command, work, environment, timeout, what, allowed=(0,)):
     log = done.stdout + done.stderr
     if done.returncode not in allowed:
         raise SimulationError(f"{what} exited with {done.returncode}:\n{tail(log)}")
-    return (log, done.returncode) if allowed != (0,) else log
+    return log, done.returncode
 
 
 def judged_rows(log, status):

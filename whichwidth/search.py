@@ -7,12 +7,13 @@ import math
 class Infeasible(Exception):
     """No candidate meets every constraint; the nearest one is kept with its shortfall."""
 
-    def __init__(self, message, shortfall, candidate=None, cost=None, kind=None):
+    def __init__(self, message, shortfall, candidate=None, cost=None, kind=None, excess=None):
         super().__init__(message)
         self.shortfall = shortfall
         self.candidate = candidate
         self.cost = cost
         self.kind = kind
+        self.excess = excess
 
 
 @dataclasses.dataclass
@@ -106,7 +107,5 @@ def best(candidates, cost, check, what, limit=None, full=None):
         if nearest is None or total < nearest[0]:
             nearest = (total, worst(judged), candidate, value)
     total, missing, candidate, value = nearest
-    error = Infeasible(f"{what}: no size meets every constraint; the nearest misses as {missing} "
-                       f"(short by {100 * missing.fraction:.1f}%)", missing, candidate, value, missing.kind)
-    error.excess = total
-    raise error
+    raise Infeasible(f"{what}: no size meets every constraint; the nearest misses as {missing} "
+                     f"(short by {100 * missing.fraction:.1f}%)", missing, candidate, value, missing.kind, total)
