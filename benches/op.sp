@@ -58,15 +58,12 @@ else
     print cgg_{$device}_ff
   end
 
-  * Take the current in R1 as the sum of the eight M14 instances, which
-  * share its top node and are its only path.
+  * Take the current in R1 as the drain current of M16, which feeds the
+  * M14 instances alone, so that the bench holds for any count of M14.
   set model = "msky130_fd_pr__nfet_g5v0d10v5"
   let id_m11_ua = @m.xdut.xbias.xm11.{$model}[id]*1e6
   let id_m14a_na = @m.xdut.xbias.xm14a.{$model}[id]*1e9
-  let ir1_ua = 0
-  foreach unit a b c d e f g h
-    let ir1_ua = ir1_ua + @m.xdut.xbias.xm14{$unit}.{$model}[id]*1e6
-  end
+  let ir1_ua = abs(@m.xdut.xbias.xm16.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
   print id_m11_ua
   print id_m14a_na
   print ir1_ua

@@ -33,9 +33,9 @@ def logs():
 
 @pytest.fixture(scope="module")
 def hand(tmp_path_factory):
-    """The committed hand sizes, netlisted and simulated once."""
+    """The hand sizes, netlisted and simulated once."""
     work = tmp_path_factory.mktemp("hand")
-    return simulate((ROOT / "sizes" / "apf.tcl").read_text(), work)
+    return simulate((ROOT / "tests" / "cases" / "hand_sizes.tcl").read_text(), work)
 
 
 # reader
@@ -80,7 +80,7 @@ def test_reader_refuses_a_missing_log(tmp_path, logs):
 
 
 def test_garbled_sizes_fail(tmp_path):
-    sizes = (ROOT / "sizes" / "apf.tcl").read_text().replace("set m0_w 8.0\n", "set m0_w eight\n")
+    sizes = (ROOT / "sizes" / "apf.tcl").read_text().replace("set m0_w 8\n", "set m0_w eight\n")
     assert "m0_w eight" in sizes
     with pytest.raises(SimulationError, match="netlist of apf_core"):
         simulate(sizes, tmp_path)

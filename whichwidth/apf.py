@@ -28,6 +28,7 @@ GROUPS = {
     "wideband mirror on d0": ("m2", "m3"),
     "wideband mirror on d3": ("m6", "m7"),
     "M8 and M9": ("m8", "m9"),
+    "VCG stack": ("m17", "m18", "m19"),
 }
 # Kinds of constraint, and those that a group is held to on the first pass from its rough start
 KINDS = ("fp", "gain", "supply", "noise", "headroom", "poles", "mismatch")
@@ -37,16 +38,29 @@ FIRST_PASS = {
     "wideband mirror on d3": ("poles", "headroom", "gain"),
     "input pair": ("headroom", "poles", "gain", "mismatch"),
     "tail and M5": ("headroom", "gain", "mismatch"),
+    "VCG stack": ("headroom", "gain"),
 }
 # The order of the groups in each pass, and the group that sets fp
-ORDER = ("M8 and M9", "wideband mirror on d0", "wideband mirror on d3", "input pair", "tail and M5")
+ORDER = ("M8 and M9", "wideband mirror on d0", "wideband mirror on d3", "tail and M5", "input pair", "VCG stack")
 FIT = "M8 and M9"
-# Devices that sit in series with a signal node and need room above VDSAT. The sizer holds the
-# core's; M12 and M17 belong to the bias, whose stage sizes them, so their room is only reported.
+# Devices that sit in series with a signal node or feed VCG and need room above VDSAT. M12 feeds
+# only the VB diode, whose room is large, so it is only reported.
 HEADROOM = ("m0", "m1", "m3", "m4", "m5", "m7", "m9")
 BIAS_HEADROOM = ("m12", "m17")
 # Candidates of a group that a step checks at most, in order of noise, when none meets every constraint
 CHECKS_PER_STEP = 80
+# Fingers of M18 and M19 that the VCG stack may take each
+STACK_FINGERS = 4
+# C2 units that the sizer may add to those drawn before it gives up on the VB low-pass
+MOST_C2_UNITS = 32
+# PMOS copies of the PTAT current, drawn of one unit
+COPIES = ("m15", "m16", "m12", "m17")
+# Branches that carry the PTAT current from VDD: M13, M14 and the copies M12 and M17
+BRANCHES = 4
+# Sizes that the sizer chooses, beside those of [drawn] in the block file
+CHOSEN = (*(f"{name}_{suffix}" for name in (*CORE, "m11") for suffix in ("w", "l", "nf")),
+          "m4_count", "m9_count", "m14_count", "r1_w", "r1_l", "r1_count", "r2_w", "r2_l", "r2_count", "c2_count",
+          "m18_nf", "m19_nf", "m15_nf", "m16_nf", "m12_nf", "m17_nf")
 
 
 class DesignError(ValueError):
@@ -86,6 +100,7 @@ class Operating:
     exponents: dict
     parts: dict
     r2: float = math.nan
+    c2: float = math.nan
     vb_corner_hz: float = math.nan
 
     @property
@@ -93,7 +108,7 @@ class Operating:
         parts = self.parts
         core = (self.currents["m2"] + self.currents["m3"] + self.currents["m8"]
                 + parts["m9"].count * self.currents["m9"])
-        return core + 4 * self.ptat.current
+        return core + BRANCHES * self.ptat.current
 
     def small(self, name):
         """gm, gds, gmbs and cgg of one instance of a device."""
@@ -106,8 +121,12 @@ class Operating:
 
 
 def bias_key(sizes, process, temperature, vdd):
-    """What a bias solution depends on: the corner and every size outside the core and M11."""
-    drawn = tuple(sorted(item for item in sizes.items() if item[0].split("_")[0] not in (*CORE, "m11")))
+    """What a bias solution depends on: the corner and every size outside the core, M11 and the capacitors.
+
+    R2 and the capacitors carry no DC current, so a design that changes only them shares the solution.
+    """
+    drawn = tuple(sorted(item for item in sizes.items()
+                         if item[0].split("_")[0] not in (*CORE, "m11", "r2", "c", "c2", "c3")))
     return drawn, process, float(temperature), float(vdd)
 
 
@@ -192,7 +211,16 @@ def operating_point(block, library, sizes, process, temperature, vdd, bias_cache
         higher = point(name, currents[name] * 1.02, vds, vsb)
         exponents[name] = math.log(higher.gm_id * 1.02 / points[name].gm_id) / math.log(1.02)
     voltages = {"vcg": vcg, "vb": vb, "in": inp, "d0": d0, "d1": d1, "d3": d3, "out": out}
-    return Operating(process, float(temperature), float(vdd), ptat, currents, points, voltages, exponents, parts)
+    found = Operating(process, float(temperature), float(vdd), ptat, currents, points, voltages, exponents, parts)
+
+    # R2 and C2 of the VB low-pass, which a first design of the sizer has not chosen yet
+    if "r2_l" not in sizes:
+        return found
+    found.r2 = bias.resistance(process, temperature, sizes["r2_w"], sizes["r2_l"], int(sizes["r2_count"]))
+    area = kit.parameter(process, "sw_cap_mim_ca")
+    grow = kit.parameter(process, "sw_cap_mim_dw") * 1e6
+    found.c2 = int(sizes["c2_count"]) * area * (sizes["c2_w"] + grow) * (sizes["c2_l"] + grow)
+    return found
 
 
 # Small-signal response
@@ -210,13 +238,27 @@ class Response:
     c_total: float
     gm: dict
     in_pole_hz: float = math.inf
+    vb: dict = None
 
     def transfer(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
         wideband = 1 / ((1 + 1j * frequency / self.d0_pole_hz) * (1 + 1j * frequency / self.d3_pole_hz))
         lowpass = 1 / (1 + 1j * frequency / self.pole_hz)
-        entry = 1 / (1 + 1j * frequency / self.in_pole_hz)
-        return entry * (self.split[0] * self.a * wideband - self.split[1] * 2 * self.b * lowpass)
+
+        core = self.split[0] * self.a * wideband - self.split[1] * 2 * self.b * lowpass
+        if not self.vb:
+            return core / (1 + 1j * frequency / self.in_pole_hz)
+
+        # IN drives VB through the gate-drain capacitance of M4, so M4 takes a share of the input
+        # current and M5 puts its own into OUT. Drain current lags by a third of cgg in saturation.
+        vb = self.vb
+        omega = 2 * math.pi * frequency
+        source = 1 / (1 / vb["source_ohm"] + 1j * omega * vb["c_vb"])
+        share = 1j * omega * vb["coupling"] * source / (1 + 1j * omega * vb["coupling"] * source)
+        follow = vb["count4"] * (vb["gm4"] - 1j * omega * vb["cgg4"] / 3) * share
+        admittance = vb["total"] * (1 + 1j * frequency / self.in_pole_hz) + follow
+        spill = (vb["gm5"] - 1j * omega * vb["cgg5"] / 3) * share / admittance
+        return vb["total"] / admittance * core - spill
 
     def fp(self):
         """The frequency where the phase of iout/iin falls through 90 degrees."""
@@ -266,20 +308,35 @@ def response(block, operating, extracted=False, scale=None):
     source1 = gm["m1"] + values["m1"][2] + gds["m1"]
     total = source0 + source1 + count4 * gds["m4"]
     in_cap = cgg["m0"] + cgg["m1"]
+
+    # VB, fed from the M11 diode through R2 and loaded by C2 and the tail's gates
+    vb = None
+    if math.isfinite(operating.r2):
+        gm4, _, _, cgg4 = operating.small("m4")
+        gm5, _, _, cgg5 = operating.small("m5")
+        overlap = kit.overlap(operating.process, MODELS["nfet"])
+        vb = {"source_ohm": operating.r2 + 1 / operating.small("m11")[0],
+              "c_vb": operating.c2 + count4 * cgg4 + cgg5,
+              "coupling": count4 * overlap * parts["m4"].total_width,
+              "count4": count4, "gm4": gm4 * scale.get("m4", 1.0), "cgg4": cgg4, "gm5": gm5, "cgg5": cgg5,
+              "total": total}
     return Response(a, b, (source0 / total, source1 / total), d1_load / (2 * math.pi * c_total),
                     d0_load / (2 * math.pi * d0_cap), d3_load / (2 * math.pi * d3_cap), c_total, gm,
-                    total / (2 * math.pi * in_cap))
+                    total / (2 * math.pi * in_cap), vb)
 
 
 # Output noise
 
 def need(library, sizes, process, temperature, noisy=False, names=None):
     """Ask the library for the tables of every device, or of the named ones, at one corner."""
-    for name, device in devices(sizes).items():
+    for name, (kind, _) in {**CORE, **BIAS}.items():
         if names is None or name in names:
-            library.need(device.kind, process, temperature, device.width, device.length,
-                         noisy and name in (*CORE, "m11", "m12"))
-    bias.need(library, sizes, process, temperature)
+            try:
+                width, length = sizes[f"{name}_w"], sizes[f"{name}_l"]
+            except KeyError as error:
+                raise DesignError(f"the sizes have no {error.args[0]}") from None
+            library.need(kind, process, temperature, width, length, noisy and name in (*CORE, "m11", "m12"))
+    bias.need(library, {"m14_count": 1, **sizes}, process, temperature)
 
 
 def noise_terms(block, library, operating, reply, frequencies):
@@ -303,16 +360,10 @@ def noise_terms(block, library, operating, reply, frequencies):
 
 
 def vb_filter(block, library, sizes, operating):
-    """R2 and the corner of the VB low-pass with C2 and the gates of M4 and M5."""
+    """The corner of the VB low-pass, R2 with C2 and the gates of M4 and M5."""
     parts = operating.parts
-    process, temperature = operating.process, operating.temperature
-    r2 = bias.resistance(process, temperature, sizes["r2_w"], sizes["r2_l"], int(sizes["r2_count"]))
-    area = kit.parameter(process, "sw_cap_mim_ca")
-    grow = kit.parameter(process, "sw_cap_mim_dw") * 1e6
-    c2 = int(sizes["c2_count"]) * area * (sizes["c2_w"] + grow) * (sizes["c2_l"] + grow)
     gates = parts["m4"].count * operating.small("m4")[3] + operating.small("m5")[3]
-    operating.r2 = r2
-    operating.vb_corner_hz = 1 / (2 * math.pi * r2 * (c2 + gates))
+    operating.vb_corner_hz = 1 / (2 * math.pi * operating.r2 * (operating.c2 + gates))
     return operating.vb_corner_hz
 
 
@@ -407,15 +458,20 @@ def corners_at(block, temperature):
     return [name for name, (_, temp, _) in block.corners.items() if temp == temperature]
 
 
+def bias_corners(block):
+    """The corners of the bias predictions: tt and 27 C, then every -40 and 125 C corner."""
+    return ["tt_27c", *corners_at(block, -40.0), *corners_at(block, 125.0)]
+
+
 def need_all(block, library, sizes, names=None):
     """Ask for every table that the predictions and constraints of a design read, or those of the named devices."""
     need(library, sizes, "tt", 27.0, noisy=True, names=names)
     for name in dict.fromkeys([*block.mismatch_corners, *block["headroom.corners"], block["mirrors.pole_corner"]]):
         process, temperature, _ = block.corners[name]
         need(library, sizes, process, temperature, names=names)
-    for name in corners_at(block, 125.0):
+    for name in bias_corners(block):
         process, temperature, _ = block.corners[name]
-        bias.need(library, sizes, process, temperature)
+        need(library, sizes, process, temperature, names=[item for item in ("m11",) if names is None or item in names])
 
 
 class Evaluator:
@@ -454,6 +510,36 @@ class Evaluator:
             hot = cached_ptat(self.library, sizes, *self.block.corners[name], self.bias_cache)
             found[name] = operating.supply * hot.current / operating.ptat.current
         return found
+
+    def bias_figures(self, sizes, nominal):
+        """I_PTAT, I_B, VB and the supply current at tt and 27 C and at every -40 and 125 C corner.
+
+        Away from tt and 27 C every current is the nominal one scaled by the PTAT current, and VB
+        is M11's gate voltage at that current.
+        """
+        found = {}
+        for name in bias_corners(self.block):
+            process, temperature, vdd = self.block.corners[name]
+            ptat = cached_ptat(self.library, sizes, process, temperature, vdd, self.bias_cache)
+            scale = ptat.current / nominal.ptat.current
+            vb = 1.2
+            for _ in range(3):
+                vb = self.library.point(nominal.parts["m11"], process, temperature, ptat.current, vb).vgs
+            found[name] = {"ptat_ua": ptat.current * 1e6, "tail_ua": nominal.currents["m5"] * scale * 1e6,
+                           "vb_v": vb, "supply_ua": nominal.supply * scale * 1e6}
+        return found
+
+    def bias_design(self, sizes, nominal):
+        """The PTAT core's ratio, R1, R2 and both readings of its slope factor at tt and 27 C."""
+        ptat = nominal.ptat
+        unit = bias.devices(sizes)["m14"]
+        ratio = unit.count
+        vds = nominal.vdd - ptat.vsg16 - ptat.current * ptat.r1
+        slope = bias.slope_factor(self.library, dataclasses.replace(unit, count=1), "tt", 27.0,
+                                  ptat.current / ratio, vds, ptat.current * ptat.r1)
+        return {"ratio": ratio, "copy_ratio": nominal.parts["m5"].total_width / nominal.parts["m11"].total_width,
+                "r1_kohm": ptat.r1 / 1e3, "r2_kohm": nominal.r2 / 1e3, "slope_table": slope,
+                "slope_solved": ptat.slope}
 
     def predict(self, sizes):
         """Every prediction of a design at tt and 27 C, with the corner figures it needs."""
@@ -498,6 +584,7 @@ class Evaluator:
                           **{name: value * 1e6 for name, value in self.supply_hot(sizes, nominal).items()}},
             "ptat_ua": nominal.ptat.current * 1e6,
             "tail_ua": nominal.currents["m0"] * 1e6,
+            "bias": {**self.bias_design(sizes, nominal), "corners": self.bias_figures(sizes, nominal)},
             "noise_na": noise.total(terms) * 1e9,
             "noise_terms_na": {name: value * 1e9 for name, value in terms.items()},
             "vb_corner_khz": nominal.vb_corner_hz / 1e3,
@@ -622,6 +709,11 @@ class Sizer:
 
     def tables_needed(self, sizes):
         block, library = self.block, self.library
+
+        # a kept core reads only the tables of its own devices
+        if block.core is not None:
+            need_all(block, library, {**sizes, **block.core})
+            return
         for kind in ("nfet", "pfet"):
             for width in widths(block, kind):
                 for length in block["search.lengths"]:
@@ -680,6 +772,16 @@ class Sizer:
         names = GROUPS[group]
         kind = parts[names[0]].kind
         found = []
+        if group == "VCG stack":
+            # VCG falls as the stack widens, which M17 needs at the lowest supply and M4 pays for
+            kind = parts["m18"].kind
+            for total in range(2, 2 * STACK_FINGERS + 1):
+                for upper in range(1, STACK_FINGERS + 1):
+                    lower = total - upper
+                    if 1 <= lower <= STACK_FINGERS:
+                        found.append({"m18": Device(kind, parts["m18"].width, parts["m18"].length, upper),
+                                      "m19": Device(kind, parts["m19"].width, parts["m19"].length, lower)})
+            return found
         if group == "tail and M5":
             for width in widths(block, kind):
                 for length in block["search.lengths"]:
@@ -711,7 +813,57 @@ class Sizer:
             changed[f"{name}_w"] = device.width
             changed[f"{name}_l"] = device.length
             changed[f"{name}_nf"] = device.fingers
+        # the gates of M4 and M5 load VB, so R2 follows the tail
+        if "m4" in updates:
+            changed.update(self.vb_resistor(changed))
         return changed
+
+    def rules(self):
+        block = self.block
+        return (block["bias.resistor_width"], *block["bias.segment_um"], int(block["bias.segments"]))
+
+    def vb_resistor(self, sizes):
+        """R2 and C2 for the VB corner of the block, with the gates of M4 and M5 at tt and 27 C.
+
+        C2 keeps at least the units of [drawn], and takes more only where R2 would need more
+        segments than the block allows.
+        """
+        block = self.block
+        nominal = self.evaluator.operating(sizes, "tt_27c")
+        area = kit.parameter("tt", "sw_cap_mim_ca")
+        grow = kit.parameter("tt", "sw_cap_mim_dw") * 1e6
+        unit = area * (sizes["c2_w"] + grow) * (sizes["c2_l"] + grow)
+        gates = nominal.parts["m4"].count * nominal.small("m4")[3] + nominal.small("m5")[3]
+        least = int(block.sizes["c2_count"])
+        for units in range(least, least + MOST_C2_UNITS + 1):
+            try:
+                count, length = bias.vb_resistor(block["bias.vb_corner_khz"] * 1e3, units * unit + gates, self.rules())
+            except bias.BiasError as error:
+                if "more than" not in str(error):
+                    raise
+                continue
+            return {"r2_w": block["bias.resistor_width"], "r2_l": length, "r2_count": count, "c2_count": units}
+        raise bias.BiasError(f"the VB low-pass of {block['bias.vb_corner_khz']:g} kHz needs more than "
+                             f"{least + MOST_C2_UNITS} units of C2 beside {int(block['bias.segments'])} segments of R2")
+
+    def bias_plan(self):
+        """The copy ratio of the tail to the PTAT current, and that current at tt and 27 C.
+
+        The bias may draw `bias.current_ua` in its branches, so the tail takes the least whole
+        number of M11's units that keeps the PTAT current within it.
+        """
+        block = self.block
+        tail = block["filter.input_peak_ua"] * 1e-6 / (2 * block["topology.modulation"])
+        share = block["bias.current_ua"] * 1e-6
+        ratio = math.ceil(BRANCHES * tail / share * (1 - 1e-9))
+        return ratio, tail / ratio
+
+    def size_bias(self, sizes, ratio, fingers):
+        """The sizes with M14 of `ratio` units, PMOS copies of `fingers` and R1 for the planned PTAT current."""
+        sizes = {**sizes, **{f"{name}_nf": fingers for name in COPIES}}
+        core, changed = bias.size_core(self.library, sizes, self.target, int(ratio), self.rules(),
+                                       self.block["supply.vdd"])
+        return core, changed
 
     def check(self, sizes, only=None, group=None, every=False):
         self.checks += 1
@@ -794,13 +946,21 @@ class Sizer:
                                     f"size of the group", shortfall, kind="noise")
 
     def start(self):
-        """The tail ratio from the modulation limit, and a first design at the middle of the grid."""
+        """The bias for the tail, and a first design of the core at the middle of the grid.
+
+        M14 takes the largest count of the block while the core is sized, and the smallest that
+        meets every constraint afterwards.
+        """
         block = self.block
         sizes = dict(block.sizes)
-        vdd = block["supply.vdd"]
-        ptat = bias.ptat(self.library, sizes, "tt", 27.0, vdd)
-        tail = block["filter.input_peak_ua"] * 1e-6 / (2 * block["topology.modulation"])
-        unit = math.ceil(tail / ptat.current)
+        sizes.update({"m4_count": block["topology.m4_per_m5"], "m9_count": block["topology.m9_per_m8"]})
+        unit, self.target = self.bias_plan()
+        core, sizes = self.size_bias(sizes, block["bias.ratios"][-1], int(block["bias.copy_fingers"][-1]))
+        self.report(f"bias: {unit} of M11's units in the tail for {1e6 * self.target * unit:.2f} uA, "
+                    f"PTAT current {1e6 * self.target:.4f} uA, {BRANCHES} branches of the bias "
+                    f"{1e6 * BRANCHES * self.target:.3f} uA")
+        self.report(self.bias_line(core))
+        ptat = bias.ptat(self.library, sizes, "tt", 27.0, block["supply.vdd"])
         middle = block["search.lengths"][len(block["search.lengths"]) // 2]
         guesses = {"m0": (1.0, 0.9), "m1": (1.0, 0.9), "m2": (1.3, 0.0), "m3": (1.3, 0.0), "m6": (1.1, 0.0),
                    "m7": (1.1, 0.0), "m8": (1.3, 0.0), "m9": (1.3, 0.0)}
@@ -814,7 +974,37 @@ class Sizer:
         tail_width = widths(block, "nfet")[0]
         for name, count in (("m4", unit), ("m5", unit), ("m11", 1)):
             sizes.update({f"{name}_w": tail_width, f"{name}_l": middle, f"{name}_nf": count})
+        sizes.update(self.vb_resistor(sizes))
         return sizes, unit
+
+    def bias_line(self, core):
+        return (f"bias: M14 of {core.ratio} units, R1 {core.r1_count} x {core.r1_length:g} um, m {core.slope_table:.3f} "
+                f"from M14's table and {core.slope_solved:.3f} solved, PTAT current {1e6 * core.current:.4f} uA")
+
+    def choose_bias(self, sizes):
+        """The PTAT core and PMOS copies of least gate area with which the design meets every constraint.
+
+        Both set the share of the bias in sigma(fp)/fp, so the core is sized with the largest of
+        each and the bias then shrinks as far as the budget allows.
+        """
+        block = self.block
+
+        def area(choice):
+            ratio, fingers = choice
+            core = sizes["m13_w"] * sizes["m13_l"] * sizes["m13_nf"] * (1 + ratio)
+            return core + len(COPIES) * fingers * sizes["m16_w"] * sizes["m16_l"]
+
+        choices = sorted(((int(ratio), int(fingers)) for ratio in block["bias.ratios"]
+                          for fingers in block["bias.copy_fingers"]), key=lambda choice: (area(choice), choice))
+        for ratio, fingers in choices:
+            core, changed = self.size_bias(sizes, ratio, fingers)
+            missing = search.worst(self.check(changed))
+            if missing.met:
+                self.report(self.bias_line(core) + f", PMOS copies of {fingers} fingers, {area((ratio, fingers)):.0f} "
+                            f"um2 of gate, the least that meets every constraint")
+                return changed
+            self.report(f"bias: M14 of {ratio} units and copies of {fingers} fingers miss as {missing}")
+        return sizes
 
     def step(self, index, group, sizes):
         sizes, chosen, cost, missing = self.improve(group, sizes, first=index == 0)
@@ -822,23 +1012,68 @@ class Sizer:
             self.report(f"pass {index + 1}, {group}: kept, as no candidate misses by less"
                         + (f" than {missing}" if missing else ""))
             return sizes
+        if group == "VCG stack":
+            self.report(f"pass {index + 1}, {group}: M18 of {chosen['m18'].fingers} and M19 of "
+                        f"{chosen['m19'].fingers} fingers" + (f", nearest as {missing}" if missing else ""))
+            return sizes
         device = next(iter(chosen.values()))
         self.report(f"pass {index + 1}, {group}: {device.width:g} um fingers, L = {device.length:g} um, "
                     f"{device.fingers} fingers, {math.sqrt(cost) * 1e9:.2f} nA rms of its own"
                     + (f", nearest as {missing}" if missing else ""))
         return sizes
 
-    def size(self, passes=5):
-        self.check_grid()
-        sizes, unit = self.start()
-        self.report(f"the tail is {unit} fingers of M11's unit, for a modulation index of at most "
-                    f"{self.block['topology.modulation']:g}")
+    def check_supply(self, sizes):
+        """Refuse a tail and bias whose supply current at 125 C is past the budget before any search."""
         supply = max(self.evaluator.supply_hot(sizes, self.evaluator.operating(sizes, "tt_27c")).values()) * 1e6
         bound = self.block["budgets.supply"] * self.block.limits["supply_current.max"]
         if supply > bound:
             shortfall = search.at_most("supply current at 125 C", supply, bound, "uA", "supply")
-            raise search.Infeasible(f"the tail that the modulation limit needs draws too much: {shortfall} "
+            raise search.Infeasible(f"the tail and the bias draw too much: {shortfall} "
                                     f"(short by {100 * shortfall.fraction:.1f}%)", shortfall, kind="supply")
+        return supply
+
+    def core_plan(self, core):
+        """The copy ratio of a kept core's tail, and the PTAT current that gives the tail its current."""
+        block = self.block
+        unit = (core["m5_w"] * core["m5_nf"]) / (core["m11_w"] * core["m11_nf"])
+        if (core["m5_w"], core["m5_l"]) != (core["m11_w"], core["m11_l"]) or unit != int(unit):
+            raise DesignError(f"M5 must be a whole number of M11's fingers, not {unit:g} of them")
+        tail = block["filter.input_peak_ua"] * 1e-6 / (2 * block["topology.modulation"])
+        target = tail / unit
+        if BRANCHES * target > block["bias.current_ua"] * 1e-6:
+            shortfall = search.at_most("current of the bias branches at tt_27c", BRANCHES * target * 1e6,
+                                       block["bias.current_ua"], "uA", "supply")
+            raise search.Infeasible(f"the core's copy ratio of {unit:g} asks for {shortfall}", shortfall, kind="supply")
+        return int(unit), target, tail
+
+    def size_bias_only(self):
+        """The bias of the block around the core of its core file: R1, n, the PMOS copies, R2 and C2."""
+        block = self.block
+        sizes = {**block.sizes, **block.core}
+        unit, self.target, tail = self.core_plan(block.core)
+        self.report(f"bias: the core keeps its tail of {unit:g} of M11's units, so the PTAT current is "
+                    f"{1e6 * self.target:.4f} uA for {1e6 * tail:.2f} uA in M5, and the bias branches draw "
+                    f"{1e6 * BRANCHES * self.target:.3f} uA")
+        core, sizes = self.size_bias(sizes, block["bias.ratios"][-1], int(block["bias.copy_fingers"][-1]))
+        sizes.update(self.vb_resistor(sizes))
+        self.report(f"bias: R2 {sizes['r2_count']} x {sizes['r2_l']:g} um with {sizes['c2_count']} units of C2 "
+                    f"for a VB corner of {block['bias.vb_corner_khz']:g} kHz")
+        self.check_supply(sizes)
+        return self.choose_bias(sizes)
+
+    def size(self, passes=5):
+        if self.block.core is not None:
+            sizes = self.size_bias_only()
+            missing = search.worst(self.check(sizes))
+            if not missing.met:
+                raise search.Infeasible(f"the sized bias misses as {missing} (short by {100 * missing.fraction:.2f}%)",
+                                        missing, kind=missing.kind)
+            return sizes
+        self.check_grid()
+        sizes, unit = self.start()
+        self.report(f"the tail is {unit} fingers of M11's unit, for a modulation index of at most "
+                    f"{self.block['topology.modulation']:g}")
+        self.check_supply(sizes)
         for index in range(passes):
             before = dict(sizes)
             for group in ORDER:
@@ -850,6 +1085,8 @@ class Sizer:
             if index > 0 and sizes == before:
                 self.report(f"pass {index + 1} changed nothing, so the search has settled")
                 break
+        if not search.excess(self.check(sizes, every=True)):
+            sizes = self.choose_bias(sizes)
         missing = search.worst(self.check(sizes))
         if not missing.met:
             raise search.Infeasible(f"the sized design misses as {missing} (short by {100 * missing.fraction:.2f}%)",

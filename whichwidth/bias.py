@@ -12,6 +12,17 @@ from .tables import KitError
 
 NUMBER = tempco.NUMBER
 WIDEST_CROWDING = 0.69
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+
+class BiasError(ValueError):
+    """A bias that the kit, the drawing or the supply row does not allow."""
+
+
+def thermal_voltage(temperature):
+    return BOLTZMANN * (temperature + KELVIN) / CHARGE
 
 
 @functools.lru_cache(maxsize=None)
@@ -133,6 +144,103 @@ def ptat(library, sizes, corner, temperature, vdd, ratio=1.0, offsets=None, pdk_
     _, vgs13, vgs14, vsg16 = balance(current)
 
     # the slope factor m of the core, from I*R1 = m*V_T*ln(n)
-    thermal = 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
-    slope = current * r1 / (thermal * math.log(count))
+    slope = current * r1 / (thermal_voltage(temperature) * math.log(count))
     return Ptat(current, r1, vgs13, vgs14, vsg16, slope)
+
+
+# Sizing of R1, n and R2
+
+def centroid_holds(m13_fingers, m14_fingers):
+    """Whether a common-centroid row with dummies holds both devices' fingers.
+
+    Fingers pair up about the centre, so at most one of the two counts may be odd, and that
+    one takes the centre unit.
+    """
+    return (m13_fingers % 2) + (m14_fingers % 2) <= 1
+
+
+def slope_factor(library, device, corner, temperature, current, vds, vsb):
+    """m = ID / (V_T * (gm + gmbs)) of one M14 unit at its bias, which is 1 in deep weak inversion."""
+    point = library.point(device, corner, temperature, current, vds, vsb)
+    return 1 / (thermal_voltage(temperature) * point.gm_id * (1 + point.gmbs_gm))
+
+
+def segment_length(width, resistance_ohm, corner="tt", temperature=27.0, pdk_root=None):
+    """Length (um) of one res_xhigh_po segment of a resistance, heads included."""
+    # the model is linear in length, so two points of it give the length
+    short = resistance(corner, temperature, width, 10.0, 1, pdk_root)
+    long = resistance(corner, temperature, width, 20.0, 1, pdk_root)
+    return 10.0 + (resistance_ohm - short) * 10.0 / (long - short)
+
+
+def segments(name, resistance_ohm, width, shortest, longest, most, pdk_root=None):
+    """The fewest straight segments of at most `longest` um that make a resistance, and their length."""
+    if not (math.isfinite(resistance_ohm) and resistance_ohm > 0):
+        raise BiasError(f"{name} must be a positive resistance, not {resistance_ohm:g} ohm")
+    for count in range(1, most + 1):
+        length = round(segment_length(width, resistance_ohm / count, pdk_root=pdk_root), 2)
+        if length <= longest:
+            break
+    else:
+        raise BiasError(f"{name} of {resistance_ohm / 1e3:.1f} kohm needs more than {most} segments of "
+                        f"{longest:g} um")
+    if length < shortest:
+        raise BiasError(f"{name} of {resistance_ohm / 1e3:.1f} kohm is one segment of {length:g} um, shorter "
+                        f"than the shortest of {shortest:g} um")
+    return count, length
+
+
+@dataclasses.dataclass
+class Core:
+    """The PTAT core that the bias stage chose."""
+
+    ratio: int
+    r1_count: int
+    r1_length: float
+    target: float
+    current: float
+    slope_table: float
+    slope_solved: float
+
+
+def size_core(library, sizes, target, ratio, rules, vdd, pdk_root=None):
+    """M14's count and R1 for a PTAT current of `target` (A) at tt and 27 C.
+
+    `rules` holds the resistor width, the shortest and longest segment and the most segments.
+    The first R1 comes from I = m*V_T*ln(n)/R1 with m of M14 at its bias, and the solution of
+    the core from the tables then trims it.
+    """
+    if ratio != int(ratio) or ratio < 2:
+        raise BiasError(f"M14 must be a whole count of at least 2 units of M13, not {ratio:g}")
+    ratio = int(ratio)
+    m13_fingers = int(sizes["m13_nf"])
+    m14_fingers = ratio * int(sizes["m14_nf"])
+    if not centroid_holds(m13_fingers, m14_fingers):
+        raise BiasError(f"a common-centroid array cannot hold {m13_fingers} fingers of M13 and {m14_fingers} of "
+                        f"M14, because both counts are odd")
+    width, shortest, longest, most = rules
+    sizes = {**sizes, "m14_count": ratio, "r1_w": width}
+    thermal = thermal_voltage(27.0)
+
+    # m of one M14 unit, with its source at m*V_T*ln(n)
+    unit = devices(sizes)["m14"]
+    slope = 1.0
+    for _ in range(4):
+        slope = slope_factor(library, unit, "tt", 27.0, target / ratio, vdd / 2, slope * thermal * math.log(ratio))
+    wanted = slope * thermal * math.log(ratio) / target
+
+    # trim R1 until the solved core carries the target
+    for _ in range(6):
+        count, length = segments("R1", wanted, width, shortest, longest, most, pdk_root)
+        sizes.update({"r1_count": count, "r1_l": length})
+        found = ptat(library, sizes, "tt", 27.0, vdd, pdk_root=pdk_root)
+        if abs(found.current / target - 1) < 5e-4:
+            break
+        wanted = found.r1 * found.current / target
+    return Core(ratio, count, length, target, found.current, slope, found.slope), sizes
+
+
+def vb_resistor(corner_hz, capacitance, rules, pdk_root=None):
+    """R2 segments for the VB low-pass corner with the capacitance on VB."""
+    width, shortest, longest, most = rules
+    return segments("R2", 1 / (2 * math.pi * corner_hz * capacitance), width, shortest, longest, most, pdk_root)

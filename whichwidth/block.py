@@ -16,10 +16,21 @@ SECTIONS = {
     "headroom": ("margin_v", "corners"),
     "mirrors": ("pole_mhz", "pole_corner", "d0_wiring_ff", "d3_wiring_ff"),
     "search": ("gm_id", "lengths", "nfet_widths", "pfet_widths"),
+    "bias": ("current_ua", "ratios", "copy_fingers", "resistor_width", "segment_um", "segments", "vb_corner_khz"),
 }
+# Sizes that the tool takes as drawn, each a positive number
+DRAWN = ("c_w", "c_l", "c_count", "m13_w", "m13_l", "m13_nf", "m14_w", "m14_l", "m14_nf", "m15_w", "m15_l",
+         "m15_nf", "m16_w", "m16_l", "m16_nf", "m12_w", "m12_l", "m12_nf", "c2_w", "c2_l", "c2_count",
+         "m17_w", "m17_l", "m17_nf", "m18_w", "m18_l", "m18_nf", "m19_w", "m19_l", "m19_nf", "c3_w", "c3_l",
+         "c3_count", "m20_w", "m20_l", "m20_nf", "m21_w", "m21_l", "m21_nf", "m22_w", "m22_l", "m22_nf")
+WHOLE = ("_nf", "_count")
+# Sizes of a core file, which the sizer then keeps and sizes only the bias around
+CORE_SIZES = (*(f"{name}_{suffix}" for name in ("m0", "m1", "m4", "m5", "m2", "m3", "m6", "m7", "m8", "m9", "m11")
+                for suffix in ("w", "l", "nf")), "m4_count", "m9_count")
 TEXTS = {("headroom", "corners"), ("mirrors", "pole_corner")}
 LISTS = {("headroom", "corners"), ("search", "gm_id"), ("search", "lengths"), ("search", "nfet_widths"),
-         ("search", "pfet_widths")}
+         ("search", "pfet_widths"), ("bias", "ratios"), ("bias", "copy_fingers"),
+         ("bias", "segment_um")}
 ZERO = {("filter", "extraction_pf"), ("mirrors", "d0_wiring_ff"), ("mirrors", "d3_wiring_ff")}
 ROWS = {"fp": ("min", "max"), "gain_flatness": ("max",), "supply_current": ("max",), "output_noise": ("max",),
         "fp_mismatch": ("max",), "thd": ("max",)}
@@ -35,11 +46,13 @@ class Block:
     path: pathlib.Path
     root: pathlib.Path
     sizes_path: pathlib.Path
+    template_path: pathlib.Path
     sizes: dict
     limits: dict
     corners: dict
     mismatch_corners: list
     values: dict
+    core: dict = None
 
     def __getitem__(self, key):
         return self.values[key]
@@ -92,10 +105,10 @@ def load(path, root="."):
     data = _read_toml(path, "the block file")
 
     # check every section and key
-    unknown = set(data) - set(SECTIONS) - {"limits", "sizes"}
+    unknown = set(data) - set(SECTIONS) - {"limits", "sizes", "template", "drawn", "core"}
     if unknown:
         raise BlockError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
-    for key in ("limits", "sizes"):
+    for key in ("limits", "sizes", "template"):
         if not isinstance(data.get(key), str):
             raise BlockError(f"{path}: '{key}' must name a file")
     values = {}
@@ -113,11 +126,19 @@ def load(path, root="."):
 
     # read what the block refers to
     limits, corners, spread = _limits(root / data["limits"])
-    sizes_path = root / data["sizes"]
-    try:
-        sizes = sizes_file.read(sizes_path)
-    except sizes_file.SizesError as error:
-        raise BlockError(str(error)) from None
+    sizes = _drawn(path, data.get("drawn"))
+    core = None
+    if "core" in data:
+        if not isinstance(data["core"], str):
+            raise BlockError(f"{path}: 'core' must name a file")
+        try:
+            found = sizes_file.read(root / data["core"])
+        except sizes_file.SizesError as error:
+            raise BlockError(str(error)) from None
+        missing = [key for key in CORE_SIZES if key not in found]
+        if missing:
+            raise BlockError(f"{root / data['core']} has no {', '.join(missing)}")
+        core = {key: found[key] for key in CORE_SIZES}
     for corner in [*values["headroom.corners"], values["mirrors.pole_corner"]]:
         if corner not in corners:
             raise BlockError(f"{path}: the corner '{corner}' is not in {data['limits']}")
@@ -126,7 +147,37 @@ def load(path, root="."):
         raise BlockError(f"{path}: [search] gm_id must be [lowest, highest, step] in 1/V")
     if not 0 < values["topology.split"] < 1:
         raise BlockError(f"{path}: [topology] split must lie between 0 and 1")
-    return Block(path.stem, path, root, sizes_path, sizes, limits, corners, spread, values)
+    ratios = values["bias.ratios"]
+    if any(ratio != int(ratio) or ratio < 2 for ratio in ratios) or ratios != sorted(set(ratios)):
+        raise BlockError(f"{path}: [bias] ratios must be whole counts of at least 2, rising")
+    fingers = values["bias.copy_fingers"]
+    if any(count != int(count) or count < 1 for count in fingers) or fingers != sorted(set(fingers)):
+        raise BlockError(f"{path}: [bias] copy_fingers must be whole counts of at least 1, rising")
+    shortest, longest = values["bias.segment_um"] if len(values["bias.segment_um"]) == 2 else (0, 0)
+    if not 0 < shortest < longest:
+        raise BlockError(f"{path}: [bias] segment_um must be [shortest, longest] in um")
+    if values["bias.segments"] != int(values["bias.segments"]):
+        raise BlockError(f"{path}: [bias] segments must be a whole count")
+    return Block(path.stem, path, root, root / data["sizes"], root / data["template"], sizes, limits, corners,
+                 spread, values, core)
+
+
+def _drawn(path, table):
+    """The sizes of [drawn], which the tool takes as they are."""
+    if not isinstance(table, dict):
+        raise BlockError(f"{path}: the section [drawn] is missing")
+    extra = set(table) - set(DRAWN)
+    if extra:
+        raise BlockError(f"{path}: [drawn] has unknown keys {', '.join(sorted(extra))}")
+    sizes = {}
+    for key in DRAWN:
+        if key not in table:
+            raise BlockError(f"{path}: [drawn] has no {key}")
+        value = _value(path, "drawn", key, table[key])
+        if key.endswith(WHOLE) and value != int(value):
+            raise BlockError(f"{path}: [drawn] {key} is {value:g}, not a whole count")
+        sizes[key] = value
+    return sizes
 
 
 def _value(path, section, key, value):

@@ -43,7 +43,7 @@ def main(argv=None):
 
 def size_command(command_name, argv, command):
     """Size a block, or predict the figures of sizes already chosen."""
-    from . import apf, block as block_file, ngspice, noise, report, search, sizes as sizes_file, tables
+    from . import apf, bias, block as block_file, ngspice, noise, render, report, search, sizes as sizes_file, tables
     from .library import Library
     from .lookup import OutOfTable
 
@@ -61,6 +61,9 @@ def size_command(command_name, argv, command):
     parser.add_argument("--jobs", type=int, default=1, help="table builds at a time, one ngspice thread each")
     parser.add_argument("--out", default="build/sizes", metavar="DIR", help="where the report is written")
     parser.add_argument("--plots", metavar="DIR", help="also draw the noise per uA and the Bode plot here")
+    if sizing:
+        parser.add_argument("--write", action="store_true",
+                            help="also render the block's own sizes file, which the schematics and layouts read")
     args = parser.parse_args(argv)
 
     def say(line):
@@ -76,8 +79,12 @@ def size_command(command_name, argv, command):
         block = block_file.load(path, root)
         full = {"nfet": apf.widths(block, "nfet"), "pfet": apf.widths(block, "pfet")}
         library = Library(args.tables, args.jobs, report=say, full_widths=full)
-        sizes = dict(block.sizes) if sizing else sizes_file.read(args.sizes)
-        apf.devices(sizes)
+        if sizing:
+            sizes = dict(block.sizes)
+            render.check(block.template_path, [*apf.CHOSEN, *block.sizes])
+        else:
+            sizes = sizes_file.read(args.sizes)
+            apf.devices(sizes)
 
         # build every table that the run reads before any time is counted
         sizer = apf.Sizer(block, library, report=say)
@@ -106,10 +113,12 @@ def size_command(command_name, argv, command):
         (out / f"{name}.json").write_text(report.as_json(prediction, sizes, extra))
         say(f"wrote {out / f'{name}.json'}")
         if sizing:
-            text = sizes_file.replace(block.sizes_path.read_text(), report.written_sizes(sizes),
-                                      report.sizes_title(command))
-            (out / f"{args.block}.tcl").write_text(text)
+            text, _ = render.render(block.template_path, sizes, block.path, block.root)
+            render.write(out / f"{args.block}.tcl", text)
             say(f"wrote {out / f'{args.block}.tcl'}")
+            if args.write:
+                render.write(block.sizes_path, text)
+                say(f"wrote {block.sizes_path}")
         else:
             text = pathlib.Path(args.sizes).read_text()
         if args.plots:
@@ -122,8 +131,8 @@ def size_command(command_name, argv, command):
     except search.Infeasible as error:
         print(f"whichwidth {command_name}: no size meets the budgets: {error}", file=sys.stderr)
         return 2
-    except (block_file.BlockError, sizes_file.SizesError, tables.TableError, OutOfTable,
-            apf.DesignError, noise.NoiseError, ngspice.SimulationError) as error:
+    except (block_file.BlockError, sizes_file.SizesError, tables.TableError, OutOfTable, bias.BiasError,
+            render.RenderError, apf.DesignError, noise.NoiseError, ngspice.SimulationError) as error:
         print(f"whichwidth {command_name}: {error}", file=sys.stderr)
         return 2
     return 0

@@ -182,6 +182,7 @@ def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print
     # copy the project and write the sizes
     work.mkdir(parents=True, exist_ok=True)
     total = copy_tracked(work, root)
+    (work / "sizes").mkdir(exist_ok=True)
     (work / "sizes" / "apf.tcl").write_text(sizes_text)
     shutil.rmtree(work / "build", ignore_errors=True)
     home = work / "build" / "home"
@@ -189,9 +190,10 @@ def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print
     environment = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
     say(f"schematic: copied {total} tracked files into {work}")
 
-    # Check the counts against the schematics first, because a count that
-    # differs would otherwise netlist the committed instances without a word.
+    # Draw the schematics for these counts, because the committed ones carry the counts of
+    # sizes/apf.tcl and would otherwise be netlisted without a word.
     start = time.monotonic()
+    run(["python3", "xschem/draw.py"], work, environment, NETLIST_TIMEOUT, "xschem/draw.py")
     run(["python3", "xschem/draw.py", "--check"], work, environment, NETLIST_TIMEOUT, "xschem/draw.py --check")
     for cell in CELLS:
         say(f"schematic: netlisting {cell}")

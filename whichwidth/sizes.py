@@ -45,18 +45,3 @@ def read(path):
 
 def number(value):
     return f"{value:.6g}" if value != int(value) else str(int(value))
-
-
-def replace(text, updates, title):
-    """The file with some values changed and a first line that says where they came from."""
-    missing = set(updates)
-    lines = [title]
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if match and match[1] in updates:
-            line = f"set {match[1]} {number(updates[match[1]])}"
-            missing.discard(match[1])
-        lines.append(line)
-    if missing:
-        raise SizesError(f"the sizes file has no {', '.join(sorted(missing))}")
-    return "\n".join(lines) + "\n"

@@ -43,9 +43,11 @@ def evaluate(text, names):
 
 
 def logical_lines(text):
-    """SPICE lines with their + continuations joined."""
+    """SPICE lines with their + continuations joined, across any comment lines between them."""
     lines = []
     for line in text.splitlines():
+        if line.startswith("*"):
+            continue
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:

@@ -27,13 +27,19 @@ A table is rebuilt only when the kit's model files, the sweep or the builder cha
 
 It prints VGS, ID per µm, gm/gds, fT, VDSAT, the white and 1/f drain-noise densities per µA and gamma. A point outside the table exits with status 2 and names the range.
 
-The second stage sizes the filter core from its equations and its noise budget. `blocks/apf.toml` holds what a designer asks of the block (fp, C, the input amplitude, the supply, the band, the shares of each limit that the predictions may use, the extraction allowance on d1 and the ratios of the topology); the limits themselves are read from `signoff/apf.limits.toml`.
+The sizing stages read `blocks/apf.toml`, which holds what a designer asks of the block: fp, C, the input amplitude, the supply, the band, the shares of each limit that the predictions may use, the extraction allowance on d1, the ratios of the topology, the bias rules and the sizes that the tool takes as drawn (the capacitor units, the PTAT core's unit devices, the VCG stack and the start-up). The limits themselves are read from `signoff/apf.limits.toml`.
 
-    whichwidth size apf                          # choose the sizes; writes build/sizes/apf.json and apf.tcl
-    whichwidth size apf --plots build/sizes/plots --jobs 2
-    whichwidth predict apf sizes/apf.tcl         # the same predictions for sizes already chosen
+    whichwidth size apf --write                  # size, and render sizes/apf.tcl from templates/apf.tcl.j2
+    whichwidth size apf                          # the same into build/sizes/apf.json and apf.tcl only
+    whichwidth predict apf sizes/apf.tcl         # the predictions of sizes already chosen
 
-`size` builds the tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which took 478 s of ngspice in 73 runs here, together with the tables of the hand sizes (`runs/predictions.md`). It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp. It prints each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C and the predictions. A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block or sizes file, a corner that the kit does not have, or a device outside its table. `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice. The tool sizes only with finger widths and lengths that it has tables for, because the kit bins both devices by both. `sizes/apf.tcl` stays hand-written until the render stage; `doc/sizing.md` compares it with the tool's choice, and `runs/predictions.md` holds the errors against ngspice and the timing.
+The block keeps the filter core of `blocks/apf_core.tcl`, which is hand-sized, and the tool sizes the bias around it. The copy ratio of the tail to M11 sets the PTAT current, and the tool then chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, as straight res_xhigh_po segments whose length comes from the kit's model with its effective width and heads, and it is then trimmed until the PTAT core solved from the tables carries the target current. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5. The whole sizing of the bias takes about 50 s with the tables built.
+
+Without the `core` line in the block file, `size` searches the core as well. It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp, with finger widths and lengths that it has tables for, because the kit bins both devices by both. It builds the search tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which took 478 s of ngspice in 73 runs here. Since the model carries the coupling of IN onto VB through the tail, this search finds no design that meets every budget, which is why the block keeps the hand core. `doc/sizing.md` gives the reason, and `signoff/pending` lists it as `whichwidth:apf`.
+
+`size` prints each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner. A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block, core, sizes or template file, a template that asks for a size that the sizer does not produce, an n or R1 outside what the kit, the block's segment rules and the supply budget allow, a corner that the kit does not have, or a device outside its table. A run that ends with exit status 2 leaves `sizes/apf.tcl` as it was, and `--write` replaces the file whole. `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice.
+
+`sizes/apf.tcl` is rendered with Jinja2 and must not be edited. Its second line names the command that renders it, and `tests/test_predictions.py` fails when the committed file differs from a fresh render of the committed block with the tables. After a render, run `python3 xschem/draw.py` so that the schematics carry the new instance counts; `make` refuses schematics whose counts differ from the file. `doc/sizing.md` is the tool's report on the design beside the hand calculation, and `runs/predictions.md` holds the errors against ngspice.
 
 The predictions are held against the schematic at tt and 27 °C. `signoff/predictions.toml` adds `benches/op.sp`, which prints the operating point of every core device, the bias currents and the inner node voltages, and `benches/bode.sp`, which writes the response for the plot, to the benches of `signoff/apf.toml`:
 
@@ -64,7 +70,7 @@ Their results, and the figures of the sign-off run, are reported in `runs/`.
 | signoff | the project's sign-off command |
 | Python 3.11 with pip | the whichwidth package and pytest |
 
-`PDK_ROOT` must point at the folder that holds `sky130A`. The Python packages come from PyPI by name: numpy and matplotlib for the tables and plots, pytest for the tests and klayout for the guard-ring check, all served there. The noise integration uses `numpy.trapezoid`, so numpy must be 2.0 or later.
+`PDK_ROOT` must point at the folder that holds `sky130A`. The Python packages come from PyPI by name: numpy and matplotlib for the tables and plots, jinja2 for the rendered sizes file, pytest for the tests and klayout for the guard-ring check, all served there. The noise integration uses `numpy.trapezoid`, so numpy must be 2.0 or later.
 
 ## Sign-off
 
@@ -97,9 +103,10 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 
 | Folder | Contents |
 | --- | --- |
-| `whichwidth/` | the package: the gm/ID tables and their lookup (`tables.py`, `lookup.py`), the machinery that every block reuses (`library.py`, `noise.py`, `search.py`, `kit.py`, `sizes.py`, `block.py`), the apf equations (`apf.py`, `bias.py`), the reports and plots, and `ngspice.py`, the schematic run for the predictions |
-| `blocks/` | `apf.toml`, what a designer asks of the block |
-| `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts |
+| `whichwidth/` | the package: the gm/ID tables and their lookup (`tables.py`, `lookup.py`), the machinery that every block reuses (`library.py`, `noise.py`, `search.py`, `kit.py`, `sizes.py`, `block.py`), the apf and bias equations (`apf.py`, `bias.py`), the rendering of the sizes file (`render.py`), the reports and plots, and `ngspice.py`, the schematic run for the predictions |
+| `blocks/` | `apf.toml`, what a designer asks of the block, and `apf_core.tcl`, the hand-sized filter core that it keeps |
+| `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts, rendered by whichwidth |
+| `templates/` | `apf.tcl.j2`, the Jinja2 template of that file |
 | `xschem/` | schematics, symbols and the netlist script |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` |
 | `benches/` | ngspice testbenches, `res_tempco.py` that runs them with the resistor coefficient, and `gain_yield.py` for Monte Carlo runs |
