@@ -20,16 +20,18 @@ def test_version_is_printed(capsys):
 
 def test_unbuilt_stages_are_refused(capsys):
     for stage in whichwidth.STAGES:
-        if stage in ("tables", "lookup", "apf"):
+        if stage in ("tables", "lookup", "apf", "bias", "render"):
             continue
         print(f"whichwidth {stage}")
         assert main([stage]) == 2
         assert "not built yet" in capsys.readouterr().err
 
 
-def test_apf_stage_points_at_size_and_predict(capsys):
-    assert main(["apf"]) == 2
-    assert "whichwidth size apf" in capsys.readouterr().err
+@pytest.mark.parametrize("stage, command", [("apf", "whichwidth size apf"), ("bias", "whichwidth size apf"),
+                                            ("render", "whichwidth size apf --write")])
+def test_sizing_stages_point_at_size(capsys, stage, command):
+    assert main([stage]) == 2
+    assert command in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("command", ["size", "predict"])

@@ -217,10 +217,14 @@ def operating_point(block, library, sizes, process, temperature, vdd, bias_cache
     if "r2_l" not in sizes:
         return found
     found.r2 = bias.resistance(process, temperature, sizes["r2_w"], sizes["r2_l"], int(sizes["r2_count"]))
-    area = kit.parameter(process, "sw_cap_mim_ca")
-    grow = kit.parameter(process, "sw_cap_mim_dw") * 1e6
-    found.c2 = int(sizes["c2_count"]) * area * (sizes["c2_w"] + grow) * (sizes["c2_l"] + grow)
+    found.c2 = int(sizes["c2_count"]) * mim_unit(process, sizes["c2_w"], sizes["c2_l"])
     return found
+
+
+def mim_unit(process, width, length):
+    """Capacitance (F) of one cap_mim_m3_1 unit from the kit's model."""
+    grow = kit.parameter(process, "sw_cap_mim_dw") * 1e6
+    return kit.parameter(process, "sw_cap_mim_ca") * (width + grow) * (length + grow)
 
 
 # Small-signal response
@@ -830,9 +834,7 @@ class Sizer:
         """
         block = self.block
         nominal = self.evaluator.operating(sizes, "tt_27c")
-        area = kit.parameter("tt", "sw_cap_mim_ca")
-        grow = kit.parameter("tt", "sw_cap_mim_dw") * 1e6
-        unit = area * (sizes["c2_w"] + grow) * (sizes["c2_l"] + grow)
+        unit = mim_unit("tt", sizes["c2_w"], sizes["c2_l"])
         gates = nominal.parts["m4"].count * nominal.small("m4")[3] + nominal.small("m5")[3]
         least = int(block.sizes["c2_count"])
         for units in range(least, least + MOST_C2_UNITS + 1):
@@ -948,8 +950,8 @@ class Sizer:
     def start(self):
         """The bias for the tail, and a first design of the core at the middle of the grid.
 
-        M14 takes the largest count of the block while the core is sized, and the smallest that
-        meets every constraint afterwards.
+        M14 and the PMOS copies take the largest counts of the block while the core is sized, and
+        the least gate area that meets every constraint afterwards.
         """
         block = self.block
         sizes = dict(block.sizes)

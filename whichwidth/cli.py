@@ -33,11 +33,14 @@ def main(argv=None):
         return lookup_command(args.options)
     if args.stage in ("size", "predict"):
         return size_command(args.stage, args.options, "whichwidth " + shlex.join(argv))
-    if args.stage == "apf":
-        print("whichwidth: the apf stage runs as 'whichwidth size apf' and 'whichwidth predict apf SIZES'",
+    if args.stage in ("apf", "bias"):
+        print(f"whichwidth: the {args.stage} stage runs as 'whichwidth size apf' and 'whichwidth predict apf SIZES'",
               file=sys.stderr)
         return 2
-    print(f"whichwidth: stage '{args.stage}' is not built yet; sizes/apf.tcl is hand-written", file=sys.stderr)
+    if args.stage == "render":
+        print("whichwidth: the render stage runs as 'whichwidth size apf --write'", file=sys.stderr)
+        return 2
+    print(f"whichwidth: stage '{args.stage}' is not built yet", file=sys.stderr)
     return 2
 
 
