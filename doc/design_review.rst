@@ -35,7 +35,7 @@ Findings of the review
    * - R4
      - The 40 seeds at tt_m40c with M0 and M1 near gm/ID = 12 to 18 and 12 µm² put σ(fp)/fp at 3% or more.
      - high
-     - M0 and M1 are 104 µm² each at gm/ID = 6.8, common-centroid with dummies. The sum of the Pelgrom terms is 1.94% at tt and −40 °C with the earlier wideband mirrors (Hand sizing of the apf block, section Mismatch). The largest terms turned out to be the PMOS copies of the PTAT current and the wideband mirrors, which were enlarged.
+     - M0 and M1 are 104 µm² each at gm/ID = 6.8, common-centroid with dummies. The sum of the Pelgrom terms is 1.94% at tt and −40 °C with the earlier wideband mirrors (Sizing of the apf block, section Mismatch). The largest terms turned out to be the PMOS copies of the PTAT current and the wideband mirrors, which were enlarged.
      - Covered after extraction: ``fp_mismatch`` with 40 seeds, 2.66% at tt_m40c, and ``make mc500`` with 500 seeds, 2.39% at tt_m40c, 1.61% at tt_27c and 1.03% at tt_125c (``runs/mc500.md``). Planned: the tool's own σ(fp) estimate.
    * - R5
      - M9/M8 counts twice and the split three times in the gain, M3 sees 2.35 V against 1.3 V on M2, and two 40 MHz mirror poles cost 0.6 dB at 5 MHz.
@@ -90,7 +90,7 @@ These were found while the block was sized and simulated. They change the plan i
    * - S4
      - The start-up acts only through the capacitance of M22, so at DC the zero-current state remains a solution. At one seed of tt_m40c the plain Newton solve found a false state with nodes below VSS.
      - medium
-     - M22 is now a PMOS from VDD to su with its gate on VCG, so it pulls su up whenever the core is off and the zero-current state is no longer a DC solution. M21, with its gate on VB, overpowers M22 once VB is up, so the start-up no longer depends on the level of VCG, and M22 then draws at most 30 nA (Hand sizing of the apf block, section Start-up). The benches still solve the operating point by gmin stepping (``.option noopiter``), and each op-based bench fails when VB is below 0.3 V.
+     - M22 is now a PMOS from VDD to su with its gate on VCG, so it pulls su up whenever the core is off and the zero-current state is no longer a DC solution. M21, with its gate on VB, overpowers M22 once VB is up, so the start-up no longer depends on the level of VCG, and M22 then draws at most 30 nA (Sizing of the apf block, section Start-up). The benches still solve the operating point by gmin stepping (``.option noopiter``), and each op-based bench fails when VB is below 0.3 V.
      - Reviewed. Covered after extraction: ``startup`` at all 15 corners and the 120 mismatch seeds of ``ac``, all with VB up.
    * - S5
      - Magic's extraction of a kit MIM unit counts the top-plate strap over the bottom plate, about 55 fF a unit and 875 fF on d1 for the array, which reads fp about 4% low after extraction.
@@ -102,6 +102,11 @@ These were found while the block was sized and simulated. They change the plan i
      - medium
      - M4 and M5 are separate groups, M4 beside M0 and M1 with short IN wiring and M5 with its OUT line away from IN. IN now carries 23 fF in all and nothing to OUT. Their ratio only sets the DC balance at OUT, so they need not be interleaved.
      - Reviewed. Covered after extraction: ``gain_err_db``, 0.36 dB at ss_125c with the new layout, and 0.399 dB at worst (sf_125c) in the present design, whose M7 carries no trim (T4).
+   * - S7
+     - IN drives VB through the gate-drain capacitance of M4, and above the VB corner VB follows 0.6% to 0.8% of IN, so M4 takes about 1% of the input current and M5 adds its share at OUT. The tool's model left this out, and its own core (a tail of 5 µm by 20 µm) read 0.605 dB of gain error at ss_125c after extraction, where the tool predicted 0.386 dB.
+     - high
+     - The model carries VB with M4's overlap capacitance from the kit's model cards. With it the core search finds no design within every budget, so the block keeps the hand core and the tool sizes the bias around it (Sizing of the apf block, section What the tool did not know).
+     - Covered after extraction: ``gain_err_db`` at all 15 corners, 0.389 dB at worst (sf_125c) for the rendered design. Listed misses: the core search in ``tests/test_predictions.py`` and the 5 MHz edge read 1.67 times high; ``whichwidth:apf`` in ``signoff/pending``.
 
 Findings of the review of the changes
 -------------------------------------
@@ -128,7 +133,7 @@ Findings of the review of the changes
    * - T3
      - At ff, 125 °C and 3.0 V with the coefficient, M17 had 0.41 V against a VDSAT of 0.51 V and M0 0.53 V against 0.42 V, and the gain error reached 0.62 dB after extraction. VCG could not be lowered because M22's gate sat on VCG.
      - medium
-     - M21's gate moved from ng to VB, so VB switches the start-up off and the level of VCG only sets what M22 leaks. M18 and M19 are 3 µm wide, which puts VCG at 2.33 V at tt and 27 °C instead of 2.56 V. The cost is M4's headroom at 125 °C, about 0.04 dB of gain (Hand sizing of the apf block, section Wideband path and ratios).
+     - M21's gate moved from ng to VB, so VB switches the start-up off and the level of VCG only sets what M22 leaks. M18 and M19 are 3 µm wide, which puts VCG at 2.33 V at tt and 27 °C instead of 2.56 V. The cost is M4's headroom at 125 °C, about 0.04 dB of gain (Sizing of the apf block, section Wideband path and ratios).
      - Covered: cx_ff_125c_3v0 after extraction with the coefficient, 0.407 dB (``runs/crossings.md``), with M17 0.21 V and M0 0.36 V over VDSAT on the schematic, and ``startup`` at all 15 corners, 14.1 µs at worst.
    * - T4
      - The 2.5% trim of M7 put tt_m40c near 0.25 dB before mismatch, so about 10% of the 500 seeds lay beyond 0.5 dB.

@@ -33,7 +33,7 @@ The sizing stages read `blocks/apf.toml`, which holds what a designer asks of th
     whichwidth size apf                          # the same into build/sizes/apf.json and apf.tcl only
     whichwidth predict apf sizes/apf.tcl         # the predictions of sizes already chosen
 
-The block keeps the filter core of `blocks/apf_core.tcl`, which is hand-sized, and the tool sizes the bias around it. The copy ratio of the tail to M11 sets the PTAT current, and the tool then chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, as straight res_xhigh_po segments whose length comes from the kit's model with its effective width and heads, and it is then trimmed until the PTAT core solved from the tables carries the target current. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5. The whole sizing of the bias takes about 50 s with the tables built.
+The block keeps the filter core of `blocks/apf_core.tcl`, which is hand-sized, and the tool sizes the bias around it. The copy ratio of the tail to M11 sets the PTAT current, and the tool then chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, as straight res_xhigh_po segments whose length comes from the kit's model with its effective width and heads, and it is then trimmed until the PTAT core solved from the tables carries the target current. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5. The sizing of the bias took 44 s with the tables built in the test run of `runs/predictions.md`.
 
 Without the `core` line in the block file, `size` searches the core as well. It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp, with finger widths and lengths that it has tables for, because the kit bins both devices by both. It builds the search tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which took 478 s of ngspice in 73 runs here. Since the model carries the coupling of IN onto VB through the tail, this search finds no design that meets every budget, which is why the block keeps the hand core. `doc/sizing.md` gives the reason, and `signoff/pending` lists it as `whichwidth:apf`.
 

@@ -1,32 +1,47 @@
-# Hand sizing of the apf block
+# Sizing of the apf block
 
-The sizes in `sizes/apf.tcl` are hand-written from the equations on this page, and they stay hand-written until the whichwidth stages render the same file. Every size there is a width per finger, a finger count and a length. A device that is a multiple of another is drawn as repeated instances of the unit.
+`sizes/apf.tcl` is rendered by `whichwidth size apf --write` from `blocks/apf.toml`. The filter core comes from `blocks/apf_core.tcl`, which is sized by hand from the equations on this page, and the tool sizes the bias around it: the count n of M14's units, R1, the fingers of the PMOS copies, R2 and C2. Every size there is a width per finger, a finger count and a length. A device that is a multiple of another is drawn as repeated instances of the unit.
 
-The operating-point table below was read at commit 361a050, and the headroom margins and start-up currents at commit c0b52eb, with `signoff sim --schematic` and a probe deck that prints each device's operating point and is not part of the repository. Like every bench, the probe runs through `benches/res_tempco.py`, so R1 and R2 carry the model's coefficient at −40 °C and 125 °C. The figures that the specification judges are the ones in `runs/signoff.md`, which names the sign-off run that made them.
+The tool's figures on this page are from the run of `tests/test_predictions.py` at commit f6532e4 (`runs/predictions.md`), which also simulated the design on the schematic, and the hand calculation of each figure is given beside it. The figures that the specification judges are the ones in `runs/signoff.md`, which names the sign-off run that made them. The sections on the core (pole frequency to distortion) are the hand calculation of the core at the earlier bias of commit 361a050, whose PTAT current was 0.64 µA where the present bias gives 0.62 µA. Those operating points were read with `signoff sim --schematic` and a probe deck that is not part of the repository. Like every bench, the probe runs through `benches/res_tempco.py`, so R1 and R2 carry the model's coefficient at −40 °C and 125 °C.
 
 ## Bias current
 
-The PTAT core forces equal currents into M13 (one unit) and M14 (eight units), so R1 carries the difference of their gate voltages.
+The PTAT core forces equal currents into M13 (one unit) and M14 (n units), so R1 carries the difference of their gate voltages. M5 is sixteen fingers of M11, so a tail of 10 µA (a modulation index of 0.5 for the 10 µA input peak) needs a PTAT current of 0.625 µA. The four PMOS branches (M15, M16, M12 and M17) then draw 2.5 µA, within the 3 µA that the block allows the bias.
 
-R1 is two straight res_xhigh_po segments of 0.69 µm by 20 µm. With the kit's model the effective width is 0.69 − 0.056 = 0.634 µm and the effective length 20 − 0.059 µm, so each body is 2000 Ω × 19.94 / 0.634 = 62.9 kΩ. Each segment adds two heads of 188.2 / (0.634 + 1.41) = 92 Ω. R1 is therefore 2 × 63.1 kΩ = 126.2 kΩ, and ngspice reports 63.09 kΩ for one segment.
+The tool takes n and the fingers of the PMOS copies from the lists in the block file, in order of gate area, and keeps the first pair with which the design meets every budget. Both set the share of the bias in σ(fp)/fp: the offset of M13 and M14 moves I_PTAT by σ(ΔVT)/(m·V_T·ln n), and the copies move the tail by gm/ID times their own offset. Every pair of less gate area misses σ(fp)/fp at tt and −40 °C, from 2.94% (n = 2, one finger) down to 2.400% (n = 10, three fingers), against the budget of 2.4%. The tool chose n = 10 with copies of four fingers (4 µm by 16 µm each), 3220 µm² of gate in the bias core and copies.
 
-Textbook weak inversion with the bulks on VSS gives ΔVGS = V_T·ln(8) = 53.8 mV. The kit's model does not give that. At this bias M14 has a source transconductance (gm + gmbs)/ID of only 0.66/V_T, so m = 1.51 and
+R1 is sized from I = m·V_T·ln(n)/R1. With the bulks on VSS the textbook slope factor cancels, but the kit's model does not give that: at its bias M14 has a source transconductance (gm + gmbs)/ID of 1/(m·V_T), and the tool reads m = 1.508 from M14's table. It then trims R1 until the core solved from the tables of M13, M14 and M16 carries 0.625 µA, where the solved m is 1.544.
 
-    I_PTAT = m·V_T·ln(8) / R1 = 1.51 × 25.85 mV × 2.079 / 126.2 kΩ = 0.64 µA
+| Figure at tt and 27 °C | whichwidth | Hand calculation | ngspice, schematic |
+| --- | --- | --- | --- |
+| R1 | 2 × 23.43 µm, 147.1 kΩ | 147.1 kΩ | |
+| I_PTAT | 0.6251 µA | 0.625 µA | 0.6156 µA |
+| I_B, the current of M5 | 10.03 µA | 10.00 µA | 10.08 µA |
+| VB | 1.264 V | | 1.265 V |
 
-ngspice gives 80.9 mV across R1 and 0.64 µA in M14. With R1 doubled the voltage stays within 2%, so m belongs to the device and not to R1.
+The hand calculation of R1 takes the kit's model: the effective width is 0.69 − 0.056 = 0.634 µm and the effective length 23.43 − 0.059 = 23.37 µm, so each body is 2000 Ω × 23.37 / 0.634 = 73.7 kΩ, and each segment adds two heads of 188.2 / (0.634 + 1.41) = 92 Ω, 73.9 kΩ in all. With m = 1.544,
 
-M12 copies I_PTAT into M11, one finger of 1 µm by 14 µm. M5 is sixteen such fingers and M4 is two instances of M5, so the tail current is
+    I_PTAT = m·V_T·ln(10) / R1 = 1.544 × 25.87 mV × 2.303 / 147.1 kΩ = 0.625 µA
 
-    I_B = 16 × I_PTAT = 10.3 µA
+and with the table's m = 1.508 it is 0.611 µA, 2% lower. I_B is sixteen times I_PTAT. ngspice carries 0.6156 µA in M16, 1.5% less than the tables give.
 
-The four PMOS branches (M15, M16, M12 and M17, each 4 µm by 16 µm) carry I_PTAT each, which puts the bias at 2.6 µA, under the 3 µA it is allowed.
-
-Note that ngspice 45 applies no temperature coefficient to res_xhigh_po from this kit. One segment reads 63.08 kΩ at −40 °C and 63.06 kΩ at 125 °C, although the model card carries TC1 = −2.47e-3 /K. Every bench therefore scales the resistor lengths to the model card's resistance at the corner's temperature (see the README, section Sign-off), and with that the PTAT current rises about 1.66 times from 27 °C to 125 °C, which is what the supply budget below allows for.
+Note that ngspice 45 applies no temperature coefficient to res_xhigh_po from this kit, although the model card carries TC1 = −2.47e-3 /K. Every bench therefore scales the resistor lengths to the model card's resistance at the corner's temperature (see the README, section Sign-off), and with that the PTAT current rises about 1.64 times from 27 °C to 125 °C, which is what the supply budget below allows for.
 
 ## Supply current
 
-The filter draws 5·I_B from VDD (M2, M3, M8 and the two instances of M9). With the bias, the total is 5 × 10.37 + 2.6 = 54.5 µA at tt and 27 °C, against 54.9 µA in ngspice. Scaled by 1.69 for 125 °C, as the budget assumes for the resistor's real coefficient, it is 92 µA, under the 100 µA limit. The sign-off run of the design at commit 361a050 reads at most 90.2 µA (ff_125c).
+The filter draws 5·I_B from VDD (M2, M3, M8 and the two instances of M9), and the bias 4·I_PTAT. The tool scales the total at tt and 27 °C by the PTAT current that it solves at each 125 °C corner with the resistor's coefficient.
+
+| Figure | whichwidth | Hand calculation | ngspice or sign-off |
+| --- | --- | --- | --- |
+| supply at tt and 27 °C | 52.83 µA | 5 × 10.03 + 4 × 0.625 = 52.7 µA | 53.04 µA, schematic |
+| supply at tt and 125 °C | 86.86 µA | 52.7 µA × 1.644 = 86.6 µA | 86.34 µA, schematic |
+| supply, worst over the corners | 86.92 µA (ff_125c) | | 86.98 µA (ff_125c) after extraction |
+
+The tool's I_PTAT at the other corners is 0.419 µA at every −40 °C corner and 1.027 to 1.029 µA at every 125 °C corner, so the process corner moves the current by less than 0.1%.
+
+## VB low-pass
+
+R2 is sized for a VB corner of 60 kHz with C2 and the gates of M4 and M5, and C2 keeps the four units of the block file (12.35 µm square, 1.25 pF). The tool chose eight segments of 0.69 µm by 38.19 µm, 959 kΩ, and predicts 60.0 kHz. By hand, each segment is 2000 Ω × 38.13 / 0.634 + 184 Ω = 120.5 kΩ, and with 1.48 pF of gates the corner is 1 / (2π × 964 kΩ × 2.73 pF) = 60.5 kHz. The bias chain then adds 0.98 nA (R2), 0.73 nA (M11) and 0.73 nA (M12) to the output noise at tt and 27 °C in the tool's sum.
 
 ## Pole frequency
 
@@ -101,7 +116,7 @@ The input pair runs at gm/ID = 6.8 with W·L = 104 µm² each. IN sits at 0.94 V
 
 The thermal noise of a device reaches OUT roughly as sqrt(4kT·γ·gm·B), with γ near 0.6 for the PMOS and near 1.2 for the NMOS devices of this kit. At tt and 27 °C the largest terms are M6 and M7 (2.2 nA thermal and 1.6 nA flicker each), M0, M1 and M5 (about 2 nA thermal each) and the two M9 instances (1.7 nA each). These figures were read with the earlier M6 and M7 (4 µm by 4 µm at gm/ID = 4.1). The current sources sit at gm/ID between 4 and 5, as low as the headroom at 3.3 V allows. M6 and M7 now run at gm/ID = 5.8 for the wideband poles, which raises the worst integrated noise from 8.38 to 9.16 nA rms (ff_125c, the sign-off runs at commits faba138 and 361a050), so they remain the first place to look for more noise margin.
 
-VB is low-passed, so the whole bias chain adds only 0.85 nA. R2 is eight res_xhigh_po segments of 0.69 µm by 39.6 µm (8 × 124.9 kΩ = 1.0 MΩ). C2 is four cap_mim_m3_1 units of 12.35 µm square (1.25 pF), and the gates of M4 and M5 add 1.48 pF. The corner is 1 / (2π × 1.0 MΩ × 2.73 pF) = 58 kHz, below fp, and VB settles within 1% at most 14.1 µs after the supply ramp after extraction (see Start-up).
+The bias chain reaches OUT through the VB low-pass of the section above.
 
 ## Start-up
 
@@ -125,41 +140,27 @@ Each threshold offset is σ = A_VT / sqrt(W·L), with 8.2 mV·µm for nfet_g5v0d
 | M13 | 0.55% | 0.58 | 0.32% |
 | the rest | | | under 0.25% each |
 
-The sum is 1.94% against the 3% row, with the earlier mirrors (11.3 µm by 2.83 µm and 4 µm by 4 µm). With the present mirrors, 500 seeds after extraction give 2.39% at tt_m40c on the design at commit 361a050 (see the report Monte Carlo with 500 seeds), and the 40 seeds of its sign-off run give 2.66%. The PMOS copies of the PTAT current and the wideband mirrors carry most of it, while the input pair that the plan expected to dominate is only a quarter.
+These shares are from the earlier bias of one-finger copies and n = 8. For the present design the tool's sum of Pelgrom terms is 2.39% at tt and −40 °C, 1.54% at 27 °C and 0.89% at 125 °C, and the 40 seeds of the sign-off run read 2.27%, 1.60% and 1.06% after extraction. The sum was 1.94% against the 3% row with the earlier mirrors (11.3 µm by 2.83 µm and 4 µm by 4 µm). With the present mirrors, 500 seeds after extraction give 2.39% at tt_m40c on the design at commit 361a050 (see the report Monte Carlo with 500 seeds), and the 40 seeds of its sign-off run give 2.66%. The PMOS copies of the PTAT current and the wideband mirrors carry most of it, while the input pair that the plan expected to dominate is only a quarter.
 
 ## Distortion
 
 The capacitor node sees a modulation index of i_pk / (2·I_B) = 10 µA / 20.7 µA = 0.48. The second harmonic at fp is about 0.11·κ·m, or 5.3% for a square-law M8 (κ = 1), and the thd bench reads 5.9% at tt and 27 °C in the sign-off run. This is far above the 2% row, so THD stays in `signoff/pending` as a row that is not met, with the three attempts of `doc/thd_study.md`.
 
-## Hand sizes beside the tool's
+## What the tool did not know
 
-`whichwidth size apf` chose the sizes below at commit 545270e from `blocks/apf.toml`. Both designs were simulated on the schematic at tt and 27 °C by `tests/test_predictions.py` in the same run (`runs/predictions.md`), where every prediction of both lies within 2% of ngspice. The tool's sizes are not in `sizes/apf.tcl`: they were not drawn or extracted, because rendering is the next stage. The bias devices other than M11 are the same in both.
+Before the bias stage the core search chose its own core (commit e8165b9): 5 µm fingers throughout, and a tail of M4, M5 and M11 at 5 µm by 20 µm with seven times the hand tail's gate area, at the least noise. Those sizes were drawn and signed off on a copy of that commit during this change. DRC and LVS were clean and every fault but the M3 patch (whose lines had moved) was caught, but two binding rows were missed after extraction:
 
-| Device | Hand: W per finger × L (µm), fingers | gm/ID (1/V) | Tool: W per finger × L (µm), fingers | gm/ID (1/V) |
-| --- | --- | --- | --- | --- |
-| M0, M1 | 8 × 6.5, 2 | 6.72 | 5 × 6, 2 | 5.52 |
-| M4 (each of 2), M5 | 1 × 14, 16 | 4.00 | 5 × 20, 16 | 7.99 |
-| M11 | 1 × 14, 1 | 4.00 | 5 × 20, 1 | 7.99 |
-| M2, M3 | 5.66 × 2.5, 3 | 6.60 | 5 × 2, 2 | 5.62 |
-| M6, M7 | 6 × 3, 1 | 5.74 | 5 × 4, 1 | 4.54 |
-| M8, M9 (each of 2) | 14 × 5.66, 3 | 6.92 | 5 × 4, 5 | 6.36 |
-
-| Figure in ngspice, schematic, tt_27c | Hand | Tool | Difference |
+| Row | Tool's prediction | Schematic | After extraction |
 | --- | --- | --- | --- |
-| gm of M0 (µS) | 70.23 | 57.89 | −17.6% |
-| gm of M4A (µS) | 41.70 | 83.76 | +100.9% |
-| gm of M5 (µS) | 41.97 | 83.97 | +100.1% |
-| gm of M2 (µS) | 68.95 | 58.99 | −14.4% |
-| gm of M6 (µS) | 61.72 | 48.92 | −20.7% |
-| gm of M8 (µS) | 72.30 | 66.74 | −7.7% |
-| fp (kHz) | 531.65 | 515.12 | −3.1% |
-| supply current (µA) | 54.85 | 55.14 | +0.5% |
-| output noise (nA rms) | 7.744 | 7.732 | −0.2% |
+| gain_flatness at ss_125c | 0.386 dB | 0.507 dB | 0.605 dB (fails 0.5 dB) |
+| fp_mismatch at tt_m40c, 40 seeds | 2.35% | 2.47% | 3.05% (fails 3%) |
 
-Every finger width differs, because the tool sizes only with the widths that it has tables for (1 and 5 µm for the nfet, 5 µm for the pfet) and only at swept lengths, where the hand sizes took any width. The reasons for the differences above 10%:
+The gain error was the larger fault. A probe of the schematic at ss_125c and tt_27c (operating-point capacitances of every core device, and the same design with VB held by 1 F) found that IN drives VB through the gate-drain capacitance of M4. Above the corner of the VB low-pass VB follows 0.6% to 0.8% of the voltage of IN, so M4 takes about 1% of the input current from the pair and M5 puts its own share into OUT. That term gave 0.16 dB of the 0.20 dB by which the model read low at ss_125c, and 0.04 dB of the hand design's error. The model now carries VB: the source impedance of R2 and the M11 diode, C2 and the tail's gates on VB, and M4's gate-drain overlap from the kit's model cards as the coupling. With it the model reads 0.384 dB for those sizes at ss_125c against 0.507 dB on the schematic. What it still leaves out:
 
-- M0 and M1 run at a lower gm/ID. Their noise reaches OUT through both paths and grows with gm, so the search lowers gm/ID until the room above VDSAT at ss, 125 °C and 3.0 V (0.27 V left on M0) and the pole of IN at ss, −40 °C hold it.
-- The tail (M4, M5 and M11) runs at twice the gm/ID on seven times the gate area (1600 µm² against 224 µm² for each of M4A, M4B and M5). M4 and M5 must be drawn of M11's one finger, so M11's threshold mismatch moves the whole tail current, and a wider finger lowers it. In the run, the tail step of the first pass took σ(fp)/fp at tt, −40 °C from 3.41% to 2.56% (the budget is 2.4%), more than any other step in the search's log; this reason is read from that log and the mismatch terms, not from a run that forces a 1 µm finger. The block file sets no area budget, so nothing weighs the tail's gate area. This costs noise: M5 gives 3.30 nA rms against 2.19 nA in the hand design.
-- M2 and M3, and M6 and M7, run at lower gm/ID with less gate area. Their thermal noise falls with gm, and they stop where the d0, d3 and IN poles and the gain error at 125 °C hold them. M6 and M7 give 2.90 and 2.98 nA rms against 3.41 and 3.50 nA by hand.
+- the intrinsic gate-drain capacitance of M4 in saturation, about as large as the overlap at ss_125c, which BSIM4 gives and the tables do not keep (0.07 dB for that wide tail);
+- the lag of each drain current behind its gate (about a third of cgg over gm), which delays both paths and cancels part of the wideband path's lag. Without it the model reads the 5 MHz edge of the present design at 0.186 dB against 0.112 dB on the schematic at tt and 27 °C, which the gain test lists as a miss. A lag of a third of cgg over gm on every device was tried and read the edge at half instead, so it was not kept;
+- impact ionisation in M3, a 2 µm pfet, at ss_125c, which lifted the 100 Hz edge of those sizes to 0.127 dB against 0.008 dB in the model.
 
-M8's gm differs by less than 10%: the tool's M8 and M9 have less gate area (100 µm² each against 238 µm²), so the capacitor node carries 0.74 pF less and fp needs less gm. The total noise of the two designs is the same to 0.2%, because what the mirrors save the tail spends. The predicted gain errors with the extraction allowance are 0.231 dB (hand) and 0.235 dB (tool), and σ(fp)/fp at tt, −40 °C is 2.34% and 2.35%. The tool also predicts only 0.069 V above VDSAT for M17 at ss, 125 °C and 3.0 V in both designs, and ngspice gives 0.091 V for the hand sizes (`runs/predictions.md`). M17 belongs to the bias, whose stage is not built yet, and the 3.0 V supply is not one of the locked corners, so the sizer reports M17's room without holding it.
+The mismatch miss is within the sampling error of 40 seeds (about 11%), and the schematic's 40 seeds read 2.47% for the same sizes. The budget stays at 0.8 of the row, and the bias stage now chooses the bias of least area that holds it.
+
+With the VB term in the model, the core search finds no design that meets every budget. The wide tail that it chose before now misses the gain error, a tail of 1 µm fingers raises VDSAT of M4 so far that the input pair cannot grow, and the search settles at σ(fp)/fp of 2.60% at tt and −40 °C against the budget of 2.4%. The hand core meets every budget in the same model (0.391 dB of gain error at ss_125c and 2.34% of σ(fp)/fp with the hand bias), but it uses finger widths that the search does not have tables for. The block therefore keeps the hand core, `tests/test_predictions.py` holds the search's failure as a listed miss, and `signoff/pending` lists `whichwidth:apf` until the search finds a core of its own.

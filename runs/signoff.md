@@ -1,17 +1,17 @@
 # Sign-off run of apf after extraction
 
-This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, on the design at commit 361a050. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
+This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, on the design whose sizes `whichwidth size apf --write` rendered at commit f6532e4: the hand core of `blocks/apf_core.tcl` with the bias that the tool sized (n = 10, R1 of 2 × 23.43 µm, PMOS copies of four fingers, R2 of 8 × 38.19 µm). It was run on four cores (`taskset -c 4-7`) on the working tree that became that commit, whose sizes, schematics, layouts and sign-off benches are those of the commit. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
 
-The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is recorded as out of reach and listed in `signoff/pending`. On six cores the spec rows took 55 s, the faults 24 s and DRC 22 s. The time of the whole of `.ci/run` on two cores is given at the end.
+The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is recorded as out of reach and listed in `signoff/pending`. The spec rows took 66 s, the faults 37 s and DRC 19 s.
 
 ## Checks
 
 | Check | Result |
 | --- | --- |
 | lock | passed, 3 of 3 items |
-| drc | passed on all three cells, no violation in the KLayout deck or Magic's full rules |
-| lvs | passed on all three cells with pins and port order (28, 37 and 65 devices) |
-| pex | passed, 1744 fF of wiring in `apf_core`, 842 fF in `ptat_bias` and 2634 fF in `apf` |
+| drc | passed on all three cells, no violation |
+| lvs | passed on all three cells with pins and port order (28, 39 and 67 devices) |
+| pex | passed, 1744 fF of wiring in `apf_core`, 1770 fF in `ptat_bias` and 3560 fF in `apf` |
 | spec | open, THD missed |
 | faults | passed, 6 of 6 |
 | lef, rebuilt, goals | not applicable |
@@ -19,11 +19,13 @@ The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is rec
 | Fault | Caught by |
 | --- | --- |
 | M3 width halved | `spec:gain_flatness`, 6.11 dB at ss_125c |
-| R1 cut to half its length, first entry | `spec:fp`, 749.0 kHz at fs_125c |
-| R1 cut to half its length, second entry | `spec:supply_current`, 175.9 µA at ff_125c |
-| R1 shortened by a fifth | `spec:supply_current`, 111.8 µA at ff_125c |
-| MIM plate halved in layout | `spec:fp`, 1040.3 kHz at fs_125c |
+| R1 cut to half its length, first entry | `spec:fp`, 735.9 kHz at fs_125c |
+| R1 cut to half its length, second entry | `spec:supply_current`, 168.8 µA at fs_125c |
+| R1 shortened by a fifth | `spec:supply_current`, 107.6 µA at ff_125c |
+| MIM plate halved in layout | `spec:fp`, 1024.1 kHz at fs_125c |
 | guard ring removed | the guard-ring check, which exited 1 and printed "guard ring missing" |
+
+The patches of M3 and R1 act on the lines of the rendered `sizes/apf.tcl`.
 
 ## Rows of the specification
 
@@ -31,22 +33,22 @@ Every row was run at the 15 locked corners, and the mismatch row with 40 seeds a
 
 | Row | Limit | Worst | Where | Range over the corners | State |
 | --- | --- | --- | --- | --- | --- |
-| fp | 400 to 650 kHz | 466.0 kHz | sf_m40c | 466.0 to 563.6 kHz | met |
-| gain_flatness | at most 0.5 dB | 0.399 dB | sf_125c | 0.136 to 0.399 dB | met |
-| supply_current | at most 100 µA | 90.2 µA | ff_125c | 37.0 to 90.2 µA | met |
-| output_noise | at most 10 nA rms | 9.16 nA | ff_125c | 6.65 to 9.16 nA | met |
-| thd | at most 2% | 9.64% | fs_m40c | 2.94 to 9.64% | missed, out of reach |
-| fp_mismatch | σ/mean at most 3% | 2.66% | tt_m40c | 1.10% to 2.66% | met |
-| area (stretch) | under 50,000 µm² | 36,982 µm² | bounding box of apf | | met |
-| psrr (stretch) | at least 40 dB | 45.5 dB | fs_125c | 45.5 to 47.5 dB | met |
-| startup (stretch) | at most 20 µs | 14.1 µs | sf_m40c | 11.2 to 14.1 µs | met |
-| dynamic_range (stretch) | at least 60 dB | 51.7 dB | ff_125c | 51.7 to 54.5 dB | missed |
+| fp | 400 to 650 kHz | 458.8 kHz | sf_m40c | 458.8 to 554.4 kHz | met |
+| gain_flatness | at most 0.5 dB | 0.389 dB | sf_125c | 0.134 to 0.389 dB | met |
+| supply_current | at most 100 µA | 87.0 µA | ff_125c | 35.8 to 87.0 µA | met |
+| output_noise | at most 10 nA rms | 9.08 nA | ff_125c | 6.58 to 9.08 nA | met |
+| thd | at most 2% | 10.0% | fs_m40c | 3.09 to 10.0% | missed, out of reach |
+| fp_mismatch | σ/mean at most 3% | 2.27% | tt_m40c | 1.06% to 2.27% | met |
+| area (stretch) | under 50,000 µm² | 51,913 µm² | bounding box of apf | | missed |
+| psrr (stretch) | at least 40 dB | 43.3 dB | fs_125c | 43.3 to 45.3 dB | met |
+| startup (stretch) | at most 20 µs | 10.5 µs | sf_27c | 3.9 to 10.5 µs | met |
+| dynamic_range (stretch) | at least 60 dB | 51.8 dB | ff_125c | 51.8 to 54.6 dB | missed |
 
-The cell areas are 19,652 µm² for `apf_core` and 12,751 µm² for `ptat_bias`.
+Against the hand design of commit 361a050 the tail is 10.0 µA instead of 10.4 µA, so the supply is 3 µA lower at 125 °C and THD 0.4 points worse at fs_m40c, and σ(fp)/fp reads 2.27% against 2.66%, although the tool predicts 2.39% against 2.34%; the difference lies within the sampling error of 40 seeds (about 11%). The cell areas are 19,604 µm² for `apf_core` and 20,794 µm² for `ptat_bias`, whose ten units of M14 and larger copies make it tall, so the bounding box of `apf` now misses the area stretch row, which gates nothing.
 
 ## With and without the resistor coefficient
 
-The table compares, at every −40 °C and 125 °C corner, the same extracted design run with the plain deck benches of commit fbdd93d, which leave R1 and R2 at their 27 °C values, and with the benches of the sign-off run. The first figure of each cell is without the coefficient and the second with it. The plain run was `signoff sim` with a configuration that lists `benches/*.sp` as decks and has no faults, at commit 361a050.
+This comparison is of the earlier hand design and was not run again. The table compares, at every −40 °C and 125 °C corner, the same extracted design run with the plain deck benches of commit fbdd93d, which leave R1 and R2 at their 27 °C values, and with the benches of the sign-off run. The first figure of each cell is without the coefficient and the second with it. The plain run was `signoff sim` with a configuration that lists `benches/*.sp` as decks and has no faults, at commit 361a050.
 
 | Corner | fp (kHz) | Gain error (dB) | Supply (µA) | Noise (nA rms) | THD (%) | Start-up (µs) |
 | --- | --- | --- | --- | --- | --- | --- |
