@@ -71,4 +71,4 @@ The crossings, the 500-seed Monte Carlo, the coefficient checks and the PTAT che
 
 ## Run time
 
-The whole of `.ci/run` was run on a clean clone of commit ad3b881, with the lock beside it and the run held to two cores (`taskset -c 2,3`). It took 961 s: 611 s for the gm/ID tables of the five corners at 27 °C, 95 s for the 166 tests, and within the sign-off run 169 s for the spec rows, 69 s for the faults and 24 s for DRC. A second clean-clone run shared the machine for most of that time, so these figures are an upper bound. Its table of rows was the same as the one above.
+The whole of `.ci/run` was run on a clean clone of commit f6532e4, with an empty HOME, `CI=true` and the run held to two cores (`taskset -c 0,1`). It took 1250 s: 440 s for the gm/ID tables of the five corners at 27 °C, 609 s for the tests (320 passed and 5 listed misses, of which the search of the core takes the longest), and within the sign-off run 136 s for the spec rows, 52 s for the faults and 26 s for DRC. Its table of rows was the same as the one above, and it ended with SIGNOFF OPEN, THD being the only open item.
