@@ -116,6 +116,10 @@ class Operating:
         gm = point.gm_id * self.currents[name]
         return gm, gm / point.gm_gds, gm * point.gmbs_gm, gm / (2 * math.pi * point.ft)
 
+    def vb_gates(self):
+        """The gate capacitance of M4 and M5 on VB."""
+        return self.parts["m4"].count * self.small("m4")[3] + self.small("m5")[3]
+
     def margins(self, names=HEADROOM):
         return {name: self.points[name].vds - self.points[name].vdsat for name in names}
 
@@ -320,7 +324,7 @@ def response(block, operating, extracted=False, scale=None):
         gm5, _, _, cgg5 = operating.small("m5")
         overlap = kit.overlap(operating.process, MODELS["nfet"])
         vb = {"source_ohm": operating.r2 + 1 / operating.small("m11")[0],
-              "c_vb": operating.c2 + count4 * cgg4 + cgg5,
+              "c_vb": operating.c2 + operating.vb_gates(),
               "coupling": count4 * overlap * parts["m4"].total_width,
               "count4": count4, "gm4": gm4 * scale.get("m4", 1.0), "cgg4": cgg4, "gm5": gm5, "cgg5": cgg5,
               "total": total}
@@ -365,9 +369,7 @@ def noise_terms(block, library, operating, reply, frequencies):
 
 def vb_filter(block, library, sizes, operating):
     """The corner of the VB low-pass, R2 with C2 and the gates of M4 and M5."""
-    parts = operating.parts
-    gates = parts["m4"].count * operating.small("m4")[3] + operating.small("m5")[3]
-    operating.vb_corner_hz = 1 / (2 * math.pi * operating.r2 * (operating.c2 + gates))
+    operating.vb_corner_hz = 1 / (2 * math.pi * operating.r2 * (operating.c2 + operating.vb_gates()))
     return operating.vb_corner_hz
 
 
@@ -835,7 +837,7 @@ class Sizer:
         block = self.block
         nominal = self.evaluator.operating(sizes, "tt_27c")
         unit = mim_unit("tt", sizes["c2_w"], sizes["c2_l"])
-        gates = nominal.parts["m4"].count * nominal.small("m4")[3] + nominal.small("m5")[3]
+        gates = nominal.vb_gates()
         least = int(block.sizes["c2_count"])
         for units in range(least, least + MOST_C2_UNITS + 1):
             try:
