@@ -24,8 +24,6 @@ def environment(folder):
 
 
 def number(value):
-    if isinstance(value, jinja2.Undefined):
-        value._fail_with_undefined_error()
     return sizes_file.number(float(value))
 
 
