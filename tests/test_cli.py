@@ -18,13 +18,15 @@ def test_version_is_printed(capsys):
     assert whichwidth.__version__ in capsys.readouterr().out
 
 
-def test_unbuilt_stages_are_refused(capsys):
+def test_every_stage_is_dispatched(capsys):
     for stage in whichwidth.STAGES:
-        if stage in ("tables", "lookup", "apf", "bias", "render"):
-            continue
-        print(f"whichwidth {stage}")
-        assert main([stage]) == 2
-        assert "not built yet" in capsys.readouterr().err
+        print(f"whichwidth {stage} --help")
+        try:
+            status = main([stage, "--help"])
+        except SystemExit as stop:
+            status = stop.code
+        assert status in (0, 2)
+        assert "not built yet" not in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("stage, command", [("apf", "whichwidth size apf"), ("bias", "whichwidth size apf"),

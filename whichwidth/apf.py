@@ -283,6 +283,13 @@ class Response:
         return np.abs(20 * np.log10(np.abs(self.transfer(frequency))) + 20 * math.log10(2))
 
 
+def first_order(gmp, gmn, capacitance):
+    """The ideal response T(s) = (sC - gmp)/(sC + gmn)/2, with no mirror poles or coupling."""
+    pole = gmn / (2 * math.pi * capacitance)
+    return Response(1.0, (gmp + gmn) / (2 * gmn), (0.5, 0.5), pole, math.inf, math.inf, capacitance,
+                    {"gmp": gmp, "gmn": gmn})
+
+
 def response(block, operating, extracted=False, scale=None):
     """The small-signal response; `scale` multiplies the gm of some devices, for mismatch."""
     scale = scale or {}

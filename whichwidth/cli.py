@@ -40,8 +40,29 @@ def main(argv=None):
     if args.stage == "render":
         print("whichwidth: the render stage runs as 'whichwidth size apf --write'", file=sys.stderr)
         return 2
-    print(f"whichwidth: stage '{args.stage}' is not built yet", file=sys.stderr)
-    return 2
+    return paper_command(args.options)
+
+
+def paper_command(argv):
+    """Recompute the reference paper's example from its figures."""
+    from . import block as block_file, paper
+
+    parser = argparse.ArgumentParser(prog="whichwidth paper",
+                                     description="Recompute the reference paper's example and compare it.")
+    parser.add_argument("--file", default=paper.PAPER_FILE, help=f"the paper's figures (default {paper.PAPER_FILE})")
+    parser.add_argument("--block-file", default="blocks/apf.toml", metavar="FILE",
+                        help="the block whose topology ratios are held against the paper's")
+    parser.add_argument("--root", default=".", help="the folder that the block file's paths start from")
+    args = parser.parse_args(argv)
+    try:
+        figures = paper.load(args.file)
+        rows = paper.recompute(figures)
+        ratios = paper.block_ratios(figures, block_file.load(args.block_file, args.root))
+    except (paper.PaperError, block_file.BlockError) as error:
+        print(f"whichwidth paper: {error}", file=sys.stderr)
+        return 2
+    paper.report(figures, rows, ratios)
+    return 0
 
 
 def size_command(command_name, argv, command):
