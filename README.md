@@ -27,6 +27,12 @@ A table is rebuilt only when the kit's model files, the sweep or the builder cha
 
 It prints VGS, ID per µm, gm/gds, fT, VDSAT, the white and 1/f drain-noise densities per µA and gamma. A point outside the table exits with status 2 and names the range.
 
+The block follows the filter and PTAT bias of the reference paper, "New CMOS-based Resistor-less Current-mode First-order All-pass Filter Using only Ten Transistors and One External Capacitor". Before the tool takes anything from it, you can have it recompute the paper's design example from the figures in `blocks/apf_paper.toml`, each of which names its section or table:
+
+    whichwidth paper
+
+It prints each recomputed figure beside the quoted one. A figure within 1% agrees. Outside that, a figure recomputed through the tool's own equations (fp from gmp over 2π·C in each row of Tab. 3, the PTAT current from −40 °C to 125 °C, the power of Tab. 1) is marked "compared only", and one that is plain arithmetic on the paper's figures is marked "inconsistent" and explained in a line of its own, as the quoted 1σ of 40.5 kHz being 0.08% is. It also holds the block's ratios M9/M8 and M4/M5 against the aspect ratios of Tab. 2. A paper file with a figure that is missing or not a number ends with exit status 2. `doc/sizing.md` gives the table.
+
 The sizing stages read `blocks/apf.toml`, which holds what a designer asks of the block: fp, C, the input amplitude, the supply, the band, the shares of each limit that the predictions may use, the extraction allowance on d1, the ratios of the topology, the bias rules and the sizes that the tool takes as drawn (the capacitor units, the PTAT core's unit devices, the VCG stack and the start-up). The limits themselves are read from `signoff/apf.limits.toml`.
 
     whichwidth size apf --write                  # size, and render sizes/apf.tcl from templates/apf.tcl.j2
@@ -103,8 +109,8 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 
 | Folder | Contents |
 | --- | --- |
-| `whichwidth/` | the package: the gm/ID tables and their lookup (`tables.py`, `lookup.py`), the machinery that every block reuses (`library.py`, `noise.py`, `search.py`, `kit.py`, `sizes.py`, `block.py`), the apf and bias equations (`apf.py`, `bias.py`), the rendering of the sizes file (`render.py`), the reports and plots, and `ngspice.py`, the schematic run for the predictions |
-| `blocks/` | `apf.toml`, what a designer asks of the block, and `apf_core.tcl`, the hand-sized filter core that it keeps |
+| `whichwidth/` | the package: the gm/ID tables and their lookup (`tables.py`, `lookup.py`), the machinery that every block reuses (`library.py`, `noise.py`, `search.py`, `kit.py`, `sizes.py`, `block.py`), the apf and bias equations (`apf.py`, `bias.py`), the rendering of the sizes file (`render.py`), the recomputation of the paper's example (`paper.py`), the reports and plots, and `ngspice.py`, the schematic run for the predictions |
+| `blocks/` | `apf.toml`, what a designer asks of the block, `apf_core.tcl`, the hand-sized filter core that it keeps, and `apf_paper.toml`, the figures of the reference paper's example |
 | `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts, rendered by whichwidth |
 | `templates/` | `apf.tcl.j2`, the Jinja2 template of that file |
 | `xschem/` | schematics, symbols and the netlist script |

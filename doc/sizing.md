@@ -4,6 +4,23 @@
 
 The tool's figures on this page are from the run of `tests/test_predictions.py` at commit f6532e4 (`runs/predictions.md`), which also simulated the design on the schematic, and the hand calculation of each figure is given beside it. The figures that the specification judges are the ones in `runs/signoff.md`, which names the sign-off run that made them. The sections on the core (pole frequency to distortion) are the hand calculation of the core at the earlier bias of commit 361a050, whose PTAT current was 0.64 µA where the present bias gives 0.62 µA. Those operating points were read with `signoff sim --schematic` and a probe deck that is not part of the repository. Like every bench, the probe runs through `benches/res_tempco.py`, so R1 and R2 carry the model's coefficient at −40 °C and 125 °C.
 
+## The reference paper's example
+
+The block follows the ten-transistor filter and the PTAT bias of "New CMOS-based Resistor-less Current-mode First-order All-pass Filter Using only Ten Transistors and One External Capacitor" (Radioengineering, 2011). Before the tool takes anything from it, `whichwidth paper` recomputes every figure of the paper's design example that follows from the paper's own numbers, which `blocks/apf_paper.toml` holds with the section or table of each. A recomputed figure within 1% of the quoted one agrees. Outside that, a figure that the tool recomputes through its own equations is only compared, and one that is plain arithmetic on the paper's figures is inconsistent. This table was printed by `whichwidth paper` at commit 6bbc73f:
+
+    figure                                  recomputed      quoted  difference  verdict        where
+    fp at -40 C from gmp/(2 pi C)           556.58 kHz  570.62 kHz      -2.46%  compared only  Section 3, Tab. 3
+    fp at 27 C from gmp/(2 pi C)            499.94 kHz  512.01 kHz      -2.36%  compared only  Section 3, Tab. 3
+    fp at 125 C from gmp/(2 pi C)           458.22 kHz  473.03 kHz      -3.13%  compared only  Section 3, Tab. 3
+    1 sigma of fp as a share of 512.01 kHz      7.91 %      0.08 %   +9787.50%  inconsistent   Section 3, Monte-Carlo analysis at 27 C
+    PTAT current at 125 C over -40 C             1.708       1.273     +34.18%  compared only  Section 3
+    power at -40 C from 311.9 uA              0.780 mW    0.980 mW     -20.43%  compared only  Section 1, Tab. 1
+    power at 27 C from 337.12 uA              0.843 mW    0.980 mW     -14.00%  compared only  Section 1, Tab. 1
+    power at 125 C from 392.8 uA              0.982 mW    0.980 mW      +0.20%  agrees         Section 1, Tab. 1
+    M9 over M8 in W/L                             2.00        2.00      +0.00%  agrees         Section 3, Tab. 2 against Section 2, the 2 of 1 - 2*LPF
+
+gmp over 2π·C gives 499.94 kHz at 27 °C, not the quoted 512.01 kHz, and every row of Tab. 3 sits 2.4 to 3.2% above the first-order pole, so the quoted pole frequencies are only compared. The quoted mismatch does not recompute: 1σ = 40.5 kHz is 7.91% of 512.01 kHz, and 0.08% of it would be 0.41 kHz. The tool prints this in a line of its own. A PTAT law with a fixed R1 rises by the ratio of absolute temperatures, 1.708 from −40 °C to 125 °C, where the quoted 220 to 280 nA is 1.273. The power of 0.98 mW in Tab. 1 matches only the current at 125 °C. The block takes from the paper only the topology and the ratios M9/M8 = 2 and M4/M5 = 2 of Tab. 2, which the stage holds against the block file.
+
 ## Bias current
 
 The PTAT core forces equal currents into M13 (one unit) and M14 (n units), so R1 carries the difference of their gate voltages. M5 is sixteen fingers of M11, so a tail of 10 µA (a modulation index of 0.5 for the 10 µA input peak) needs a PTAT current of 0.625 µA. The four PMOS branches (M15, M16, M12 and M17) then draw 2.5 µA, within the 3 µA that the block allows the bias.
