@@ -23,11 +23,13 @@ netlist:
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := apf_core ptat_bias apf
+LEFS := apf
 
 layout:
 	@command -v $(MAGIC) >/dev/null || { echo "layout: $(MAGIC) is not on PATH" >&2; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "layout: no sky130A magicrc under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
-	@mkdir -p $(BUILD)/gds $(BUILD)/layout
+	@mkdir -p $(BUILD)/gds $(BUILD)/layout $(BUILD)/lef
+	@for cell in $(LEFS); do rm -f $(BUILD)/lef/$$cell.lef; done
 	@for cell in $(LAYOUTS); do \
 	    echo "layout: layout/$$cell.tcl"; \
 	    rm -f $(BUILD)/gds/$$cell.gds; \
@@ -37,6 +39,9 @@ layout:
 	    fi; \
 	    grep '^layout:' $(BUILD)/layout/$$cell.log; \
 	    test -s $(BUILD)/gds/$$cell.gds || { echo "layout: Magic wrote no $(BUILD)/gds/$$cell.gds" >&2; exit 1; }; \
+	done
+	@for cell in $(LEFS); do \
+	    grep -q "^END LIBRARY" $(BUILD)/lef/$$cell.lef 2>/dev/null || { echo "layout: Magic wrote no $(BUILD)/lef/$$cell.lef" >&2; exit 1; }; \
 	done
 
 test: $(BUILD)/.deps

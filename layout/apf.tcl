@@ -81,17 +81,19 @@ proc draw_apf {} {
         }
     }
 
-    # Label the pins at the foot of the block
+    # Label the pins at the foot of the block, with the direction and use that the LEF gives them
     set index 1
-    foreach net {IN OUT VDD VSS} {
+    foreach {net class use} {IN input signal OUT output signal VDD inout power VSS inout ground} {
         lassign [lindex [dict get $feet $net] 0] x width
         box values [i [expr {$x - $width / 2.0}]] 0 [i [expr {$x + $width / 2.0}]] [i 0.5]
         label $net c m3
         port make $index
+        port class $class
+        port use $use
         incr index
     }
     puts "layout: apf_core at ([format %.2f $core_x], [format %.2f $core_y]), ptat_bias at\
         ([format %.2f $bias_x], [format %.2f $bias_y]) um"
 }
 
-run_cell apf { draw_apf; write_cell apf }
+run_cell apf { draw_apf; write_cell apf; write_lef apf }
