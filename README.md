@@ -91,6 +91,8 @@ Read only its last line as the verdict:
 | SIGNOFF PARTIAL | `--only` left checks out |
 | SIGNOFF FAIL | a check failed that is not listed; CI fails |
 
+`make layout` also writes the LEF abstract of `apf` to `build/lef/apf.lef` in the same Magic session that draws the layout, because Magic keeps the class and use of the ports only there. Its pins are the metal 3 feet of IN, OUT, VDD and VSS at the bottom edge, and all other metal is obstruction. The copy in `lef/apf.lef` is committed, and signoff's `rebuilt` check fails when it differs from the built file, so after a layout change you copy the built file to `lef/` and commit it with the change.
+
 Extraction here has no substrate coupling, so the project checks its bias guard ring with its own script, which signoff runs as one of the faults:
 
     python3 checks/guard_ring.py build/gds/ptat_bias.gds ptat_bias
@@ -108,7 +110,8 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 | `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts, rendered by whichwidth |
 | `templates/` | `apf.tcl.j2`, the Jinja2 template of that file |
 | `xschem/` | schematics, symbols and the netlist script |
-| `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` |
+| `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` and write the LEF of `apf` |
+| `lef/` | `apf.lef`, the block's LEF abstract as `make layout` writes it |
 | `benches/` | ngspice testbenches, `res_tempco.py` that runs them with the resistor coefficient, and `gain_yield.py` for Monte Carlo runs |
 | `checks/` | `guard_ring.py`, the KLayout check that the bias core has its closed substrate ring |
 | `signoff/` | `apf.toml`, the locked limits, `pending`, and the crossings and predictions configurations |
@@ -116,4 +119,4 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 | `doc/` | the hand sizing, the design review table and the THD study |
 | `runs/` | short reports of the runs that produced figures |
 
-Everything that is built goes into `build/`, which is never committed, and neither are GDS, waveforms or extraction output.
+Everything that is built goes into `build/`, which is never committed, and neither are GDS, waveforms or extraction output. The one built file that is committed is the LEF, as `lef/apf.lef`.
