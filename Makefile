@@ -3,6 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 CELLS := apf_core ptat_bias apf
+BENCHES := apf_tb
 
 .PHONY: all netlist layout test signoff crossings mc500 tables clean
 
@@ -18,6 +19,7 @@ $(BUILD)/.deps: pyproject.toml
 netlist:
 	$(PYTHON) xschem/draw.py --check
 	@for cell in $(CELLS); do sh xschem/netlist.sh $$cell $(BUILD)/netlist/$$cell.spice || exit 1; done
+	@for bench in $(BENCHES); do sh xschem/netlist.sh --bench $$bench $(BUILD)/netlist/$$bench.spice || exit 1; done
 
 # Layouts from Magic
 MAGIC ?= magic

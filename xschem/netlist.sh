@@ -1,9 +1,16 @@
 #!/bin/sh
-# Netlist one xschem cell
+# Netlist one xschem cell or testbench
 set -eu
 
+# Read the mode
+# A cell is written as its .subckt, a testbench (--bench) as a top level with the subcircuits below it.
+bench=0
+if [ "${1:-}" = "--bench" ]; then
+    bench=1
+    shift
+fi
 if [ $# -ne 2 ]; then
-    echo "usage: xschem/netlist.sh CELL OUTPUT" >&2
+    echo "usage: xschem/netlist.sh [--bench] CELL OUTPUT" >&2
     exit 2
 fi
 cell=$1
@@ -30,7 +37,7 @@ mkdir -p "$work/home/.xschem" "$work/out"
 echo "netlist: xschem/$cell.sch"
 if ! HOME="$PWD/$work/home" TMPDIR="$PWD/$work" xschem -n -s -q -x -r --rcfile xschem/xschemrc \
         --preinit "set XSCHEM_TMP_DIR {$PWD/$work}" \
-        --tcl 'set undo_type memory; set bespice_listen_port {}; set top_is_subckt 1; set lvs_netlist 0; set debug_tcleval 1' \
+        --tcl "set undo_type memory; set bespice_listen_port {}; set top_is_subckt $((1 - bench)); set lvs_netlist 0; set debug_tcleval 1" \
         -o "$PWD/$work/out" -N "$cell.spice" "xschem/$cell.sch" >"$work/log" 2>&1; then
     cat "$work/log" >&2
     echo "netlist: xschem failed on $cell" >&2
@@ -38,18 +45,45 @@ if ! HOME="$PWD/$work/home" TMPDIR="$PWD/$work" xschem -n -s -q -x -r --rcfile x
 fi
 raw=$work/out/$cell.spice
 
+# List the subcircuits that instances use and the netlist never defines
+# The subcircuit name is the word before the first name=value, or the last word.
+undefined_subckts() {
+    sed '/^\.control/,/^\.endc/d' "$1" | awk '
+        function take(text,    words, total, k) {
+            total = split(text, words, /[ \t]+/)
+            if (tolower(words[1]) == ".subckt")
+                defined[tolower(words[2])] = 1
+            else if (words[1] ~ /^[xX]/) {
+                for (k = 2; k <= total && words[k] !~ /=/; k++) ;
+                if (tolower(words[k - 1]) !~ /^sky130_fd_pr__/)
+                    used[tolower(words[k - 1])] = 1
+            }
+        }
+        /^\+/ { line = line " " substr($0, 2); next }
+        { take(line); line = $0 }
+        END { take(line); for (name in used) if (!(name in defined)) printf " %s", name }'
+}
+
 # Check the netlist
 fault=
 if [ ! -s "$raw" ]; then
     fault="xschem wrote no netlist"
 elif grep -qi 'tcleval' "$raw"; then
     fault="a tcleval() was left unevaluated"
-elif grep -q '?' "$raw"; then
+elif sed '/^\.control/,/^\.endc/d' "$raw" | grep -q '?'; then
     fault="a property failed to evaluate (xschem writes ?)"
 elif grep -q '@' "$raw"; then
     fault="an @attribute was left unresolved"
-elif ! grep -qi "^\.subckt $cell " "$raw" || ! grep -qi '^\.ends' "$raw"; then
+elif [ $bench = 0 ] && { ! grep -qi "^\.subckt $cell " "$raw" || ! grep -qi '^\.ends' "$raw"; }; then
     fault="there is no .subckt $cell"
+elif [ $bench = 1 ] && grep -qi "^\.subckt $cell\b" "$raw"; then
+    fault="the bench was written as a .subckt, not as a top level"
+elif [ $bench = 1 ] && ! grep -qi '^\.end$' "$raw"; then
+    fault="the bench has no .end"
+elif [ $bench = 1 ] && ! grep -qi '^\.lib .*/sky130A/libs\.tech/combined/sky130\.lib\.spice ' "$raw"; then
+    fault="the bench loads no sky130A models with .lib"
+elif [ $bench = 1 ] && undefined=$(undefined_subckts "$raw") && [ -n "$undefined" ]; then
+    fault="subcircuits used but never written:$undefined"
 elif ! grep -q 'sky130_fd_pr__' "$raw"; then
     fault="there is no kit device"
 elif grep -qiE 'not found|error|tclpropeval' "$work/log"; then
