@@ -82,6 +82,12 @@ ngspice 45 ignores the temperature coefficient of the res_xhigh_po body, because
 
 The checks of this scaling, and the comparison of one corner with a hand-scaled copy, are in `runs/res-tempco.md`.
 
+You can also simulate the block through its symbol. `xschem/apf_tb.sch`, which is hand-written unlike the cell schematics, places `xschem/apf.sym` between the ideal sources of `benches/ac.sp` and holds the same measurements at tt and 27 °C. `make netlist` writes it as a top-level deck, with the subcircuits below it, to `build/netlist/apf_tb.spice`. After `make netlist` you can hold its run against the ac bench:
+
+    python3 benches/symbol_bench.py
+
+It runs the deck and `signoff sim signoff/apf.toml ac --corner tt_27c --schematic` under `build/symbol_bench`, and prints the fp and the gain error of both. It exits 0 when fp is within 0.5% and the gain error within 0.02 dB of the ac bench, 1 when either is past its limit, and 2 when the netlist, ngspice or a figure is missing or a figure is not a number. The deck runs without the resistor scaling, so it reads fp 0.23% low at 27 °C (`runs/symbol-bench.md`).
+
 Read only its last line as the verdict:
 
 | Last line | Meaning |
@@ -107,9 +113,9 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 | `blocks/` | `apf.toml`, what a designer asks of the block, and `apf_core.tcl`, the hand-sized filter core that it keeps |
 | `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts, rendered by whichwidth |
 | `templates/` | `apf.tcl.j2`, the Jinja2 template of that file |
-| `xschem/` | schematics, symbols and the netlist script |
+| `xschem/` | schematics, symbols, the netlist script and `apf_tb.sch`, the bench schematic of the symbol |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` |
-| `benches/` | ngspice testbenches, `res_tempco.py` that runs them with the resistor coefficient, and `gain_yield.py` for Monte Carlo runs |
+| `benches/` | ngspice testbenches, `res_tempco.py` that runs them with the resistor coefficient, `gain_yield.py` for Monte Carlo runs and `symbol_bench.py`, which holds the bench schematic against the ac bench |
 | `checks/` | `guard_ring.py`, the KLayout check that the bias core has its closed substrate ring |
 | `signoff/` | `apf.toml`, the locked limits, `pending`, and the crossings and predictions configurations |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs applied to copies) |
