@@ -2,6 +2,8 @@
 
 This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, on the design whose sizes `whichwidth size apf --write` rendered at commit f6532e4: the hand core of `blocks/apf_core.tcl` with the bias that the tool sized (n = 10, R1 of 2 × 23.43 µm, PMOS copies of four fingers, R2 of 8 × 38.19 µm). It was run on four cores (`taskset -c 4-7`) on the working tree that became that commit, whose sizes, schematics, layouts and sign-off benches are those of the commit. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
 
+The same command was run again on four cores at commit 14ae86d, after the LEF of `apf` was added. It gave every figure of the two tables below to the digits shown, and passed the lef and rebuilt checks as well.
+
 The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is recorded as out of reach and listed in `signoff/pending`. The spec rows took 66 s, the faults 37 s and DRC 19 s.
 
 ## Checks
@@ -14,7 +16,9 @@ The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is rec
 | pex | passed, 1744 fF of wiring in `apf_core`, 1770 fF in `ptat_bias` and 3560 fF in `apf` |
 | spec | open, THD missed |
 | faults | passed, 6 of 6 |
-| lef, rebuilt, goals | not applicable |
+| lef | passed on `apf`, the only cell with a LEF, in the run at commit 14ae86d |
+| rebuilt | passed, `lef/apf.lef` equal to the one rebuilt, in the run at commit 14ae86d |
+| goals | not applicable |
 
 | Fault | Caught by |
 | --- | --- |
