@@ -204,3 +204,19 @@ def test_interrupted_build_leaves_no_table(tmp_path):
     assert process.returncode == 130
     assert "interrupted" in rest
     assert leftovers(tmp_path) == []
+
+
+def test_partial_tables_of_a_running_build_are_kept(tmp_path):
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    names = {
+        f".nfet_tt_27.{os.getpid()}.abc123.partial": True,
+        f".pfet_tt_27.{gone.pid}.def456.partial": False,
+        ".nfet_ss_27.ghi789.partial": False,
+    }
+    for name in names:
+        (tmp_path / name).write_bytes(b"")
+    print(f"running {os.getpid()}, ended {gone.pid}")
+    tables.drop_partials(tmp_path)
+    for name, kept in names.items():
+        assert (tmp_path / name).exists() is kept, name

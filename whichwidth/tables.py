@@ -445,10 +445,32 @@ def assemble(dc, noise, devices, sweep):
     return tables, negative
 
 
+def drop_partials(out):
+    """Remove the partial tables that a killed build left.
+
+    A build that is still running in another process keeps its own, which carry its process id.
+    """
+    for partial in pathlib.Path(out).glob(".*.partial"):
+        owner = re.search(r"\.(\d+)\.[^.]*\.partial$", partial.name)
+        if owner and process_alive(int(owner[1])):
+            continue
+        partial.unlink(missing_ok=True)
+
+
+def process_alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
 def save_table(path, arrays, sweep, meta):
     """Write a table under a temporary name and rename it, so no partial table is ever seen."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, partial = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=".partial", dir=path.parent)
+    handle, partial = tempfile.mkstemp(prefix=f".{path.stem}.{os.getpid()}.", suffix=".partial", dir=path.parent)
     try:
         os.fchmod(handle, 0o644)
         with os.fdopen(handle, "wb") as stream:
@@ -641,9 +663,7 @@ def build(corners=CORNERS, temperatures=(27.0,), devices=tuple(DEVICES), out="bu
         if device not in DEVICES:
             raise TableError(f"unknown device '{device}': the tables cover {', '.join(DEVICES)}")
 
-    # drop what an earlier, killed build left
-    for partial in out.glob(".*.partial"):
-        partial.unlink(missing_ok=True)
+    drop_partials(out)
 
     reused, runs = plan(root, corners, temperatures, devices, sweep, out, report)
     results = list(reused) + execute(root, [(*run, sweep) for run in runs], out, jobs, report, command)
@@ -686,8 +706,7 @@ def ensure(requests, out="build/tables", jobs=1, pdk_root=None, report=print, co
     for device, _, _, _ in requests:
         if device not in DEVICES:
             raise TableError(f"unknown device '{device}': the tables cover {', '.join(DEVICES)}")
-    for partial in out.glob(".*.partial"):
-        partial.unlink(missing_ok=True)
+    drop_partials(out)
 
     # plan one ngspice run per corner, temperature and sweep
     groups = {}
