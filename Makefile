@@ -5,9 +5,9 @@ BUILD := build
 CELLS := apf_core ptat_bias apf
 BENCHES := apf_tb
 
-.PHONY: all netlist layout test signoff crossings mc500 tables clean
+.PHONY: all netlist layout models test signoff crossings mc500 tables clean
 
-all: $(BUILD)/.deps netlist layout
+all: $(BUILD)/.deps netlist layout models
 
 # Python packages
 $(BUILD)/.deps: pyproject.toml
@@ -45,6 +45,24 @@ layout:
 	@for cell in $(LEFS); do \
 	    grep -q "^END LIBRARY" $(BUILD)/lef/$$cell.lef 2>/dev/null || { echo "layout: Magic wrote no $(BUILD)/lef/$$cell.lef" >&2; exit 1; }; \
 	done
+
+# Verilog-A model from OpenVAF
+# An empty or module-less file compiles without error, so the library is searched for the module too.
+OPENVAF ?= openvaf
+VA_MODULE := apf_va
+
+models: $(BUILD)/models/apf.osdi
+
+$(BUILD)/models/apf.osdi: models/apf.va
+	@command -v $(OPENVAF) >/dev/null || { echo "models: $(OPENVAF) is not on PATH" >&2; exit 1; }
+	@mkdir -p $(BUILD)/models
+	@rm -f $@
+	@grep -q "^module $(VA_MODULE)(" $< || { echo "models: $< declares no module $(VA_MODULE)" >&2; exit 1; }
+	@echo "models: $<"
+	@$(OPENVAF) $< -o $@ >$(BUILD)/models/apf.log 2>&1 || { tail -n 20 $(BUILD)/models/apf.log >&2; \
+	    echo "models: OpenVAF failed on $<, see $(BUILD)/models/apf.log" >&2; rm -f $@; exit 1; }
+	@grep -q $(VA_MODULE) $@ || { echo "models: $@ holds no $(VA_MODULE)" >&2; rm -f $@; exit 1; }
+	@echo "models: wrote $@"
 
 test: $(BUILD)/.deps
 	$(PYTHON) -m pytest -q tests

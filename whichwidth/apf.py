@@ -356,6 +356,12 @@ def need(library, sizes, process, temperature, noisy=False, names=None):
 
 def noise_terms(block, library, operating, reply, frequencies):
     """Integrated output noise (A rms) of each device at tt and 27 C, carried to OUT by its transfer."""
+    return {name: noise.rms(frequencies, density)
+            for name, density in noise_densities(block, library, operating, reply, frequencies).items()}
+
+
+def noise_densities(block, library, operating, reply, frequencies):
+    """Output noise density (A^2/Hz) of each device at OUT over the frequencies."""
     parts = operating.parts
     process, temperature = operating.process, operating.temperature
     gains = _gains(operating, reply, frequencies)
@@ -368,9 +374,9 @@ def noise_terms(block, library, operating, reply, frequencies):
         noisy = table.at_current(operating.currents[name] / parts[name].total_width, point.length, point.vds,
                                  point.vsb)
         density = parts[name].count * noise.density(noisy, operating.currents[name] * 1e6, frequencies, name.upper())
-        contributions[name] = noise.rms(frequencies, density * gain ** 2)
+        contributions[name] = density * gain ** 2
     thermal = 4 * BOLTZMANN * (temperature + KELVIN) * operating.r2
-    contributions["r2"] = noise.rms(frequencies, thermal * r2_gain ** 2)
+    contributions["r2"] = thermal * r2_gain ** 2
     return contributions
 
 

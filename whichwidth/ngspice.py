@@ -33,7 +33,7 @@ REQUIRED = {
 BODE = "bode.txt"
 
 FIGURE_LINE = re.compile(r"^\w+ \w+( \w+=\S+)?: \w+=\S+(, \w+=\S+)*( and \d+ more)?$")
-ROW_LINE = re.compile(r"^row \w+, (met|missed) on the schematic: ")
+ROW_LINE = re.compile(r"^row \w+, (met|missed)( on the schematic)?: ")
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
@@ -151,6 +151,14 @@ def read_bode(out, corner=CORNER):
     path = pathlib.Path(out) / "spec" / "bode" / corner / BODE
     if not path.is_file():
         raise SimulationError(f"{path} is missing, so the bode bench wrote no response")
+    return read_response(path)
+
+
+def read_response(path):
+    """Frequency, gain and phase from wrdata's columns of frequency, gain, frequency and phase."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():

@@ -8,7 +8,7 @@ The first block is `apf`, a resistor-less current-mode first-order all-pass filt
 
 On a fresh machine with the tools below, two commands are enough:
 
-    make          # installs the Python package, writes the netlists and layouts into build/
+    make          # installs the Python package, writes the netlists, layouts and the compiled model into build/
     make test     # installs the test tools and runs the tests
 
 `make signoff` then judges what was built. CI (`.ci/run`) runs all three and prints the open items.
@@ -71,6 +71,7 @@ Their results, and the figures of the sign-off run, are reported in `runs/`.
 | ngspice 45 | every simulation, with `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
 | xschem | the schematics and their netlists (`make netlist`) |
 | Magic | the layouts (`make layout`), extraction and LEF |
+| OpenVAF | the Verilog-A model (`make models`) |
 | Netgen | LVS, run by `signoff` |
 | KLayout | the kit's DRC deck, run by `signoff` |
 | signoff | the project's sign-off command |
@@ -113,6 +114,28 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 
 `signoff/pending` holds every row of the specification that is not met yet and every part of the first release that is not built yet, each with its reason. No release is cut while it holds a row.
 
+## Verilog-A model
+
+`models/apf.va` is a behavioural model of the block for system simulation, the module `apf_va` with the ports IN, OUT, VDD and VSS. It carries the small-signal circuit that the tool solves: the input admittance of the pair at IN, the wideband path through the two mirror poles, the low-pass path on the capacitor node, the coupling of IN onto VB through the tail with R2 and C2 behind it, and the output conductance. VDD draws the predicted supply current as a constant, and OUT carries the predicted output noise as white, 1/f and low-pass shaped parts. The model is linear, so it gives no distortion and no headroom limit.
+
+Its parameters come from the tool's solution of the extracted block at each corner, written as one `.model` card a corner into `models/apf_corners.spice`:
+
+    whichwidth model apf sizes/apf.tcl --out models/apf_corners.spice
+
+The file is generated and must not be edited. Where the tables hold no noise at a device's point, a card takes the noise of tt_27c and says so in a comment above it. `make models` compiles the model with OpenVAF into `build/models/apf.osdi`, and a missing or garbled source, one that declares no `apf_va`, or a failed compilation stops the build. In ngspice you load it and place the card of a corner:
+
+    .include models/apf_corners.spice
+    nfilter in out vdd 0 apf_va_tt_27c
+    .control
+    pre_osdi build/models/apf.osdi
+    ...
+
+`benches/verilog_a.py` holds the model against the transistor bench after extraction, with the resistor coefficient, at tt_27c, ss_m40c and ff_125c. It runs the model's own deck and `signoff sim signoff/predictions.toml ac bode` and exits 1 unless fp lies within 5% and the gain within 0.2 dB at every frequency from 100 Hz to 5 MHz, and 2 when a run fails or a figure is missing:
+
+    python3 benches/verilog_a.py
+
+`tests/test_verilog_a.py` runs it, checks that the compiled model follows the tool's response, and that the committed cards of those three corners equal a fresh write. `runs/verilog-a.md` gives the figures.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -124,6 +147,7 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 | `xschem/` | schematics, symbols, the netlist script and `apf_tb.sch`, the bench schematic of the symbol |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` and write the LEF of `apf` |
 | `lef/` | `apf.lef`, the block's LEF abstract as `make layout` writes it |
+| `models/` | `apf.va`, the Verilog-A model, and `apf_corners.spice`, its parameter cards of every locked corner |
 | `benches/` | ngspice testbenches, `res_tempco.py` that runs them with the resistor coefficient, `gain_yield.py` for Monte Carlo runs and `symbol_bench.py`, which holds the bench schematic against the ac bench |
 | `checks/` | `guard_ring.py`, the KLayout check that the bias core has its closed substrate ring |
 | `signoff/` | `apf.toml`, the locked limits, `pending`, and the crossings and predictions configurations |
