@@ -1,0 +1,25 @@
+# Verilog-A model against the transistor bench
+
+`models/apf.va` was compiled by `make models` with OpenVAF and run in ngspice 45 with the cards of `models/apf_corners.spice`, which `whichwidth model apf sizes/apf.tcl --out models/apf_corners.spice` wrote at commit 2f4bcfc. On that commit
+
+    python3 benches/verilog_a.py
+
+ran the model's own deck and `signoff sim signoff/predictions.toml ac bode --corner tt_27c,ss_m40c,ff_125c --samples 0` on the extracted netlist of `apf`, where every res_xhigh_po carries the model card's coefficient through `benches/res_tempco.py`. It exited 0. The gain difference is the model's gain less the bench's, taken at every point of the ac sweep from 100 Hz to 5 MHz and at both edges.
+
+| Corner | fp, model | fp, bench | Difference | Largest gain difference | At | Limits |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_27c | 498.52 kHz | 499.77 kHz | −0.25% | −0.045 dB | 5 MHz | 5% and 0.2 dB |
+| ss_m40c | 458.00 kHz | 460.50 kHz | −0.54% | −0.059 dB | 5 MHz | 5% and 0.2 dB |
+| ff_125c | 550.52 kHz | 552.68 kHz | −0.39% | −0.050 dB | 100 Hz | 5% and 0.2 dB |
+
+The model also prints its supply current and its output noise over the band. Beside them are the figures of the sign-off run at commit 14ae86d (`runs/signoff.md`), which is the same design.
+
+| Corner | Supply, model | Supply, sign-off | Noise, model | Noise, sign-off |
+| --- | --- | --- | --- | --- |
+| tt_27c | 52.83 µA | 53.05 µA | 7.75 nA | 7.64 nA |
+| ss_m40c | 35.43 µA | 35.85 µA | 6.64 nA | 6.58 nA |
+| ff_125c | 86.76 µA | 86.98 µA | 10.03 nA | 9.08 nA |
+
+At ff_125c, and at tt_125c and sf_125c, the tables hold no noise for M4 at its point, so the card takes the noise levels of tt_27c times the ratio of the supply currents and says so in a comment. That reads 10% above the sign-off figure at ff_125c. The noise is fitted to the tool's density as white, 1/f and a part shaped by the pole of the capacitor node, and scaled so that its integral over the band equals the tool's. The fit lies within −15% and +25% of the tool's density at every frequency of the band at tt_27c and ss_m40c.
+
+`tests/test_verilog_a.py` ran in the same tree. It found the model's transfer equal to the tool's response of the extracted block within 1e-9, the compiled model within 0.001 dB of that transfer in ngspice, its supply equal to the card's and its noise within 2% of the fitted integral, and the cards of the three corners above equal to a fresh write. The other twelve cards were written in the same run and are not held against a bench.
