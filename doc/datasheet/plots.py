@@ -250,7 +250,8 @@ def tail(build, out, bounds):
             f"where the THD estimate is {estimate:.2f}%")
         for axis in (thd_axis, supply_axis):
             axis.axvspan(edge, tails[-1], color="red", alpha=0.08)
-        supply_axis.text(edge, bounds["supply"] * 0.55, f" predicted supply above {bounds['supply']:g} µA at 125 °C", color="red")
+        supply_axis.text(edge, bounds["supply"] * 0.55, f" predicted supply above {bounds['supply']:g} µA at 125 °C",
+                         color="red")
 
     # draw the prediction as lines, the simulations as points
     thd_axis.plot(tails, [point["thd"] for point in points], "-", color="C0", label="whichwidth, tt_27c")
