@@ -250,7 +250,7 @@ def tail(build, out, bounds):
             f"where the THD estimate is {estimate:.2f}%")
         for axis in (thd_axis, supply_axis):
             axis.axvspan(edge, tails[-1], color="red", alpha=0.08)
-        supply_axis.text(edge, bounds["supply"] * 0.55, f" predicted supply above {bounds['supply']:g} µA at 125 °C",
+        supply_axis.text(edge, bounds["supply"] * 0.5, f" predicted supply\n above {bounds['supply']:g} µA\n at 125 °C",
                          color="red")
 
     # draw the prediction as lines, the simulations as points
