@@ -64,6 +64,14 @@ After `make mc500` you can count the seeds whose gain error passes 0.5 dB:
 
 Their results, and the figures of the sign-off run, are reported in `runs/`.
 
+## Datasheet
+
+`doc/datasheet.md` is the block's datasheet for a designer who places it: its ports and pins, the specification table at every locked corner, the Monte Carlo figures, the Bode plot, the output noise density, THD against the input amplitude and the trade of THD against supply current over the tail current. Its plots are drawn by `doc/datasheet/plots.py` from the runs of `signoff/datasheet.toml`, which adds the noise density and THD sweep benches to the sign-off configuration, and of `doc/datasheet/tail.py`, which predicts and simulates the block over R1 lengths. `runs/datasheet.md` lists the commands and their commit. After those runs you redraw the four PNG files in `doc/datasheet/` with
+
+    python3 doc/datasheet/plots.py
+
+which exits with status 2 and names the file on a missing run folder or file, a line that it cannot read, or a bench file that disagrees by more than 1% with signoff's figure of the same run.
+
 ## Tools
 
 | Tool | Used for |
@@ -124,11 +132,11 @@ It prints "guard ring present" and exits 0, or prints "guard ring missing" with 
 | `xschem/` | schematics, symbols, the netlist script and `apf_tb.sch`, the bench schematic of the symbol |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` and write the LEF of `apf` |
 | `lef/` | `apf.lef`, the block's LEF abstract as `make layout` writes it |
-| `benches/` | ngspice testbenches, `res_tempco.py` that runs them with the resistor coefficient, `gain_yield.py` for Monte Carlo runs and `symbol_bench.py`, which holds the bench schematic against the ac bench |
+| `benches/` | ngspice testbenches (the datasheet's own are `noise_density.sp` and `thd_sweep.sp`), `res_tempco.py` that runs them with the resistor coefficient, `gain_yield.py` for Monte Carlo runs and `symbol_bench.py`, which holds the bench schematic against the ac bench |
 | `checks/` | `guard_ring.py`, the KLayout check that the bias core has its closed substrate ring |
-| `signoff/` | `apf.toml`, the locked limits, `pending`, and the crossings and predictions configurations |
+| `signoff/` | `apf.toml`, the locked limits, `pending`, and the crossings, predictions and datasheet configurations |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs applied to copies) |
-| `doc/` | the hand sizing, the design review table and the THD study |
+| `doc/` | the hand sizing, the design review table, the THD study and the datasheet, `datasheet.md`, with its plots and their scripts in `datasheet/` |
 | `runs/` | short reports of the runs that produced figures |
 
 Everything that is built goes into `build/`, which is never committed, and neither are GDS, waveforms or extraction output. The one built file that is committed is the LEF, as `lef/apf.lef`.
