@@ -125,7 +125,17 @@ The tail current is set by the PTAT current through R1, of which each tail half 
 
 The predicted supply current at 125 °C reaches the 100 µA row at I_B = 11.47 µA, where the tool's THD estimate is still 4.79% at tt and 27 °C. Beyond that (the shaded region) every design misses the supply row, and the last simulated point before it, the 15% higher tail, still gives 8.40% at fs_m40c. THD of 2% would therefore need a tail current far past the point where the supply current exceeds 100 µA. The line ends at R1 = 15 µm (I_B = 15.4 µA, 134.8 µA at 125 °C, THD 3.56%), because with a shorter R1 the source of the input pair rises past the 1.2 V of VSB that the gm/ID tables cover. Against the simulations the tool reads THD 5 to 13% low at tt_27c and the supply current within 1%.
 
-Runs, all at commit 05be2fd: `python3 doc/datasheet/tail.py --tables /work/main/build/tables --predict 15,16,...,35 --simulate 20.4,23.43,29.3` (`runs/datasheet.md` gives the full command), which runs `whichwidth predict apf SIZES --tables DIR --out DIR` for each length and, for each simulated length, `make netlist layout` and `signoff sim signoff/apf.toml thd dc --corner tt_27c,fs_m40c,ff_125c --samples 0` in a copy of the project with the patched sizes file.
+Runs, all at commit 05be2fd: `python3 doc/datasheet/tail.py --tables build/tables --predict 15,16,...,35 --simulate 20.4,23.43,29.3` (`runs/datasheet.md` gives the full command), which runs `whichwidth predict apf SIZES --tables DIR --out DIR` for each length and, for each simulated length, `make netlist layout` and `signoff sim signoff/apf.toml thd dc --corner tt_27c,fs_m40c,ff_125c --samples 0` in a copy of the project with the patched sizes file.
+
+## Views for the level above
+
+| View | File | What it gives |
+| --- | --- | --- |
+| Symbol | `xschem/apf.sym` | the four ports, for your schematic. `xschem/apf_tb.sch` places it in the ac testbench, and its run agrees with `benches/ac.sp` at tt_27c within 0.23% in fp and 0.001 dB in gain error (`runs/symbol-bench.md`) |
+| LEF | `lef/apf.lef` | the abstract above, which sign-off holds against the layout |
+| Verilog-A | `models/apf.va` with the cards of `models/apf_corners.spice` | a linear behavioural model of the response, the supply current and the output noise at each locked corner. After extraction it lies within 0.54% of the transistor bench in fp and 0.06 dB in gain from 100 Hz to 5 MHz at tt_27c, ss_m40c and ff_125c (`runs/verilog-a.md`) |
+
+The Verilog-A model has no distortion, no headroom limit and no start-up, so simulate the transistor netlist wherever those matter. At tt_125c, ff_125c and sf_125c its noise is scaled from tt_27c, which reads 10% above the sign-off figure at ff_125c.
 
 ## Rows that are not met
 

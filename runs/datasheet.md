@@ -8,11 +8,11 @@ Every figure and plot of the datasheet (`doc/datasheet.md`) comes from the runs 
     signoff sim signoff/datasheet.toml bode ac --corner tt_27c,ss_m40c,ff_125c --samples 0 --out build/datasheet/bode
     signoff sim signoff/datasheet.toml noise_density noise --corner tt_27c --samples 0 --out build/datasheet/noise
     signoff sim signoff/datasheet.toml thd_sweep thd --corner tt_27c,fs_m40c --samples 0 --out build/datasheet/thd
-    python3 doc/datasheet/tail.py --tables /work/main/build/tables \
+    python3 doc/datasheet/tail.py --tables build/tables \
         --predict 15,16,17,18,19,20,21,22,23,24,25,26,27,28,29,30,31,32,33,34,35 --simulate 20.4,23.43,29.3
     python3 doc/datasheet/plots.py
 
-`--tables` names a folder of gm/ID tables that `make tables` and the core search had built. Every `whichwidth predict` of the sweep found its tables there and built none. `signoff/datasheet.toml` includes `signoff/apf.toml` and adds the benches `bode` (`benches/bode.sp`), `noise_density` (`benches/noise_density.sp`) and `thd_sweep` (`benches/thd_sweep.sp`), each run through `benches/res_tempco.py`. The benches of the sign-off configuration are unchanged.
+`--tables` named the `build/tables` folder of another working tree of this repository, which `make tables` and the core search had filled, because this one had no tables built. Every `whichwidth predict` of the sweep found its tables there and built none. `signoff/datasheet.toml` includes `signoff/apf.toml` and adds the benches `bode` (`benches/bode.sp`), `noise_density` (`benches/noise_density.sp`) and `thd_sweep` (`benches/thd_sweep.sp`), each run through `benches/res_tempco.py`. The benches of the sign-off configuration are unchanged.
 
 ## Results
 
