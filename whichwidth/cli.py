@@ -48,7 +48,6 @@ def main(argv=None):
 def model_command(argv, command):
     """Write the Verilog-A model's parameter cards of a design at its corners."""
     from . import apf, block as block_file, model, noise, sizes as sizes_file, tables
-    from .library import Library
     from .lookup import OutOfTable
 
     parser = argparse.ArgumentParser(prog="whichwidth model",
@@ -68,13 +67,7 @@ def model_command(argv, command):
         print(f"model: {line}", flush=True)
 
     try:
-        if args.block != "apf":
-            raise block_file.BlockError(f"the catalogue has no block '{args.block}'; it holds apf")
-        if args.jobs < 1:
-            raise tables.TableError("--jobs must be at least 1")
-        root = pathlib.Path(args.root)
-        path = pathlib.Path(args.block_file) if args.block_file else root / "blocks" / f"{args.block}.toml"
-        block = block_file.load(path, root)
+        block, _, library = open_block(args, say)
         sizes = sizes_file.read(args.sizes)
         apf.devices(sizes)
         corners = list(block.corners) if not args.corners else args.corners.split(",")
@@ -83,8 +76,6 @@ def model_command(argv, command):
             raise block_file.BlockError(f"the limits file has no corner {', '.join(unknown)}")
 
         # build the tables of every corner first
-        full = {"nfet": apf.widths(block, "nfet"), "pfet": apf.widths(block, "pfet")}
-        library = Library(args.tables, args.jobs, report=say, full_widths=full)
         for name in corners:
             process, temperature, _ = block.corners[name]
             apf.need(library, sizes, process, temperature, noisy=True)
@@ -142,10 +133,25 @@ def paper_command(argv):
     return 0
 
 
+def open_block(args, say):
+    """The block file, its root and a library of its tables, from a command's options."""
+    from . import apf, block as block_file, tables
+    from .library import Library
+
+    if args.block != "apf":
+        raise block_file.BlockError(f"the catalogue has no block '{args.block}'; it holds apf")
+    if args.jobs < 1:
+        raise tables.TableError("--jobs must be at least 1")
+    root = pathlib.Path(args.root)
+    path = pathlib.Path(args.block_file) if args.block_file else root / "blocks" / f"{args.block}.toml"
+    block = block_file.load(path, root)
+    full = {"nfet": apf.widths(block, "nfet"), "pfet": apf.widths(block, "pfet")}
+    return block, root, Library(args.tables, args.jobs, report=say, full_widths=full)
+
+
 def size_command(command_name, argv, command):
     """Size a block, or predict the figures of sizes already chosen."""
     from . import apf, bias, block as block_file, ngspice, noise, render, report, search, sizes as sizes_file, tables
-    from .library import Library
     from .lookup import OutOfTable
 
     sizing = command_name == "size"
@@ -171,15 +177,7 @@ def size_command(command_name, argv, command):
         print(f"{command_name}: {line}" if line and not line.startswith(" ") else line, flush=True)
 
     try:
-        if args.block != "apf":
-            raise block_file.BlockError(f"the catalogue has no block '{args.block}'; it holds apf")
-        if args.jobs < 1:
-            raise tables.TableError("--jobs must be at least 1")
-        root = pathlib.Path(args.root)
-        path = pathlib.Path(args.block_file) if args.block_file else root / "blocks" / f"{args.block}.toml"
-        block = block_file.load(path, root)
-        full = {"nfet": apf.widths(block, "nfet"), "pfet": apf.widths(block, "pfet")}
-        library = Library(args.tables, args.jobs, report=say, full_widths=full)
+        block, root, library = open_block(args, say)
         if sizing:
             sizes = dict(block.sizes)
             render.check(block.template_path, [*apf.CHOSEN, *block.sizes])
