@@ -3,7 +3,6 @@
 
 import argparse
 import dataclasses
-import math
 import os
 import pathlib
 import re
@@ -14,8 +13,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from whichwidth.ngspice import (SimulationError, judged_rows, parse_figures, read_bode, read_response,  # noqa: E402
-                                run)
+from whichwidth.ngspice import (SimulationError, figure_value, judged_rows, parse_figures, read_bode,  # noqa: E402
+                                read_response, run)
 
 CORNERS = ("tt_27c", "ss_m40c", "ff_125c")
 CARDS = "models/apf_corners.spice"
@@ -152,13 +151,7 @@ def model_figures(log, source):
         raise SimulationError(f"{source}: ngspice reported: {FAILURE.search(log)[0].strip()}")
     found = {}
     for name, value in FIGURE.findall(log):
-        try:
-            number = float(value)
-        except ValueError:
-            raise SimulationError(f"{source}: {name} is '{value}', not a number") from None
-        if not math.isfinite(number):
-            raise SimulationError(f"{source}: {name} is {value}")
-        found.setdefault(name, []).append(number)
+        found.setdefault(name, []).append(figure_value(value, f"{source}: {name}"))
     for name in ("fp_khz", "supply_ua", "out_rms_na", "bode_points"):
         if len(found.get(name, [])) != 1:
             raise SimulationError(f"{source}: the model's deck printed {name} {len(found.get(name, []))} times")

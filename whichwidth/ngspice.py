@@ -53,6 +53,17 @@ def tail(text, size=TAIL):
     return text[-size:].rstrip()
 
 
+def figure_value(value, where):
+    """A printed figure as a finite number."""
+    try:
+        number = float(value)
+    except ValueError:
+        raise SimulationError(f"{where} is '{value}', not a number") from None
+    if not math.isfinite(number):
+        raise SimulationError(f"{where} is {value}")
+    return number
+
+
 def parse_figures(bench, text, source="log"):
     """The required figures of one bench log, by BENCH.NAME."""
     found = {}
@@ -61,13 +72,7 @@ def parse_figures(bench, text, source="log"):
         if not match or match[1].lower() not in REQUIRED[bench]:
             continue
         name, value = match[1].lower(), match[2]
-        try:
-            number = float(value)
-        except ValueError:
-            raise SimulationError(f"{source}: {bench}.{name} is '{value}', not a number") from None
-        if not math.isfinite(number):
-            raise SimulationError(f"{source}: {bench}.{name} is {value}")
-        found.setdefault(name, []).append(number)
+        found.setdefault(name, []).append(figure_value(value, f"{source}: {bench}.{name}"))
 
     # demand each figure once
     missing = [name for name in REQUIRED[bench] if name not in found]
