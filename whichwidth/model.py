@@ -41,7 +41,7 @@ def parameters(evaluator, sizes, corner, typical=None):
         raise ModelError(f"{corner}: the design has no VB low-pass, which the model carries")
 
     # input node and the split of the pair
-    gm, gds = reply.gm, {name: operating.small(name)[1] for name in apf.CORE}
+    gds = {name: operating.small(name)[1] for name in apf.CORE}
     total = vb["total"]
     found = {
         "g_in": total,
