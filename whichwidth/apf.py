@@ -270,17 +270,22 @@ class Response:
 
     def fp(self):
         """The frequency where the phase of iout/iin falls through 90 degrees."""
-        frequency = np.geomspace(self.pole_hz / 30, self.pole_hz * 30, 3000)
-        phase = np.degrees(np.angle(self.transfer(frequency))) % 360
-        falling = np.nonzero((phase[:-1] > 90) & (phase[1:] <= 90))[0]
-        if not len(falling):
-            raise DesignError("the phase of the response never falls through 90 degrees")
-        index = falling[0]
-        share = (phase[index] - 90) / (phase[index] - phase[index + 1])
-        return float(frequency[index] * (frequency[index + 1] / frequency[index]) ** share)
+        return quadrature(self.transfer, self.pole_hz)
 
     def error_db(self, frequency):
         return np.abs(20 * np.log10(np.abs(self.transfer(frequency))) + 20 * math.log10(2))
+
+
+def quadrature(transfer, pole_hz):
+    """The frequency where the phase of a transfer falls through 90 degrees, searched around its pole."""
+    frequency = np.geomspace(pole_hz / 30, pole_hz * 30, 3000)
+    phase = np.degrees(np.angle(transfer(frequency))) % 360
+    falling = np.nonzero((phase[:-1] > 90) & (phase[1:] <= 90))[0]
+    if not len(falling):
+        raise DesignError("the phase of the response never falls through 90 degrees")
+    index = falling[0]
+    share = (phase[index] - 90) / (phase[index] - phase[index + 1])
+    return float(frequency[index] * (frequency[index + 1] / frequency[index]) ** share)
 
 
 def first_order(gmp, gmn, capacitance):

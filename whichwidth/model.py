@@ -154,15 +154,11 @@ def transfer(found, frequency):
 
 def check(found, frequencies):
     """fp and the fitted rms noise over the band that the model's equations give."""
-    grid = np.geomspace(pole(found) / 30, pole(found) * 30, 3000)
-    phase = np.degrees(np.angle(transfer(found, grid))) % 360
-    falling = np.nonzero((phase[:-1] > 90) & (phase[1:] <= 90))[0]
-    if not len(falling):
-        raise ModelError("the model's phase never falls through 90 degrees")
-    index = falling[0]
-    share = (phase[index] - 90) / (phase[index] - phase[index + 1])
-    fp = grid[index] * (grid[index + 1] / grid[index]) ** share
-    return {"fp_khz": float(fp) / 1e3,
+    try:
+        fp = apf.quadrature(lambda frequency: transfer(found, frequency), pole(found))
+    except apf.DesignError:
+        raise ModelError("the model's phase never falls through 90 degrees") from None
+    return {"fp_khz": fp / 1e3,
             "noise_na": fitted_rms(frequencies, [found[name] for name in NOISE], pole(found)) * 1e9}
 
 
