@@ -1,7 +1,9 @@
 # whichwidth and the apf block
 
-PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+BASE_PYTHON ?= python3
+PYTHON := $(VENV)/bin/python3
 CELLS := apf_core ptat_bias apf
 BENCHES := apf_tb
 
@@ -9,15 +11,21 @@ BENCHES := apf_tb
 
 all: $(BUILD)/.deps netlist layout models
 
-# Python packages
+# Python packages in the project's own environment
+# Every target runs the tool and the tests from build/venv, so that no other checkout's install is touched.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 $(BUILD)/.deps: pyproject.toml
 	mkdir -p $(BUILD)
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
 # Netlists from xschem
+# draw.py needs only the standard library, so the copies that signoff builds its faults in need no environment.
 netlist:
-	$(PYTHON) xschem/draw.py --check
+	python3 xschem/draw.py --check
 	@for cell in $(CELLS); do sh xschem/netlist.sh $$cell $(BUILD)/netlist/$$cell.spice || exit 1; done
 	@for bench in $(BENCHES); do sh xschem/netlist.sh --bench $$bench $(BUILD)/netlist/$$bench.spice || exit 1; done
 
