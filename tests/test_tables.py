@@ -7,7 +7,6 @@ import shutil
 import signal
 import subprocess
 import sys
-import time
 
 import numpy as np
 import pytest
@@ -186,21 +185,31 @@ def test_failed_ngspice_run_leaves_no_table(tmp_path, capsys, monkeypatch):
     assert leftovers(tmp_path) == []
 
 
+def default_interrupt():
+    """Give the child the default SIGINT action, which a job started in the background inherits as ignored."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def test_interrupted_build_leaves_no_table(tmp_path):
     command = [sys.executable, "-m", "whichwidth", "tables", "--sweep", "trimmed", "--corners", "tt",
                "--out", str(tmp_path)]
     environment = dict(os.environ, PYTHONUNBUFFERED="1")
     process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
+                               stderr=subprocess.STDOUT, text=True, preexec_fn=default_interrupt)
+
+    # interrupt at the first dc sweep, which ngspice announces before it runs the sweep and its noise points
+    seen = 0
     for line in process.stdout:
         print(line.rstrip())
-        if "one ngspice run" in line:
+        if line.startswith("tables:"):
+            seen += 1
+        if "dc sweep" in line:
             break
-    time.sleep(0.5)
-    print(f"interrupting {process.pid}")
+    print(f"interrupting {process.pid} after {seen} progress lines")
     process.send_signal(signal.SIGINT)
-    rest, _ = process.communicate(timeout=60)
+    rest, _ = process.communicate(timeout=120)
     print(rest)
+    assert seen >= 1
     assert process.returncode == 130
     assert "interrupted" in rest
     assert leftovers(tmp_path) == []
