@@ -55,8 +55,8 @@ Findings of the review
    * - R8
      - A row may stand at a release only with ``out_of_reach`` in the lock, which needs three recorded attempts.
      - medium
-     - Three attempts are recorded in ``doc/thd_study.md`` and its two patches, and the locked row now names them in ``out_of_reach``. THD stays in ``signoff/pending`` with its best figure.
-     - Covered: THD after extraction is 2.9% to 9.6% (9.6% at fs_m40c). The attempts reach 8.57%, 7.61% and 6.83% at worst on the schematic, and 2% would need about 4.3 times the tail current.
+     - Three attempts were recorded in ``doc/thd_study.md`` and its two patches, and the locked row named them in ``out_of_reach``. That record was withdrawn from the lock (U1), and THD stays in ``signoff/pending`` with its present figure.
+     - Open: the record must be made again on the present design (U1). The sign-off run at c665dba reads THD of 3.09% to 10.0% after extraction (10.0% at fs_m40c).
 
 Findings made while sizing
 --------------------------
@@ -145,3 +145,73 @@ Findings of the review of the changes
      - low
      - The scaling of T1 applies to every res_xhigh_po, R2 included.
      - Covered: ``noise`` at ff_125c, 9.16 nA rms, and ``startup`` at the −40 °C corners, 11.2 to 14.1 µs, both with the coefficient (``runs/signoff.md``).
+
+Findings of the review of the signed-off design
+-----------------------------------------------
+
+The design signed off at commit 24a696b was read again with short runs on a clone, and the plan for the search, the bias temperature law and the THD record was read with it. A finding marked open names the subject of the issue that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its state
+   * - U1
+     - The two THD attempt patches no longer apply to ``sizes/apf.tcl``, and the study's law (THD as 1/I_B) does not hold on the present design, which reads 9.89%, 5.91% and 3.09% at I_B of 6.7, 10 and 16.5 µA at tt. The worst THD comes at −40 °C, where the block draws 36 µA.
+     - high
+     - ``out_of_reach`` is withdrawn from the locked THD row, and the copied lock no longer carries it. The pending row gives the present figure, and the study says at its top which commit its figures belong to.
+     - Open: "THD studied on the present design by the tool: the analysis, three attempts of different kinds, and a record that holds".
+   * - U2
+     - At ss with low R and C, 125 °C and 3.0 V the gain error is 0.511 dB after extraction, a crossing that was not run, and ff at the same point reads fp 654.7 kHz.
+     - high
+     - Both crossings are added to ``signoff/crossings.toml`` and their misses are listed in ``signoff/pending``. The cure, less current at the hot corners, waits for the bias temperature law.
+     - Run: cx_ss_lowrc_125c_3v0 at 0.511 dB and cx_ff_lowrc_125c_3v0 at 654.7 kHz after extraction (``runs/crossings.md``). Open for the cure: "The bias temperature law as a choice of the tool, and the crossings mended or recorded with three attempts".
+   * - U3
+     - cx_ff_lowrc_125c draws 99.7 µA, and with 40 mismatch seeds 13 exceed 100 µA.
+     - medium
+     - The supply budget is to be held at the low-R hot crossing (V3).
+     - Open: "The bias temperature law as a choice of the tool, and the crossings mended or recorded with three attempts".
+   * - U4
+     - The pending rows of the fp crossings named the constant-gm bias of a later release as the way out, although with res_xhigh_po alone fp would then follow 1/(R1·C), about 2.5 to 1 over the crossings against 1.71 to 1 now.
+     - medium
+     - The rows and ``runs/crossings.md`` now name the bias temperature law as the lever.
+     - Covered by the reworded rows. The lever itself is open under "The bias temperature law as a choice of the tool, and the crossings mended or recorded with three attempts".
+   * - U5
+     - 200 seeds at tt_m40c after extraction put 3.5% to 5.5% of parts beyond 0.5 dB of gain error, and the only 500-seed run is of an earlier design.
+     - medium
+     - ``make mc500`` is to be run on the design with ``benches/gain_yield.py``, and the wideband mirrors' offset reduced where the 5 MHz margin allows.
+     - Open: "The tool sizes the filter core: tables across the kit's width bins, a global search fast enough to run in CI, and the tool's core signed off".
+   * - U6
+     - At fs_m40c the tool reads fp 5.0% low and I_B 8.9% low, at ff_125c and sf_125c it gives no noise, and each gain-error edge reads 9% to 154% high.
+     - high
+     - Copies solved at their own drain voltages, noise read from saturated nodes only, and the gain-error model mended.
+     - Open: "The tool's predictions held at every locked corner and crossing".
+   * - V1
+     - Two tables in each of eight width bins and tables at the other locked corners would take CI to about 85 to 90 minutes against 60.
+     - high
+     - One width strictly inside each bin, noise at one width, and the table budget measured before it grows. ``.ci/run`` now prints the time of each stage.
+     - Open: "The tool sizes the filter core: tables across the kit's width bins, a global search fast enough to run in CI, and the tool's core signed off".
+   * - V2
+     - With a zero-coefficient R1 the case "R1 a fifth shorter" reads about 84 µA and is no longer caught, and halving only the res_xhigh_po part of a mixed R1 moves the current by 1.16 to 1.27 times, which no row catches.
+     - high
+     - The R1 fault patches are to scale every segment of both materials, and a case that can no longer be caught is replaced by one that guards the same thing.
+     - Open: "The bias temperature law as a choice of the tool, and the crossings mended or recorded with three attempts".
+   * - V3
+     - The low-R hot crossing draws 1.146 times the nominal ff_125c current, so a nominal budget of 92 µA gives 105 µA there.
+     - medium
+     - The supply budget is to be held at the low-R hot crossing.
+     - Open: "The bias temperature law as a choice of the tool, and the crossings mended or recorded with three attempts".
+   * - V4
+     - gm/ID of M8 is set by I_B once C and fp are fixed, so the inversion level is no second lever for THD, and a variant that holds THD as a budget yields no sizes to simulate.
+     - medium
+     - The analysis is the main record, with three attempts of different kinds, each sized by the tool with THD as its objective.
+     - Open: "THD studied on the present design by the tool: the analysis, three attempts of different kinds, and a record that holds".
+   * - V5
+     - The combined library has no n-well resistor device, Magic extracts none, and its sheet spreads ±27%.
+     - medium
+     - Only the n-diffusion resistor is named as the partner of res_xhigh_po.
+     - Open: "The bias temperature law as a choice of the tool, and the crossings mended or recorded with three attempts".

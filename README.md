@@ -8,10 +8,14 @@ The first block is `apf`, a resistor-less current-mode first-order all-pass filt
 
 On a fresh machine with the tools below, two commands are enough:
 
-    make          # installs the Python package, writes the netlists, layouts and the compiled model into build/
-    make test     # installs the test tools and runs the tests
+    make          # makes build/venv, installs the package into it, writes the netlists, layouts and the compiled model
+    make test     # runs the tests
 
 `make signoff` then judges what was built. CI (`.ci/run`) runs all three and prints the open items.
+
+The package and its test tools are installed, editable, into a virtual environment of this checkout's own in `build/venv`, never into the Python that is first on PATH, because on a shared machine an editable install there would repoint another checkout's. `make` creates it with the `python3` on PATH (set `BASE_PYTHON` to choose another), and every make target and `.ci/run` run from it, with `build/venv/bin` first on PATH, so that the benches that signoff starts as `python3` use it too. To run the commands of this page by hand, put it on PATH first:
+
+    export PATH=$PWD/build/venv/bin:$PATH
 
 ## Sizing tool
 
@@ -83,7 +87,7 @@ which exits with status 2 and names the file on a missing run folder or file, a 
 | Netgen | LVS, run by `signoff` |
 | KLayout | the kit's DRC deck, run by `signoff` |
 | signoff | the project's sign-off command |
-| Python 3.11 with pip | the whichwidth package and pytest |
+| Python 3.11 with venv and pip | the whichwidth package and pytest, in `build/venv` |
 
 `PDK_ROOT` must point at the folder that holds `sky130A`. The Python packages come from PyPI by name: numpy and matplotlib for the tables and plots, jinja2 for the rendered sizes file, pytest for the tests and klayout for the guard-ring check, all served there. The noise integration uses `numpy.trapezoid`, so numpy must be 2.0 or later.
 

@@ -36,7 +36,7 @@ Every other piece of metal from li1 to met4, and the n-well, is obstruction, so 
 
 ## Specification
 
-The figures are from `signoff run signoff/apf.toml` at commit 05be2fd, which ended with SIGNOFF OPEN: DRC, LVS, extraction, the LEF, the rebuilt LEF and the six planted faults passed, and the only failing row is THD, which is recorded as out of reach. Every corner is at 3.3 V with typical resistors and capacitors.
+The figures are from `signoff run signoff/apf.toml` at commit 05be2fd, which ended with SIGNOFF OPEN: DRC, LVS, extraction, the LEF, the rebuilt LEF and the six planted faults passed, and the only failing row is THD, which stays open in `signoff/pending`. Every corner is at 3.3 V with typical resistors and capacitors.
 
 | Row | Limit | Worst | Where | Range over the corners | State |
 | --- | --- | --- | --- | --- | --- |
@@ -44,7 +44,7 @@ The figures are from `signoff run signoff/apf.toml` at commit 05be2fd, which end
 | gain_flatness | at most 0.5 dB | 0.389 dB | sf_125c | 0.134 to 0.389 dB | met |
 | supply_current | at most 100 µA | 87.0 µA | ff_125c | 35.8 to 87.0 µA | met |
 | output_noise | at most 10 nA rms | 9.08 nA rms | ff_125c | 6.58 to 9.08 nA rms | met |
-| thd | at most 2% | 10.0% | fs_m40c | 3.09 to 10.0% | missed, recorded as out of reach |
+| thd | at most 2% | 10.0% | fs_m40c | 3.09 to 10.0% | missed, open |
 | fp_mismatch | σ/mean at most 3% | 2.27% | tt_m40c | 1.06 to 2.27% | met |
 | area (stretch) | at most 50,000 µm² | 51,913 µm² | bounding box of apf | | missed |
 | psrr (stretch) | at least 40 dB | 43.3 dB | fs_125c | 43.3 to 45.3 dB | met |
@@ -139,7 +139,7 @@ The Verilog-A model has no distortion, no headroom limit and no start-up, so sim
 
 ## Rows that are not met
 
-**THD** is 10.0% at fs_m40c against the limit of 2%, and 3.09% at its best corner (sf_125c). It is recorded as out of reach in `signoff/apf.limits.toml` and listed in `signoff/pending`. In this topology the capacitor node carries the modulation index i_pk/(2·I_B), and the diode M8 turns it into a second harmonic, so THD falls only as 1/I_B. Distortion against supply current (`doc/thd_study.md`, section Conclusion) found 6.83% at best on the schematic in three attempts, and that 2% needs about 4.3 times the tail current, near 230 µA of supply at 27 °C. The tail plot above shows the same limit after extraction: the 15% higher tail already reaches 99.2 µA at ff_125c and still gives 8.40% at fs_m40c.
+**THD** is 10.0% at fs_m40c against the limit of 2%, and 3.09% at its best corner (sf_125c). It is listed in `signoff/pending` and is not recorded as out of reach. In this topology the capacitor node carries the modulation index i_pk/(2·I_B), and the diode M8 turns it into a second harmonic, so THD falls as the tail current rises. The earlier study (Distortion against supply current, whose figures belong to commit 3c93832) found that THD falls as 1/I_B, but the review of the signed-off design (Design review, finding U1) read 9.89%, 5.91% and 3.09% at I_B of 6.7, 10 and 16.5 µA at tt, about I_B^−1.29, so that analysis does not hold for the present sizes and the study is to be redone on them. The tail plot above shows the limit after extraction: the 15% higher tail already reaches 99.2 µA at ff_125c and still gives 8.40% at fs_m40c.
 
 **Area** (a stretch row, which gates nothing) is 51,913 µm² for the bounding box of the block against 50,000 µm². The bias cell is 20,857 µm², because its ten units of M14 and its long PMOS copies, which hold σ(fp)/fp within its budget, make it tall.
 

@@ -1,5 +1,7 @@
 # Distortion against supply current
 
+Every figure on this page belongs to commit 3c93832 (the extracted figure of attempt 1 to the sign-off run reported at 12413d1), whose sizes the block no longer has, and neither patch in `doc/thd/` applies to the present `sizes/apf.tcl`. Its conclusion that THD falls as 1/I_B does not hold for the present design, which reads about I_B^−1.29 at tt (Design review, finding U1). The row is therefore not recorded as out of reach, and the study is to be redone on the present design with the tool.
+
 The THD row asks for at most 2% with a 20 µA peak-to-peak input at fp. In this topology the capacitor node carries the modulation index m = i_pk / (2·I_B), where 2·I_B is the tail current. The diode M8 turns that modulation into a second harmonic of about 0.11·κ·m, so THD falls only as the tail current rises. Splitting the input unequally or scaling the mirrors leaves m as it is, because the signal divides in the same ratio as the bias.
 
 The supply row caps the tail current. The filter draws 5·I_B, and with the resistor's model coefficient every current rises 1.69 times from 27 °C to 125 °C (finding S2 in `doc/design_review.rst`). The row of 100 µA therefore allows I_B of about 11.3 µA at tt and 27 °C, against the 10.3 µA of the design.

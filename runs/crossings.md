@@ -29,4 +29,15 @@ The gain row holds at every crossing, and so does the supply row now: the tail's
 
 Three crossings miss fp, listed in `signoff/pending`.
 
-The pole frequency follows the PTAT current, and the PTAT current follows R1 and the temperature. With R and C both low at 125 °C it reaches 642.8 and 654.2 kHz, and with both high at −40 °C it falls to 383.3 and 390.4 kHz. These extremes stand 1.71 to 1 apart, against the 1.625 to 1 of the window, so no choice of gm8 or of the tail current brings both ends inside. The lower tail of this design moved every fp down by 1.5% to 2%, which brought the slow corner with low R and C at 125 °C inside and took the cold corners with high R and C further below 400 kHz. The constant-gm bias of a later release, which ties gm8 to a resistor instead of to V_T/R1, is the planned way out.
+The pole frequency follows the PTAT current, and the PTAT current follows R1 and the temperature. With R and C both low at 125 °C it reaches 642.8 and 654.2 kHz, and with both high at −40 °C it falls to 383.3 and 390.4 kHz. These extremes stand 1.71 to 1 apart, against the 1.625 to 1 of the window, so no choice of gm8 or of the tail current brings both ends inside. The lower tail of this design moved every fp down by 1.5% to 2%, which brought the slow corner with low R and C at 125 °C inside and took the cold corners with high R and C further below 400 kHz. A constant-gm bias would tie gm8 to a resistor instead of to V_T/R1, so fp would follow 1/(R1·C). With R1 of res_xhigh_po alone that spans about 2.5 to 1 over these crossings, wider than the 1.71 to 1 of today, so it is no way out on its own. The lever is the temperature law of the bias, a mix of res_xhigh_po and the kit's n-diffusion resistor whose first-order coefficients cancel, which is the subject of the bias study.
+
+## Low supply at the worst passives
+
+Two crossings were added for the 5 MHz edge, which is thinnest at a 3.0 V supply with low R and C at 125 °C. They were run with `signoff sim signoff/crossings.toml dc ac --corner cx_ss_lowrc_125c_3v0,cx_ff_lowrc_125c_3v0 --samples 0` at commit c665dba, whose sizes are those of f6532e4, on the extracted netlist with the resistor coefficient (`res_body_scale` 0.795).
+
+| Corner | fp (kHz) | Gain error at 100 Hz (dB) | Gain error at 5 MHz (dB) | Supply (µA) | Rows missed |
+| --- | --- | --- | --- | --- | --- |
+| cx_ss_lowrc_125c_3v0 | 645.3 | 0.075 | 0.511 | 98.0 | gain flatness |
+| cx_ff_lowrc_125c_3v0 | 654.7 | 0.105 | 0.468 | 98.6 | fp |
+
+Both misses are listed in `signoff/pending`. At 3.3 V the same passives read 0.421 dB (cx_ss_lowrc_125c) and 0.408 dB (cx_ff_lowrc_125c) of gain error in the table above, so the lower supply costs the slow corner 0.09 dB at its band edge. fp moves up by 2.5 kHz (slow) and 0.5 kHz (fast) from 3.3 V to 3.0 V.
