@@ -123,3 +123,24 @@ def test_write_with_a_template_that_asks_for_an_unknown_size(capsys, tmp_path, b
 def test_write_with_a_garbled_block_file(capsys, tmp_path, block_copy):
     path = block_copy(lambda text: text.replace("[bias]", "[bias"))
     refused(capsys, path, tmp_path, "not valid TOML")
+
+
+# The mode of a written sizes file
+
+@pytest.mark.parametrize("mode", [0o600, 0o664], ids=["0600", "0664"])
+def test_a_rewritten_file_keeps_its_mode(tmp_path, mode):
+    path = tmp_path / "apf.tcl"
+    path.write_text("set m0_w 1\n")
+    path.chmod(mode)
+    render.write(path, SIZES.read_text())
+    print(f"{mode:o} became {path.stat().st_mode & 0o777:o}")
+    assert path.stat().st_mode & 0o777 == mode
+    assert path.read_text() == SIZES.read_text()
+
+
+def test_a_new_file_takes_0644(tmp_path):
+    path = tmp_path / "sizes" / "apf.tcl"
+    render.write(path, SIZES.read_text())
+    print(f"new file: {path.stat().st_mode & 0o777:o}")
+    assert path.stat().st_mode & 0o777 == 0o644
+    assert [item.name for item in path.parent.iterdir()] == ["apf.tcl"]

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import stat
 import tempfile
 
 import jinja2
@@ -73,12 +74,22 @@ def render(template_path, sizes, block_path, root=".", command=COMMAND):
 
 
 def write(path, text):
-    """Replace a file whole, so that a failed write leaves the old one."""
+    """Replace a file whole, so that a failed write leaves the old one.
+
+    The file keeps the mode of the one that it replaces, and a new one takes 0644.
+    """
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        mode = stat.S_IMODE(path.stat().st_mode)
+    except FileNotFoundError:
+        mode = 0o644
+
+    # mkstemp opens its file as 0600, so the mode is set before the file takes the old one's place
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     try:
         with os.fdopen(handle, "w") as stream:
+            os.fchmod(stream.fileno(), mode)
             stream.write(text)
         os.replace(temporary, path)
     except BaseException:
