@@ -5,6 +5,7 @@ import math
 import pathlib
 import shlex
 import sys
+import tempfile
 import time
 
 from . import STAGES, __version__
@@ -178,6 +179,14 @@ def size_command(command_name, argv, command):
 
     try:
         block, root, library = open_block(args, say)
+
+        # refuse a folder that cannot be written before any table is built
+        writable(args.out, "the report")
+        if args.plots:
+            writable(args.plots, "the plots")
+        if sizing and args.write:
+            writable(block.sizes_path.parent, "the sizes file")
+
         if sizing:
             sizes = dict(block.sizes)
             render.check(block.template_path, [*apf.CHOSEN, *block.sizes])
@@ -231,10 +240,30 @@ def size_command(command_name, argv, command):
         print(f"whichwidth {command_name}: no size meets the budgets: {error}", file=sys.stderr)
         return 2
     except (block_file.BlockError, sizes_file.SizesError, tables.TableError, OutOfTable, bias.BiasError,
-            render.RenderError, apf.DesignError, noise.NoiseError, ngspice.SimulationError) as error:
+            render.RenderError, apf.DesignError, noise.NoiseError, ngspice.SimulationError, OutputError) as error:
         print(f"whichwidth {command_name}: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+class OutputError(Exception):
+    """A folder that a run must write into but cannot."""
+
+
+def writable(folder, what):
+    """Create a folder where it is missing, and write and remove a file there."""
+    folder = pathlib.Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise OutputError(f"cannot write {what} into {folder}: the folder cannot be created "
+                          f"({error.strerror or error})") from None
+    try:
+        with tempfile.NamedTemporaryFile(dir=folder, prefix=".whichwidth."):
+            pass
+    except OSError as error:
+        raise OutputError(f"cannot write {what} into {folder}: no file can be created there "
+                          f"({error.strerror or error})") from None
 
 
 def lookup_command(argv):
