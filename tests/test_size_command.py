@@ -1,15 +1,18 @@
 """Inputs and outputs of size and predict"""
 
+import os
 import pathlib
 
 import pytest
 
-from whichwidth import cli
+from whichwidth import apf, block as block_file, cli
 from whichwidth.cli import main
 from whichwidth.library import Library
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizes" / "apf.tcl"
+TABLES = str(ROOT / "build" / "tables")
+JOBS = max(1, min(2, len(os.sched_getaffinity(0))))
 
 
 @pytest.fixture
@@ -77,3 +80,50 @@ def test_a_missing_folder_is_created_and_left_empty(tmp_path):
     folder = tmp_path / "a" / "b"
     cli.writable(folder, "the report")
     assert folder.is_dir() and list(folder.iterdir()) == []
+
+
+# The fp target against the window of the specification's fp row
+
+def kept(text):
+    return text
+
+
+def searched(text):
+    return text.replace('core = "blocks/apf_core.tcl"\n', "")
+
+
+def target(value, core):
+    return lambda text: core(text).replace("fp_khz = 500\n", f"fp_khz = {value}\n")
+
+
+@pytest.mark.parametrize("core", [kept, searched])
+@pytest.mark.parametrize("value, side", [(399.9, "below"), (650.1, "above"), (5000, "above")])
+def test_a_target_outside_the_window_is_refused_at_once(capsys, tmp_path, builds, block_copy, core, value, side):
+    path = block_copy(target(value, core))
+    assert (block_file.load(path, ROOT).core is None) == (core is searched)
+    status, out, error = run(capsys, arguments("size", tmp_path / "tables", "--block-file", str(path), "--out",
+                                               str(tmp_path / "out")))
+    assert status == 2
+    assert f"the fp target of {value:g} kHz lies {side} the window of the specification's fp row, 400 to 650 kHz" \
+        in error
+    assert builds == []
+    assert "bias:" not in out
+
+
+@pytest.mark.parametrize("core", [kept, searched])
+@pytest.mark.parametrize("value", [400.1, 649.9])
+def test_a_target_just_inside_the_window_is_not_refused_by_it(tmp_path, block_copy, core, value):
+    block = block_file.load(block_copy(target(value, core)), ROOT)
+    apf.Sizer(block, Library(tmp_path), report=print).check_target()
+
+
+@pytest.mark.parametrize("value", [400.1, 649.9])
+def test_a_kept_core_outside_the_target_is_refused_before_the_bias_choice(capsys, tmp_path, block_copy, value):
+    # the hand core gives about 498 kHz after extraction, outside 3% of either target
+    path = block_copy(target(value, kept))
+    status, out, error = run(capsys, ["size", "apf", "--block-file", str(path), "--root", str(ROOT), "--tables",
+                                      TABLES, "--jobs", str(JOBS), "--out", str(tmp_path / "out")])
+    assert status == 2
+    assert "the window of the specification" not in error
+    assert "the kept core misses as fp after extraction" in error and "the bias cannot move fp" in error
+    assert "copies of 1 fingers miss" not in out

@@ -731,6 +731,20 @@ class Sizer:
         self.evaluator = Evaluator(block, library)
         self.checks = 0
 
+    def check_target(self):
+        """Refuse an fp target outside the window of the specification's fp row, before any table is read."""
+        block = self.block
+        target = block["filter.fp_khz"]
+        low, high = block.limits["fp.min"], block.limits["fp.max"]
+        if target < low:
+            side, shortfall = "below", search.at_least("the fp target", target, low, "kHz", "fp")
+        elif target > high:
+            side, shortfall = "above", search.at_most("the fp target", target, high, "kHz", "fp")
+        else:
+            return
+        raise search.Infeasible(f"the fp target of {target:g} kHz lies {side} the window of the specification's "
+                                f"fp row, {low:g} to {high:g} kHz", shortfall, kind="fp")
+
     def tables_needed(self, sizes):
         block, library = self.block, self.library
 
@@ -1081,9 +1095,16 @@ class Sizer:
         self.report(f"bias: R2 {sizes['r2_count']} x {sizes['r2_l']:g} um with {sizes['c2_count']} units of C2 "
                     f"for a VB corner of {block['bias.vb_corner_khz']:g} kHz")
         self.check_supply(sizes)
+
+        # R1 is trimmed to the same PTAT current for every bias choice, so none can move the core's fp
+        missing = search.worst(self.check(sizes, only=("fp",)))
+        if not missing.met:
+            raise search.Infeasible(f"the kept core misses as {missing} (short by {100 * missing.fraction:.2f}%), "
+                                    f"and the bias cannot move fp", missing, kind="fp")
         return self.choose_bias(sizes)
 
     def size(self, passes=5):
+        self.check_target()
         if self.block.core is not None:
             sizes = self.size_bias_only()
             missing = search.worst(self.check(sizes))

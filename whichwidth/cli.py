@@ -187,7 +187,10 @@ def size_command(command_name, argv, command):
         if sizing and args.write:
             writable(block.sizes_path.parent, "the sizes file")
 
+        # read the inputs and refuse an fp target that the specification does not allow
+        sizer = apf.Sizer(block, library, report=say)
         if sizing:
+            sizer.check_target()
             sizes = dict(block.sizes)
             render.check(block.template_path, [*apf.CHOSEN, *block.sizes])
         else:
@@ -195,7 +198,6 @@ def size_command(command_name, argv, command):
             apf.devices(sizes)
 
         # build every table that the run reads before any time is counted
-        sizer = apf.Sizer(block, library, report=say)
         if sizing:
             sizer.tables_needed(sizes)
         else:
