@@ -10,22 +10,28 @@ LIMITS = ROOT / "signoff" / "apf.limits.toml"
 
 
 SIZES = ROOT / "sizes" / "apf.tcl"
+PENDING = ROOT / "signoff" / "pending"
 
 
 @pytest.fixture
 def block_copy(tmp_path):
-    """Write a copy of the apf block, and of its limits, with an edit of either text; returns its path.
+    """Write a copy of the apf block, and of its limits and pending list, with an edit of any; returns its path.
 
     The copy renders into its own copy of the sizes file, so that no test can write the committed one.
     """
 
-    def write(edit=None, limits_edit=None):
+    def write(edit=None, limits_edit=None, pending_edit=None):
         limits = LIMITS.read_text()
         if limits_edit:
             limits = limits_edit(limits)
         (tmp_path / "limits.toml").write_text(limits)
+        pending = PENDING.read_text()
+        if pending_edit:
+            pending = pending_edit(pending)
+        (tmp_path / "pending").write_text(pending)
         (tmp_path / "apf.tcl").write_text(SIZES.read_text())
         text = BLOCK.read_text().replace('limits = "signoff/apf.limits.toml"', f'limits = "{tmp_path / "limits.toml"}"')
+        text = text.replace('pending = "signoff/pending"', f'pending = "{tmp_path / "pending"}"')
         text = text.replace('sizes = "sizes/apf.tcl"', f'sizes = "{tmp_path / "apf.tcl"}"')
         if edit:
             text = edit(text)

@@ -1,5 +1,6 @@
 """Inputs and outputs of size and predict"""
 
+import json
 import os
 import pathlib
 
@@ -127,3 +128,49 @@ def test_a_kept_core_outside_the_target_is_refused_before_the_bias_choice(capsys
     assert "the window of the specification" not in error
     assert "the kept core misses as fp after extraction" in error and "the bias cannot move fp" in error
     assert "copies of 1 fingers miss" not in out
+
+
+# The pending list that carries a missed row
+
+def predict(capsys, tmp_path, path):
+    out = tmp_path / "out" / "new"
+    status, printed, error = run(capsys, ["predict", "apf", str(SIZES), "--block-file", str(path), "--root", str(ROOT),
+                                          "--tables", TABLES, "--jobs", str(JOBS), "--out", str(out)])
+    return status, printed, error, out
+
+
+def test_a_missed_row_carried_by_the_pending_list_is_marked(capsys, tmp_path, block_copy):
+    status, printed, _, out = predict(capsys, tmp_path, block_copy())
+    assert status == 0
+    lines = printed.splitlines()
+    assert [line for line in lines if "MISSED" in line and "THD" in line][0].startswith("  THD estimate at fp: ")
+    assert lines[-2] == "predict: 1 row of the specification missed by the predictions:"
+    assert lines[-1].startswith("  MISSED thd: THD estimate at fp is ")
+    assert lines[-1].endswith(f"(carried by apf:spec:thd in {tmp_path / 'pending'})")
+    report = json.loads((out / "apf_predicted.json").read_text())
+    assert [(row["row"], row["pending"]) for row in report["missed_rows"]] == [("thd", "apf:spec:thd")]
+    assert any(row["row"] == "thd" and not row["met"] for row in report["spec_rows"])
+
+
+def test_a_missed_row_without_a_pending_row_is_marked(capsys, tmp_path, block_copy):
+    path = block_copy(pending_edit=lambda text: "\n".join(line for line in text.splitlines()
+                                                          if not line.startswith("apf:spec:thd")) + "\n")
+    assert "apf:spec:thd" not in (tmp_path / "pending").read_text()
+    status, printed, _, out = predict(capsys, tmp_path, path)
+    assert status == 0
+    assert printed.splitlines()[-1].endswith(f"(not in {tmp_path / 'pending'})")
+    report = json.loads((out / "apf_predicted.json").read_text())
+    assert report["missed_rows"] == [{"row": "thd", "key": "apf:spec:thd", "pending": None, "reason": None}]
+
+
+@pytest.mark.parametrize("command", ["size", "predict"])
+@pytest.mark.parametrize("state, message", [("missing", "pending list"), ("garbled", "line 2")])
+def test_a_missing_or_garbled_pending_list_is_refused(capsys, tmp_path, builds, block_copy, command, state, message):
+    path = block_copy(pending_edit=lambda text: "# open items\napf:spec:thd\n")
+    if state == "missing":
+        (tmp_path / "pending").unlink()
+    status, _, error = run(capsys, arguments(command, tmp_path / "tables", "--block-file", str(path), "--out",
+                                             str(tmp_path / "out")))
+    assert status == 2
+    assert str(tmp_path / "pending") in error and message in error
+    assert builds == []

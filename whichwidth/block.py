@@ -53,6 +53,7 @@ class Block:
     mismatch_corners: list
     values: dict
     core: dict = None
+    pending_path: pathlib.Path = None
 
     def __getitem__(self, key):
         return self.values[key]
@@ -105,10 +106,10 @@ def load(path, root="."):
     data = _read_toml(path, "the block file")
 
     # check every section and key
-    unknown = set(data) - set(SECTIONS) - {"limits", "sizes", "template", "drawn", "core"}
+    unknown = set(data) - set(SECTIONS) - {"limits", "pending", "sizes", "template", "drawn", "core"}
     if unknown:
         raise BlockError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
-    for key in ("limits", "sizes", "template"):
+    for key in ("limits", "pending", "sizes", "template"):
         if not isinstance(data.get(key), str):
             raise BlockError(f"{path}: '{key}' must name a file")
     values = {}
@@ -159,7 +160,7 @@ def load(path, root="."):
     if values["bias.segments"] != int(values["bias.segments"]):
         raise BlockError(f"{path}: [bias] segments must be a whole count")
     return Block(path.stem, path, root, root / data["sizes"], root / data["template"], sizes, limits, corners,
-                 spread, values, core)
+                 spread, values, core, root / data["pending"])
 
 
 def _drawn(path, table):

@@ -152,7 +152,8 @@ def open_block(args, say):
 
 def size_command(command_name, argv, command):
     """Size a block, or predict the figures of sizes already chosen."""
-    from . import apf, bias, block as block_file, ngspice, noise, render, report, search, sizes as sizes_file, tables
+    from . import (apf, bias, block as block_file, ngspice, noise, pending, render, report, search,
+                   sizes as sizes_file, tables)
     from .lookup import OutOfTable
 
     sizing = command_name == "size"
@@ -188,6 +189,7 @@ def size_command(command_name, argv, command):
             writable(block.sizes_path.parent, "the sizes file")
 
         # read the inputs and refuse an fp target that the specification does not allow
+        rows = pending.read(block.pending_path)
         sizer = apf.Sizer(block, library, report=say)
         if sizing:
             sizer.check_target()
@@ -210,7 +212,8 @@ def size_command(command_name, argv, command):
             library.build(command)
         prediction = sizer.evaluator.predict(sizes)
         seconds = time.monotonic() - start
-        report.print_all(prediction, block, say)
+        found = report.verdict(prediction, block, rows, args.block)
+        report.print_all(prediction, block, say, found)
         say(f"{'sized and predicted' if sizing else 'predicted'} in {seconds:.1f} s with the tables built, "
             f"{sizer.checks} designs checked")
 
@@ -219,7 +222,7 @@ def size_command(command_name, argv, command):
         out.mkdir(parents=True, exist_ok=True)
         name = args.block if sizing else f"{args.block}_predicted"
         extra = {"command": command, "seconds": seconds, "checks": sizer.checks,
-                 "sizes_file": None if sizing else str(args.sizes)}
+                 "sizes_file": None if sizing else str(args.sizes), **report.verdict_json(found)}
         (out / f"{name}.json").write_text(report.as_json(prediction, sizes, extra))
         say(f"wrote {out / f'{name}.json'}")
         if sizing:
@@ -238,11 +241,16 @@ def size_command(command_name, argv, command):
                                sizes_text=text, root=root.resolve(), work=out / f"{name}_ngspice")
             for written in drawn:
                 say(f"wrote {written}")
+
+        # sum up the rows that the predictions miss, which leave the exit status at 0
+        for line in report.summary_lines(found, block.root):
+            say(line)
     except search.Infeasible as error:
         print(f"whichwidth {command_name}: no size meets the budgets: {error}", file=sys.stderr)
         return 2
     except (block_file.BlockError, sizes_file.SizesError, tables.TableError, OutOfTable, bias.BiasError,
-            render.RenderError, apf.DesignError, noise.NoiseError, ngspice.SimulationError, OutputError) as error:
+            render.RenderError, apf.DesignError, noise.NoiseError, ngspice.SimulationError, pending.PendingError,
+            OutputError) as error:
         print(f"whichwidth {command_name}: {error}", file=sys.stderr)
         return 2
     return 0

@@ -2,7 +2,9 @@
 
 import json
 import math
+import pathlib
 
+from . import pending, search
 
 # Devices of the printed tables, the core first
 ORDER = ("m0", "m1", "m4", "m5", "m2", "m3", "m6", "m7", "m8", "m9", "m11", "m12", "m15", "m16", "m17", "m18",
@@ -65,45 +67,109 @@ def design_lines(operating):
     return sizes, points
 
 
-def prediction_lines(prediction, block):
-    """The predictions in the order of the specification's rows."""
+def judge(prediction, limits):
+    """Every predicted figure against each bound of its row of the specification.
+
+    Each is a shortfall whose kind names the row. sigma(fp)/fp is judged in percent.
+    """
+    figures = [("fp", "fp on the schematic", prediction["fp_khz"], "kHz", 1),
+               ("fp", "fp with the extraction allowance", prediction["fp_extracted_khz"], "kHz", 1),
+               ("gain_flatness", "gain error over the band", prediction["gain_error_db"]["band"], "dB", 1)]
+    figures += [("supply_current", f"supply current at {name}", value, "uA", 1)
+                for name, value in prediction["supply_ua"].items()]
+    figures.append(("output_noise", "output noise", prediction["noise_na"], "nA rms", 1))
+    figures += [("fp_mismatch", f"sigma(fp)/fp at {name}", 100 * value, "%", 100)
+                for name, value in prediction["sigma_fp"].items()]
+    figures.append(("thd", "THD estimate at fp", prediction["thd_pct"], "%", 1))
+    judged = []
+    for row, what, value, unit, scale in figures:
+        for sense, check in (("min", search.at_least), ("max", search.at_most)):
+            limit = limits.get(f"{row}.{sense}")
+            if limit is not None:
+                judged.append(check(what, value, scale * limit, unit, row))
+    return judged
+
+
+def verdict(prediction, block, rows, name):
+    """The judged figures, and each missed row with its figures and the pending row that carries it."""
+    judged = judge(prediction, block.limits)
+    missed = {}
+    for item in judged:
+        if not item.met:
+            missed.setdefault(item.kind, []).append(item)
+    found = []
+    for row, items in missed.items():
+        key = f"{name}:spec:{row}"
+        found.append({"row": row, "key": key, "figures": items, "pending": pending.carrier(rows, key)})
+    return {"judged": judged, "missed": found, "pending_file": block.pending_path}
+
+
+def prediction_lines(prediction, block, missed=()):
+    """The predictions in the order of the specification's rows, with MISSED on the line of a missed row."""
     limits = block.limits
     lines = []
+
+    def add(text, row=None):
+        lines.append(text + ("  MISSED" if row in missed else ""))
+
     gm = prediction["gm_us"]
-    lines.append("gm (uS): " + ", ".join(f"{name.upper()} {value:.2f}" for name, value in gm.items()))
-    lines.append(f"C_total: {prediction['c_total_pf']:.3f} pF, pole {prediction['pole_khz']:.2f} kHz, "
-                 f"a {prediction['a']:.4f}, b {prediction['b']:.4f}")
-    lines.append(f"fp: {prediction['fp_khz']:.2f} kHz on the schematic, {prediction['fp_extracted_khz']:.2f} kHz "
-                 f"with the extraction allowance (row {limits['fp.min']:g} to {limits['fp.max']:g} kHz)")
+    add("gm (uS): " + ", ".join(f"{name.upper()} {value:.2f}" for name, value in gm.items()))
+    add(f"C_total: {prediction['c_total_pf']:.3f} pF, pole {prediction['pole_khz']:.2f} kHz, "
+        f"a {prediction['a']:.4f}, b {prediction['b']:.4f}")
+    add(f"fp: {prediction['fp_khz']:.2f} kHz on the schematic, {prediction['fp_extracted_khz']:.2f} kHz "
+        f"with the extraction allowance (row {limits['fp.min']:g} to {limits['fp.max']:g} kHz)", "fp")
     gain = prediction["gain_error_db"]
-    lines.append(f"gain error with the allowance: {gain['100 Hz']:.3f} dB at 100 Hz, {gain['5 MHz']:.3f} dB at "
-                 f"5 MHz, {gain['band']:.3f} dB over the band (row at most {limits['gain_flatness.max']:g} dB)")
-    lines.append(f"wideband poles at tt_27c: d0 {prediction['d0_pole_mhz']:.1f} MHz, "
-                 f"d3 {prediction['d3_pole_mhz']:.1f} MHz, IN {prediction['in_pole_mhz']:.1f} MHz")
+    add(f"gain error with the allowance: {gain['100 Hz']:.3f} dB at 100 Hz, {gain['5 MHz']:.3f} dB at "
+        f"5 MHz, {gain['band']:.3f} dB over the band (row at most {limits['gain_flatness.max']:g} dB)",
+        "gain_flatness")
+    add(f"wideband poles at tt_27c: d0 {prediction['d0_pole_mhz']:.1f} MHz, "
+        f"d3 {prediction['d3_pole_mhz']:.1f} MHz, IN {prediction['in_pole_mhz']:.1f} MHz")
     room = prediction["headroom_v"]
-    lines.append("least VDS - VDSAT over " + ", ".join(block["headroom.corners"])
-                 + f" at {block['supply.vdd']:g} and {block['supply.lowest_vdd']:g} V (at least "
-                 + f"{block['headroom.margin_v']:g} V for the core): "
-                 + ", ".join(f"{name.upper()} {item['margin']:.3f} V ({item['corner']})" for name, item in room.items()))
+    add("least VDS - VDSAT over " + ", ".join(block["headroom.corners"])
+        + f" at {block['supply.vdd']:g} and {block['supply.lowest_vdd']:g} V (at least "
+        + f"{block['headroom.margin_v']:g} V for the core): "
+        + ", ".join(f"{name.upper()} {item['margin']:.3f} V ({item['corner']})" for name, item in room.items()))
     supply = prediction["supply_ua"]
     hot = ", ".join(f"{name} {value:.2f}" for name, value in supply.items() if name != "tt_27c")
-    lines.append(f"supply current (uA): tt_27c {supply['tt_27c']:.2f}, with the resistor coefficient {hot} "
-                 f"(row at most {limits['supply_current.max']:g})")
-    lines.append(f"PTAT current {prediction['ptat_ua']:.3f} uA, tail {2 * prediction['tail_ua']:.2f} uA")
+    add(f"supply current (uA): tt_27c {supply['tt_27c']:.2f}, with the resistor coefficient {hot} "
+        f"(row at most {limits['supply_current.max']:g})", "supply_current")
+    add(f"PTAT current {prediction['ptat_ua']:.3f} uA, tail {2 * prediction['tail_ua']:.2f} uA")
     terms = sorted(prediction["noise_terms_na"].items(), key=lambda item: -item[1])
-    lines.append(f"output noise, 100 Hz to 5 MHz: {prediction['noise_na']:.3f} nA rms "
-                 f"(row at most {limits['output_noise.max']:g}); largest "
-                 + ", ".join(f"{name.upper()} {value:.2f}" for name, value in terms[:4]))
-    lines.append("sigma(fp)/fp with the allowance: "
-                 + ", ".join(f"{name} {100 * value:.2f}%" for name, value in prediction["sigma_fp"].items())
-                 + f" (row at most {100 * limits['fp_mismatch.max']:g}%)")
-    lines.append("sigma of the 100 Hz gain error: "
-                 + ", ".join(f"{name} {value:.3f} dB" for name, value in prediction["sigma_gain_db"].items()))
-    lines.append(f"THD estimate at fp: {prediction['thd_pct']:.1f}% (row at most {limits['thd.max']:g}%)")
+    add(f"output noise, 100 Hz to 5 MHz: {prediction['noise_na']:.3f} nA rms "
+        f"(row at most {limits['output_noise.max']:g}); largest "
+        + ", ".join(f"{name.upper()} {value:.2f}" for name, value in terms[:4]), "output_noise")
+    add("sigma(fp)/fp with the allowance: "
+        + ", ".join(f"{name} {100 * value:.2f}%" for name, value in prediction["sigma_fp"].items())
+        + f" (row at most {100 * limits['fp_mismatch.max']:g}%)", "fp_mismatch")
+    add("sigma of the 100 Hz gain error: "
+        + ", ".join(f"{name} {value:.3f} dB" for name, value in prediction["sigma_gain_db"].items()))
+    add(f"THD estimate at fp: {prediction['thd_pct']:.1f}% (row at most {limits['thd.max']:g}%)", "thd")
     return lines
 
 
-def print_all(prediction, block, say=print):
+def shown(path, root):
+    try:
+        return str(pathlib.Path(path).resolve().relative_to(pathlib.Path(root).resolve()))
+    except ValueError:
+        return str(path)
+
+
+def summary_lines(found, root="."):
+    """Each missed row with its figures, and the pending row that carries it or that none does."""
+    missed = found["missed"]
+    where = shown(found["pending_file"], root)
+    if not missed:
+        return ["every prediction meets its row of the specification"]
+    lines = [f"{len(missed)} row{'s' if len(missed) > 1 else ''} of the specification missed by the predictions:"]
+    for item in missed:
+        carried = (f"carried by {item['pending'].key} in {where}" if item["pending"]
+                   else f"not in {where}")
+        lines.append(f"  MISSED {item['row']}: " + "; ".join(str(figure) for figure in item["figures"])
+                     + f" ({carried})")
+    return lines
+
+
+def print_all(prediction, block, say=print, found=None):
     sizes, points = design_lines(prediction["operating"])
     say("devices:")
     for line in sizes:
@@ -112,8 +178,21 @@ def print_all(prediction, block, say=print):
     for line in points:
         say("  " + line)
     say("predictions at tt_27c:")
-    for line in prediction_lines(prediction, block):
+    missed = {item["row"] for item in found["missed"]} if found else ()
+    for line in prediction_lines(prediction, block, missed):
         say("  " + line)
+
+
+def verdict_json(found):
+    """The judged figures and missed rows as the JSON report holds them."""
+    return {
+        "spec_rows": [{"row": item.kind, "figure": item.constraint, "value": item.value, "sense": item.sense,
+                       "bound": item.bound, "unit": item.unit, "met": item.met} for item in found["judged"]],
+        "missed_rows": [{"row": item["row"], "key": item["key"],
+                         "pending": item["pending"].key if item["pending"] else None,
+                         "reason": item["pending"].reason if item["pending"] else None}
+                        for item in found["missed"]],
+    }
 
 
 def as_json(prediction, sizes, extra):

@@ -43,7 +43,11 @@ The block keeps the filter core of `blocks/apf_core.tcl`, which is hand-sized, a
 
 Without the `core` line in the block file, `size` searches the core as well. It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp, with finger widths and lengths that it has tables for, because the kit bins both devices by both. It builds the search tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which took 478 s of ngspice in 73 runs here. Since the model carries the coupling of IN onto VB through the tail, this search finds no design that meets every budget, which is why the block keeps the hand core. `doc/sizing.md` gives the reason, and `signoff/pending` lists it as `whichwidth:apf`.
 
-`size` prints each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner. A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block, core, sizes or template file, a template that asks for a size that the sizer does not produce, an n or R1 outside what the kit, the block's segment rules and the supply budget allow, a corner that the kit does not have, or a device outside its table. An fp target outside the fp row of the specification is refused in the same way, and so is an `--out` or `--plots` folder, or with `--write` the folder of the sizes file, in which no file can be written. These are checked before any table is built. A kept core whose fp after extraction lies outside the target's tolerance is refused before the bias is chosen, because R1 is trimmed to the same PTAT current for every choice of the bias. A run that ends with exit status 2 leaves `sizes/apf.tcl` as it was, and `--write` replaces the file whole and keeps its mode (0644 for a new file). `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice.
+`size` prints each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner.
+
+Each predicted figure is held against its row of the specification: fp on the schematic and with the extraction allowance, the gain error over the band, the supply current at every corner printed, the output noise, σ(fp)/fp at each mismatch corner and the THD estimate. A line with a figure past its row ends with `MISSED`, and the run ends with a summary of the missed rows. Each row there names the row of the pending list (the block file's `pending`, here `signoff/pending`) that carries it, or says that it is not in the list. The key of a row is `apf:spec:ROW` (for example `apf:spec:thd`), and a row of the list carries it when its key matches, where `*` matches anything and `NAME:CHECK` carries all of its items. The JSON report holds the same as `spec_rows` and `missed_rows`. A missed row, carried or not, leaves the exit status at 0, because `size` and `predict` predict and do not sign off. `signoff run` gives the verdict.
+
+A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block, core, sizes, template or pending file, a template that asks for a size that the sizer does not produce, an n or R1 outside what the kit, the block's segment rules and the supply budget allow, a corner that the kit does not have, or a device outside its table. An fp target outside the fp row of the specification is refused in the same way, and so is an `--out` or `--plots` folder, or with `--write` the folder of the sizes file, in which no file can be written. These are checked before any table is built. A kept core whose fp after extraction lies outside the target's tolerance is refused before the bias is chosen, because R1 is trimmed to the same PTAT current for every choice of the bias. A run that ends with exit status 2 leaves `sizes/apf.tcl` as it was, and `--write` replaces the file whole and keeps its mode (0644 for a new file). `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice.
 
 `sizes/apf.tcl` is rendered with Jinja2 and must not be edited. Its second line names the command that renders it, and `tests/test_predictions.py` fails when the committed file differs from a fresh render of the committed block with the tables. After a render, run `python3 xschem/draw.py` so that the schematics carry the new instance counts; `make` refuses schematics whose counts differ from the file. `doc/sizing.md` is the tool's report on the design beside the hand calculation, and `runs/predictions.md` holds the errors against ngspice.
 
