@@ -201,3 +201,9 @@ def test_a_garbled_pending_list_fails(tmp_path, text, message):
 def test_a_missing_pending_list_fails(tmp_path):
     with pytest.raises(pending.PendingError, match="missing"):
         pending.read(tmp_path / "pending")
+
+
+def test_a_block_file_without_a_pending_list_fails(block_copy):
+    path = block_copy(lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pending = ")))
+    with pytest.raises(block_file.BlockError, match="'pending' must name a file"):
+        block_file.load(path, ROOT)
