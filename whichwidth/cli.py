@@ -5,6 +5,7 @@ import math
 import pathlib
 import shlex
 import sys
+import tempfile
 import time
 
 from . import STAGES, __version__
@@ -151,7 +152,8 @@ def open_block(args, say):
 
 def size_command(command_name, argv, command):
     """Size a block, or predict the figures of sizes already chosen."""
-    from . import apf, bias, block as block_file, ngspice, noise, render, report, search, sizes as sizes_file, tables
+    from . import (apf, bias, block as block_file, ngspice, noise, pending, render, report, search,
+                   sizes as sizes_file, tables)
     from .lookup import OutOfTable
 
     sizing = command_name == "size"
@@ -178,7 +180,19 @@ def size_command(command_name, argv, command):
 
     try:
         block, root, library = open_block(args, say)
+
+        # refuse a folder that cannot be written before any table is built
+        writable(args.out, "the report")
+        if args.plots:
+            writable(args.plots, "the plots")
+        if sizing and args.write:
+            writable(block.sizes_path.parent, "the sizes file")
+
+        # read the inputs and refuse an fp target that the specification does not allow
+        rows = pending.read(block.pending_path)
+        sizer = apf.Sizer(block, library, report=say)
         if sizing:
+            sizer.check_target()
             sizes = dict(block.sizes)
             render.check(block.template_path, [*apf.CHOSEN, *block.sizes])
         else:
@@ -186,7 +200,6 @@ def size_command(command_name, argv, command):
             apf.devices(sizes)
 
         # build every table that the run reads before any time is counted
-        sizer = apf.Sizer(block, library, report=say)
         if sizing:
             sizer.tables_needed(sizes)
         else:
@@ -199,7 +212,8 @@ def size_command(command_name, argv, command):
             library.build(command)
         prediction = sizer.evaluator.predict(sizes)
         seconds = time.monotonic() - start
-        report.print_all(prediction, block, say)
+        found = report.verdict(prediction, block, rows, args.block)
+        report.print_all(prediction, block, say, found)
         say(f"{'sized and predicted' if sizing else 'predicted'} in {seconds:.1f} s with the tables built, "
             f"{sizer.checks} designs checked")
 
@@ -208,7 +222,7 @@ def size_command(command_name, argv, command):
         out.mkdir(parents=True, exist_ok=True)
         name = args.block if sizing else f"{args.block}_predicted"
         extra = {"command": command, "seconds": seconds, "checks": sizer.checks,
-                 "sizes_file": None if sizing else str(args.sizes)}
+                 "sizes_file": None if sizing else str(args.sizes), **report.verdict_json(found)}
         (out / f"{name}.json").write_text(report.as_json(prediction, sizes, extra))
         say(f"wrote {out / f'{name}.json'}")
         if sizing:
@@ -227,14 +241,39 @@ def size_command(command_name, argv, command):
                                sizes_text=text, root=root.resolve(), work=out / f"{name}_ngspice")
             for written in drawn:
                 say(f"wrote {written}")
+
+        # sum up the rows that the predictions miss, which leave the exit status at 0
+        for line in report.summary_lines(found, block.root):
+            say(line)
     except search.Infeasible as error:
         print(f"whichwidth {command_name}: no size meets the budgets: {error}", file=sys.stderr)
         return 2
     except (block_file.BlockError, sizes_file.SizesError, tables.TableError, OutOfTable, bias.BiasError,
-            render.RenderError, apf.DesignError, noise.NoiseError, ngspice.SimulationError) as error:
+            render.RenderError, apf.DesignError, noise.NoiseError, ngspice.SimulationError, pending.PendingError,
+            OutputError) as error:
         print(f"whichwidth {command_name}: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+class OutputError(Exception):
+    """A folder that a run must write into but cannot."""
+
+
+def writable(folder, what):
+    """Create a folder where it is missing, and write and remove a file there."""
+    folder = pathlib.Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise OutputError(f"cannot write {what} into {folder}: the folder cannot be created "
+                          f"({error.strerror or error})") from None
+    try:
+        with tempfile.NamedTemporaryFile(dir=folder, prefix=".whichwidth."):
+            pass
+    except OSError as error:
+        raise OutputError(f"cannot write {what} into {folder}: no file can be created there "
+                          f"({error.strerror or error})") from None
 
 
 def lookup_command(argv):
