@@ -206,6 +206,45 @@ def test_interrupted_build_leaves_no_table(tmp_path):
     assert leftovers(tmp_path) == []
 
 
+def test_two_builds_of_one_table_at_once(tmp_path):
+    command = [sys.executable, "-m", "whichwidth", "tables", "--sweep", "trimmed", "--corners", "tt",
+               "--out", str(tmp_path)]
+    print(f"starting two builds into {tmp_path}")
+    processes = [subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                 for _ in range(2)]
+    outputs = [process.communicate(timeout=300)[0] for process in processes]
+    for process, output in zip(processes, outputs):
+        print(f"build {process.pid} ended with exit {process.returncode}:\n{output}")
+
+    # both must have run ngspice, or they did not share the work
+    for process, output in zip(processes, outputs):
+        assert process.returncode == 0
+        assert "nfet_tt_27.npz" in output and "reused" not in output
+    assert leftovers(tmp_path) == list(NAMES)
+    assert not (tmp_path / ".work").exists()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["nfet_tt_27.npz", "nfet_tt_27.txt",
+                                                                 "pfet_tt_27.npz", "pfet_tt_27.txt"]
+    for name in NAMES:
+        same_table(tmp_path / name, TABLES / name)
+
+
+def test_work_folders_of_a_running_build_are_kept(tmp_path):
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    names = {
+        f"tt_27_trimmed.{os.getpid()}.abc123": True,
+        f"tt_27_trimmed.{gone.pid}.def456": False,
+        "tt_27_trimmed": False,
+    }
+    for name in names:
+        (tmp_path / ".work" / name).mkdir(parents=True)
+        (tmp_path / ".work" / name / "dc.txt").write_text("1 2 3\n")
+    print(f"running {os.getpid()}, ended {gone.pid}")
+    tables.drop_partials(tmp_path)
+    for name, kept in names.items():
+        assert (tmp_path / ".work" / name).exists() is kept, name
+
+
 def test_partial_tables_of_a_running_build_are_kept(tmp_path):
     gone = subprocess.Popen(["true"])
     gone.wait()

@@ -446,7 +446,7 @@ def assemble(dc, noise, devices, sweep):
 
 
 def drop_partials(out):
-    """Remove the partial tables that a killed build left.
+    """Remove the partial tables and work folders that a killed build left.
 
     A build that is still running in another process keeps its own, which carry its process id.
     """
@@ -455,6 +455,25 @@ def drop_partials(out):
         if owner and process_alive(int(owner[1])):
             continue
         partial.unlink(missing_ok=True)
+    for work in pathlib.Path(out).glob(".work/*"):
+        owner = re.search(r"\.(\d+)\.[^.]*$", work.name)
+        if owner and process_alive(int(owner[1])):
+            continue
+        shutil.rmtree(work, ignore_errors=True)
+
+
+def work_folder(out, name):
+    """A new folder under .work for one ngspice run, which carries the process id like a partial table."""
+    parent = pathlib.Path(out) / ".work"
+    for _ in range(10):
+        parent.mkdir(parents=True, exist_ok=True)
+
+        # Another build removes .work once it has emptied it, so the folder is made again when it has gone.
+        try:
+            return pathlib.Path(tempfile.mkdtemp(prefix=f"{name}.{os.getpid()}.", dir=parent))
+        except FileNotFoundError:
+            continue
+    raise TableError(f"could not make a work folder under {parent}")
 
 
 def process_alive(pid):
@@ -505,7 +524,20 @@ def write_sidecar(path, meta, result):
         f"VSB {', '.join(f'{value:g}' for value in meta['sweep']['vsb'])} V, W {meta['sweep']['width']:g} um",
         f"points       {result.points}, {result.noise_points} saturated with noise",
     ]
-    path.with_suffix(".txt").write_text("\n".join(lines) + "\n")
+    write_whole(path.with_suffix(".txt"), "\n".join(lines) + "\n")
+
+
+def write_whole(path, text):
+    """Write a text file under a temporary name and rename it, like a table."""
+    handle, partial = tempfile.mkstemp(prefix=f".{path.name}.{os.getpid()}.", suffix=".partial", dir=path.parent)
+    try:
+        os.fchmod(handle, 0o644)
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(partial, path)
+    except BaseException:
+        pathlib.Path(partial).unlink(missing_ok=True)
+        raise
 
 
 # Build
@@ -568,9 +600,7 @@ def build_corner(root, corner, temperature, devices, sweep, out, runner, report,
     ngspice = shutil.which("ngspice")
 
     # write the deck beside the kit's start-up file
-    work = out / ".work" / f"{corner}_{temperature_label(temperature)}_{sweep.name}"
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
+    work = work_folder(out, f"{corner}_{temperature_label(temperature)}_{sweep.name}")
     write_spiceinit(root, work)
     text, dc_columns, noise_columns = deck(library, corner, temperature, devices, sweep)
     (work / "sweep.sp").write_text(text)
