@@ -7,7 +7,10 @@ import sys
 import pytest
 
 import whichwidth
+from whichwidth import tables
 from whichwidth.cli import main
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def test_version_is_printed(capsys):
@@ -61,6 +64,33 @@ def test_unknown_stage_is_refused(capsys):
 def test_module_runs():
     result = subprocess.run([sys.executable, "-m", "whichwidth", "apf"], capture_output=True, text=True)
     assert result.returncode == 2
+
+
+@pytest.mark.parametrize("command", [["size", "apf"], ["predict", "apf", str(ROOT / "sizes" / "apf.tcl")],
+                                     ["model", "apf", str(ROOT / "sizes" / "apf.tcl")]])
+def test_jobs_reach_the_table_builds(tmp_path, capsys, monkeypatch, command):
+    asked = []
+
+    def ensure(requests, out, jobs, *rest):
+        asked.append(jobs)
+        raise tables.TableError("stopped before any ngspice run")
+
+    monkeypatch.setattr(tables, "ensure", ensure)
+    status = main([*command, "--root", str(ROOT), "--tables", str(tmp_path), "--jobs", "2"])
+    print(f"{' '.join(command)} --jobs 2: exit {status}, builds asked with jobs {asked}")
+    assert status == 2 and asked == [2]
+    assert "stopped before any ngspice run" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("jobs, message", [("0", "--jobs must be at least 1"), ("two", "invalid int value")])
+def test_bad_jobs_are_refused(tmp_path, capsys, jobs, message):
+    try:
+        status = main(["size", "apf", "--root", str(ROOT), "--tables", str(tmp_path), "--jobs", jobs])
+    except SystemExit as stop:
+        status = stop.code
+    err = capsys.readouterr().err
+    print(f"--jobs {jobs}: exit {status}, {err.strip()}")
+    assert status == 2 and message in err
 
 
 TABLE = pathlib.Path(__file__).resolve().parent / "cases" / "tables" / "nfet_tt_27.npz"

@@ -99,6 +99,23 @@ def test_kit_hash_follows_the_model_files(tmp_path):
     assert before["tt"] != after["tt"] and before["ss"] != after["ss"]
 
 
+def test_progress_numbers_each_table(tmp_path):
+    requests = [("nfet", "tt", 27.0, tables.sized(1.0, [2.0], noise=False)),
+                ("pfet", "tt", 27.0, tables.sized(5.0, [4.0], noise=False))]
+    lines = []
+    print(f"building two one-length tables into {tmp_path}")
+    tables.ensure(requests, tmp_path, jobs=2, report=lines.append)
+    print("\n".join(lines))
+    starts = sorted(line for line in lines if "one ngspice run" in line)
+    assert starts == [
+        "tables: table 1 of 2: nfet, tt 27 C, W 1 um, L 2 um, no noise: one ngspice run of 40 dc sweeps of 331 points",
+        "tables: table 2 of 2: pfet, tt 27 C, W 5 um, L 4 um, no noise: one ngspice run of 40 dc sweeps of 331 points",
+    ]
+    assert "tables: table 1 of 2: dc sweep 40 of 40 (VDS 3.3 V, VSB 1.2 V)" in lines
+    assert sorted(path.name for path in tmp_path.glob("*.npz")) == ["nfet_tt_27_w1_l2_dc.npz",
+                                                                     "pfet_tt_27_w5_l4_dc.npz"]
+
+
 def test_plots_and_summary(tmp_path, capsys):
     copy_committed(tmp_path)
     assert main(["tables", "--sweep", "trimmed", "--corners", "tt", "--out", str(tmp_path),
@@ -220,6 +237,8 @@ def test_two_builds_of_one_table_at_once(tmp_path):
     for process, output in zip(processes, outputs):
         assert process.returncode == 0
         assert "nfet_tt_27.npz" in output and "reused" not in output
+        assert ("tables: tables 1 and 2 of 2: nfet and pfet, tt 27 C, W 5 um, L 0.5 to 8 um in 3 lengths: "
+                "one ngspice run of 1 dc sweep of 133 points") in output
     assert leftovers(tmp_path) == list(NAMES)
     assert not (tmp_path / ".work").exists()
     assert sorted(path.name for path in tmp_path.iterdir()) == ["nfet_tt_27.npz", "nfet_tt_27.txt",

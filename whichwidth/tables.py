@@ -591,9 +591,24 @@ class Runner:
                     pass
 
 
-def build_corner(root, corner, temperature, devices, sweep, out, runner, report, command):
-    """Run one ngspice process for one corner and temperature and write a table per device."""
+def run_label(corner, temperature, devices, sweep, first, total):
+    """The numbers of a corner run's tables among those of the whole build, and what they hold."""
+    numbers = " and ".join(str(first + index) for index in range(len(devices)))
+    numbers = f"table{'s' if len(devices) > 1 else ''} {numbers} of {total}"
+    lengths = sweep.lengths
+    span = f"L {lengths[0]:g} um" if len(lengths) == 1 else \
+        f"L {lengths[0]:g} to {lengths[-1]:g} um in {len(lengths)} lengths"
+    return numbers, (f"{' and '.join(devices)}, {corner} {temperature:g} C, W {sweep.width:g} um, {span}"
+                     f"{'' if sweep.noise else ', no noise'}")
+
+
+def build_corner(root, corner, temperature, devices, sweep, out, runner, report, command, first, total):
+    """Run one ngspice process for one corner and temperature and write a table per device.
+
+    Its tables are numbered from `first` among the `total` of the build.
+    """
     label = f"{corner} {temperature:g} C"
+    numbers, what = run_label(corner, temperature, devices, sweep, first, total)
     library = root.joinpath(*LIBRARY)
     kit = kit_digest(root, corner)
     version = ngspice_version()
@@ -608,9 +623,9 @@ def build_corner(root, corner, temperature, devices, sweep, out, runner, report,
     # run the sweep
     start = time.monotonic()
     steps = len(sweep.vds) * len(sweep.vsb)
-    report(f"tables: {label}: one ngspice run for {', '.join(devices)}, "
-           f"{len(sweep.lengths)} lengths, {steps} dc sweeps of {len(sweep.vgs)} points")
-    returncode, log = runner.run([ngspice, "-b", "sweep.sp"], work, report, label)
+    report(f"tables: {numbers}: {what}: one ngspice run of {steps} dc sweep{'s' if steps > 1 else ''} "
+           f"of {len(sweep.vgs)} points")
+    returncode, log = runner.run([ngspice, "-b", "sweep.sp"], work, report, numbers)
     seconds = time.monotonic() - start
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if returncode != 0 or errors or "whichwidth: done" not in log:
@@ -707,9 +722,17 @@ def execute(root, runs, out, jobs, report, command):
     runner = Runner()
     results = []
     failures = []
+
+    # number the tables in the order of the runs
+    total = sum(len(devices) for _, _, devices, _ in runs)
+    firsts = [1]
+    for _, _, devices, _ in runs:
+        firsts.append(firsts[-1] + len(devices))
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(build_corner, root, corner, temperature, devices, sweep, out, runner, report, command)
-                   for corner, temperature, devices, sweep in runs]
+        futures = [pool.submit(build_corner, root, corner, temperature, devices, sweep, out, runner, report, command,
+                               first, total)
+                   for (corner, temperature, devices, sweep), first in zip(runs, firsts)]
         try:
             for future in concurrent.futures.as_completed(futures):
                 try:
