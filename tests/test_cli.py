@@ -7,7 +7,7 @@ import sys
 import pytest
 
 import whichwidth
-from whichwidth import tables
+from whichwidth import lookup, tables
 from whichwidth.cli import main
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -98,11 +98,62 @@ TABLE = pathlib.Path(__file__).resolve().parent / "cases" / "tables" / "nfet_tt_
 
 def test_lookup_prints_the_point(capsys):
     assert main(["lookup", str(TABLE), "--gm-id", "8", "--length", "2", "--vds", "1.2"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    print(printed)
-    assert float(printed["gm_id"]) == 8.0
-    assert printed["saturated"] == "True"
-    assert float(printed["id_per_um"]) > 0
+    out = capsys.readouterr().out
+    print(out)
+    printed = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = value.split(" ", 1) + [""] * (" " not in value)
+    assert printed["device"] == ["nfet", ""]
+    assert printed["finger_width"] == ["5", "um"]
+    assert printed["saturated"] == ["True", ""]
+    units = {"gm_id": "1/V", "length": "um", "vds": "V", "vsb": "V", "vgs": "V", "id_per_um": "A/um",
+             "gm_gds": "V/V", "ft": "Hz", "vdsat": "V", "white_per_ua": "A^2/Hz/uA", "flicker_per_ua": "A^2/Hz/uA",
+             "flicker_frequency": "Hz", "gmbs_gm": "", "flicker_slope": "", "gamma": ""}
+    assert {name: printed[name][1] for name in units} == units
+
+    # every figure to six digits of the table's own
+    point = lookup.load(TABLE).at(8, 2, 1.2)
+    for name in units:
+        assert float(printed[name][0]) == pytest.approx(getattr(point, name), rel=1e-5), name
+    assert 1e8 < float(printed["ft"][0]) < 1e9
+
+
+def test_lookup_of_a_missing_table_names_the_command(tmp_path, capsys):
+    path = tmp_path / "nfet_tt_27.npz"
+    assert main(["lookup", str(path), "--gm-id", "8", "--length", "2", "--vds", "1.2"]) == 2
+    err = capsys.readouterr().err
+    print(err)
+    assert f"no table file {path}; `whichwidth tables --corners tt --temps 27 --devices nfet --out {tmp_path}` " \
+           "builds it" in err
+
+
+def test_the_named_command_builds_the_missing_table(tmp_path, capsys):
+    path = tmp_path / "nfet_ss_m40_w0p42_l0p5_dc.npz"
+    assert main(["lookup", str(path), "--gm-id", "8", "--length", "0.5", "--vds", "1.2"]) == 2
+    err = capsys.readouterr().err
+    print(err)
+    command = err.split("`")[1]
+    assert command == (f"whichwidth tables --corners ss --temps -40 --devices nfet --width 0.42 --lengths 0.5 "
+                       f"--dc-only --out {tmp_path}")
+
+    # run it, which sweeps the kit's narrowest and shortest device
+    print(f"running {command}")
+    assert main(command.split()[1:]) == 0
+    print(capsys.readouterr().out)
+    assert path.is_file()
+    assert main(["lookup", str(path), "--gm-id", "8", "--length", "0.5", "--vds", "1.2"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "finger_width = 0.42 um" in out and "saturated = False" in out
+
+
+def test_lookup_of_an_unknown_file_name_names_no_command(tmp_path, capsys):
+    path = tmp_path / "nfet_tt_27_w0p3.npz"
+    assert main(["lookup", str(path), "--gm-id", "8", "--length", "2", "--vds", "1.2"]) == 2
+    err = capsys.readouterr().err
+    print(err)
+    assert f"no table file {path}\n" in err and "`" not in err
 
 
 @pytest.mark.parametrize("options", [["--gm-id", "40", "--length", "2", "--vds", "1.2"],

@@ -14,6 +14,7 @@ import pytest
 
 from whichwidth import lookup, tables
 from whichwidth.cli import main
+from whichwidth.library import Library
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tests" / "cases" / "tables"
@@ -164,10 +165,58 @@ def test_missing_kit_is_refused(tmp_path, capsys, monkeypatch):
     assert leftovers(tmp_path) == []
 
 
+def test_bad_sweep_options_are_refused(tmp_path, capsys):
+    refused(capsys, ["tables", "--width", "0.41", "--out", str(tmp_path)], "below the kit's 0.42 um")
+    refused(capsys, ["tables", "--lengths", "2,0.49", "--out", str(tmp_path)], "at least the kit's 0.5 um")
+    refused(capsys, ["tables", "--width", "wide", "--out", str(tmp_path)], "--width takes a number in um")
+    refused(capsys, ["tables", "--width", "inf", "--out", str(tmp_path)], "--width takes a finite number")
+    refused(capsys, ["tables", "--lengths", "1,x", "--out", str(tmp_path)], "--lengths takes numbers in um")
+    refused(capsys, ["tables", "--lengths", ",", "--out", str(tmp_path)], "empty list")
+    refused(capsys, ["tables", "--sweep", "trimmed", "--dc-only", "--out", str(tmp_path)],
+            "change the full sweep, not the trimmed one")
+    assert leftovers(tmp_path) == []
+
+
+@pytest.mark.parametrize("sweep, options", [
+    (None, ""),
+    (tables.TRIMMED, " --sweep trimmed"),
+    (tables.sized(1.0), " --width 1"),
+    (tables.sized(5.0, [2.0, 3.5]), " --lengths 2,3.5"),
+    (tables.sized(0.42, [0.5], noise=False), " --width 0.42 --lengths 0.5 --dc-only"),
+])
+def test_missing_table_names_its_command(tmp_path, sweep, options):
+    with pytest.raises(tables.TableError) as error:
+        lookup.find("pfet", "ff", -40, tmp_path, sweep)
+    print(error.value)
+    assert str(error.value).startswith("no table for pfet at ff -40 C")
+    assert f"`whichwidth tables --corners ff --temps -40 --devices pfet{options} --out {tmp_path}` builds it" \
+        in str(error.value)
+
+    # the file name gives the same command back, the trimmed sweep's being that of the full one
+    name = tables.table_name("pfet", "ff", -40, sweep)
+    named = tables.parse_name(name)
+    print(f"{name} is read as {named}")
+    assert named == ("pfet", "ff", -40.0, None if sweep is None or sweep.name in tables.SWEEPS else sweep)
+
+
+@pytest.mark.parametrize("name", ["nfet_tt_27_w5.npz", "nfet_tt_27_w0p3.npz", "nfet_tt_27_w1_l2_1.npz",
+                                  "nfet_nokit_27.npz", "resistor_tt_27.npz", "nfet_tt_27.txt", "nfet_tt_27_w1_x.npz"])
+def test_other_file_names_are_not_read_as_tables(name):
+    assert tables.parse_name(name) is None
+
+
 def test_missing_table_is_refused(tmp_path, capsys):
     refused(capsys, ["tables", "--show", str(tmp_path / "nfet_tt_27.npz")], "no table file")
     with pytest.raises(tables.TableError, match="no table for nfet at tt 27 C"):
         lookup.find("nfet", "tt", 27, tmp_path)
+
+    # a library names the narrow table that a device reads
+    library = Library(tmp_path, full_widths={"nfet": (1.0, 5.0), "pfet": (5.0,)})
+    with pytest.raises(tables.TableError) as error:
+        library.table("nfet", "ss", 125, 3.0, 10.0)
+    print(error.value)
+    assert "no table for nfet at ss 125 C with 3 um fingers" in str(error.value)
+    assert "--corners ss --temps 125 --devices nfet --width 3 --lengths 10 --dc-only" in str(error.value)
 
 
 def test_garbled_table_is_refused(tmp_path, capsys):

@@ -249,15 +249,29 @@ def lookup_command(argv):
     parser.add_argument("--vsb", type=float, default=0.0, help="VSB magnitude in V")
     args = parser.parse_args(argv)
 
-    # Read the point and print every field
+    # Read the point and print every field with its unit
     try:
-        point = lookup.load(args.table).at(args.gm_id, args.length, args.vds, args.vsb)
+        table = lookup.load(args.table)
+        point = table.at(args.gm_id, args.length, args.vds, args.vsb)
     except (tables.TableError, ValueError) as error:
         print(f"whichwidth lookup: {error}", file=sys.stderr)
         return 2
+    print(f"device = {point.device}")
+    print(f"finger_width = {table.meta['sweep']['width']:g} um")
     for name, value in vars(point).items():
-        print(f"{name} = {value}")
+        if name == "device":
+            continue
+        unit = LOOKUP_UNITS.get(name, "")
+        text = f"{value:.6g}" if isinstance(value, float) else str(value)
+        print(f"{name} = {text} {unit}".rstrip())
     return 0
+
+
+# Units of the printed point
+# gmbs_gm, flicker_slope and gamma are plain ratios, so they are printed bare.
+LOOKUP_UNITS = {"gm_id": "1/V", "length": "um", "vds": "V", "vsb": "V", "vgs": "V", "id_per_um": "A/um",
+                "gm_gds": "V/V", "ft": "Hz", "vdsat": "V", "white_per_ua": "A^2/Hz/uA",
+                "flicker_per_ua": "A^2/Hz/uA", "flicker_frequency": "Hz"}
 
 
 def tables_command(argv, command):
@@ -272,6 +286,9 @@ def tables_command(argv, command):
     parser.add_argument("--out", default="build/tables", help="folder of the tables")
     parser.add_argument("--plots", metavar="DIR", help="write gm/ID plots of both devices at tt and 27 C here")
     parser.add_argument("--sweep", choices=sorted(tables.SWEEPS), default="full", help="grid of the sweep")
+    parser.add_argument("--width", metavar="UM", help=f"finger width of the full sweep (default {tables.FULL.width:g})")
+    parser.add_argument("--lengths", metavar="UM,...", help="lengths of the full sweep (default its twelve)")
+    parser.add_argument("--dc-only", action="store_true", help="leave out the noise analyses of the full sweep")
     parser.add_argument("--show", metavar="FILE", help="print what a table file holds and build nothing")
     parser.add_argument("--per-point", type=int, default=0, metavar="N",
                         help="also time N grid points with one kit load each, and print the ratio")
@@ -302,6 +319,21 @@ def tables_command(argv, command):
         if args.per_point < 0:
             raise tables.TableError("--per-point must not be negative")
         sweep = tables.SWEEPS[args.sweep]
+        if args.width is not None or args.lengths is not None or args.dc_only:
+            if sweep is not tables.FULL:
+                raise tables.TableError("--width, --lengths and --dc-only change the full sweep, not the "
+                                        f"{args.sweep} one")
+            try:
+                width = tables.FULL.width if args.width is None else float(args.width)
+            except ValueError:
+                raise tables.TableError(f"--width takes a number in um, not '{args.width}'") from None
+            if not math.isfinite(width):
+                raise tables.TableError(f"--width takes a finite number in um, not '{args.width}'")
+            try:
+                lengths = None if args.lengths is None else [float(value) for value in split(args.lengths)]
+            except ValueError:
+                raise tables.TableError(f"--lengths takes numbers in um, not '{args.lengths}'") from None
+            sweep = tables.sized(width, lengths, noise=not args.dc_only)
 
         # put the tables of the plots into the same build
         build_corners, build_temperatures, build_devices = list(corners), list(temperatures), list(devices)
@@ -319,7 +351,7 @@ def tables_command(argv, command):
         print(f"tables: finished in {time.monotonic() - start:.1f} s with --jobs {args.jobs}")
         if args.plots:
             for device in tables.DEVICES:
-                for path in write_plots(lookup.find(device, "tt", 27.0, args.out), pathlib.Path(args.plots)):
+                for path in write_plots(lookup.find(device, "tt", 27.0, args.out, sweep), pathlib.Path(args.plots)):
                     print(f"tables: wrote {path}")
         if args.per_point:
             compare(results, corners[0], temperatures[0], devices[0], sweep, args.per_point, args.jobs)

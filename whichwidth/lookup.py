@@ -203,7 +203,9 @@ class Table:
     def __init__(self, path):
         self.path = pathlib.Path(path)
         if not self.path.is_file():
-            raise TableError(f"no table file {self.path}")
+            named = tables.parse_name(self.path.name)
+            builds = f"; `{tables.build_command(*named, self.path.parent)}` builds it" if named else ""
+            raise TableError(f"no table file {self.path}{builds}")
         try:
             with np.load(self.path, allow_pickle=False) as data:
                 contents = {name: data[name] for name in data.files}
@@ -385,8 +387,9 @@ def find(device, corner, temperature, folder="build/tables", sweep=None):
     """The table of a device at a corner and temperature from a folder of built tables."""
     path = pathlib.Path(folder) / tables.table_name(device, corner, temperature, sweep)
     if not path.is_file():
-        raise TableError(f"no table for {device} at {corner} {temperature:g} C in {folder} "
-                         "(`whichwidth tables` builds it)")
+        fingers = "" if sweep is None or sweep.name in tables.SWEEPS else f" with {sweep.width:g} um fingers"
+        raise TableError(f"no table for {device} at {corner} {temperature:g} C{fingers} in {folder}; "
+                         f"`{tables.build_command(device, corner, temperature, sweep, folder)}` builds it")
     return Table(path)
 
 

@@ -8,6 +8,7 @@ import math
 import os
 import pathlib
 import re
+import shlex
 import shutil
 import signal
 import subprocess
@@ -138,6 +139,42 @@ def table_name(device, corner, temperature, sweep=None):
 def name_in(folder, device, corner, temperature, sweep):
     """Whether a folder holds the table of a device at a corner, temperature and sweep."""
     return (pathlib.Path(folder) / table_name(device, corner, temperature, sweep)).is_file()
+
+
+def parse_name(name):
+    """The device, corner, temperature and sweep of a table's file name, or None for another name."""
+    label = r"m?\d+(?:p\d+)?"
+    match = re.fullmatch(rf"({'|'.join(DEVICES)})_({'|'.join(CORNERS)})_({label})"
+                         rf"(?:_w({label})(_l{label}(?:_{label})*)?(_dc)?)?\.npz", name)
+    if not match:
+        return None
+    device, corner, temperature, width, lengths, dc = match.groups()
+    value = lambda text: float(text.replace("m", "-").replace("p", "."))
+    if width is None:
+        return device, corner, value(temperature), None
+    lengths = [value(item) for item in lengths[2:].split("_")] if lengths else None
+    try:
+        sweep = sized(value(width), lengths, noise=dc is None)
+    except TableError:
+        return None
+    if table_name(device, corner, value(temperature), sweep) != name:
+        return None
+    return device, corner, value(temperature), sweep
+
+
+def build_command(device, corner, temperature, sweep, folder):
+    """The whichwidth tables command that builds the table of a device at a corner, temperature and sweep."""
+    words = ["whichwidth", "tables", "--corners", corner, "--temps", f"{temperature:g}", "--devices", device]
+    if sweep is not None and sweep.name == TRIMMED.name:
+        words += ["--sweep", TRIMMED.name]
+    elif sweep is not None:
+        if sweep.width != FULL.width:
+            words += ["--width", f"{sweep.width:g}"]
+        if sweep.lengths != FULL.lengths:
+            words += ["--lengths", ",".join(f"{value:g}" for value in sweep.lengths)]
+        if not sweep.noise:
+            words.append("--dc-only")
+    return shlex.join([*words, "--out", str(folder)])
 
 
 # Kit and ngspice
