@@ -167,7 +167,8 @@ def size_command(command_name, argv, command):
     parser.add_argument("--tables", default="build/tables", metavar="DIR", help="folder of the gm/ID tables")
     parser.add_argument("--jobs", type=int, default=1, help="table builds at a time, one ngspice thread each")
     parser.add_argument("--out", default="build/sizes", metavar="DIR", help="where the report is written")
-    parser.add_argument("--plots", metavar="DIR", help="also draw the noise per uA and the Bode plot here")
+    parser.add_argument("--plots", nargs="?", const="", metavar="DIR",
+                        help="also draw the noise per uA and the Bode plot, into DIR or else OUT/plots")
     if sizing:
         parser.add_argument("--write", action="store_true",
                             help="also render the block's own sizes file, which the schematics and layouts read")
@@ -220,11 +221,19 @@ def size_command(command_name, argv, command):
                 say(f"wrote {block.sizes_path}")
         else:
             text = pathlib.Path(args.sizes).read_text()
-        if args.plots:
+        if args.plots is not None:
             from . import plots
 
-            drawn = plots.draw(block, library, sizer, sizes, prediction, pathlib.Path(args.plots), say,
-                               sizes_text=text, root=root.resolve(), work=out / f"{name}_ngspice")
+            # build the tables of the noise curves first
+            plots.need(block, library, sizes)
+            library.build(command)
+            folder = pathlib.Path(args.plots) if args.plots else out / "plots"
+            try:
+                drawn = plots.draw(block, library, sizer, sizes, prediction, folder, say,
+                                   sizes_text=text, root=root.resolve(), work=out / f"{name}_ngspice")
+            except OSError as error:
+                print(f"whichwidth {command_name}: cannot write the plots into {folder}: {error}", file=sys.stderr)
+                return 2
             for written in drawn:
                 say(f"wrote {written}")
     except search.Infeasible as error:

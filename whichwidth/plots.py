@@ -8,19 +8,35 @@ import numpy as np
 from . import apf, ngspice, noise
 from .lookup import OutOfTable
 
+# Devices whose noise the predictions carry to OUT, which apf.need asks with noise
+NOISY = (*apf.CORE, "m11", "m12")
 
-def group_curves(sizer, sizes, group, nominal, gains):
-    """Output noise of one group (A rms) against gm/ID, one curve per length that has a table."""
-    block, library = sizer.block, sizer.library
-    parts = apf.devices(sizes)
-    names = [name for name in apf.GROUPS[group] if name in gains]
+
+def curve_lengths(block, library, parts, names):
+    """The lengths of a group's curves: every length of the search where its finger has a full table."""
     reference = parts[names[0]]
     full = reference.width in library.full_widths.get(reference.kind, ())
-    lengths = block["search.lengths"] if full else [reference.length]
+    return block["search.lengths"] if full else [reference.length]
+
+
+def need(block, library, sizes):
+    """Ask for the tables of the noise curves, which the sizing itself may not read."""
+    parts = apf.devices(sizes)
+    for group in apf.GROUPS:
+        names = [name for name in apf.GROUPS[group] if name in NOISY]
+        if not names:
+            continue
+        for length in curve_lengths(block, library, parts, names):
+            for name in names:
+                library.need(parts[name].kind, "tt", 27.0, parts[name].width, length, noise=True)
+
+
+def group_curves(block, library, sizes, names, nominal, gains, frequencies):
+    """Output noise of a group's devices (A rms) against gm/ID, one curve per length."""
+    parts = apf.devices(sizes)
     grid = np.array(apf.gm_id_grid(block))
-    frequencies = sizer.evaluator.frequencies
     curves = {}
-    for length in lengths:
+    for length in curve_lengths(block, library, parts, names):
         values = []
         for gm_id in grid:
             power = 0.0
@@ -41,6 +57,15 @@ def group_curves(sizer, sizes, group, nominal, gains):
 
 def draw(block, library, sizer, sizes, prediction, folder, say=print, sizes_text=None, root=".", work=None):
     """Write the noise plot of every group and the Bode plot; returns the files written."""
+    nominal = prediction["operating"]
+    gains = sizer.gains(sizes, nominal)
+    written = [draw_noise(block, library, sizes, nominal, gains, sizer.evaluator.frequencies, folder)]
+    written.append(draw_bode(block, prediction, folder, say, sizes_text, root, work))
+    return written
+
+
+def draw_noise(block, library, sizes, nominal, gains, frequencies, folder):
+    """Noise per uA of supply against gm/ID, one panel per group whose noise reaches OUT."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -48,22 +73,23 @@ def draw(block, library, sizer, sizes, prediction, folder, say=print, sizes_text
 
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    nominal = prediction["operating"]
-    gains = sizer.gains(sizes, nominal)
     supply_ua = nominal.supply * 1e6
-    written = []
+    parts = apf.devices(sizes)
 
-    # noise per uA of supply against gm/ID, one panel per group
-    groups = list(apf.GROUPS)
-    figure, axes = pyplot.subplots(len(groups), 1, figsize=(7, 3.2 * len(groups)))
-    for axis, group in zip(axes, groups):
-        grid, curves = group_curves(sizer, sizes, group, nominal, gains)
+    # leave out the VCG stack, whose noise the predictions do not carry to OUT
+    panels = {group: [name for name in names if name in gains] for group, names in apf.GROUPS.items()}
+    panels = {group: names for group, names in panels.items() if names}
+
+    figure, axes = pyplot.subplots(len(panels), 1, figsize=(7, 3.2 * len(panels)), squeeze=False)
+    for axis, (group, names) in zip(axes[:, 0], panels.items()):
+        grid, curves = group_curves(block, library, sizes, names, nominal, gains, frequencies)
         colors = matplotlib.colormaps["viridis"](np.linspace(0, 0.9, max(len(curves), 1)))
         for color, (length, values) in zip(colors, curves.items()):
-            axis.plot(grid, values * 1e12 / supply_ua, color=color, label=f"L {length:g} um")
-        name = apf.GROUPS[group][0]
-        part = nominal.parts[name]
-        chosen = noise.total({item: value for item, value in _own(sizer, sizes, group, nominal, gains).items()})
+            if np.isfinite(values).any():
+                axis.plot(grid, values * 1e12 / supply_ua, color=color, label=f"L {length:g} um")
+        name = names[0]
+        part = parts[name]
+        chosen = noise.total(own_noise(library, sizes, names, nominal, gains, frequencies))
         axis.plot([nominal.points[name].gm_id], [chosen * 1e12 / supply_ua], "o", color="red",
                   label=f"chosen: L {part.length:g} um, {part.width:g} um x {part.fingers}")
         axis.set_title(f"{group}, at its present current and voltages", fontsize=9)
@@ -75,11 +101,20 @@ def draw(block, library, sizer, sizes, prediction, folder, say=print, sizes_text
     path = folder / f"{block.name}_noise_per_ua.png"
     figure.savefig(path, dpi=110)
     pyplot.close(figure)
-    written.append(path)
+    return path
 
-    # the predicted response beside the schematic's in ngspice
+
+def draw_bode(block, prediction, folder, say=print, sizes_text=None, root=".", work=None):
+    """The predicted response, beside the schematic's in ngspice when the sizes text is given."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     frequency = np.geomspace(10, 50e6, 600)
-    reply = apf.response(block, nominal)
+    reply = apf.response(block, prediction["operating"])
     transfer = reply.transfer(frequency)
     figure, (gain_axis, phase_axis) = pyplot.subplots(2, 1, figsize=(7, 6), sharex=True)
     gain_axis.semilogx(frequency, 20 * np.log10(np.abs(transfer)), label="whichwidth")
@@ -100,21 +135,17 @@ def draw(block, library, sizer, sizes, prediction, folder, say=print, sizes_text
     path = folder / f"{block.name}_bode.png"
     figure.savefig(path, dpi=110, bbox_inches="tight")
     pyplot.close(figure)
-    written.append(path)
-    return written
+    return path
 
 
-def _own(sizer, sizes, group, nominal, gains):
-    """The noise of each device of a group at its present design."""
+def own_noise(library, sizes, names, nominal, gains, frequencies):
+    """The noise of each named device at its present design."""
     parts = apf.devices(sizes)
-    frequencies = sizer.evaluator.frequencies
     found = {}
-    for name in apf.GROUPS[group]:
-        if name not in gains:
-            continue
+    for name in names:
         device = parts[name]
         point = nominal.points[name]
-        table = sizer.library.table(device.kind, "tt", 27.0, device.width, device.length, True)
+        table = library.table(device.kind, "tt", 27.0, device.width, device.length, True)
         at = table.at(point.gm_id, device.length, point.vds, point.vsb)
         density = device.count * noise.density(at, nominal.currents[name] * 1e6, frequencies)
         found[name] = noise.rms(frequencies, density * gains[name] ** 2)

@@ -19,13 +19,16 @@ The first stage of whichwidth builds gm/ID tables of nfet_g5v0d10v5 and pfet_g5v
 
     make tables                                    # tt, ss, ff, sf and fs at 27 C into build/tables
     whichwidth tables --corners tt --temps 27,125  # any other set, with --jobs, --devices and --plots
+    whichwidth tables --corners ss --temps -40 --devices nfet --width 1 --lengths 14 --dc-only
     whichwidth tables --show build/tables/nfet_tt_27.npz
 
-A table is rebuilt only when the kit's model files, the sweep or the builder change. The build of the five corners at 27 °C takes about 6.5 minutes on two cores (`runs/tables-benchmark.md`), and CI runs it. You can read one bias point from a table by gm/ID, L, VDS and VSB:
+The third line builds the table of one finger width and length without the noise analyses, as the sizing stages read them. A table is rebuilt only when the kit's model files, the sweep or the builder change. The build of the five corners at 27 °C takes about 6.5 minutes on two cores (`runs/tables-benchmark.md`), and CI runs it. Each ngspice run prints a line as it starts, with the number of its tables among those of the build, the device, the corner, the finger width and the lengths. Two runs can build into one tables folder at once, because each sweeps in a work folder of its own under `.work` and removes only that folder.
+
+You can read one bias point from a table by gm/ID, L, VDS and VSB:
 
     whichwidth lookup build/tables/nfet_tt_27.npz --gm-id 8 --length 2 --vds 1.2
 
-It prints VGS, ID per µm, gm/gds, fT, VDSAT, the white and 1/f drain-noise densities per µA and gamma. A point outside the table exits with status 2 and names the range.
+It prints the table's finger width, and then VGS, ID per µm of width, gm/gds, fT, VDSAT, the white and 1/f drain-noise densities per µA and gamma, one `name = value unit` line each (for example `ft = 3.61697e+08 Hz`). A point outside the table exits with status 2 and names the range. A missing table exits with status 2 and names the `whichwidth tables` command that builds it.
 
 The block follows the filter and PTAT bias of the reference paper, "New CMOS-based Resistor-less Current-mode First-order All-pass Filter Using only Ten Transistors and One External Capacitor". Before the tool takes anything from it, you can have it recompute the paper's design example from the figures in `blocks/apf_paper.toml`, each of which names its section or table:
 
@@ -44,6 +47,10 @@ The block keeps the filter core of `blocks/apf_core.tcl`, which is hand-sized, a
 Without the `core` line in the block file, `size` searches the core as well. It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp, with finger widths and lengths that it has tables for, because the kit bins both devices by both. It builds the search tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which took 478 s of ngspice in 73 runs here. Since the model carries the coupling of IN onto VB through the tail, this search finds no design that meets every budget, which is why the block keeps the hand core. `doc/sizing.md` gives the reason, and `signoff/pending` lists it as `whichwidth:apf`.
 
 `size` prints each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner. A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block, core, sizes or template file, a template that asks for a size that the sizer does not produce, an n or R1 outside what the kit, the block's segment rules and the supply budget allow, a corner that the kit does not have, or a device outside its table. A run that ends with exit status 2 leaves `sizes/apf.tcl` as it was, and `--write` replaces the file whole. `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice.
+
+The first `size` run builds the 68 tables that the block reads, in one ngspice run each, and `--jobs` sets how many of these run at a time, each on one thread. Into an empty tables folder with `--jobs 2`, that run took 190 s, of which 34 s was the sizing (measured at commit 45c590c, `runs/tables-benchmark.md`). Later runs reuse the tables.
+
+`--plots` draws into `plots` under the `--out` folder, or into the folder that follows it. With `predict`, give it after the sizes file, which it would otherwise take as its folder. It first builds the tables that its curves read and that the sizing may not, such as the nfet at 1 µm fingers over every length for the tail. The noise plot has no panel for the VCG stack, whose noise the predictions do not carry to OUT. The Bode plot runs the schematic's `bode` bench in ngspice under the `--out` folder. `tests/test_plots.py` draws the noise plot from the trimmed tables in `tests/cases/tables`, and both plots from `build/tables` with ngspice.
 
 `sizes/apf.tcl` is rendered with Jinja2 and must not be edited. Its second line names the command that renders it, and `tests/test_predictions.py` fails when the committed file differs from a fresh render of the committed block with the tables. After a render, run `python3 xschem/draw.py` so that the schematics carry the new instance counts; `make` refuses schematics whose counts differ from the file. `doc/sizing.md` is the tool's report on the design beside the hand calculation, and `runs/predictions.md` holds the errors against ngspice.
 

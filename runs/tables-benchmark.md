@@ -16,6 +16,18 @@ The commands were:
 
 `make tables` runs the same build into `build/tables`.
 
+## First size run
+
+A first `whichwidth size apf` into an empty tables folder builds 68 tables of one device each, all at one finger width and length and 62 of them without noise. It was run at commit 45c590c on this 8-core machine, shared with other work at a load average near 3:
+
+    whichwidth size apf --jobs 2 --tables build/tables_first --out build/size_first
+
+| Run | Tables | Wall time | Sizing with the tables built |
+| --- | --- | --- | --- |
+| `--jobs 2`, empty tables folder | 68 | 190 s | 34.3 s |
+
+The rendered `apf.tcl` equals the committed `sizes/apf.tcl`.
+
 ## One model load per point
 
 `--per-point 10` ran ten grid points of the nfet at tt, 27 °C, each in its own ngspice process that loads the kit and runs the operating point and the noise analysis of one device, in the same run as the full build.
