@@ -130,6 +130,10 @@ def temperature_label(temperature):
     return f"{temperature:g}".replace("-", "m").replace(".", "p")
 
 
+def label_value(label):
+    return float(label.replace("m", "-").replace("p", "."))
+
+
 def table_name(device, corner, temperature, sweep=None):
     """The file of a table; a sweep of its own width or lengths adds its name."""
     suffix = "" if sweep is None or sweep.name in SWEEPS else f"_{sweep.name}"
@@ -149,17 +153,19 @@ def parse_name(name):
     if not match:
         return None
     device, corner, temperature, width, lengths, dc = match.groups()
-    value = lambda text: float(text.replace("m", "-").replace("p", "."))
+    temperature = label_value(temperature)
     if width is None:
-        return device, corner, value(temperature), None
-    lengths = [value(item) for item in lengths[2:].split("_")] if lengths else None
+        return device, corner, temperature, None
+    lengths = [label_value(item) for item in lengths[2:].split("_")] if lengths else None
     try:
-        sweep = sized(value(width), lengths, noise=dc is None)
+        sweep = sized(label_value(width), lengths, noise=dc is None)
     except TableError:
         return None
-    if table_name(device, corner, value(temperature), sweep) != name:
+
+    # refuse a name that the builder would spell otherwise, such as lengths out of order
+    if table_name(device, corner, temperature, sweep) != name:
         return None
-    return device, corner, value(temperature), sweep
+    return device, corner, temperature, sweep
 
 
 def build_command(device, corner, temperature, sweep, folder):
