@@ -13,6 +13,7 @@ import pytest
 
 from whichwidth import lookup, tables
 from whichwidth.cli import main
+from whichwidth.library import Library
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tests" / "cases" / "tables"
@@ -98,6 +99,23 @@ def test_kit_hash_follows_the_model_files(tmp_path):
     assert before["tt"] != after["tt"] and before["ss"] != after["ss"]
 
 
+def test_progress_numbers_each_table(tmp_path):
+    requests = [("nfet", "tt", 27.0, tables.sized(1.0, [2.0], noise=False)),
+                ("pfet", "tt", 27.0, tables.sized(5.0, [4.0], noise=False))]
+    lines = []
+    print(f"building two one-length tables into {tmp_path}")
+    tables.ensure(requests, tmp_path, jobs=2, report=lines.append)
+    print("\n".join(lines))
+    starts = sorted(line for line in lines if "one ngspice run" in line)
+    assert starts == [
+        "tables: table 1 of 2: nfet, tt 27 C, W 1 um, L 2 um, no noise: one ngspice run of 40 dc sweeps of 331 points",
+        "tables: table 2 of 2: pfet, tt 27 C, W 5 um, L 4 um, no noise: one ngspice run of 40 dc sweeps of 331 points",
+    ]
+    assert "tables: table 1 of 2: dc sweep 40 of 40 (VDS 3.3 V, VSB 1.2 V)" in lines
+    assert sorted(path.name for path in tmp_path.glob("*.npz")) == ["nfet_tt_27_w1_l2_dc.npz",
+                                                                     "pfet_tt_27_w5_l4_dc.npz"]
+
+
 def test_plots_and_summary(tmp_path, capsys):
     copy_committed(tmp_path)
     assert main(["tables", "--sweep", "trimmed", "--corners", "tt", "--out", str(tmp_path),
@@ -146,10 +164,58 @@ def test_missing_kit_is_refused(tmp_path, capsys, monkeypatch):
     assert leftovers(tmp_path) == []
 
 
+def test_bad_sweep_options_are_refused(tmp_path, capsys):
+    refused(capsys, ["tables", "--width", "0.41", "--out", str(tmp_path)], "below the kit's 0.42 um")
+    refused(capsys, ["tables", "--lengths", "2,0.49", "--out", str(tmp_path)], "at least the kit's 0.5 um")
+    refused(capsys, ["tables", "--width", "wide", "--out", str(tmp_path)], "--width takes a number in um")
+    refused(capsys, ["tables", "--width", "inf", "--out", str(tmp_path)], "--width takes a finite number")
+    refused(capsys, ["tables", "--lengths", "1,x", "--out", str(tmp_path)], "--lengths takes numbers in um")
+    refused(capsys, ["tables", "--lengths", ",", "--out", str(tmp_path)], "empty list")
+    refused(capsys, ["tables", "--sweep", "trimmed", "--dc-only", "--out", str(tmp_path)],
+            "change the full sweep, not the trimmed one")
+    assert leftovers(tmp_path) == []
+
+
+@pytest.mark.parametrize("sweep, options", [
+    (None, ""),
+    (tables.TRIMMED, " --sweep trimmed"),
+    (tables.sized(1.0), " --width 1"),
+    (tables.sized(5.0, [2.0, 3.5]), " --lengths 2,3.5"),
+    (tables.sized(0.42, [0.5], noise=False), " --width 0.42 --lengths 0.5 --dc-only"),
+])
+def test_missing_table_names_its_command(tmp_path, sweep, options):
+    with pytest.raises(tables.TableError) as error:
+        lookup.find("pfet", "ff", -40, tmp_path, sweep)
+    print(error.value)
+    assert str(error.value).startswith("no table for pfet at ff -40 C")
+    assert f"`whichwidth tables --corners ff --temps -40 --devices pfet{options} --out {tmp_path}` builds it" \
+        in str(error.value)
+
+    # the file name gives the same command back, the trimmed sweep's being that of the full one
+    name = tables.table_name("pfet", "ff", -40, sweep)
+    named = tables.parse_name(name)
+    print(f"{name} is read as {named}")
+    assert named == ("pfet", "ff", -40.0, None if sweep is None or sweep.name in tables.SWEEPS else sweep)
+
+
+@pytest.mark.parametrize("name", ["nfet_tt_27_w5.npz", "nfet_tt_27_w0p3.npz", "nfet_tt_27_w1_l2_1.npz",
+                                  "nfet_nokit_27.npz", "resistor_tt_27.npz", "nfet_tt_27.txt", "nfet_tt_27_w1_x.npz"])
+def test_other_file_names_are_not_read_as_tables(name):
+    assert tables.parse_name(name) is None
+
+
 def test_missing_table_is_refused(tmp_path, capsys):
     refused(capsys, ["tables", "--show", str(tmp_path / "nfet_tt_27.npz")], "no table file")
     with pytest.raises(tables.TableError, match="no table for nfet at tt 27 C"):
         lookup.find("nfet", "tt", 27, tmp_path)
+
+    # a library names the narrow table that a device reads
+    library = Library(tmp_path, full_widths={"nfet": (1.0, 5.0), "pfet": (5.0,)})
+    with pytest.raises(tables.TableError) as error:
+        library.table("nfet", "ss", 125, 3.0, 10.0)
+    print(error.value)
+    assert "no table for nfet at ss 125 C with 3 um fingers" in str(error.value)
+    assert "--corners ss --temps 125 --devices nfet --width 3 --lengths 10 --dc-only" in str(error.value)
 
 
 def test_garbled_table_is_refused(tmp_path, capsys):
@@ -213,6 +279,47 @@ def test_interrupted_build_leaves_no_table(tmp_path):
     assert process.returncode == 130
     assert "interrupted" in rest
     assert leftovers(tmp_path) == []
+
+
+def test_two_builds_of_one_table_at_once(tmp_path):
+    command = [sys.executable, "-m", "whichwidth", "tables", "--sweep", "trimmed", "--corners", "tt",
+               "--out", str(tmp_path)]
+    print(f"starting two builds into {tmp_path}")
+    processes = [subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                 for _ in range(2)]
+    outputs = [process.communicate(timeout=300)[0] for process in processes]
+    for process, output in zip(processes, outputs):
+        print(f"build {process.pid} ended with exit {process.returncode}:\n{output}")
+
+    # both must have run ngspice, or they did not share the work
+    for process, output in zip(processes, outputs):
+        assert process.returncode == 0
+        assert "nfet_tt_27.npz" in output and "reused" not in output
+        assert ("tables: tables 1 and 2 of 2: nfet and pfet, tt 27 C, W 5 um, L 0.5 to 8 um in 3 lengths: "
+                "one ngspice run of 1 dc sweep of 133 points") in output
+    assert leftovers(tmp_path) == list(NAMES)
+    assert not (tmp_path / ".work").exists()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["nfet_tt_27.npz", "nfet_tt_27.txt",
+                                                                 "pfet_tt_27.npz", "pfet_tt_27.txt"]
+    for name in NAMES:
+        same_table(tmp_path / name, TABLES / name)
+
+
+def test_work_folders_of_a_running_build_are_kept(tmp_path):
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    names = {
+        f"tt_27_trimmed.{os.getpid()}.abc123": True,
+        f"tt_27_trimmed.{gone.pid}.def456": False,
+        "tt_27_trimmed": False,
+    }
+    for name in names:
+        (tmp_path / ".work" / name).mkdir(parents=True)
+        (tmp_path / ".work" / name / "dc.txt").write_text("1 2 3\n")
+    print(f"running {os.getpid()}, ended {gone.pid}")
+    tables.drop_partials(tmp_path)
+    for name, kept in names.items():
+        assert (tmp_path / ".work" / name).exists() is kept, name
 
 
 def test_partial_tables_of_a_running_build_are_kept(tmp_path):

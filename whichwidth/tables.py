@@ -8,6 +8,7 @@ import math
 import os
 import pathlib
 import re
+import shlex
 import shutil
 import signal
 import subprocess
@@ -129,6 +130,10 @@ def temperature_label(temperature):
     return f"{temperature:g}".replace("-", "m").replace(".", "p")
 
 
+def label_value(label):
+    return float(label.replace("m", "-").replace("p", "."))
+
+
 def table_name(device, corner, temperature, sweep=None):
     """The file of a table; a sweep of its own width or lengths adds its name."""
     suffix = "" if sweep is None or sweep.name in SWEEPS else f"_{sweep.name}"
@@ -138,6 +143,44 @@ def table_name(device, corner, temperature, sweep=None):
 def name_in(folder, device, corner, temperature, sweep):
     """Whether a folder holds the table of a device at a corner, temperature and sweep."""
     return (pathlib.Path(folder) / table_name(device, corner, temperature, sweep)).is_file()
+
+
+def parse_name(name):
+    """The device, corner, temperature and sweep of a table's file name, or None for another name."""
+    label = r"m?\d+(?:p\d+)?"
+    match = re.fullmatch(rf"({'|'.join(DEVICES)})_({'|'.join(CORNERS)})_({label})"
+                         rf"(?:_w({label})(_l{label}(?:_{label})*)?(_dc)?)?\.npz", name)
+    if not match:
+        return None
+    device, corner, temperature, width, lengths, dc = match.groups()
+    temperature = label_value(temperature)
+    if width is None:
+        return device, corner, temperature, None
+    lengths = [label_value(item) for item in lengths[2:].split("_")] if lengths else None
+    try:
+        sweep = sized(label_value(width), lengths, noise=dc is None)
+    except TableError:
+        return None
+
+    # refuse a name that the builder would spell otherwise, such as lengths out of order
+    if table_name(device, corner, temperature, sweep) != name:
+        return None
+    return device, corner, temperature, sweep
+
+
+def build_command(device, corner, temperature, sweep, folder):
+    """The whichwidth tables command that builds the table of a device at a corner, temperature and sweep."""
+    words = ["whichwidth", "tables", "--corners", corner, "--temps", f"{temperature:g}", "--devices", device]
+    if sweep is not None and sweep.name == TRIMMED.name:
+        words += ["--sweep", TRIMMED.name]
+    elif sweep is not None:
+        if sweep.width != FULL.width:
+            words += ["--width", f"{sweep.width:g}"]
+        if sweep.lengths != FULL.lengths:
+            words += ["--lengths", ",".join(f"{value:g}" for value in sweep.lengths)]
+        if not sweep.noise:
+            words.append("--dc-only")
+    return shlex.join([*words, "--out", str(folder)])
 
 
 # Kit and ngspice
@@ -446,7 +489,7 @@ def assemble(dc, noise, devices, sweep):
 
 
 def drop_partials(out):
-    """Remove the partial tables that a killed build left.
+    """Remove the partial tables and work folders that a killed build left.
 
     A build that is still running in another process keeps its own, which carry its process id.
     """
@@ -455,6 +498,25 @@ def drop_partials(out):
         if owner and process_alive(int(owner[1])):
             continue
         partial.unlink(missing_ok=True)
+    for work in pathlib.Path(out).glob(".work/*"):
+        owner = re.search(r"\.(\d+)\.[^.]*$", work.name)
+        if owner and process_alive(int(owner[1])):
+            continue
+        shutil.rmtree(work, ignore_errors=True)
+
+
+def work_folder(out, name):
+    """A new folder under .work for one ngspice run, which carries the process id like a partial table."""
+    parent = pathlib.Path(out) / ".work"
+    for _ in range(10):
+        parent.mkdir(parents=True, exist_ok=True)
+
+        # Another build removes .work once it has emptied it, so the folder is made again when it has gone.
+        try:
+            return pathlib.Path(tempfile.mkdtemp(prefix=f"{name}.{os.getpid()}.", dir=parent))
+        except FileNotFoundError:
+            continue
+    raise TableError(f"could not make a work folder under {parent}")
 
 
 def process_alive(pid):
@@ -505,7 +567,20 @@ def write_sidecar(path, meta, result):
         f"VSB {', '.join(f'{value:g}' for value in meta['sweep']['vsb'])} V, W {meta['sweep']['width']:g} um",
         f"points       {result.points}, {result.noise_points} saturated with noise",
     ]
-    path.with_suffix(".txt").write_text("\n".join(lines) + "\n")
+    write_whole(path.with_suffix(".txt"), "\n".join(lines) + "\n")
+
+
+def write_whole(path, text):
+    """Write a text file under a temporary name and rename it, like a table."""
+    handle, partial = tempfile.mkstemp(prefix=f".{path.name}.{os.getpid()}.", suffix=".partial", dir=path.parent)
+    try:
+        os.fchmod(handle, 0o644)
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(partial, path)
+    except BaseException:
+        pathlib.Path(partial).unlink(missing_ok=True)
+        raise
 
 
 # Build
@@ -559,18 +634,31 @@ class Runner:
                     pass
 
 
-def build_corner(root, corner, temperature, devices, sweep, out, runner, report, command):
-    """Run one ngspice process for one corner and temperature and write a table per device."""
+def run_label(corner, temperature, devices, sweep, first, total):
+    """The numbers of a corner run's tables among those of the whole build, and what they hold."""
+    numbers = " and ".join(str(first + index) for index in range(len(devices)))
+    numbers = f"table{'s' if len(devices) > 1 else ''} {numbers} of {total}"
+    lengths = sweep.lengths
+    span = f"L {lengths[0]:g} um" if len(lengths) == 1 else \
+        f"L {lengths[0]:g} to {lengths[-1]:g} um in {len(lengths)} lengths"
+    return numbers, (f"{' and '.join(devices)}, {corner} {temperature:g} C, W {sweep.width:g} um, {span}"
+                     f"{'' if sweep.noise else ', no noise'}")
+
+
+def build_corner(root, corner, temperature, devices, sweep, out, runner, report, command, first, total):
+    """Run one ngspice process for one corner and temperature and write a table per device.
+
+    Its tables are numbered from `first` among the `total` of the build.
+    """
     label = f"{corner} {temperature:g} C"
+    numbers, what = run_label(corner, temperature, devices, sweep, first, total)
     library = root.joinpath(*LIBRARY)
     kit = kit_digest(root, corner)
     version = ngspice_version()
     ngspice = shutil.which("ngspice")
 
     # write the deck beside the kit's start-up file
-    work = out / ".work" / f"{corner}_{temperature_label(temperature)}_{sweep.name}"
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
+    work = work_folder(out, f"{corner}_{temperature_label(temperature)}_{sweep.name}")
     write_spiceinit(root, work)
     text, dc_columns, noise_columns = deck(library, corner, temperature, devices, sweep)
     (work / "sweep.sp").write_text(text)
@@ -578,9 +666,9 @@ def build_corner(root, corner, temperature, devices, sweep, out, runner, report,
     # run the sweep
     start = time.monotonic()
     steps = len(sweep.vds) * len(sweep.vsb)
-    report(f"tables: {label}: one ngspice run for {', '.join(devices)}, "
-           f"{len(sweep.lengths)} lengths, {steps} dc sweeps of {len(sweep.vgs)} points")
-    returncode, log = runner.run([ngspice, "-b", "sweep.sp"], work, report, label)
+    report(f"tables: {numbers}: {what}: one ngspice run of {steps} dc sweep{'s' if steps > 1 else ''} "
+           f"of {len(sweep.vgs)} points")
+    returncode, log = runner.run([ngspice, "-b", "sweep.sp"], work, report, numbers)
     seconds = time.monotonic() - start
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if returncode != 0 or errors or "whichwidth: done" not in log:
@@ -677,9 +765,17 @@ def execute(root, runs, out, jobs, report, command):
     runner = Runner()
     results = []
     failures = []
+
+    # number the tables in the order of the runs
+    total = sum(len(devices) for _, _, devices, _ in runs)
+    firsts = [1]
+    for _, _, devices, _ in runs:
+        firsts.append(firsts[-1] + len(devices))
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(build_corner, root, corner, temperature, devices, sweep, out, runner, report, command)
-                   for corner, temperature, devices, sweep in runs]
+        futures = [pool.submit(build_corner, root, corner, temperature, devices, sweep, out, runner, report, command,
+                               first, total)
+                   for (corner, temperature, devices, sweep), first in zip(runs, firsts)]
         try:
             for future in concurrent.futures.as_completed(futures):
                 try:
