@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import pathlib
+import re
 import shutil
 import signal
 import subprocess
@@ -269,7 +270,7 @@ def test_interrupted_build_leaves_no_table(tmp_path):
         print(line.rstrip())
         if line.startswith("tables:"):
             seen += 1
-        if "dc sweep" in line:
+        if re.search(r"dc sweep \d+ of", line):
             break
     print(f"interrupting {process.pid} after {seen} progress lines")
     process.send_signal(signal.SIGINT)
