@@ -303,3 +303,50 @@ def test_current_lookup_agrees_with_halving(device, weak):
             worst = max(worst, abs(found - 0.5 * (low + high)))
     print(f"{device}: largest difference {worst:.3g} V")
     assert worst < 1e-9
+
+
+# Noise between a node outside saturation and one inside
+
+FULL_TABLE = ROOT / "build" / "tables" / "nfet_tt_27.npz"
+
+
+def test_noise_between_a_triode_node_and_a_saturated_one():
+    # At gm/ID 2.5 and L 2 um the VDS node at 0.6 V lies within 0.1 V of VDSAT and holds no noise,
+    # while the node at 0.9 V holds it. A request between them that is saturated takes the 0.9 V
+    # node's noise, and one within the margin has none.
+    data = lookup.load(FULL_TABLE)
+    current = data.at(2.5, 2.0, 0.9).id_per_um
+    lower = data.at_current(current, 2.0, 0.6)
+    upper = data.at_current(current, 2.0, 0.9)
+    print(f"at 0.6 V: VDSAT {lower.vdsat:.3f} V, saturated {lower.saturated}; at 0.9 V: {upper.white_per_ua:.4g} A2/Hz/uA")
+    assert not lower.saturated and upper.saturated
+    for vds in (0.7, 0.85):
+        between = data.at_current(current, 2.0, vds)
+        print(f"at {vds} V: VDSAT {between.vdsat:.3f} V, white {between.white_per_ua:.4g}")
+        assert between.saturated
+        assert between.white_per_ua == pytest.approx(upper.white_per_ua, rel=1e-9)
+        assert between.flicker_per_ua == pytest.approx(upper.flicker_per_ua, rel=1e-9)
+
+
+@pytest.mark.parametrize("room, saturated", [(0.095, False), (0.105, True)])
+def test_noise_stops_at_the_margin_above_vdsat(room, saturated):
+    data = lookup.load(FULL_TABLE)
+    current = data.at(2.5, 2.0, 0.9).id_per_um
+
+    # find the VDS that leaves this much room above VDSAT, which barely moves with VDS
+    vds = 0.6
+    for _ in range(20):
+        vds = data.at_current(current, 2.0, vds).vdsat + room
+    point = data.at_current(current, 2.0, vds)
+    print(f"VDS {vds:.4f} V, VDSAT {point.vdsat:.4f} V, room {vds - point.vdsat:.4f} V, saturated {point.saturated}")
+    assert point.saturated is saturated
+    assert math.isfinite(point.white_per_ua) is saturated
+
+
+def test_noise_between_two_saturated_nodes_is_their_blend():
+    data = lookup.load(FULL_TABLE)
+    current = data.at(8.0, 2.0, 1.2).id_per_um
+    low, high, middle = (data.at_current(current, 2.0, vds) for vds in (0.9, 1.2, 1.05))
+    expected = math.exp(0.5 * (math.log(low.white_per_ua) + math.log(high.white_per_ua)))
+    print(f"white at 0.9, 1.05 and 1.2 V: {low.white_per_ua:.4g}, {middle.white_per_ua:.4g}, {high.white_per_ua:.4g}")
+    assert middle.white_per_ua == pytest.approx(expected, rel=1e-6)

@@ -7,7 +7,7 @@ import pathlib
 
 import pytest
 
-from whichwidth import apf, block as block_file, ngspice, report, search, sizes as sizes_file
+from whichwidth import apf, block as block_file, ngspice, noise, report, search, sizes as sizes_file
 from whichwidth.cli import main
 from whichwidth.library import Library
 
@@ -156,6 +156,25 @@ def test_supply_at_125_c_with_the_coefficient(hand, tmp_path):
     predicted, simulated = prediction["supply_ua"]["tt_125c"], run.figures["dc.idd_ua"]
     print(f"supply at tt_125c: predicted {predicted:.2f} uA, ngspice {simulated:.2f} uA")
     assert abs(predicted / simulated - 1) <= 0.05
+
+
+def test_noise_at_ff_125c_where_a_table_node_holds_none(tmp_path):
+    # M4's drain sits between the VDS node at 0.6 V, which is within the margin of VDSAT and holds no
+    # noise, and the node at 0.9 V, so the noise comes from the saturated node alone
+    block = block_file.load(BLOCK, ROOT)
+    full = {"nfet": apf.widths(block, "nfet"), "pfet": apf.widths(block, "pfet")}
+    library = Library(TABLES, JOBS, full_widths=full)
+    sizes = sizes_file.read(SIZES)
+    apf.need(library, sizes, "ff", 125.0, noisy=True)
+    library.build()
+    evaluator = apf.Evaluator(block, library)
+    operating = evaluator.operating(sizes, "ff_125c")
+    predicted = noise.total(evaluator.noise(sizes, operating)) * 1e9
+    run = ngspice.simulate(SIZES.read_text(), tmp_path / "work", benches=("noise",), corner="ff_125c")
+    simulated = run.figures["noise.out_rms_na"]
+    print(f"M4 at ff_125c: VDS {operating.points['m4'].vds:.3f} V, VDSAT {operating.points['m4'].vdsat:.3f} V")
+    print(f"noise at ff_125c: predicted {predicted:.3f} nA rms, ngspice {simulated:.3f} nA rms")
+    assert abs(predicted / simulated - 1) <= AIM
 
 
 # The bias stage's figures, at tt and 27 C and at tt and 125 C with the resistor coefficient

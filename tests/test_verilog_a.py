@@ -160,7 +160,7 @@ def test_the_model_equations_are_the_tools_response(tmp_path):
     apf.need_all(block, library, sizes)
     library.build("pytest")
     evaluator = apf.Evaluator(block, library)
-    found, _ = model.parameters(evaluator, sizes, "tt_27c")
+    found = model.parameters(evaluator, sizes, "tt_27c")
 
     operating = evaluator.operating(sizes, "tt_27c")
     apf.vb_filter(block, library, sizes, operating)

@@ -84,16 +84,13 @@ def model_command(argv, command):
 
         # solve each corner
         evaluator = apf.Evaluator(block, library)
-        apf.need(library, sizes, "tt", 27.0, noisy=True)
-        library.build(command)
-        typical, _ = model.parameters(evaluator, sizes, "tt_27c")
         cards = []
         for name in corners:
-            found, note = model.parameters(evaluator, sizes, name, typical)
+            found = model.parameters(evaluator, sizes, name)
             reply = model.check(found, evaluator.frequencies)
             say(f"{name}: fp {reply['fp_khz']:.2f} kHz, supply {found['i_supply'] * 1e6:.2f} uA, noise "
-                f"{reply['noise_na']:.2f} nA rms fitted" + (f"; {note}" if note else ""))
-            cards.append(model.card(name, found, note))
+                f"{reply['noise_na']:.2f} nA rms fitted")
+            cards.append(model.card(name, found))
     except (block_file.BlockError, sizes_file.SizesError, tables.TableError, OutOfTable, apf.DesignError,
             noise.NoiseError, model.ModelError) as error:
         print(f"whichwidth model: {error}", file=sys.stderr)

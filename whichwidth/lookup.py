@@ -17,6 +17,7 @@ KELVIN = 273.15
 # Below 0.1 nA/um the drain current is set by junction leakage rather than the channel, and
 # gm/ID there no longer describes the device, so these points are left out of every lookup.
 CURRENT_FLOOR = 1e-10
+NOISE = ("log_white", "log_flicker", "log_flicker_high")
 
 
 class OutOfTable(ValueError):
@@ -243,6 +244,7 @@ class Table:
             self.temperature = float(self.meta["temperature"])
             self.low_frequency = float(self.meta["sweep"]["low_frequency"])
             self.high_frequency = float(self.meta["sweep"]["high_frequency"])
+            self.margin = float(self.meta["sweep"]["margin"])
         except (KeyError, TypeError, ValueError):
             raise TableError(f"{self.path} has incomplete metadata") from None
         self.curves = {}
@@ -310,19 +312,33 @@ class Table:
             raise self._outside(f"gm/ID = {gm_id:g} /V", reach, length, vds, vsb, low, high)
 
         # blend the nodes, positive figures in their logarithm
-        total = self._blend(nodes, lambda where: self.curve(where).at(gm_id))
+        total = self._blend(nodes, lambda where: self.curve(where).at(gm_id), vds)
         return self._point(total, gm_id, length, vds, vsb)
 
     def _outside(self, what, reach, length, vds, vsb, low, high):
         return OutOfTable(f"{what} is outside the {self.device} table ({self.corner} {self.temperature:g} C) at "
                           f"L = {length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V, which reaches {reach}", low, high)
 
-    @staticmethod
-    def _blend(nodes, solve):
-        total = {}
+    def _blend(self, nodes, solve, vds):
+        """Blend the nodes' figures, the noise only from the nodes that hold it.
+
+        A grid node below the request in VDS may lie outside saturation and hold no noise while the
+        request is saturated, so the noise is taken from the other nodes, whose noise per microamp
+        hardly moves with VDS. A request within the sweep's margin of VDSAT has none.
+        """
+        total, noisy, held = {}, {}, 0.0
         for where, weight in nodes:
-            for name, value in solve(where).items():
-                total[name] = total.get(name, 0.0) + weight * value
+            values = solve(where)
+            for name, value in values.items():
+                if name not in NOISE:
+                    total[name] = total.get(name, 0.0) + weight * value
+            if all(math.isfinite(values[name]) for name in NOISE):
+                held += weight
+                for name in NOISE:
+                    noisy[name] = noisy.get(name, 0.0) + weight * values[name]
+        saturated = held > 0 and vds - total["vdsat"] >= self.margin
+        for name in NOISE:
+            total[name] = noisy[name] / held if saturated else math.nan
         return total
 
     def at_current(self, id_per_um, length, vds, vsb=0.0):
@@ -346,7 +362,7 @@ class Table:
         if not (low <= log_current <= high):
             reach = "nothing" if math.isnan(low) else f"{math.exp(low):.3g} to {math.exp(high):.3g} A/um"
             raise self._outside(f"ID = {id_per_um:.4g} A/um", reach, length, vds, vsb, low, high)
-        total = self._blend(nodes, lambda where: self.curve(where, weak=True).at_current(log_current))
+        total = self._blend(nodes, lambda where: self.curve(where, weak=True).at_current(log_current), vds)
         return self._point(total, total["gm_id"], length, vds, vsb)
 
     def _point(self, total, gm_id, length, vds, vsb):

@@ -25,13 +25,8 @@ class ModelError(ValueError):
     """A corner whose response the model cannot carry."""
 
 
-def parameters(evaluator, sizes, corner, typical=None):
-    """The model's parameters at one corner, from the tool's solution of the extracted block.
-
-    Where the tables hold no noise at a device's point, the noise is that of `typical`, the
-    parameters of tt and 27 C, scaled by the supply current, because every drain-noise density
-    of the block grows about as its bias current does. The note says so.
-    """
+def parameters(evaluator, sizes, corner):
+    """The model's parameters at one corner, from the tool's solution of the extracted block."""
     block = evaluator.block
     operating = evaluator.operating(sizes, corner)
     apf.vb_filter(block, evaluator.library, sizes, operating)
@@ -73,21 +68,12 @@ def parameters(evaluator, sizes, corner, typical=None):
     found["g_out"] = gds["m5"] + gds["m7"] + count9 * gds["m9"]
     found["v_out"] = block["filter.output_v"]
     found["i_supply"] = operating.supply
-    note = ""
-    try:
-        levels = fit_noise(evaluator.frequencies, noise_density(evaluator, operating), pole(found))
-    except noise.NoiseError as error:
-        if typical is None:
-            raise
-        scale = found["i_supply"] / typical["i_supply"]
-        levels = [typical[name] * scale for name in NOISE]
-        note = f"the noise is that of tt_27c times {scale:.3f}, the ratio of supply currents, because at this " \
-               f"corner {error}"
+    levels = fit_noise(evaluator.frequencies, noise_density(evaluator, operating), pole(found))
     found.update(zip(NOISE, levels))
     for name, value in found.items():
         if not math.isfinite(value) or value < 0:
             raise ModelError(f"{corner}: the parameter {name} is {value:g}")
-    return found, note
+    return found
 
 
 def noise_density(evaluator, operating):
@@ -162,10 +148,9 @@ def check(found, frequencies):
             "noise_na": fitted_rms(frequencies, [found[name] for name in NOISE], pole(found)) * 1e9}
 
 
-def card(corner, found, note=""):
+def card(corner, found):
     """A .model card of one corner, one parameter a line."""
-    lines = [f"* {corner}: {note}"] if note else []
-    lines.append(f".model {MODULE}_{corner} {MODULE}")
+    lines = [f".model {MODULE}_{corner} {MODULE}"]
     for name, unit in PARAMETERS:
         lines.append(f"+ {name}={found[name]:.6e}")
     return "\n".join(lines)

@@ -145,7 +145,7 @@ Its parameters come from the tool's solution of the extracted block at each corn
 
     whichwidth model apf sizes/apf.tcl --out models/apf_corners.spice
 
-The file is generated and must not be edited. Where the tables hold no noise at a device's point, a card takes the noise of tt_27c and says so in a comment above it. `make models` compiles the model with OpenVAF into `build/models/apf.osdi`, and a missing or garbled source, one that declares no `apf_va`, or a failed compilation stops the build. In ngspice you load it and place the card of a corner:
+The file is generated and must not be edited. Every card takes its noise from the tool's solution at its own corner, and a corner where the tables give a device no noise stops the command with exit status 2. `make models` compiles the model with OpenVAF into `build/models/apf.osdi`, and a missing or garbled source, one that declares no `apf_va`, or a failed compilation stops the build. In ngspice you load it and place the card of a corner:
 
     .include models/apf_corners.spice
     nfilter in out vdd 0 apf_va_tt_27c

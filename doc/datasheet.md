@@ -135,7 +135,7 @@ Runs, all at commit 05be2fd: `python3 doc/datasheet/tail.py --tables build/table
 | LEF | `lef/apf.lef` | the abstract above, which sign-off holds against the layout |
 | Verilog-A | `models/apf.va` with the cards of `models/apf_corners.spice` | a linear behavioural model of the response, the supply current and the output noise at each locked corner. After extraction it lies within 0.54% of the transistor bench in fp and 0.06 dB in gain from 100 Hz to 5 MHz at tt_27c, ss_m40c and ff_125c (`runs/verilog-a.md`) |
 
-The Verilog-A model has no distortion, no headroom limit and no start-up, so simulate the transistor netlist wherever those matter. At tt_125c, ff_125c and sf_125c its noise is scaled from tt_27c, which reads 10% above the sign-off figure at ff_125c.
+The Verilog-A model has no distortion, no headroom limit and no start-up, so simulate the transistor netlist wherever those matter. Its noise at every corner is the tool's prediction, 9.24 nA rms at ff_125c against 9.08 nA rms in sign-off (Sizing of the apf block, section Predictions away from tt and 27 °C).
 
 ## Rows that are not met
 

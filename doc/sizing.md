@@ -181,3 +181,46 @@ The gain error was the larger fault. A probe of the schematic at ss_125c and tt_
 The mismatch miss is within the sampling error of 40 seeds (about 11%), and the schematic's 40 seeds read 2.47% for the same sizes. The budget stays at 0.8 of the row, and the bias stage now chooses the bias of least area that holds it.
 
 With the VB term in the model, the core search finds no design that meets every budget. The wide tail that it chose before now misses the gain error, a tail of 1 µm fingers raises VDSAT of M4 so far that the input pair cannot grow, and the search settles at σ(fp)/fp of 2.60% at tt and −40 °C against the budget of 2.4%. The hand core meets every budget in the same model (0.391 dB of gain error at ss_125c and 2.34% of σ(fp)/fp with the hand bias), but it uses finger widths that the search does not have tables for. The block therefore keeps the hand core, `tests/test_predictions.py` holds the search's failure as a listed miss, and `signoff/pending` lists `whichwidth:apf` until the search finds a core of its own.
+
+## Predictions away from tt and 27 °C
+
+The tool was held against the schematic at all 15 locked corners with `signoff sim signoff/predictions.toml op ac dc noise --corner` (every locked corner) `--schematic --samples 0`, run at commit 8921ad1 on the sizes of f6532e4. The table gives the tool's error against ngspice before any change of the model, and the gain-error edges as tool against ngspice.
+
+| Corner | fp | I_B (M5) | Supply | Noise | Gain error at 100 Hz (dB) | Gain error at 5 MHz (dB) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_m40c | −0.88% | −1.58% | −1.51% | +0.44% | 0.155 against 0.126 | 0.131 against 0.047 |
+| tt_27c | −0.43% | −0.52% | −0.41% | +0.99% | 0.138 against 0.100 | 0.186 against 0.112 |
+| tt_125c | −0.23% | −0.03% | +0.33% | none | 0.137 against 0.093 | 0.288 against 0.259 |
+| ss_m40c | −2.40% | −4.39% | −4.16% | −0.63% | 0.144 against 0.115 | 0.155 against 0.069 |
+| ff_125c | +0.23% | +1.32% | +1.59% | none | 0.154 against 0.104 | 0.269 against 0.248 |
+| sf_m40c | +3.38% | +6.61% | +6.17% | +3.37% | 0.173 against 0.150 | 0.138 against 0.045 |
+| sf_125c | +1.24% | +3.57% | +3.74% | none | 0.171 against 0.113 | 0.309 against 0.283 |
+| fs_m40c | −5.02% | −8.87% | −8.42% | −2.31% | 0.138 against 0.105 | 0.123 against 0.048 |
+
+### Copies of several fingers
+
+ngspice runs the copy of M5 to M11 (16 fingers of 1 µm against one finger of the same size) at 16.57 at ss_m40c, 15.50 at ff_m40c, 14.85 at sf_m40c and 17.28 at fs_m40c, while channel-length modulation alone moves it by about 0.3% between the two drain voltages. A deck with one M11 diode at 0.625 µA and three copies at 1.65 V, run at −40 °C, gave a ratio of 16.04 at tt for a 16-finger device and for 16 single fingers alike, but 15.05 against 16.04 at sf and 17.06 against 16.04 at fs. The cause is in the kit's subcircuit of both devices, whose corner shift of the threshold (`delvto`) is scaled by the instance's whole width and length, for example by (0.045·7/w + 0.955) for nfet_g5v0d10v5. At fs the shift is 54.6 mV for a 1 µm device and 42.0 mV for a 16 µm one. The tables are swept at one finger, so they carry the shift of one finger only.
+
+A trial on a branch that read `delvto` from the kit, added the difference to the gate voltage of every device of several fingers, and solved each copy (M4, M5, M3, M7, M9, M12 and M17) at its own gate and drain voltage held fp, I_B, the supply current, the noise and gm of every core device within 1.7% at all 15 corners. It was not kept yet, because it raises the predicted 5 MHz edge by about 0.025 dB, so the bias stage then finds no design within its gain budget at ss_125c (0.402 dB against 0.4 dB), and the gain model must be mended first (below).
+
+### Noise at the hot corners
+
+At tt_125c, ff_125c and sf_125c M4 sits between the VDS nodes at 0.6 V and 0.9 V (0.873 V at ff_125c, with VDSAT 0.545 V). The node at 0.6 V lies within the table's margin of 0.1 V above VDSAT and holds no noise, so the blend of both nodes had none. The lookup now takes the noise from the nodes that hold it, while a request within the margin above VDSAT still has none. The noise at ff_125c is then predicted at 9.24 nA rms against 9.06 nA rms on the schematic (`tests/test_predictions.py`), and the Verilog-A cards of the three hot corners take the tool's noise instead of tt_27c's scaled by the supply current.
+
+### The two paths at 5 MHz
+
+The output current of the schematic was split into the wideband path (the drain of M7), the low-pass path (both M9) and M5 by 0 V sources in a copy of the extracted-free netlist, at tt_m40c, tt_27c, ff_125c and ss_125c. The magnitudes of both paths agree with the tool within 0.3% at 5 MHz, but their phases do not:
+
+| Corner | Low-pass path, tool | Low-pass path, ngspice | Wideband path, tool | Wideband path, ngspice |
+| --- | --- | --- | --- | --- |
+| tt_m40c | 91.27° | 86.72° | −11.30° | −12.80° |
+| tt_27c | 91.63° | 87.13° | −11.21° | −12.77° |
+| ff_125c | 92.16° | 87.65° | −10.99° | −12.70° |
+| ss_125c | 92.11° | 87.54° | −11.04° | −12.81° |
+
+The operating point of the same deck at tt_27c gives what the model leaves out of both:
+
+- The drain current of M9 lags its gate through the transcapacitance cdg, −134.9 fF for M8 (and each M9) against a cgg of 416.5 fF. ωcdg/gm is 4.2° at 5 MHz, which is the low-pass path's missing lag. The kit's cards set xpart = 0, the 40/60 charge partition.
+- The drain junctions add 30.7 fF to d0 (M0 21.9 fF, M2 8.8 fF) and 14.3 fF to d3 (M3 8.8 fF, M6 5.5 fF), about a fifth of the gate capacitance of each node. That is about 1.4° more lag at 5 MHz in the two mirror poles, which is the wideband path's missing lag. The lag of M3 and M7 cancels against that of their diodes, because each mirror is of two equal devices.
+
+Neither cdg nor cdb is in the tables, which keep only cgg, and the tables are swept without drain areas, so the mend is a new column pair in the table builder (cdg from the dc sweep, and the junction from the kit's model with the netlist's drain area and perimeter of each finger count). A lag of 0.4 times the intrinsic part of cgg on every device, tried in place of cdg, read the 5 MHz edge up to 0.11 dB low at the hot corners, because it also drops the junctions. Until the tables carry both, the gain-error test keeps its listed misses.

@@ -20,6 +20,6 @@ The model also prints its supply current and its output noise over the band. Bes
 | ss_m40c | 35.43 µA | 35.85 µA | 6.64 nA | 6.58 nA |
 | ff_125c | 86.76 µA | 86.98 µA | 10.03 nA | 9.08 nA |
 
-At ff_125c, and at tt_125c and sf_125c, the tables hold no noise for M4 at its point, so the card takes the noise levels of tt_27c times the ratio of the supply currents and says so in a comment. That reads 10% above the sign-off figure at ff_125c. The noise is fitted to the tool's density as white, 1/f and a part shaped by the pole of the capacitor node, and scaled so that its integral over the band equals the tool's. The fit lies within −15% and +25% of the tool's density at every frequency of the band at tt_27c and ss_m40c.
+At ff_125c, and at tt_125c and sf_125c, the tables held no noise for M4 at its point when these figures were made, so those cards took the noise levels of tt_27c times the ratio of the supply currents, which read 10% above the sign-off figure at ff_125c. Since the lookup takes the noise from the table nodes that hold it, every card takes the tool's own noise, 9.24 nA rms at ff_125c. `tests/test_verilog_a.py` passed with those cards, and the table above was not made again. The noise is fitted to the tool's density as white, 1/f and a part shaped by the pole of the capacitor node, and scaled so that its integral over the band equals the tool's. The fit lies within −15% and +25% of the tool's density at every frequency of the band at tt_27c and ss_m40c.
 
 `tests/test_verilog_a.py` ran in the same tree. It found the model's transfer equal to the tool's response of the extracted block within 1e-9, the compiled model within 0.001 dB of that transfer in ngspice, its supply equal to the card's and its noise within 2% of the fitted integral, and the cards of the three corners above equal to a fresh write. The other twelve cards were written in the same run and are not held against a bench.
