@@ -108,7 +108,8 @@ class Operating:
         parts = self.parts
         core = (self.currents["m2"] + self.currents["m3"] + self.currents["m8"]
                 + parts["m9"].count * self.currents["m9"])
-        return core + BRANCHES * self.ptat.current
+        bias_branches = self.currents["m15"] + self.currents["m16"] + self.currents["m12"] + self.currents["m17"]
+        return core + bias_branches
 
     def small(self, name):
         """gm, gds, gmbs and cgg of one instance of a device."""
@@ -161,52 +162,46 @@ def operating_point(block, library, sizes, process, temperature, vdd, bias_cache
             vgs = found.vgs
         return found
 
-    def lam(found):
-        return found.gm_id / found.gm_gds
+    def copy(name, vgs, vds, vsb=0.0):
+        return library.copy(parts[name], process, temperature, vgs, vds, vsb)
 
-    # the VCG stack and the VB diode
-    points = {}
-    points["m19"] = diode("m19", i_ptat, 1.0)
-    points["m18"] = diode("m18", i_ptat, 1.3, points["m19"].vgs)
-    vcg = points["m18"].vgs + points["m19"].vgs
-    points["m11"] = diode("m11", i_ptat, 1.2)
-    vb = points["m11"].vgs
+    # the PMOS copies of the PTAT current, each at its own drain voltage
+    points = {"m16": diode("m16", i_ptat, ptat.vsg16)}
+    points["m15"] = points["m16"]
+    vsg16 = points["m16"].vgs
+    currents = {"m15": i_ptat, "m16": i_ptat}
 
-    # settle the core's node voltages
-    unit = parts["m11"].total_width
+    # the VCG stack and the VB diode, fed by M17 and M12
+    vcg, vb = 2.3, 1.2
+    for _ in range(3):
+        currents["m17"], points["m17"] = copy("m17", vsg16, vdd - vcg)
+        currents["m12"], points["m12"] = copy("m12", vsg16, vdd - vb)
+        points["m19"] = diode("m19", currents["m17"], 1.0)
+        points["m18"] = diode("m18", currents["m17"], 1.3, points["m19"].vgs)
+        vcg = points["m18"].vgs + points["m19"].vgs
+        points["m11"] = diode("m11", currents["m12"], vb)
+        vb = points["m11"].vgs
+    currents["m18"] = currents["m19"] = currents["m17"]
+    currents["m11"] = currents["m12"]
+
+    # settle the core's node voltages, every copy read at its own gate and drain voltages
     inp, d3 = vcg - 1.4, 1.1
-    currents = {}
     for _ in range(4):
-        currents["m4"] = i_ptat * parts["m4"].total_width / unit * (1 + (inp - vb) * lam(points["m11"]))
-        currents["m5"] = i_ptat * parts["m5"].total_width / unit * (1 + (out - vb) * lam(points["m11"]))
+        currents["m4"], points["m4"] = copy("m4", vb, inp)
+        currents["m5"], points["m5"] = copy("m5", vb, out)
         currents["m0"] = currents["m1"] = currents["m4"] * parts["m4"].count / 2
         points["m2"] = diode("m2", currents["m0"], 1.3)
         points["m8"] = diode("m8", currents["m1"], 1.3)
         d0, d1 = vdd - points["m2"].vgs, vdd - points["m8"].vgs
         points["m0"] = point("m0", currents["m0"], d0 - inp, inp)
         inp = vcg - points["m0"].vgs
-        currents["m3"] = (currents["m0"] * parts["m3"].total_width / parts["m2"].total_width
-                          * (1 + (vdd - d3 - points["m2"].vgs) * lam(points["m2"])))
+        currents["m3"], points["m3"] = copy("m3", points["m2"].vgs, vdd - d3)
         points["m6"] = diode("m6", currents["m3"], d3)
         d3 = points["m6"].vgs
-        currents["m7"] = (currents["m3"] * parts["m7"].total_width / parts["m6"].total_width
-                          * (1 + (out - d3) * lam(points["m6"])))
-        currents["m9"] = (currents["m1"] * parts["m9"].total_width / parts["m8"].total_width
-                          * (1 + (vdd - out - points["m8"].vgs) * lam(points["m8"])))
-    currents.update({name: i_ptat for name in ("m11", "m12", "m15", "m16", "m17", "m18", "m19")})
+        currents["m7"], points["m7"] = copy("m7", d3, out)
+        currents["m9"], points["m9"] = copy("m9", points["m8"].vgs, vdd - out)
     currents["m6"], currents["m2"], currents["m8"] = currents["m3"], currents["m0"], currents["m1"]
-
-    # read every device at its own voltages
     points["m1"] = point("m1", currents["m1"], d1 - inp, inp)
-    points["m4"] = point("m4", currents["m4"], inp)
-    points["m5"] = point("m5", currents["m5"], out)
-    points["m3"] = point("m3", currents["m3"], vdd - d3)
-    points["m7"] = point("m7", currents["m7"], out)
-    points["m9"] = point("m9", currents["m9"], vdd - out)
-    points["m12"] = point("m12", i_ptat, vdd - vb)
-    points["m17"] = point("m17", i_ptat, vdd - vcg)
-    points["m16"] = diode("m16", i_ptat, ptat.vsg16)
-    points["m15"] = points["m16"]
 
     # the power of ID that gm follows at a fixed width, for the mismatch terms
     exponents = {}

@@ -1,5 +1,6 @@
 """Parameters of the kit's model files"""
 
+import ast
 import functools
 import re
 
@@ -92,4 +93,62 @@ def overlap(corner, model, pdk_root=None):
             return tempco.evaluate(expression, names) * 1e-6
         except tempco.TempcoError as error:
             raise KitError(f"the cgdo of {model}, {expression}, cannot be read ({error})") from None
+    raise KitError(f"the kit's {corner} section has no subckt {model}")
+
+
+def _switched_off(node):
+    """Whether a product holds a Monte Carlo switch, which is zero outside Monte Carlo runs."""
+    if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Mult, ast.Div)):
+        return _switched_off(node.left) or (isinstance(node.op, ast.Mult) and _switched_off(node.right))
+    return isinstance(node, ast.Name) and node.id.lower() in ("mc_mm_switch", "mc_pr_switch")
+
+
+def _drop_switched(node):
+    """The expression without its Monte Carlo terms, whose functions the evaluator does not know."""
+    if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub)):
+        left, right = _drop_switched(node.left), _drop_switched(node.right)
+        if right is None:
+            return left
+        if left is None:
+            return right if isinstance(node.op, ast.Add) else ast.UnaryOp(ast.USub(), right)
+        return ast.BinOp(left, node.op, right)
+    return None if _switched_off(node) else node
+
+
+@functools.lru_cache(maxsize=None)
+def vth_shift(corner, model, length, width, pdk_root=None):
+    """The corner's threshold shift (V, as delvto) of one instance of a device that is `width` um wide in all.
+
+    The kit scales the shift by the instance's whole width and length, so a device of several
+    fingers is shifted less than the one-finger device of a table.
+    """
+    root = tables.kit_root(pdk_root)
+    opening = re.compile(rf"^\.subckt\s+{model}\s", re.M)
+    for path in tables.model_files(root.joinpath(*tables.LIBRARY), corner):
+        text = path.read_text(errors="replace")
+        found = opening.search(text)
+        if not found:
+            continue
+        body = "\n".join(tempco.logical_lines(text[found.start():text.find(".ends", found.start())]))
+        expressions = set(re.findall(r"\bdelvto\s*=\s*(\{[^}]*\}|\S+)", body))
+        if len(expressions) != 1:
+            raise KitError(f"{model} gives {len(expressions)} expressions for delvto, not one")
+        expression = expressions.pop().strip("{}")
+        try:
+            tree = _drop_switched(ast.parse(expression.strip(), mode="eval").body)
+        except SyntaxError:
+            raise KitError(f"the delvto of {model}, {expression}, cannot be read") from None
+        if tree is None:
+            return 0.0
+        kept = ast.unparse(tree)
+        # read the corner's own factor, which parameter() otherwise holds at zero
+        factor = {"corner_factor": tempco.evaluate(_definitions(root, corner).get("corner_factor", "1"), {})}
+        names = {"l": float(length), "w": float(width)}
+        for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", kept):
+            if word not in names:
+                names[word] = parameter(corner, word, pdk_root, fixed=factor)
+        try:
+            return tempco.evaluate(kept, names)
+        except tempco.TempcoError as error:
+            raise KitError(f"the delvto of {model}, {expression}, cannot be read ({error})") from None
     raise KitError(f"the kit's {corner} section has no subckt {model}")

@@ -3,7 +3,7 @@
 import dataclasses
 import re
 
-from . import lookup, tables
+from . import kit, lookup, tables
 
 # Progress lines of each sweep, which a sizing run leaves out
 PROGRESS = re.compile(r"dc sweep \d+ of|noise analyses so far")
@@ -87,4 +87,22 @@ class Library:
     def point(self, device, corner, temperature, current, vds, vsb=0.0, noise=False):
         """The operating point of a device that carries `current` (A) in each instance."""
         table = self.table(device.kind, corner, temperature, device.width, device.length, noise)
-        return table.at_current(current / device.total_width, device.length, vds, vsb)
+        found = table.at_current(current / device.total_width, device.length, vds, vsb)
+        return dataclasses.replace(found, vgs=found.vgs + self.shift(device, corner))
+
+    def copy(self, device, corner, temperature, vgs, vds, vsb=0.0, noise=False):
+        """The current (A) of each instance and the point of a device whose gate voltage is set elsewhere."""
+        table = self.table(device.kind, corner, temperature, device.width, device.length, noise)
+        found = table.at_vgs(vgs - self.shift(device, corner), device.length, vds, vsb)
+        return found.id_per_um * device.total_width, dataclasses.replace(found, vgs=vgs)
+
+    def shift(self, device, corner):
+        """The gate voltage (V, magnitude) that a device of several fingers needs beyond the table's one finger.
+
+        The kit shifts the threshold of each corner by an amount that follows the instance's whole
+        width, which a table swept at one finger does not see.
+        """
+        model = tables.DEVICES[device.kind]
+        moved = (kit.vth_shift(corner, model, device.length, device.total_width, self.pdk_root)
+                 - kit.vth_shift(corner, model, device.length, device.width, self.pdk_root))
+        return moved if device.kind == "nfet" else -moved

@@ -155,6 +155,14 @@ class Curve:
         values["gm_id"] = self._cubic("gm_id", index, values["vgs"])
         return values
 
+    def at_vgs(self, vgs):
+        """Quantities at a gate voltage, which must lie on the branch."""
+        index = int(np.searchsorted(self.vgs, vgs, side="right")) - 1
+        index = min(max(index, 0), len(self.vgs) - 2)
+        values = self._values(index, vgs)
+        values["gm_id"] = self._cubic("gm_id", index, vgs)
+        return values
+
     def _log_current(self, index, vgs):
         # follow ln ID on the cubic whose slopes are gm/ID
         grid, current, gm_id = self.lists["vgs"], self.lists["log_current"], self.lists["gm_id"]
@@ -363,6 +371,23 @@ class Table:
             reach = "nothing" if math.isnan(low) else f"{math.exp(low):.3g} to {math.exp(high):.3g} A/um"
             raise self._outside(f"ID = {id_per_um:.4g} A/um", reach, length, vds, vsb, low, high)
         total = self._blend(nodes, lambda where: self.curve(where, weak=True).at_current(log_current), vds)
+        return self._point(total, total["gm_id"], length, vds, vsb)
+
+    def at_vgs(self, vgs, length, vds, vsb=0.0):
+        """The device at a gate voltage (V, magnitude), for a copy whose gate another device sets."""
+        nodes = self.weights(length, vds, vsb)
+        low, high = -math.inf, math.inf
+        for where, _ in nodes:
+            curve = self.curve(where, weak=True)
+            if curve.vgs is None:
+                low, high = math.nan, math.nan
+                break
+            low = max(low, float(curve.vgs[0]))
+            high = min(high, float(curve.vgs[-1]))
+        if not (low <= vgs <= high):
+            reach = "nothing" if math.isnan(low) else f"VGS {low:.3g} to {high:.3g} V"
+            raise self._outside(f"VGS = {vgs:.4g} V", reach, length, vds, vsb, low, high)
+        total = self._blend(nodes, lambda where: self.curve(where, weak=True).at_vgs(vgs), vds)
         return self._point(total, total["gm_id"], length, vds, vsb)
 
     def _point(self, total, gm_id, length, vds, vsb):
