@@ -19,13 +19,16 @@ module apf_va(IN, OUT, VDD, VSS);
     parameter real a_wide = 1.0 from [0:inf);
     parameter real f_d0 = 40e6 from (0:inf);
     parameter real f_d3 = 40e6 from (0:inf);
+    parameter real t_m3 = 0 from [0:inf);
+    parameter real t_m7 = 0 from [0:inf);
 
     // low-pass path on the capacitor node d1
     parameter real g_d1 = 71e-6 from (0:inf);
     parameter real c_d1 = 22e-12 from (0:inf);
     parameter real gm_out = 142e-6 from (0:inf);
+    parameter real c_out = 0 from [0:inf);
 
-    // VB, fed through R2 and coupled from IN through the tail's overlap
+    // VB, fed through R2 and coupled from IN through the tail's gate-drain capacitance
     parameter real r_vb = 1e6 from (0:inf);
     parameter real c_vb = 2.7e-12 from (0:inf);
     parameter real c_couple = 0 from [0:inf);
@@ -55,14 +58,15 @@ module apf_va(IN, OUT, VDD, VSS);
         I(vb, VSS) <+ V(vb, VSS) / r_vb + ddt(c_vb * V(vb, VSS));
         I(vb, VSS) <+ ddt(c_couple * (V(vb, VSS) - V(IN, VSS)));
 
-        // wideband path, two mirror poles on nodes scaled to the input voltage
+        // wideband path, two mirror poles on nodes scaled to the input voltage, each copy lagging its gate
         I(w0, VSS) <+ g_in * (V(w0, VSS) - v_signal) + ddt(g_in / (`M_TWO_PI * f_d0) * V(w0, VSS));
-        I(w3, VSS) <+ g_in * (V(w3, VSS) - V(w0, VSS)) + ddt(g_in / (`M_TWO_PI * f_d3) * V(w3, VSS));
-        i_wide = a_wide * g_pair0 * V(w3, VSS);
+        I(w3, VSS) <+ g_in * (V(w3, VSS) - V(w0, VSS)) + ddt(g_in / (`M_TWO_PI * f_d3) * V(w3, VSS))
+            + ddt(g_in * t_m3 * V(w0, VSS));
+        i_wide = a_wide * g_pair0 * (V(w3, VSS) - ddt(t_m7 * V(w3, VSS)));
 
         // low-pass path on the capacitor node
         I(d1, VSS) <+ g_d1 * V(d1, VSS) + ddt(c_d1 * V(d1, VSS)) - g_pair1 * v_signal;
-        i_low = gm_out * V(d1, VSS);
+        i_low = gm_out * V(d1, VSS) - ddt(c_out * V(d1, VSS));
 
         // output current, drawn out of OUT, with M5's copy of VB
         i_copy = gm_copy * V(vb, VSS) - ddt(c_copy * V(vb, VSS));

@@ -53,26 +53,26 @@ set m13_nf 4
 set m14_w 14.1
 set m14_l 3.54
 set m14_nf 4
-set m14_count 10
+set m14_count 8
 set m15_w 4
 set m15_l 16
-set m15_nf 4
+set m15_nf 1
 set m16_w 4
 set m16_l 16
-set m16_nf 4
+set m16_nf 1
 set r1_w 0.69
-set r1_l 23.43
+set r1_l 21.13
 set r1_count 2
 
 # VB copy, diode and low-pass
 set m12_w 4
 set m12_l 16
-set m12_nf 4
+set m12_nf 1
 set m11_w 1
 set m11_l 14
 set m11_nf 1
 set r2_w 0.69
-set r2_l 38.19
+set r2_l 38.18
 set r2_count 8
 set c2_w 12.35
 set c2_l 12.35
@@ -81,7 +81,7 @@ set c2_count 4
 # VCG copy, diode stack and bypass
 set m17_w 4
 set m17_l 16
-set m17_nf 4
+set m17_nf 1
 set m18_w 3
 set m18_l 10
 set m18_nf 1

@@ -117,6 +117,17 @@ class Operating:
         gm = point.gm_id * self.currents[name]
         return gm, gm / point.gm_gds, gm * point.gmbs_gm, gm / (2 * math.pi * point.ft)
 
+    def capacitances(self, name):
+        """The intrinsic gate-drain and drain-gate capacitances and the gate-drain overlap of one instance."""
+        point = self.points[name]
+        cgg = self.small(name)[3]
+        return cgg * point.cgd_cgg, cgg * point.cdg_cgg, cgg * point.cgdo_cgg
+
+    def lag(self, name):
+        """The capacitance by which the drain current of one instance lags its gate (cdg and the overlap)."""
+        _, cdg, cgdo = self.capacitances(name)
+        return cdg + cgdo
+
     def vb_gates(self):
         """The gate capacitance of M4 and M5 on VB."""
         return self.parts["m4"].count * self.small("m4")[3] + self.small("m5")[3]
@@ -242,25 +253,30 @@ class Response:
     gm: dict
     in_pole_hz: float = math.inf
     vb: dict = None
+    lags: tuple = (0.0, 0.0, 0.0)
 
     def transfer(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
-        wideband = 1 / ((1 + 1j * frequency / self.d0_pole_hz) * (1 + 1j * frequency / self.d3_pole_hz))
-        lowpass = 1 / (1 + 1j * frequency / self.pole_hz)
+        # each copy's drain current lags its gate by its time constant in `lags` (M3, M7, M9)
+        s = 2j * math.pi * frequency
+        lag3, lag7, lag9 = self.lags
+        wideband = (1 - s * lag3) * (1 - s * lag7) / ((1 + 1j * frequency / self.d0_pole_hz)
+                                                       * (1 + 1j * frequency / self.d3_pole_hz))
+        lowpass = (1 - s * lag9) / (1 + 1j * frequency / self.pole_hz)
 
         core = self.split[0] * self.a * wideband - self.split[1] * 2 * self.b * lowpass
         if not self.vb:
             return core / (1 + 1j * frequency / self.in_pole_hz)
 
         # IN drives VB through the gate-drain capacitance of M4, so M4 takes a share of the input
-        # current and M5 puts its own into OUT. Drain current lags by a third of cgg in saturation.
+        # current and M5 puts its own into OUT, each drain current lagging VB
         vb = self.vb
         omega = 2 * math.pi * frequency
         source = 1 / (1 / vb["source_ohm"] + 1j * omega * vb["c_vb"])
         share = 1j * omega * vb["coupling"] * source / (1 + 1j * omega * vb["coupling"] * source)
-        follow = vb["count4"] * (vb["gm4"] - 1j * omega * vb["cgg4"] / 3) * share
+        follow = vb["count4"] * (vb["gm4"] - 1j * omega * vb["lag4"]) * share
         admittance = vb["total"] * (1 + 1j * frequency / self.in_pole_hz) + follow
-        spill = (vb["gm5"] - 1j * omega * vb["cgg5"] / 3) * share / admittance
+        spill = (vb["gm5"] - 1j * omega * vb["lag5"]) * share / admittance
         return vb["total"] / admittance * core - spill
 
     def fp(self):
@@ -303,10 +319,22 @@ def response(block, operating, extracted=False, scale=None):
     cgg = {name: value[3] for name, value in values.items()}
     count9, count4 = parts["m9"].count, parts["m4"].count
 
+    # Each diode's gate-drain overlap joins its own node, and its drain charge falls as the gate
+    # rises (cdg), so its node carries cgg less both. The common-gate pair adds its drain side.
+    caps = {name: operating.capacitances(name) for name in CORE}
+
+    def diode(name):
+        _, cdg, cgdo = caps[name]
+        return cgg[name] - cdg - cgdo
+
+    def drain(name):
+        cgd, _, cgdo = caps[name]
+        return cgd + cgdo
+
     # d1, the capacitor node, with the wiring that extraction adds
-    c_total = block["filter.capacitance_pf"] * 1e-12 + cgg["m8"] + count9 * cgg["m9"]
-    d0_cap = cgg["m2"] + cgg["m3"]
-    d3_cap = cgg["m6"] + cgg["m7"]
+    c_total = block["filter.capacitance_pf"] * 1e-12 + diode("m8") + count9 * cgg["m9"] + drain("m1")
+    d0_cap = diode("m2") + cgg["m3"] + drain("m0")
+    d3_cap = diode("m6") + cgg["m7"] + drain("m3")
     if extracted:
         c_total += block["filter.extraction_pf"] * 1e-12
         d0_cap += block["mirrors.d0_wiring_ff"] * 1e-15
@@ -327,17 +355,16 @@ def response(block, operating, extracted=False, scale=None):
     # VB, fed from the M11 diode through R2 and loaded by C2 and the tail's gates
     vb = None
     if math.isfinite(operating.r2):
-        gm4, _, _, cgg4 = operating.small("m4")
-        gm5, _, _, cgg5 = operating.small("m5")
-        overlap = kit.overlap(operating.process, MODELS["nfet"])
+        gm4, gm5 = operating.small("m4")[0], operating.small("m5")[0]
         vb = {"source_ohm": operating.r2 + 1 / operating.small("m11")[0],
               "c_vb": operating.c2 + operating.vb_gates(),
-              "coupling": count4 * overlap * parts["m4"].total_width,
-              "count4": count4, "gm4": gm4 * scale.get("m4", 1.0), "cgg4": cgg4, "gm5": gm5, "cgg5": cgg5,
-              "total": total}
+              "coupling": count4 * drain("m4"),
+              "count4": count4, "gm4": gm4 * scale.get("m4", 1.0), "lag4": operating.lag("m4"), "gm5": gm5,
+              "lag5": operating.lag("m5"), "total": total}
     return Response(a, b, (source0 / total, source1 / total), d1_load / (2 * math.pi * c_total),
                     d0_load / (2 * math.pi * d0_cap), d3_load / (2 * math.pi * d3_cap), c_total, gm,
-                    total / (2 * math.pi * in_cap), vb)
+                    total / (2 * math.pi * in_cap), vb,
+                    tuple(operating.lag(name) / gm[name] for name in ("m3", "m7", "m9")))
 
 
 # Output noise

@@ -70,32 +70,6 @@ def parameter(corner, name, pdk_root=None, fixed=None):
     return resolve(name, 0)
 
 
-@functools.lru_cache(maxsize=None)
-def overlap(corner, model, pdk_root=None):
-    """The gate-drain overlap capacitance (F per um of width) of a device from its model cards.
-
-    Every bin of the device must give the same expression, because the tool reads one.
-    """
-    root = tables.kit_root(pdk_root)
-    opening = re.compile(rf"^\.subckt\s+{model}\s", re.M)
-    for path in tables.model_files(root.joinpath(*tables.LIBRARY), corner):
-        text = path.read_text(errors="replace")
-        found = opening.search(text)
-        if not found:
-            continue
-        body = text[found.start():text.find(".ends", found.start())]
-        expressions = set(re.findall(r"\bcgdo\s*=\s*(\{[^}]*\}|\S+)", body))
-        if len(expressions) != 1:
-            raise KitError(f"the bins of {model} give {len(expressions)} expressions for cgdo, not one")
-        expression = expressions.pop().strip("{}")
-        names = {word: parameter(corner, word, pdk_root) for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression)}
-        try:
-            return tempco.evaluate(expression, names) * 1e-6
-        except tempco.TempcoError as error:
-            raise KitError(f"the cgdo of {model}, {expression}, cannot be read ({error})") from None
-    raise KitError(f"the kit's {corner} section has no subckt {model}")
-
-
 def _switched_off(node):
     """Whether a product holds a Monte Carlo switch, which is zero outside Monte Carlo runs."""
     if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Mult, ast.Div)):

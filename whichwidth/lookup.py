@@ -52,6 +52,9 @@ class Point:
     ft: float
     vdsat: float
     gmbs_gm: float
+    cgd_cgg: float
+    cdg_cgg: float
+    cgdo_cgg: float
     white_per_ua: float
     flicker_per_ua: float
     flicker_frequency: float
@@ -93,6 +96,10 @@ class Curve:
         self.log_gds = np.log(table.arrays["gds"][where][branch] / current[branch])
         self.log_cgg = np.log(table.arrays["cgg"][where][branch] / current[branch])
         self.gmbs = table.arrays["gmbs"][where][branch] / current[branch]
+        cgg = table.arrays["cgg"][where][branch]
+        self.cgd = table.arrays["cgd"][where][branch] / cgg
+        self.cdg = table.arrays["cdg"][where][branch] / cgg
+        self.cgdo = table.arrays["cgdo"][where][branch] / cgg
         self.vdsat = table.arrays["vdsat"][where][branch]
         with np.errstate(invalid="ignore", divide="ignore"):
             high = table.arrays["noise_high"][where][branch]
@@ -101,11 +108,12 @@ class Curve:
             self.log_flicker = np.log(table.arrays["flicker_low"][where][branch] / current[branch])
             self.log_flicker_high = np.log(flicker_high / current[branch])
         self.slopes = {name: _pchip_slopes(self.vgs, getattr(self, name)).tolist()
-                       for name in ("gm_id", "log_gds", "log_cgg", "gmbs", "vdsat")}
+                       for name in ("gm_id", "log_gds", "log_cgg", "gmbs", "cgd", "cdg", "cgdo", "vdsat")}
 
         # plain lists for the point-by-point arithmetic, which numpy scalars slow down
         self.lists = {name: getattr(self, name).tolist()
-                      for name in ("vgs", "gm_id", "log_current", "log_gds", "log_cgg", "gmbs", "vdsat",
+                      for name in ("vgs", "gm_id", "log_current", "log_gds", "log_cgg", "gmbs", "cgd", "cdg", "cgdo",
+                                   "vdsat",
                                    "log_white", "log_flicker", "log_flicker_high")}
 
     @property
@@ -189,6 +197,9 @@ class Curve:
             "log_gds": self._cubic("log_gds", index, vgs),
             "log_cgg": self._cubic("log_cgg", index, vgs),
             "gmbs": self._cubic("gmbs", index, vgs),
+            "cgd": self._cubic("cgd", index, vgs),
+            "cdg": self._cubic("cdg", index, vgs),
+            "cgdo": self._cubic("cgdo", index, vgs),
             "vdsat": self._cubic("vdsat", index, vgs),
         }
         for name in ("log_white", "log_flicker", "log_flicker_high"):
@@ -411,6 +422,9 @@ class Table:
             ft=float(gm_id / math.exp(total["log_cgg"]) / (2 * math.pi)),
             vdsat=float(total["vdsat"]),
             gmbs_gm=float(total["gmbs"] / gm_id),
+            cgd_cgg=float(total["cgd"]),
+            cdg_cgg=float(total["cdg"]),
+            cgdo_cgg=float(total["cgdo"]),
             white_per_ua=thermal * 1e-6,
             flicker_per_ua=flicker * 1e-6,
             flicker_frequency=self.low_frequency,

@@ -13,7 +13,8 @@ SOURCE = "models/apf.va"
 # Parameters of models/apf.va in the order of its declarations, with their units
 PARAMETERS = (
     ("g_in", "S"), ("c_in", "F"), ("v_in", "V"), ("g_pair0", "S"), ("g_pair1", "S"), ("a_wide", ""),
-    ("f_d0", "Hz"), ("f_d3", "Hz"), ("g_d1", "S"), ("c_d1", "F"), ("gm_out", "S"), ("r_vb", "Ohm"),
+    ("f_d0", "Hz"), ("f_d3", "Hz"), ("t_m3", "s"), ("t_m7", "s"), ("g_d1", "S"), ("c_d1", "F"), ("gm_out", "S"),
+    ("c_out", "F"), ("r_vb", "Ohm"),
     ("c_vb", "F"), ("c_couple", "F"), ("gm_tail", "S"), ("c_tail", "F"), ("gm_copy", "S"), ("c_copy", "F"),
     ("g_out", "S"), ("v_out", "V"), ("i_supply", "A"), ("noise_white", "A2/Hz"), ("noise_flicker", "A2"),
     ("noise_lowpass", "A2/Hz"),
@@ -47,20 +48,23 @@ def parameters(evaluator, sizes, corner):
         "a_wide": reply.a,
         "f_d0": reply.d0_pole_hz,
         "f_d3": reply.d3_pole_hz,
+        "t_m3": reply.lags[0],
+        "t_m7": reply.lags[1],
         "g_d1": 2 * math.pi * reply.pole_hz * reply.c_total,
         "c_d1": reply.c_total,
     }
     found["gm_out"] = 2 * reply.b * found["g_d1"]
+    found["c_out"] = found["gm_out"] * reply.lags[2]
 
-    # VB, coupled from IN through M4's overlap
+    # VB, coupled from IN through M4's gate-drain capacitance
     found.update({
         "r_vb": vb["source_ohm"],
         "c_vb": vb["c_vb"],
         "c_couple": vb["coupling"],
         "gm_tail": vb["count4"] * vb["gm4"],
-        "c_tail": vb["count4"] * vb["cgg4"] / 3,
+        "c_tail": vb["count4"] * vb["lag4"],
         "gm_copy": vb["gm5"],
-        "c_copy": vb["cgg5"] / 3,
+        "c_copy": vb["lag5"],
     })
 
     # output conductance, supply and noise
@@ -132,8 +136,9 @@ def transfer(found, frequency):
     s = 2j * math.pi * frequency
     share = s * found["c_couple"] / (1 / found["r_vb"] + s * (found["c_vb"] + found["c_couple"]))
     admittance = (found["g_in"] + s * found["c_in"] + (found["gm_tail"] - s * found["c_tail"]) * share)
-    wideband = 1 / ((1 + s / (2 * math.pi * found["f_d0"])) * (1 + s / (2 * math.pi * found["f_d3"])))
-    low = found["gm_out"] * found["g_pair1"] / (found["g_d1"] + s * found["c_d1"])
+    wideband = ((1 - s * found["t_m3"]) * (1 - s * found["t_m7"])
+                / ((1 + s / (2 * math.pi * found["f_d0"])) * (1 + s / (2 * math.pi * found["f_d3"]))))
+    low = (found["gm_out"] - s * found["c_out"]) * found["g_pair1"] / (found["g_d1"] + s * found["c_d1"])
     out = found["a_wide"] * found["g_pair0"] * wideband - low - (found["gm_copy"] - s * found["c_copy"]) * share
     return out / admittance
 

@@ -25,13 +25,14 @@ DEVICES = {
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 LIBRARY = ("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 SPINIT = ("sky130A", "libs.tech", "combined", "spinit")
-FORMAT = 1
+FORMAT = 2
 
 # Sweep quantities and table arrays
-PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "vth", "vdsat")
-ARRAYS = ("id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat",
+PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "cgd", "cdg", "vth", "vdsat")
+ARRAYS = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cdg", "cgdo", "vth", "vdsat",
           "noise_low", "noise_high", "flicker_low", "flicker_high")
-UNITS = {"id": "A/um", "gm": "S/um", "gds": "S/um", "gmbs": "S/um", "cgg": "F/um", "vth": "V", "vdsat": "V",
+UNITS = {"id": "A/um", "gm": "S/um", "gds": "S/um", "gmbs": "S/um", "cgg": "F/um", "cgd": "F/um", "cdg": "F/um",
+         "cgdo": "F/um", "vth": "V", "vdsat": "V",
          "noise_low": "A^2/Hz/um", "noise_high": "A^2/Hz/um", "flicker_low": "A^2/Hz/um",
          "flicker_high": "A^2/Hz/um"}
 ERROR = re.compile(r"^\s*error\b|error:|aborted|unknown subckt|could not find|not found|cannot open"
@@ -460,6 +461,12 @@ def assemble(dc, noise, devices, sweep):
             # add the overlap capacitances, which BSIM4 leaves out of cgg
             total = np.abs(column["cgg"]) + np.abs(column["cgso"]) + np.abs(column["cgdo"])
             arrays["cgg"][length_index] = total / sweep.width
+
+            # keep the intrinsic gate-drain and drain-gate capacitances and the overlap apart, because
+            # the first couples a drain back to its gate and the second delays the drain current
+            arrays["cgd"][length_index] = np.abs(column["cgd"]) / sweep.width
+            arrays["cdg"][length_index] = np.abs(column["cdg"]) / sweep.width
+            arrays["cgdo"][length_index] = np.abs(column["cgdo"]) / sweep.width
             arrays["vth"][length_index] = np.abs(column["vth"])
             arrays["vdsat"][length_index] = np.abs(column["vdsat"])
 
