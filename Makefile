@@ -81,8 +81,11 @@ signoff: all
 # Runs outside CI
 CROSSINGS = $(shell sed -n 's/^name = "\(cx_[a-z0-9_]*\)"/\1/p' signoff/crossings.toml | paste -sd, -)
 
+# signoff sim exits 1 when a crossing misses a row, which the table then shows, and 2 when it cannot run
 crossings: all
-	signoff sim signoff/crossings.toml dc ac --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
+	signoff sim signoff/crossings.toml dc ac --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings || test $$? -eq 1
+	$(PYTHON) -m whichwidth predict apf sizes/apf.tcl --crossings signoff/crossings.toml --out $(BUILD)/crossings/predicted
+	$(PYTHON) benches/crossings_table.py $(BUILD)/crossings $(BUILD)/crossings/predicted/apf_predicted.json
 
 mc500: all
 	signoff sim signoff/apf.toml ac --samples 500 --out $(BUILD)/mc500

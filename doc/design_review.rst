@@ -188,8 +188,8 @@ The design signed off at commit 24a696b was read again with short runs on a clon
    * - U6
      - At fs_m40c the tool reads fp 5.0% low and I_B 8.9% low, at ff_125c and sf_125c it gives no noise, and each gain-error edge reads 9% to 154% high.
      - high
-     - Copies solved at their own drain voltages, noise read from saturated nodes only, and the gain-error model mended.
-     - Open: "The tool's predictions held at every locked corner and crossing".
+     - Every copy is solved at its own gate and drain voltages with the kit's corner shift of the threshold, which follows the instance's whole width and which the one-finger tables do not carry. Noise is read from the table nodes that hold it. The gain-error model carries each drain current's lag (cdg) and the tail's whole gate-drain capacitance, which the tables now keep (Sizing of the apf block, section Predictions away from tt and 27 °C).
+     - Covered: ``tests/test_predictions.py`` holds gm of every core device, fp, I_B, supply and noise within 5% and each gain-error edge within 0.05 dB at all 15 locked corners for the design and the hand sizes (``runs/predictions.md``), and ``tests/test_corners.py`` holds the shift by hand and a 16-finger copy against ngspice. ``make crossings`` prints the tool beside each crossing (``runs/crossings.md``).
    * - V1
      - Two tables in each of eight width bins and tables at the other locked corners would take CI to about 85 to 90 minutes against 60.
      - high

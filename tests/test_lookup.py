@@ -350,3 +350,53 @@ def test_noise_between_two_saturated_nodes_is_their_blend():
     expected = math.exp(0.5 * (math.log(low.white_per_ua) + math.log(high.white_per_ua)))
     print(f"white at 0.9, 1.05 and 1.2 V: {low.white_per_ua:.4g}, {middle.white_per_ua:.4g}, {high.white_per_ua:.4g}")
     assert middle.white_per_ua == pytest.approx(expected, rel=1e-6)
+
+
+# Noise between the analysed gate voltages of the full sweep
+
+def test_fill_noise_between_analysed_points():
+    arrays = {name: np.full((1, 1, 1, 9), np.nan) for name in ("noise_low", "noise_high", "flicker_low", "flicker_high")}
+    for name in arrays:
+        arrays[name][..., 0], arrays[name][..., 4], arrays[name][..., 8] = 1e-20, 16e-20, np.nan
+    tables.fill_noise(arrays, 4)
+    row = arrays["noise_low"][0, 0, 0]
+    print(row)
+    # geometric steps of two between 1 and 16, and none beside a point without noise
+    assert row[1:4] == pytest.approx([2e-20, 4e-20, 8e-20], rel=1e-12)
+    assert np.all(np.isnan(row[5:8]))
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_full_table_noise_between_analysed_points(tmp_path, device):
+    data = lookup.load(ROOT / "build" / "tables" / f"{device}_tt_27.npz")
+    assert data.meta["sweep"]["noise_step"] == 4
+    point = data.at(GM_ID, LENGTH, VDS)
+    steps = point.vgs / data.meta["sweep"]["vgs_step"]
+    print(f"{device}: VGS {point.vgs:.4f} V, {steps:.2f} sweep steps, {steps / 4:.2f} noise steps")
+    model = tables.DEVICES[device]
+    sign = 1 if device == "nfet" else -1
+    deck = f"""* noise of one device between the analysed points of the full sweep
+.lib "LIBRARY" tt
+.temp 27
+vg g 0 dc {sign * point.vgs:.6f} ac 1
+vd d 0 dc {sign * VDS}
+vs d dx 0
+x1 dx g 0 0 {model} w={data.meta['sweep']['width']} l={LENGTH}
+h1 s 0 vs 1
+.control
+op
+noise v(s) vg lin 2 100 1meg
+setplot previous
+let low = onoise_spectrum[0]^2
+let high = onoise_spectrum[1]^2
+print low
+print high
+.endc
+.end
+"""
+    values = run_ngspice(tmp_path, deck)
+    microamps = point.id_per_um * data.meta["sweep"]["width"] * 1e6
+    for name, frequency in (("low", 100.0), ("high", 1e6)):
+        predicted = microamps * point.noise_per_ua(frequency)
+        print(f"{device}: {frequency:g} Hz {predicted:.4e} against {values[name]:.4e} A^2/Hz")
+        assert close(values[name], predicted, 0.05)

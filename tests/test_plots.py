@@ -45,6 +45,7 @@ def trimmed():
     points = {name: lookup.find(parts[name].kind, "tt", 27.0, FIXTURES).at(10.0, length, 1.2)
               for name, length in lengths.items()}
     currents = {name: point.id_per_um * parts[name].total_width for name, point in points.items()}
+    currents.update({name: 1e-6 for name in ("m15", "m16", "m17")})
     nominal = apf.Operating("tt", 27.0, 3.3, types.SimpleNamespace(current=1e-6), currents, points, {}, {}, parts)
     frequencies = noise.band(block["filter.low_hz"], block["filter.high_hz"])
     gains = {name: np.ones_like(frequencies) for name in (*plots.NOISY, "r2")}

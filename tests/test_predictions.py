@@ -31,30 +31,50 @@ GROUPS = {
 }
 
 
+CORNERS = ("tt_m40c", "tt_27c", "tt_125c", "ss_m40c", "ss_27c", "ss_125c", "ff_m40c", "ff_27c", "ff_125c",
+           "sf_m40c", "sf_27c", "sf_125c", "fs_m40c", "fs_27c", "fs_125c")
+EDGE_DB = 0.05
+
+# Corners of a design that miss, each a listed strict xfail with its figures
+MISSES = {}
+
+
 def comparisons(predicted, figures):
-    """(what, predicted, ngspice) for every figure that the test holds."""
+    """(what, predicted, ngspice) for every figure that is held to 5% at one corner."""
     rows = []
     for group, devices in GROUPS.items():
         for name, keys in devices.items():
             for key in keys:
                 rows.append((f"gm of {key.split('_')[1].upper()} ({group}), uS", predicted["gm_us"][name], figures[key]))
     rows.append(("fp, kHz", predicted["fp_khz"], figures["ac.fp_khz"]))
-    rows.append(("supply current, uA", predicted["supply_ua"]["tt_27c"], figures["dc.idd_ua"]))
+    rows.append(("I_B (M5), uA", predicted["tail_ua"], figures["op.id_m5_ua"]))
+    rows.append(("supply current, uA", predicted["supply_ua"], figures["dc.idd_ua"]))
     rows.append(("output noise, nA rms", predicted["noise_na"], figures["noise.out_rms_na"]))
     return rows
 
 
 def hold(label, predicted, figures):
-    """Print every error and fail on any beyond the bound."""
+    """Print every error and fail on any figure beyond 5% or any gain-error edge beyond 0.05 dB."""
     missed = []
-    print(f"\n{label}: prediction against ngspice on the schematic at tt_27c")
+    print(f"\n{label}: prediction against ngspice on the schematic")
     for what, value, simulated in comparisons(predicted, figures):
         error = value / simulated - 1
-        mark = "within 5%" if abs(error) <= AIM else ("within 10%" if abs(error) <= BOUND else "MISSES 10%")
-        print(f"  {what:42s} {value:10.3f} {simulated:10.3f} {100 * error:+7.2f}%  {mark}")
-        if not abs(error) <= BOUND:
+        print(f"  {what:42s} {value:10.3f} {simulated:10.3f} {100 * error:+7.2f}%  "
+              f"{'within 5%' if abs(error) <= AIM else 'MISSES 5%'}")
+        if not abs(error) <= AIM:
             missed.append(f"{what}: {value:.4g} against {simulated:.4g}")
+    for edge, key in (("100 Hz", "error_100hz_db"), ("5 MHz", "error_5mhz_db")):
+        value, simulated = predicted[key], figures[f"ac.err_{edge.replace(' ', '').lower()}_db"]
+        print(f"  {'gain error at ' + edge + ', dB':42s} {value:10.3f} {simulated:10.3f} {value - simulated:+7.3f} dB "
+              f"{'within 0.05 dB' if abs(value - simulated) <= EDGE_DB else 'MISSES 0.05 dB'}")
+        if not abs(value - simulated) <= EDGE_DB:
+            missed.append(f"gain error at {edge}: {value:.4f} against {simulated:.4f} dB")
     assert not missed, f"{label}: " + "; ".join(missed)
+
+
+def corner_cases(design):
+    return [pytest.param(design, corner, marks=pytest.mark.xfail(strict=True, reason=MISSES[(design, corner)]))
+            if (design, corner) in MISSES else pytest.param(design, corner) for corner in CORNERS]
 
 
 @pytest.fixture(scope="module")
@@ -62,7 +82,7 @@ def hand(tmp_path_factory):
     block = block_file.load(BLOCK, ROOT)
     full = {"nfet": apf.widths(block, "nfet"), "pfet": apf.widths(block, "pfet")}
     library = Library(TABLES, JOBS, full_widths=full)
-    apf.need_all(block, library, HAND_SIZES)
+    apf.need_predictions(block, library, HAND_SIZES)
     library.build()
     evaluator = apf.Evaluator(block, library)
     prediction = evaluator.predict(HAND_SIZES)
@@ -88,17 +108,14 @@ def test_the_committed_sizes_are_a_fresh_render_of_the_block(tool):
 
 @pytest.fixture(scope="module")
 def hand_run(tmp_path_factory):
-    return ngspice.simulate(HAND.read_text(), tmp_path_factory.mktemp("hand"))
+    return ngspice.simulate(HAND.read_text(), tmp_path_factory.mktemp("hand"), corner=",".join(CORNERS))
 
 
 @pytest.fixture(scope="module")
 def tool_run(tool, tmp_path_factory):
-    return ngspice.simulate(tool[1], tmp_path_factory.mktemp("tool"))
+    return ngspice.simulate(tool[1], tmp_path_factory.mktemp("tool"), corner=",".join(CORNERS))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the coupling of IN onto VB in the model, the core search "
-                                       "finds no design that meets every budget; the nearest misses sigma(fp)/fp at "
-                                       "tt_m40c by about 8%, so the block keeps the hand core of blocks/apf_core.tcl")
 def test_the_core_search_finds_a_design(capsys, tmp_path, block_copy):
     path = block_copy(lambda text: searched(text))
     status = main(["size", "apf", "--block-file", str(path), "--root", str(ROOT), "--tables", TABLES,
@@ -107,47 +124,26 @@ def test_the_core_search_finds_a_design(capsys, tmp_path, block_copy):
     assert status == 0
 
 
-def test_hand_sizes_are_predicted_within_ten_percent(hand, hand_run):
-    _, _, prediction = hand
-    hold("hand sizes", json.loads(report.as_json(prediction, {}, {})), hand_run.figures)
-
-
-def test_tool_sizes_are_predicted_within_ten_percent(tool, tool_run):
+def test_the_report_holds_every_locked_corner(tool):
     predicted, _ = tool
-    print(f"sized in {predicted['seconds']:.1f} s, {predicted['checks']} designs checked")
+    assert tuple(predicted["corners"]) == CORNERS
+    for corner, figures in predicted["corners"].items():
+        assert set(figures) == {"gm_us", "fp_khz", "error_100hz_db", "error_5mhz_db", "tail_ua", "supply_ua",
+                                "noise_na", "room_v", "room_device"}, corner
+
+
+@pytest.mark.parametrize("design, corner", corner_cases("hand"))
+def test_hand_sizes_are_predicted_at_every_corner(hand, hand_run, design, corner):
+    _, _, prediction = hand
+    predicted = json.loads(report.as_json(prediction, {}, {}))["corners"][corner]
+    hold(f"hand sizes at {corner}", predicted, hand_run.by_corner[corner])
+
+
+@pytest.mark.parametrize("design, corner", corner_cases("tool"))
+def test_tool_sizes_are_predicted_at_every_corner(tool, tool_run, design, corner):
+    predicted, _ = tool
     print(f"ngspice: netlists {tool_run.netlist_seconds:.1f} s, benches {tool_run.sim_seconds:.1f} s")
-    hold("tool sizes", predicted, tool_run.figures)
-
-
-# Figures that the ten-percent test does not hold, each at one point against ngspice
-
-GAIN_MISS = ("listed miss: the 5 MHz edge reads about 1.67 times ngspice since the model carries the coupling of IN "
-             "onto VB; the lag of each drain current behind its gate, which cancels part of the wideband path's lag, "
-             "is left out, and a lag of a third of cgg over gm on every device read the edge at half instead")
-
-
-@pytest.mark.parametrize("design", [
-    pytest.param("hand", marks=pytest.mark.xfail(strict=True, reason=GAIN_MISS)),
-    pytest.param("tool", marks=pytest.mark.xfail(strict=True, reason=GAIN_MISS)),
-])
-def test_gain_error_at_both_edges(request, hand, tool, design):
-    # The error is a small difference of two paths, so it is held to a factor of 1.6 either way
-    # at each edge, which still tells a halved or doubled edge, and to the same larger edge.
-    if design == "hand":
-        predicted = json.loads(report.as_json(hand[2], {}, {}))["gain_error_schematic_db"]
-    else:
-        predicted = tool[0]["gain_error_schematic_db"]
-    figures = request.getfixturevalue(f"{design}_run").figures
-    simulated = {"100 Hz": figures["ac.err_100hz_db"], "5 MHz": figures["ac.err_5mhz_db"]}
-    ratios = {edge: predicted[edge] / simulated[edge] for edge in simulated}
-    for edge, ratio in ratios.items():
-        print(f"{design}: gain error at {edge}: predicted {predicted[edge]:.4f} dB, ngspice {simulated[edge]:.4f} dB, "
-              f"ratio {ratio:.2f}")
-    low, high = sorted(simulated.values())
-    if high > 2 * low:
-        assert max(predicted, key=predicted.get) == max(simulated, key=simulated.get)
-    for ratio in ratios.values():
-        assert 1 / 1.6 <= ratio <= 1.6
+    hold(f"tool sizes at {corner}", predicted["corners"][corner], tool_run.by_corner[corner])
 
 
 def test_supply_at_125_c_with_the_coefficient(hand, tmp_path):
@@ -182,15 +178,10 @@ def test_noise_at_ff_125c_where_a_table_node_holds_none(tmp_path):
 BIAS_FIGURES = {"ptat_ua": "op.ir1_ua", "tail_ua": "op.id_m5_ua", "vb_v": "op.vb_v", "supply_ua": "dc.idd_ua"}
 
 
-@pytest.fixture(scope="module")
-def hot_run(tmp_path_factory):
-    return ngspice.simulate(SIZES.read_text(), tmp_path_factory.mktemp("hot"), benches=("op", "dc"), corner="tt_125c")
-
-
 @pytest.mark.parametrize("corner", ["tt_27c", "tt_125c"])
-def test_bias_is_predicted_within_ten_percent(request, tool, corner):
+def test_bias_is_predicted_within_ten_percent(tool, tool_run, corner):
     predicted = tool[0]["bias"]["corners"][corner]
-    figures = request.getfixturevalue("tool_run" if corner == "tt_27c" else "hot_run").figures
+    figures = tool_run.by_corner[corner]
     missed = []
     print(f"\nbias at {corner}: prediction against ngspice on the schematic")
     for name, key in BIAS_FIGURES.items():

@@ -12,6 +12,7 @@ from .lookup import OutOfTable
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 NOMINAL = ("tt", 27.0)
+NOMINAL_PASSIVES = ("nom", "nom")
 MODELS = {"nfet": tables.DEVICES["nfet"], "pfet": tables.DEVICES["pfet"]}
 
 # Devices of the sizes file: kind and the key of a repeated-instance count
@@ -102,6 +103,7 @@ class Operating:
     r2: float = math.nan
     c2: float = math.nan
     vb_corner_hz: float = math.nan
+    passives: tuple = NOMINAL_PASSIVES
 
     @property
     def supply(self):
@@ -146,20 +148,24 @@ def bias_key(sizes, process, temperature, vdd):
     return drawn, process, float(temperature), float(vdd)
 
 
-def cached_ptat(library, sizes, process, temperature, vdd, cache=None):
-    """The PTAT solution at a corner, kept in `cache` between designs that share the bias."""
-    key = bias_key(sizes, process, temperature, vdd)
+def cached_ptat(library, sizes, process, temperature, vdd, cache=None, passives=NOMINAL_PASSIVES):
+    """The PTAT solution at a corner and its passive corner, kept in `cache` between designs that share the bias."""
+    key = (bias_key(sizes, process, temperature, vdd), passives, library.apart)
+    found = kit.passives(*passives)
     if cache is None:
-        return bias.ptat(library, sizes, process, temperature, vdd)
+        return bias.ptat(library, sizes, process, temperature, vdd, passives=found)
     if key not in cache:
-        cache[key] = bias.ptat(library, sizes, process, temperature, vdd)
+        cache[key] = bias.ptat(library, sizes, process, temperature, vdd, passives=found)
     return cache[key]
 
 
-def operating_point(block, library, sizes, process, temperature, vdd, bias_cache=None):
-    """Solve the bias, the node voltages and every device's point from the tables."""
+def operating_point(block, library, sizes, process, temperature, vdd, bias_cache=None, passives=NOMINAL_PASSIVES):
+    """Solve the bias, the node voltages and every device's point from the tables.
+
+    `passives` names the corner of the resistors and of the capacitors, low, nom or high.
+    """
     parts = devices(sizes)
-    ptat = cached_ptat(library, sizes, process, temperature, vdd, bias_cache)
+    ptat = cached_ptat(library, sizes, process, temperature, vdd, bias_cache, passives)
     out = block["filter.output_v"]
     i_ptat = ptat.current
 
@@ -221,20 +227,23 @@ def operating_point(block, library, sizes, process, temperature, vdd, bias_cache
         higher = point(name, currents[name] * 1.02, vds, vsb)
         exponents[name] = math.log(higher.gm_id * 1.02 / points[name].gm_id) / math.log(1.02)
     voltages = {"vcg": vcg, "vb": vb, "in": inp, "d0": d0, "d1": d1, "d3": d3, "out": out}
-    found = Operating(process, float(temperature), float(vdd), ptat, currents, points, voltages, exponents, parts)
+    found = Operating(process, float(temperature), float(vdd), ptat, currents, points, voltages, exponents, parts,
+                      passives=passives)
 
     # R2 and C2 of the VB low-pass, which a first design of the sizer has not chosen yet
     if "r2_l" not in sizes:
         return found
-    found.r2 = bias.resistance(process, temperature, sizes["r2_w"], sizes["r2_l"], int(sizes["r2_count"]))
-    found.c2 = int(sizes["c2_count"]) * mim_unit(process, sizes["c2_w"], sizes["c2_l"])
+    found.r2 = bias.resistance(process, temperature, sizes["r2_w"], sizes["r2_l"], int(sizes["r2_count"]),
+                               passives=kit.passives(*passives))
+    found.c2 = int(sizes["c2_count"]) * mim_unit(process, sizes["c2_w"], sizes["c2_l"], passives)
     return found
 
 
-def mim_unit(process, width, length):
-    """Capacitance (F) of one cap_mim_m3_1 unit from the kit's model."""
-    grow = kit.parameter(process, "sw_cap_mim_dw") * 1e6
-    return kit.parameter(process, "sw_cap_mim_ca") * (width + grow) * (length + grow)
+def mim_unit(process, width, length, passives=NOMINAL_PASSIVES):
+    """Capacitance (F) of one cap_mim_m3_1 unit from the kit's model, at a passive corner."""
+    fixed = kit.passives(*passives)
+    grow = kit.parameter(process, "sw_cap_mim_dw", fixed=fixed) * 1e6
+    return kit.parameter(process, "sw_cap_mim_ca", fixed=fixed) * (width + grow) * (length + grow)
 
 
 # Small-signal response
@@ -332,7 +341,12 @@ def response(block, operating, extracted=False, scale=None):
         return cgd + cgdo
 
     # d1, the capacitor node, with the wiring that extraction adds
-    c_total = block["filter.capacitance_pf"] * 1e-12 + diode("m8") + count9 * cgg["m9"] + drain("m1")
+    # the pole capacitor follows the capacitor corner, as the ratio of its unit to the nominal one
+    capacitor = block["filter.capacitance_pf"] * 1e-12
+    if operating.passives != NOMINAL_PASSIVES:
+        unit = (block.sizes["c_w"], block.sizes["c_l"])
+        capacitor *= mim_unit(operating.process, *unit, operating.passives) / mim_unit(operating.process, *unit)
+    c_total = capacitor + diode("m8") + count9 * cgg["m9"] + drain("m1")
     d0_cap = diode("m2") + cgg["m3"] + drain("m0")
     d3_cap = diode("m6") + cgg["m7"] + drain("m3")
     if extracted:
@@ -520,21 +534,38 @@ def need_all(block, library, sizes, names=None):
         need(library, sizes, process, temperature, names=[item for item in ("m11",) if names is None or item in names])
 
 
+def need_predictions(block, library, sizes):
+    """Ask for every table that a design's predictions read, the noise at every locked corner among them."""
+    need_all(block, library, sizes)
+    for name in block.corners:
+        process, temperature, _ = block.corners[name]
+        need(library, sizes, process, temperature, noisy=True)
+
+
 class Evaluator:
     """Predictions of one design, with the bias solutions kept between designs."""
 
     def __init__(self, block, library):
         self.block = block
         self.library = library
+        self.layout = library.layout()
         self.bias_cache = {}
         self.bias_shift_cache = {}
+        self.crossings = {}
         self.frequencies = noise.band(block["filter.low_hz"], block["filter.high_hz"])
 
-    def operating(self, sizes, corner, vdd=None):
-        process, temperature, corner_vdd = self.block.corners[corner] if corner in self.block.corners \
-            else (corner[0], corner[1], self.block["supply.vdd"])
-        return operating_point(self.block, self.library, sizes, process, temperature,
-                               vdd or corner_vdd, self.bias_cache)
+    def operating(self, sizes, corner, vdd=None, layout=False):
+        """The operating point at a corner, on the schematic or, with `layout`, with every finger its own device."""
+        passives = NOMINAL_PASSIVES
+        if corner in self.block.corners:
+            process, temperature, corner_vdd = self.block.corners[corner]
+        elif corner in self.crossings:
+            process, temperature, corner_vdd, *passives = self.crossings[corner]
+            passives = tuple(passives)
+        else:
+            process, temperature, corner_vdd = corner[0], corner[1], self.block["supply.vdd"]
+        return operating_point(self.block, self.layout if layout else self.library, sizes, process, temperature,
+                               vdd or corner_vdd, self.bias_cache, passives)
 
     def bias_relative(self, sizes, operating):
         key = bias_key(sizes, operating.process, operating.temperature, operating.vdd)
@@ -587,6 +618,29 @@ class Evaluator:
                 "r1_kohm": ptat.r1 / 1e3, "r2_kohm": nominal.r2 / 1e3, "slope_table": slope,
                 "slope_solved": ptat.slope}
 
+    def corner_figures(self, sizes, name, extracted=False):
+        """The figures at one corner: fp, both gain-error edges, I_B, supply, noise and room.
+
+        With `extracted`, fp and the edges carry the block's extraction allowance.
+        """
+        block = self.block
+        operating = self.operating(sizes, name, layout=extracted)
+        reply = response(block, operating, extracted)
+        edges = [block["filter.low_hz"], block["filter.high_hz"]]
+        terms = self.noise(sizes, operating)
+        device, room = search.worst_corner(operating.margins((*HEADROOM, *BIAS_HEADROOM)), "min")
+        return {
+            "gm_us": {item: operating.small(item)[0] * 1e6 for item in CORE},
+            "fp_khz": reply.fp() / 1e3,
+            "error_100hz_db": float(reply.error_db(edges[0])),
+            "error_5mhz_db": float(reply.error_db(edges[1])),
+            "tail_ua": operating.currents["m5"] * 1e6,
+            "supply_ua": operating.supply * 1e6,
+            "noise_na": noise.total(terms) * 1e9,
+            "room_v": room,
+            "room_device": device.upper(),
+        }
+
     def predict(self, sizes):
         """Every prediction of a design at tt and 27 C, with the corner figures it needs."""
         block = self.block
@@ -606,7 +660,7 @@ class Evaluator:
         margins = {device: {} for device in (*HEADROOM, *BIAS_HEADROOM)}
         for name in block["headroom.corners"]:
             for vdd in (block["supply.vdd"], block["supply.lowest_vdd"]):
-                for device, value in self.operating(sizes, name, vdd).margins(tuple(margins)).items():
+                for device, value in self.operating(sizes, name, vdd, layout=True).margins(tuple(margins)).items():
                     margins[device][f"{name}, {vdd:g} V"] = value
         room = {device: search.worst_corner(values, "min") for device, values in margins.items()}
         return {
@@ -638,6 +692,7 @@ class Evaluator:
             "sigma_fp": sigma_fp,
             "sigma_gain_db": sigma_gain,
             "thd_pct": 100 * 0.11 * block["filter.input_peak_ua"] * 1e-6 / (2 * nominal.currents["m0"]),
+            "corners": {name: self.corner_figures(sizes, name) for name in block.corners},
         }
 
     # Constraints of a design
@@ -696,7 +751,7 @@ class Evaluator:
         for name in block["headroom.corners"] if kinds & {"headroom", "gain"} else ():
             for vdd in supplies:
                 try:
-                    operating = self.operating(sizes, name, vdd)
+                    operating = self.operating(sizes, name, vdd, layout=True)
                 except (OutOfTable, DesignError) as error:
                     return found + [search.at_least(f"a solution at {name}, {vdd:g} V ({error})", 0.0, 1.0)]
                 margins = {name: value for name, value in operating.margins().items()
@@ -713,7 +768,7 @@ class Evaluator:
                         return found
 
         # the wideband poles and the mismatch of fp
-        operating = self.operating(sizes, block["mirrors.pole_corner"])
+        operating = self.operating(sizes, block["mirrors.pole_corner"], layout=True)
         reply = response(block, operating, extracted=True)
         for node, pole in (("d0", reply.d0_pole_hz), ("d3", reply.d3_pole_hz), ("IN", reply.in_pole_hz)):
             if judge("poles", search.at_least(f"{node} pole at {block['mirrors.pole_corner']}", pole / 1e6,

@@ -46,7 +46,7 @@ def resistor_model(corner, pdk_root=None):
     return {**card, "weff": width[1], "head": float(head[1]), "head_add": float(head[2])}
 
 
-def resistance(corner, temperature, width, length, count=1, pdk_root=None):
+def resistance(corner, temperature, width, length, count=1, pdk_root=None, passives=None):
     """Resistance (ohm) of `count` res_xhigh_po segments in series, heads included.
 
     The body follows the model card's coefficient at the temperature; the heads are taken at
@@ -56,14 +56,15 @@ def resistance(corner, temperature, width, length, count=1, pdk_root=None):
         raise KitError(f"a res_xhigh_po of {width:g} um is narrower than {WIDEST_CROWDING} um, where the model "
                        "adds a current-crowding term that this tool does not read")
     model = resistor_model(corner, pdk_root)
-    rs = kit.parameter(corner, tempco.SHEET, pdk_root)
-    polycd = kit.parameter(corner, "sw_polycd", pdk_root)
+    rs = kit.parameter(corner, tempco.SHEET, pdk_root, fixed=passives)
+    polycd = kit.parameter(corner, "sw_polycd", pdk_root, fixed=passives)
     weff = tempco.evaluate(model["weff"], {"w": width, "sw_polycd": polycd})
     leff = length - model["offset"]
     if not (weff > 0 and leff > 0):
         raise KitError(f"a res_xhigh_po of {width:g} by {length:g} um has no body")
     body = rs * leff / weff * tempco.body_scale(temperature, rs, model)
-    head = model["head"] / (weff + model["head_add"]) * kit.parameter(corner, "sw_poly_head_res", pdk_root)
+    head = (model["head"] / (weff + model["head_add"])
+            * kit.parameter(corner, "sw_poly_head_res", pdk_root, fixed=passives))
     return count * (body + 2 * head)
 
 
@@ -93,7 +94,7 @@ def need(library, sizes, corner, temperature):
         library.need(device.kind, corner, temperature, device.width, device.length)
 
 
-def ptat(library, sizes, corner, temperature, vdd, ratio=1.0, offsets=None, pdk_root=None):
+def ptat(library, sizes, corner, temperature, vdd, ratio=1.0, offsets=None, pdk_root=None, passives=None):
     """The PTAT current (A) in M16 at a corner, from the tables of M13, M14 and M16.
 
     M13 carries `ratio` times the current of M16, and `offsets` (V) add to the gate voltages of
@@ -101,7 +102,7 @@ def ptat(library, sizes, corner, temperature, vdd, ratio=1.0, offsets=None, pdk_
     """
     parts = devices(sizes)
     offsets = offsets or {}
-    r1 = resistance(corner, temperature, sizes["r1_w"], sizes["r1_l"], int(sizes["r1_count"]), pdk_root)
+    r1 = resistance(corner, temperature, sizes["r1_w"], sizes["r1_l"], int(sizes["r1_count"]), pdk_root, passives)
     count = parts["m14"].count
 
     def diode(device, current, guess):

@@ -201,3 +201,36 @@ def _text(where, value):
     if not isinstance(value, str) or not value:
         raise BlockError(f"{where} must be a corner name")
     return value
+
+
+# Corners beyond the specification's, with their passives
+CROSSING_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
+PASSIVE_CORNERS = ("low", "nom", "high")
+
+
+def crossings(path):
+    """The corners of a crossings file: name to (process, temp, vdd, res, cap), passives nominal unless named."""
+    path = pathlib.Path(path)
+    data = _read_toml(path, "the crossings file")
+    found = {}
+    for corner in data.get("corner", []):
+        if not isinstance(corner, dict) or set(corner) - CROSSING_KEYS:
+            raise BlockError(f"{path} has a corner with a key other than {', '.join(sorted(CROSSING_KEYS))}")
+        try:
+            name, process = str(corner["name"]), corner["process"]
+            temperature, vdd = float(corner["temp"]), float(corner["vdd"])
+        except (KeyError, TypeError, ValueError):
+            raise BlockError(f"{path} has a corner without a name, process, temp and vdd") from None
+        if process not in tables.CORNERS:
+            raise BlockError(f"{path}: the corner {name} has the process '{process}', which the kit's tables "
+                             f"do not cover ({', '.join(tables.CORNERS)})")
+        res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
+        if res not in PASSIVE_CORNERS or cap not in PASSIVE_CORNERS:
+            raise BlockError(f"{path}: the corner {name} has res '{res}' and cap '{cap}', each of which must be "
+                             f"one of {', '.join(PASSIVE_CORNERS)}")
+        if not (math.isfinite(temperature) and math.isfinite(vdd) and vdd > 0):
+            raise BlockError(f"{path}: the corner {name} has a temperature or supply that is not a number")
+        found[name] = (process, temperature, vdd, res, cap)
+    if not found:
+        raise BlockError(f"{path} has no corners")
+    return found

@@ -171,6 +171,10 @@ def size_command(command_name, argv, command):
     if sizing:
         parser.add_argument("--write", action="store_true",
                             help="also render the block's own sizes file, which the schematics and layouts read")
+    else:
+        parser.add_argument("--crossings", nargs="?", const="signoff/crossings.toml", metavar="FILE",
+                            help="also predict the corners of a crossings file (default signoff/crossings.toml) "
+                                 "with their passives and the extraction allowance")
     args = parser.parse_args(argv)
 
     def say(line):
@@ -196,19 +200,26 @@ def size_command(command_name, argv, command):
         else:
             sizes = sizes_file.read(args.sizes)
             apf.devices(sizes)
+            if args.crossings:
+                sizer.evaluator.crossings = block_file.crossings(root / args.crossings)
 
         # build every table that the run reads before any time is counted
         if sizing:
             sizer.tables_needed(sizes)
         else:
-            apf.need_all(block, library, sizes)
+            apf.need_predictions(block, library, sizes)
+            for process, temperature, *_ in sizer.evaluator.crossings.values():
+                apf.need(library, sizes, process, temperature, noisy=True)
         library.build(command)
         start = time.monotonic()
         if sizing:
             sizes = sizer.size()
-            apf.need_all(block, library, sizes)
+            apf.need_predictions(block, library, sizes)
             library.build(command)
         prediction = sizer.evaluator.predict(sizes)
+        if not sizing and args.crossings:
+            prediction["crossings"] = {name: sizer.evaluator.corner_figures(sizes, name, extracted=True)
+                                       for name in sizer.evaluator.crossings}
         seconds = time.monotonic() - start
         found = report.verdict(prediction, block, rows, args.block)
         report.print_all(prediction, block, say, found)

@@ -70,6 +70,37 @@ def parameter(corner, name, pdk_root=None, fixed=None):
     return resolve(name, 0)
 
 
+PASSIVES = ("low", "nom", "high")
+
+
+@functools.lru_cache(maxsize=None)
+def passives(res="nom", cap="nom", pdk_root=None):
+    """The resistor and capacitor parameters of a passive corner, as the kit's parameter files set them.
+
+    The corner's factor is one, as in every library section, and Monte Carlo terms are left out.
+    """
+    root = tables.kit_root(pdk_root)
+    folder = root.joinpath(*tables.LIBRARY).parent / "continuous"
+    found = {}
+    for kind, corner in (("res", res), ("cap", cap)):
+        if corner not in PASSIVES:
+            raise KitError(f"unknown {kind} corner '{corner}': the kit has {', '.join(PASSIVES)}")
+        path = folder / f"parameters_{kind}_{corner}.spice"
+        if not path.is_file():
+            raise KitError(f"the kit has no {path.name}")
+        for line in tempco.logical_lines(path.read_text(errors="replace")):
+            if not line.lower().startswith(".param"):
+                continue
+            for name, value in PARAM.findall(line[6:]):
+                if not value.startswith("{"):
+                    continue
+                try:
+                    found[name.lower()] = tempco.evaluate(value.strip("{}"), {"corner_factor": 1.0})
+                except tempco.TempcoError as error:
+                    raise KitError(f"{path.name}: {name} cannot be read ({error})") from None
+    return found
+
+
 def _switched_off(node):
     """Whether a product holds a Monte Carlo switch, which is zero outside Monte Carlo runs."""
     if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Mult, ast.Div)):

@@ -1,5 +1,6 @@
 """Tables that a block's devices read"""
 
+import copy
 import dataclasses
 import re
 
@@ -40,6 +41,17 @@ class Library:
         self.requests = []
         self.loaded = {}
         self.found = {}
+        self.apart = False
+
+    def layout(self):
+        """The same tables read as the extracted layout has its devices: every finger an instance of its own.
+
+        Magic writes each finger of the layout as its own device, so the kit's shift of the threshold
+        is that of one finger there, which is what the tables hold.
+        """
+        view = copy.copy(self)
+        view.apart = True
+        return view
 
     def sweep(self, kind, width, length, noise):
         if length in tables.FULL.lengths and width in self.full_widths.get(kind, ()):
@@ -102,6 +114,8 @@ class Library:
         The kit shifts the threshold of each corner by an amount that follows the instance's whole
         width, which a table swept at one finger does not see.
         """
+        if self.apart:
+            return 0.0
         model = tables.DEVICES[device.kind]
         moved = (kit.vth_shift(corner, model, device.length, device.total_width, self.pdk_root)
                  - kit.vth_shift(corner, model, device.length, device.width, self.pdk_root))

@@ -29,7 +29,7 @@ class ModelError(ValueError):
 def parameters(evaluator, sizes, corner):
     """The model's parameters at one corner, from the tool's solution of the extracted block."""
     block = evaluator.block
-    operating = evaluator.operating(sizes, corner)
+    operating = evaluator.operating(sizes, corner, layout=True)
     apf.vb_filter(block, evaluator.library, sizes, operating)
     reply = apf.response(block, operating, extracted=True)
     vb = reply.vb

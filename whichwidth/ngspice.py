@@ -47,6 +47,7 @@ class Simulation:
     netlist_seconds: float
     sim_seconds: float
     missed: list = dataclasses.field(default_factory=list)
+    by_corner: dict = dataclasses.field(default_factory=dict)
 
 
 def tail(text, size=TAIL):
@@ -186,8 +187,10 @@ def run_folder(corner, at=None):
     return corner if at is None else f"{corner}_{at.replace('=', '_')}"
 
 
-def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print, corner=CORNER, at=None):
-    """Netlist a copy of the project with these sizes and run the schematic benches at one corner."""
+def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print, corner=CORNER, at=None,
+             config=CONFIG):
+    """Netlist a copy of the project with these sizes and run the schematic benches at one corner, or at
+    several given as a comma-separated list, whose figures are then in `by_corner`."""
     work = pathlib.Path(work)
     root = pathlib.Path(root)
     pin = ["taskset", "-c", ",".join(map(str, cores))] if cores else []
@@ -215,7 +218,7 @@ def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print
     netlist_seconds = time.monotonic() - start
 
     # run the benches on the schematic
-    command = [*pin, "signoff", "sim", CONFIG, *benches, "--corner", corner, "--schematic", "--samples", "0",
+    command = [*pin, "signoff", "sim", config, *benches, "--corner", corner, "--schematic", "--samples", "0",
                "--out", OUT, *(["--at", at] if at else [])]
     if cores:
         command += ["-j", str(len(cores))]
@@ -225,12 +228,16 @@ def simulate(sizes_text, work, cores=None, root=ROOT, benches=BENCHES, say=print
     sim_seconds = time.monotonic() - start
     missed = judged_rows(log, status)
 
-    # read the figures
+    # read the figures of every corner
+    by_corner = {}
     try:
-        figures = read_figures(work / OUT, benches, run_folder(corner, at))
+        for name in corner.split(","):
+            by_corner[name] = read_figures(work / OUT, benches, run_folder(name, at))
     except SimulationError as error:
         raise SimulationError(f"{error}\nsignoff sim said:\n{tail(log)}") from None
-    say(f"schematic: {len(figures)} figures, netlist {netlist_seconds:.1f} s, sim {sim_seconds:.1f} s")
+    figures = next(iter(by_corner.values()))
+    say(f"schematic: {len(figures)} figures at each of {len(by_corner)} corners, netlist {netlist_seconds:.1f} s, "
+        f"sim {sim_seconds:.1f} s")
     for line in missed:
         say(f"schematic: {line}")
-    return Simulation(figures, netlist_seconds, sim_seconds, missed)
+    return Simulation(figures, netlist_seconds, sim_seconds, missed, by_corner)

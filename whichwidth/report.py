@@ -169,6 +169,21 @@ def summary_lines(found, root="."):
     return lines
 
 
+def corner_lines(prediction, key="corners"):
+    """One row per corner of the predicted figures."""
+    rows = [{"corner": name, **figures} for name, figures in prediction[key].items()]
+    return table(rows, [
+        ("corner", lambda row: row["corner"]),
+        ("fp (kHz)", lambda row: f"{row['fp_khz']:.1f}"),
+        ("error 100 Hz (dB)", lambda row: f"{row['error_100hz_db']:.3f}"),
+        ("error 5 MHz (dB)", lambda row: f"{row['error_5mhz_db']:.3f}"),
+        ("I_B (uA)", lambda row: f"{row['tail_ua']:.2f}"),
+        ("supply (uA)", lambda row: f"{row['supply_ua']:.2f}"),
+        ("noise (nA rms)", lambda row: f"{row['noise_na']:.3f}"),
+        ("least VDS - VDSAT (V)", lambda row: f"{row['room_v']:.3f} {row['room_device']}"),
+    ])
+
+
 def print_all(prediction, block, say=print, found=None):
     sizes, points = design_lines(prediction["operating"])
     say("devices:")
@@ -181,6 +196,14 @@ def print_all(prediction, block, say=print, found=None):
     missed = {item["row"] for item in found["missed"]} if found else ()
     for line in prediction_lines(prediction, block, missed):
         say("  " + line)
+    say("predictions on the schematic at every locked corner, with the resistor coefficient:")
+    for line in corner_lines(prediction):
+        say("  " + line)
+    if "crossings" in prediction:
+        say("predictions at the crossings, with their passives, the resistor coefficient and the extraction "
+            "allowance:")
+        for line in corner_lines(prediction, "crossings"):
+            say("  " + line)
 
 
 def verdict_json(found):

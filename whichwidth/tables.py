@@ -60,6 +60,7 @@ class Sweep:
     high_frequency: float = 1e6
     margin: float = 0.1
     noise: bool = True
+    noise_step: int = 4
 
     @property
     def vgs(self):
@@ -79,11 +80,13 @@ class Sweep:
         fields = {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
         if fields["noise"]:
             del fields["noise"]
+        if fields["noise_step"] == 1:
+            del fields["noise_step"]
         return fields
 
 
 FULL = Sweep()
-TRIMMED = Sweep(name="trimmed", lengths=(0.5, 2.0, 8.0), vgs_step=0.025, vds=(1.2,), vsb=(0.0,))
+TRIMMED = Sweep(name="trimmed", lengths=(0.5, 2.0, 8.0), vgs_step=0.025, vds=(1.2,), vsb=(0.0,), noise_step=1)
 SWEEPS = {"full": FULL, "trimmed": TRIMMED}
 
 # Smallest drawn sizes of both g5v0d10v5 devices, in um
@@ -388,7 +391,11 @@ def deck(library, corner, temperature, devices, sweep):
             ]
             if not sweep.noise:
                 continue
+            # Run the noise analysis at every noise_step-th gate voltage only, because it takes most of
+            # the run's time; the points between are filled in their logarithm when the table is assembled.
             for vgs_index, value in enumerate(vgs):
+                if vgs_index % sweep.noise_step:
+                    continue
                 point = (vds_index * len(sweep.vsb) + vsb_index) * len(vgs) + vgs_index
                 control += [
                     f"if need[{vgs_index}] > 0",
@@ -490,9 +497,30 @@ def assemble(dc, noise, devices, sweep):
                     continue
                 arrays["noise_low"][where], arrays["noise_high"][where] = total
                 arrays["flicker_low"][where], arrays["flicker_high"][where] = flicker
+        if sweep.noise_step > 1:
+            fill_noise(arrays, sweep.noise_step)
         tables[device] = arrays
         negative[device] = count
     return tables, negative
+
+
+def fill_noise(arrays, step):
+    """Fill the noise between two analysed gate voltages, straight in its logarithm.
+
+    A point is filled only where both analysed neighbours hold noise, so the edge of saturation
+    moves in by at most one step.
+    """
+    for name in ("noise_low", "noise_high", "flicker_low", "flicker_high"):
+        array = arrays[name]
+        count = array.shape[-1]
+        for start in range(0, count - step, step):
+            low, high = array[..., start], array[..., start + step]
+            both = np.isfinite(low) & np.isfinite(high) & (low > 0) & (high > 0)
+            for offset in range(1, step):
+                share = offset / step
+                with np.errstate(invalid="ignore", divide="ignore"):
+                    filled = np.exp((1 - share) * np.log(low) + share * np.log(high))
+                array[..., start + offset] = np.where(both, filled, np.nan)
 
 
 def drop_partials(out):

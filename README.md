@@ -48,9 +48,13 @@ The sizing stages read `blocks/apf.toml`, which holds what a designer asks of th
 
 The block keeps the filter core of `blocks/apf_core.tcl`, which is hand-sized, and the tool sizes the bias around it. The copy ratio of the tail to M11 sets the PTAT current, and the tool then chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, as straight res_xhigh_po segments whose length comes from the kit's model with its effective width and heads, and it is then trimmed until the PTAT core solved from the tables carries the target current. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5. The sizing of the bias took 44 s with the tables built in the test run of `runs/predictions.md`.
 
-Without the `core` line in the block file, `size` searches the core as well. It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp, with finger widths and lengths that it has tables for, because the kit bins both devices by both. It builds the search tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which took 478 s of ngspice in 73 runs here. Since the model carries the coupling of IN onto VB through the tail, this search finds no design that meets every budget, which is why the block keeps the hand core. `doc/sizing.md` gives the reason, and `signoff/pending` lists it as `whichwidth:apf`.
+Without the `core` line in the block file, `size` searches the core as well. It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp, with finger widths and lengths that it has tables for, because the kit bins both devices by both. It builds the search tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which took 478 s of ngspice in 73 runs here. With the drain-current lag and the whole gate-drain capacitance of the tail in the model, this search finds a core that meets every budget (`tests/test_predictions.py`), but that core has not been drawn or signed off yet, so the block keeps the hand core and `signoff/pending` lists `whichwidth:apf`. `doc/sizing.md` gives the history.
 
-`size` prints each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner.
+`size` and `predict` print each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions there, and a table with one row for every locked corner: fp, the gain error at 100 Hz and at 5 MHz, I_B (the current of M5), the supply current, the output noise and the least room above VDSAT with its device, all on the schematic with the resistor coefficient. The JSON report holds that table as `corners`, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner as `bias`.
+
+    whichwidth predict apf sizes/apf.tcl --crossings   # adds the corners of signoff/crossings.toml
+
+`--crossings` adds a second table for the corners of a crossings file (default `signoff/crossings.toml`), with their supply and the corners of their resistors and capacitors, which the tool reads from the kit's parameter files. fp and the gain error there carry the extraction allowance of the block file, because `make crossings` runs on the extracted netlist. The JSON holds them as `crossings`.
 
 Each predicted figure is held against its row of the specification: fp on the schematic and with the extraction allowance, the gain error over the band, the supply current at every corner printed, the output noise, σ(fp)/fp at each mismatch corner and the THD estimate. A line with a figure past its row ends with `MISSED`, and the run ends with a summary of the missed rows. Each row there names the row of the pending list (the block file's `pending`, here `signoff/pending`) that carries it, or says that it is not in the list. The key of a row is `apf:spec:ROW` (for example `apf:spec:thd`), and a row of the list carries it when its key matches, where `*` matches anything and `NAME:CHECK` carries all of its items. The JSON report holds the same as `spec_rows` and `missed_rows`. A missed row, carried or not, leaves the exit status at 0, because `size` and `predict` predict and do not sign off. `signoff run` gives the verdict.
 
@@ -62,16 +66,18 @@ The first `size` run builds the 68 tables that the block reads, in one ngspice r
 
 `sizes/apf.tcl` is rendered with Jinja2 and must not be edited. Its second line names the command that renders it, and `tests/test_predictions.py` fails when the committed file differs from a fresh render of the committed block with the tables. After a render, run `python3 xschem/draw.py` so that the schematics carry the new instance counts; `make` refuses schematics whose counts differ from the file. `doc/sizing.md` is the tool's report on the design beside the hand calculation, and `runs/predictions.md` holds the errors against ngspice.
 
-The predictions are held against the schematic at tt and 27 °C. `signoff/predictions.toml` adds `benches/op.sp`, which prints the operating point of every core device, the bias currents and the inner node voltages, and `benches/bode.sp`, which writes the response for the plot, to the benches of `signoff/apf.toml`:
+The predictions are held against the schematic at every locked corner. `signoff/predictions.toml` adds `benches/op.sp`, which prints the operating point of every core device, the bias currents and the inner node voltages, and `benches/bode.sp`, which writes the response for the plot, to the benches of `signoff/apf.toml`:
 
-    signoff sim signoff/predictions.toml op ac dc noise --corner tt_27c --schematic --samples 0 --out build/predictions
+    signoff sim signoff/predictions.toml op ac dc noise --corner tt_27c,ss_m40c --schematic --samples 0 --out build/predictions
 
-Each figure is then `BENCH.NAME` (for example `op.gm_m8_us` or `ac.fp_khz`). `whichwidth/ngspice.py` runs the same command on a copy of the project with any sizes file and returns these figures, and it raises on a netlist error, a failed bench, a line of signoff's output that it cannot read, or a figure that is missing or not a number. A row that the schematic misses is returned, not raised, so that its figures can still be compared. `tests/test_predictions.py` holds gm of every core device, fp, the supply current and the noise within 10% of ngspice for the hand sizes and for the tool's.
+Each figure is then `BENCH.NAME` (for example `op.gm_m8_us` or `ac.fp_khz`). `whichwidth/ngspice.py` runs the same command on a copy of the project with any sizes file and returns these figures, and it raises on a netlist error, a failed bench, a line of signoff's output that it cannot read, or a figure that is missing or not a number. A row that the schematic misses is returned, not raised, so that its figures can still be compared. `tests/test_predictions.py` holds gm of every core device, fp, I_B, the supply current and the noise within 5% of ngspice, and each gain-error edge within 0.05 dB, at all 15 locked corners for the hand sizes and for the tool's. `runs/predictions.md` gives the table.
 
 Two runs are kept outside CI because they take longer or use corners that the specification does not lock:
 
-    make crossings   # the dc and ac benches at the crossings of signoff/crossings.toml
+    make crossings   # the dc and ac benches at the crossings of signoff/crossings.toml, beside the tool's predictions
     make mc500       # the ac bench with 500 mismatch seeds at the three typical corners
+
+`make crossings` ends with a table of every crossing, fp, the gain error over the band and the supply current of ngspice beside the tool's, printed by `benches/crossings_table.py` from the run's logs and the JSON of `whichwidth predict --crossings`. The script exits with status 2 and names the file on a missing or garbled file, a crossing that the run left no log of, or a figure that is not a number.
 
 After `make mc500` you can count the seeds whose gain error passes 0.5 dB:
 

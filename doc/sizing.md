@@ -201,7 +201,7 @@ The tool was held against the schematic at all 15 locked corners with `signoff s
 
 ngspice runs the copy of M5 to M11 (16 fingers of 1 µm against one finger of the same size) at 16.57 at ss_m40c, 15.50 at ff_m40c, 14.85 at sf_m40c and 17.28 at fs_m40c, while channel-length modulation alone moves it by about 0.3% between the two drain voltages. A deck with one M11 diode at 0.625 µA and three copies at 1.65 V, run at −40 °C, gave a ratio of 16.04 at tt for a 16-finger device and for 16 single fingers alike, but 15.05 against 16.04 at sf and 17.06 against 16.04 at fs. The cause is in the kit's subcircuit of both devices, whose corner shift of the threshold (`delvto`) is scaled by the instance's whole width and length, for example by (0.045·7/w + 0.955) for nfet_g5v0d10v5. At fs the shift is 54.6 mV for a 1 µm device and 42.0 mV for a 16 µm one. The tables are swept at one finger, so they carry the shift of one finger only.
 
-A trial on a branch that read `delvto` from the kit, added the difference to the gate voltage of every device of several fingers, and solved each copy (M4, M5, M3, M7, M9, M12 and M17) at its own gate and drain voltage held fp, I_B, the supply current, the noise and gm of every core device within 1.7% at all 15 corners. It was not kept yet, because it raises the predicted 5 MHz edge by about 0.025 dB, so the bias stage then finds no design within its gain budget at ss_125c (0.402 dB against 0.4 dB), and the gain model must be mended first (below).
+The tool now reads `delvto` from the kit (`kit.vth_shift`), adds the difference between the instance's shift and the table's one-finger shift to the gate voltage of every device of several fingers, and solves each copy (M4, M5, M3, M7, M9, M12 and M17) at its own gate and drain voltage from the tables (`Library.copy`). On the sizes of f6532e4 that held fp, I_B, the supply current, the noise and gm of every core device within 1.7% at all 15 corners. `tests/test_corners.py` holds the shift against the kit's expression by hand and the copy against the deck above. The layout is another matter. Magic writes each finger of the layout as a device of its own (M5 is 16 instances of 1 µm by 14 µm in the extracted netlist), so there the kit shifts each finger by the one-finger amount, which is what the tables hold, and the layout differs from the schematic at the skewed corners by the same few percent. `make crossings` showed it first: with the shift applied, the tool read the slow crossings at −40 °C 3% high in fp and 5% high in supply after extraction, and the fast ones low. The tool therefore keeps two readings of every operating point. The schematic's, with the shift, is what the predictions test holds at the 15 corners. The layout's, without it (`Library.layout`), is what the budgets, the extraction allowance, the crossings and the Verilog-A cards use, because sign-off judges the extracted layout. At tt the shift is zero and the two agree. That change alone raised the predicted 5 MHz edge by about 0.025 dB, so the bias stage found no design within its gain budget at ss_125c (0.402 dB against 0.4 dB) until the gain model was mended (below).
 
 ### Noise at the hot corners
 
@@ -218,9 +218,18 @@ The output current of the schematic was split into the wideband path (the drain 
 | ff_125c | 92.16° | 87.65° | −10.99° | −12.70° |
 | ss_125c | 92.11° | 87.54° | −11.04° | −12.81° |
 
-The operating point of the same deck at tt_27c gives what the model leaves out of both:
+The operating point of the same deck at tt_27c gives what the model left out:
 
 - The drain current of M9 lags its gate through the transcapacitance cdg, −134.9 fF for M8 (and each M9) against a cgg of 416.5 fF. ωcdg/gm is 4.2° at 5 MHz, which is the low-pass path's missing lag. The kit's cards set xpart = 0, the 40/60 charge partition.
-- The drain junctions add 30.7 fF to d0 (M0 21.9 fF, M2 8.8 fF) and 14.3 fF to d3 (M3 8.8 fF, M6 5.5 fF), about a fifth of the gate capacitance of each node. That is about 1.4° more lag at 5 MHz in the two mirror poles, which is the wideband path's missing lag. The lag of M3 and M7 cancels against that of their diodes, because each mirror is of two equal devices.
+- BSIM4's [cdb] reads 21.9 fF for M0 and 8.8 fF for M2 on d0, and 8.8 fF for M3 and 5.5 fF for M6 on d3, which would be about 1.4° more lag in the two mirror poles if they were junctions. The lag of M3 and M7 cancels against that of their diodes, because each mirror is of two equal devices.
 
-Neither cdg nor cdb is in the tables, which keep only cgg, and the tables are swept without drain areas, so the mend is a new column pair in the table builder (cdg from the dc sweep, and the junction from the kit's model with the netlist's drain area and perimeter of each finger count). A lag of 0.4 times the intrinsic part of cgg on every device, tried in place of cdg, read the 5 MHz edge up to 0.11 dB low at the hot corners, because it also drops the junctions. Until the tables carry both, the gain-error test keeps its listed misses.
+The junction figures in that list are the intrinsic bulk transcapacitance [cdb] of BSIM4, not a junction, so they load no node, and the bulk of each device is an AC ground. The wideband path's lag came from elsewhere. A second look at the hot corners found it in the tail: at ff_125c M4 sits 0.33 V above VDSAT, and its intrinsic gate-drain capacitance is 8.9 fF beside 5.4 fF of overlap (0.7 fF at tt_m40c), so IN couples onto VB 2.7 times as strongly as the overlap alone gives, and M5's share at OUT read 3.7 times the model's.
+
+The tables now keep the intrinsic cgd and cdg and the overlap cgdo apart (table format 2), and the response carries:
+
+- the lag of each copy's drain current behind its gate, (cdg + cgdo)/gm, in M3, M7 and M9;
+- on each diode's node, cgg less its own cdg and its gate-drain overlap, which joins the node to itself;
+- the drain side of M0, M1 and M3 (cgd and cgdo) on d0, d1 and d3;
+- the coupling of IN onto VB through the whole gate-drain capacitance of M4, and the lag of M4 and M5 behind VB.
+
+With these the gain-error edges of the sizes of f6532e4 lie within 0.034 dB of ngspice at 100 Hz and 0.026 dB at 5 MHz at all 15 corners. A lag of 0.4 times the intrinsic part of cgg on every device, tried before the tables carried cdg, had read the 5 MHz edge up to 0.11 dB low at the hot corners, because it left out the tail's intrinsic cgd. The Verilog-A model carries the same lags (`t_m3`, `t_m7` and `c_out`).
