@@ -8,6 +8,8 @@ so the gain is flat at −6 dB over the band and the phase falls from 180 degree
 
 fp is gm of the diode M8 on the capacitor node over 2π·C, and gm follows the PTAT current through the res_xhigh_po resistor R1. fp therefore rises with temperature, from 465 kHz at −40 °C to 548 kHz at 125 °C at the typical process, and the supply current rises with it, from 36 µA to 87 µA. The process corner moves fp by about 1.3% either way.
 
+Note that the figures and plots on this page are of the design at commit 05be2fd, whose bias had M14 of ten units, PMOS copies of four fingers and R1 of 2 × 23.43 µm. Since commit 42381fb the tool sizes that bias with M14 of eight units, copies of one finger and R1 of 2 × 21.13 µm, and the sign-off figures of that design are in `runs/signoff.md`. This page has not been made again from it.
+
 Every figure on this page is from a simulation of the netlist that Magic extracted from the layout, with the res_xhigh_po bodies scaled to the model card's resistance at each corner's temperature by `benches/res_tempco.py`, unless a line says otherwise. The tables are taken from `spec/table.md` and `spec/values.csv` of the sign-off run, and the plots were drawn by `doc/datasheet/plots.py` at commit 14c8016 from the runs listed in `runs/datasheet.md`.
 
 ## Ports

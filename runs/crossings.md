@@ -1,43 +1,38 @@
 # Crossings of the apf block
 
-The shortest benches of the block (`dc` and `ac`) were run once at the crossings that the specification's ranges allow, outside CI, with `signoff sim signoff/crossings.toml dc ac --corner ... --samples 0`, the command of `make crossings`. The corners are defined in `signoff/crossings.toml`: slow and cold and fast and hot at a 3.0 V supply, the passives against the transistors (ss with low R and C, ff with high R and C) and both aligned pairs, each of these four at −40 °C, 27 °C and 125 °C.
+The shortest benches of the block (`dc` and `ac`) were run once at the crossings that the specification's ranges allow, outside CI, with `make crossings` at commit 42381fb. That runs `signoff sim signoff/crossings.toml dc ac --corner ... --samples 0` on the extracted netlist of `apf`, predicts the same corners with `whichwidth predict apf sizes/apf.tcl --crossings`, and prints both with `benches/crossings_table.py`. The corners are defined in `signoff/crossings.toml`: slow and cold and fast and hot at a 3.0 V supply, the passives against the transistors (ss with low R and C, ff with high R and C) and both aligned pairs, each at −40 °C, 27 °C and 125 °C, and the low supply at the worst passives (ss and ff with low R and C at 125 °C and 3.0 V). Every bench applies the res_xhigh_po body coefficient of the model card at the corner's temperature and sheet resistance.
 
-Every run is on the extracted netlist of `apf`, and every bench applies the res_xhigh_po body coefficient of the model card at the corner's temperature and sheet resistance (`res_body_scale`, 0.765 to 1.182 here). The design is the one rendered at commit f6532e4, the hand core with the bias that the tool sized, built on the working tree that became that commit. The column "Before" is the same run on the hand design at commit 361a050, whose tail was 10.4 µA instead of 10.0 µA.
+The design is the hand core with the bias that the tool sized at 42381fb (M14 of 8 units, PMOS copies of one finger, R1 of 2 × 21.13 µm). The tool's gain error is the larger of its two band edges, ngspice's the largest over the band, and the tool's fp and gain error carry the block's extraction allowance.
 
 ## Results
 
-| Corner | fp (kHz) | Gain error (dB) | Supply (µA) | Before: fp, gain error, supply | Rows missed |
-| --- | --- | --- | --- | --- | --- |
-| cx_ss_m40c_3v0 | 458.1 | 0.232 | 35.1 | 467.0, 0.234, 36.4 | none |
-| cx_ff_125c_3v0 | 552.4 | 0.396 | 86.0 | 562.4, 0.407, 89.4 | none |
-| cx_ss_lowrc_m40c | 560.1 | 0.196 | 42.2 | 569.6, 0.199, 43.5 | none |
-| cx_ss_lowrc_27c | 595.2 | 0.261 | 61.7 | 604.9, 0.265, 63.9 | none |
-| cx_ss_lowrc_125c | 642.8 | 0.421 | 99.1 | 653.5, 0.432, 103.0 | none |
-| cx_ff_highrc_m40c | 390.4 | 0.148 | 31.5 | 396.3, 0.146, 32.3 | fp |
-| cx_ff_highrc_27c | 424.8 | 0.155 | 46.7 | 431.3, 0.158, 48.2 | none |
-| cx_ff_highrc_125c | 473.5 | 0.293 | 77.6 | 480.8, 0.299, 80.4 | none |
-| cx_ss_highrc_m40c | 383.3 | 0.132 | 31.1 | 389.9, 0.134, 32.1 | fp |
-| cx_ss_highrc_27c | 417.6 | 0.190 | 46.2 | 424.5, 0.193, 47.8 | none |
-| cx_ss_highrc_125c | 465.5 | 0.311 | 77.0 | 473.1, 0.318, 79.9 | none |
-| cx_ff_lowrc_m40c | 570.6 | 0.157 | 42.6 | 579.2, 0.160, 43.9 | none |
-| cx_ff_lowrc_27c | 605.7 | 0.230 | 62.2 | 615.5, 0.234, 64.3 | none |
-| cx_ff_lowrc_125c | 654.2 | 0.408 | 99.7 | 664.5, 0.418, 103.5 | fp |
+| Corner | fp, ngspice (kHz) | fp, tool (kHz) | Gain error, ngspice (dB) | Gain error, tool (dB) | Supply, ngspice (µA) | Supply, tool (µA) | Rows missed |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| cx_ss_m40c_3v0 | 453.9 | 460.8 | 0.231 | 0.207 | 34.5 | 35.4 | none |
+| cx_ff_125c_3v0 | 549.0 | 556.1 | 0.393 | 0.402 | 84.8 | 86.1 | none |
+| cx_ss_lowrc_m40c | 553.8 | 561.9 | 0.195 | 0.162 | 41.3 | 42.2 | none |
+| cx_ss_lowrc_27c | 590.5 | 598.6 | 0.260 | 0.225 | 60.6 | 62.0 | none |
+| cx_ss_lowrc_125c | 639.0 | 646.2 | 0.417 | 0.394 | 97.7 | 99.4 | none |
+| cx_ff_highrc_m40c | 384.2 | 389.8 | 0.150 | 0.150 | 30.7 | 31.3 | fp |
+| cx_ff_highrc_27c | 420.2 | 425.6 | 0.153 | 0.131 | 45.7 | 46.6 | none |
+| cx_ff_highrc_125c | 470.0 | 474.5 | 0.289 | 0.291 | 76.2 | 77.2 | none |
+| cx_ss_highrc_m40c | 378.4 | 383.9 | 0.131 | 0.134 | 30.4 | 31.0 | fp |
+| cx_ss_highrc_27c | 413.6 | 419.0 | 0.189 | 0.161 | 45.4 | 46.4 | none |
+| cx_ss_highrc_125c | 462.3 | 466.5 | 0.308 | 0.276 | 75.8 | 77.0 | none |
+| cx_ff_lowrc_m40c | 563.3 | 570.9 | 0.156 | 0.134 | 41.6 | 42.5 | none |
+| cx_ff_lowrc_27c | 600.4 | 608.4 | 0.229 | 0.192 | 61.0 | 62.3 | none |
+| cx_ff_lowrc_125c | 650.0 | 656.9 | 0.403 | 0.375 | 98.2 | 99.8 | none |
+| cx_ss_lowrc_125c_3v0 | 642.0 | 651.5 | 0.508 | 0.541 | 96.9 | 98.7 | gain flatness |
+| cx_ff_lowrc_125c_3v0 | 651.1 | 659.1 | 0.464 | 0.461 | 97.4 | 99.0 | fp |
 
-The gain row holds at every crossing, and so does the supply row now: the tail's 4% less current takes the low-R-and-C corners at 125 °C from 103.0 and 103.5 µA to 99.1 and 99.7 µA.
+The tool reads fp 1.0% to 1.5% high and the supply current 1.2% to 2.4% high at every crossing, and the gain error within 0.04 dB. It reads the layout with every finger of a device as its own instance, as Magic extracts it (Sizing of the apf block, section Predictions away from tt and 27 °C).
 
 ## What still misses
 
-Three crossings miss fp, listed in `signoff/pending`.
+Four crossings miss a row, listed in `signoff/pending`: fp at cx_ss_highrc_m40c (378.4 kHz) and cx_ff_highrc_m40c (384.2 kHz), fp at cx_ff_lowrc_125c_3v0 (651.1 kHz), and the gain flatness at cx_ss_lowrc_125c_3v0 (0.508 dB, at its 5 MHz edge). cx_ff_lowrc_125c meets fp at 649.99 kHz, 0.01 kHz inside the window, so the tool's 656.9 kHz there would call it a miss.
 
-The pole frequency follows the PTAT current, and the PTAT current follows R1 and the temperature. With R and C both low at 125 °C it reaches 642.8 and 654.2 kHz, and with both high at −40 °C it falls to 383.3 and 390.4 kHz. These extremes stand 1.71 to 1 apart, against the 1.625 to 1 of the window, so no choice of gm8 or of the tail current brings both ends inside. The lower tail of this design moved every fp down by 1.5% to 2%, which brought the slow corner with low R and C at 125 °C inside and took the cold corners with high R and C further below 400 kHz. A constant-gm bias would tie gm8 to a resistor instead of to V_T/R1, so fp would follow 1/(R1·C). With R1 of res_xhigh_po alone that spans about 2.5 to 1 over these crossings, wider than the 1.71 to 1 of today, so it is no way out on its own. The lever is the temperature law of the bias, a mix of res_xhigh_po and the kit's n-diffusion resistor whose first-order coefficients cancel, which is the subject of the bias study.
+The pole frequency follows the PTAT current, and the PTAT current follows R1 and the temperature. With R and C both low at 125 °C it reaches 649.99 kHz, and with both high at −40 °C it falls to 378.4 kHz. These extremes stand 1.72 to 1 apart, against the 1.625 to 1 of the window, so no choice of gm8 or of the tail current brings both ends inside. A constant-gm bias would tie gm8 to a resistor instead of to V_T/R1, so fp would follow 1/(R1·C). With R1 of res_xhigh_po alone that spans about 2.5 to 1 over these crossings, wider than today, so it is no way out on its own. The lever is the temperature law of the bias, a mix of res_xhigh_po and the kit's n-diffusion resistor whose first-order coefficients cancel, which is the subject of the bias study.
 
-## Low supply at the worst passives
+## Earlier runs
 
-Two crossings were added for the 5 MHz edge, which is thinnest at a 3.0 V supply with low R and C at 125 °C. They were run with `signoff sim signoff/crossings.toml dc ac --corner cx_ss_lowrc_125c_3v0,cx_ff_lowrc_125c_3v0 --samples 0` at commit c665dba, whose sizes are those of f6532e4, on the extracted netlist with the resistor coefficient (`res_body_scale` 0.795).
-
-| Corner | fp (kHz) | Gain error at 100 Hz (dB) | Gain error at 5 MHz (dB) | Supply (µA) | Rows missed |
-| --- | --- | --- | --- | --- | --- |
-| cx_ss_lowrc_125c_3v0 | 645.3 | 0.075 | 0.511 | 98.0 | gain flatness |
-| cx_ff_lowrc_125c_3v0 | 654.7 | 0.105 | 0.468 | 98.6 | fp |
-
-Both misses are listed in `signoff/pending`. At 3.3 V the same passives read 0.421 dB (cx_ss_lowrc_125c) and 0.408 dB (cx_ff_lowrc_125c) of gain error in the table above, so the lower supply costs the slow corner 0.09 dB at its band edge. fp moves up by 2.5 kHz (slow) and 0.5 kHz (fast) from 3.3 V to 3.0 V.
+The same crossings on the bias of f6532e4 (M14 of 10 units, copies of four fingers) read fp from 383.3 to 654.2 kHz and the supply at most 99.7 µA, with misses at cx_ff_lowrc_125c (654.2 kHz), cx_ss_highrc_m40c and cx_ff_highrc_m40c. The two crossings at 3.0 V with low R and C were added at c665dba and read 0.511 dB (ss) and 654.7 kHz (ff) on that bias.
