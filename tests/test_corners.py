@@ -190,3 +190,16 @@ def test_predict_refuses_a_garbled_crossings_file(tmp_path, capsys):
     assert status == 2
     assert "process 'nokit'" in error
     assert not (tmp_path / "tables").exists()
+
+
+# A table that does not hold the corner a prediction needs
+
+def test_a_table_of_another_corner_is_refused(tmp_path):
+    from whichwidth import lookup
+
+    # the committed trimmed table of tt at 27 C, copied under the name of ss at -40 C
+    source = CASES / "tables" / "nfet_tt_27.npz"
+    (tmp_path / tables.table_name("nfet", "ss", -40.0, tables.TRIMMED)).write_bytes(source.read_bytes())
+    with pytest.raises(tables.TableError, match="holds nfet at tt 27 C, not nfet at ss -40 C"):
+        lookup.find("nfet", "ss", -40.0, tmp_path, tables.TRIMMED)
+    assert lookup.find("nfet", "tt", 27.0, CASES / "tables", tables.TRIMMED).corner == "tt"

@@ -445,7 +445,14 @@ def find(device, corner, temperature, folder="build/tables", sweep=None):
         fingers = "" if sweep is None or sweep.name in tables.SWEEPS else f" with {sweep.width:g} um fingers"
         raise TableError(f"no table for {device} at {corner} {temperature:g} C{fingers} in {folder}; "
                          f"`{tables.build_command(device, corner, temperature, sweep, folder)}` builds it")
-    return Table(path)
+    table = Table(path)
+
+    # refuse a file that holds another device, corner or temperature than its name says
+    if (table.device, table.corner, table.temperature) != (device, corner, float(temperature)):
+        raise TableError(f"{path} holds {table.device} at {table.corner} {table.temperature:g} C, not {device} at "
+                         f"{corner} {float(temperature):g} C; `{tables.build_command(device, corner, temperature, sweep, folder)}` "
+                         "builds it")
+    return table
 
 
 # Cubic Hermite pieces

@@ -1,32 +1,30 @@
 # Sign-off run of apf after extraction
 
-This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, on the design whose sizes `whichwidth size apf --write` rendered at commit f6532e4: the hand core of `blocks/apf_core.tcl` with the bias that the tool sized (n = 10, R1 of 2 × 23.43 µm, PMOS copies of four fingers, R2 of 8 × 38.19 µm). It was run on four cores (`taskset -c 4-7`) on the working tree that became that commit, whose sizes, schematics, layouts and sign-off benches are those of the commit. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
+This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, at commit 36c1c3e, on six cores (`taskset -c 2-7`). The design is the hand core of `blocks/apf_core.tcl` with the bias that `whichwidth size apf --write` rendered since commit 01e46bd: M14 of 8 units, PMOS copies (M15, M16, M12 and M17) of one finger of 4 µm by 16 µm, R1 of 2 × 21.13 µm and R2 of 8 × 38.18 µm. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
 
-The same command was run again on four cores at commit 14ae86d, after the LEF of `apf` was added. It gave every figure of the two tables below to the digits shown, and passed the lef and rebuilt checks as well.
-
-The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is recorded as out of reach and listed in `signoff/pending`. The spec rows took 66 s, the faults 37 s and DRC 19 s.
+The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is listed in `signoff/pending` and is not recorded as out of reach.
 
 ## Checks
 
 | Check | Result |
 | --- | --- |
 | lock | passed, 3 of 3 items |
+| rebuilt | passed, `lef/apf.lef` equal to the one rebuilt |
+| lef | passed on `apf`, the only cell with a LEF |
 | drc | passed on all three cells, no violation |
-| lvs | passed on all three cells with pins and port order (28, 39 and 67 devices) |
-| pex | passed, 1744 fF of wiring in `apf_core`, 1770 fF in `ptat_bias` and 3560 fF in `apf` |
+| lvs | passed on all three cells with pins and port order (28, 37 and 65 devices) |
+| pex | passed, 1744 fF of wiring in `apf_core`, 842 fF in `ptat_bias` and 2634 fF in `apf` |
 | spec | open, THD missed |
 | faults | passed, 6 of 6 |
-| lef | passed on `apf`, the only cell with a LEF, in the run at commit 14ae86d |
-| rebuilt | passed, `lef/apf.lef` equal to the one rebuilt, in the run at commit 14ae86d |
 | goals | not applicable |
 
 | Fault | Caught by |
 | --- | --- |
-| M3 width halved | `spec:gain_flatness`, 6.11 dB at ss_125c |
-| R1 cut to half its length, first entry | `spec:fp`, 735.9 kHz at fs_125c |
-| R1 cut to half its length, second entry | `spec:supply_current`, 168.8 µA at fs_125c |
-| R1 shortened by a fifth | `spec:supply_current`, 107.6 µA at ff_125c |
-| MIM plate halved in layout | `spec:fp`, 1024.1 kHz at fs_125c |
+| M3 width halved | `spec:gain_flatness`, 6.10 dB at ss_125c |
+| R1 cut to half its length, first entry | `spec:fp`, 731.7 kHz at fs_125c |
+| R1 cut to half its length, second entry | `spec:supply_current`, 166.7 µA at ff_125c |
+| R1 shortened by a fifth | `spec:supply_current`, 106.0 µA at ff_125c |
+| MIM plate halved in layout | `spec:fp`, 1017.0 kHz at fs_125c |
 | guard ring removed | the guard-ring check, which exited 1 and printed "guard ring missing" |
 
 The patches of M3 and R1 act on the lines of the rendered `sizes/apf.tcl`.
@@ -37,18 +35,18 @@ Every row was run at the 15 locked corners, and the mismatch row with 40 seeds a
 
 | Row | Limit | Worst | Where | Range over the corners | State |
 | --- | --- | --- | --- | --- | --- |
-| fp | 400 to 650 kHz | 458.8 kHz | sf_m40c | 458.8 to 554.4 kHz | met |
-| gain_flatness | at most 0.5 dB | 0.389 dB | sf_125c | 0.134 to 0.389 dB | met |
-| supply_current | at most 100 µA | 87.0 µA | ff_125c | 35.8 to 87.0 µA | met |
-| output_noise | at most 10 nA rms | 9.08 nA | ff_125c | 6.58 to 9.08 nA | met |
-| thd | at most 2% | 10.0% | fs_m40c | 3.09 to 10.0% | missed, out of reach |
-| fp_mismatch | σ/mean at most 3% | 2.27% | tt_m40c | 1.06% to 2.27% | met |
-| area (stretch) | under 50,000 µm² | 51,913 µm² | bounding box of apf | | missed |
-| psrr (stretch) | at least 40 dB | 43.3 dB | fs_125c | 43.3 to 45.3 dB | met |
-| startup (stretch) | at most 20 µs | 10.5 µs | sf_27c | 3.9 to 10.5 µs | met |
-| dynamic_range (stretch) | at least 60 dB | 51.8 dB | ff_125c | 51.8 to 54.6 dB | missed |
+| fp | 400 to 650 kHz | 453.0 kHz | sf_m40c | 453.0 to 550.4 kHz | met |
+| gain_flatness | at most 0.5 dB | 0.385 dB | sf_125c | 0.133 to 0.385 dB | met |
+| supply_current | at most 100 µA | 85.6 µA | ff_125c | 35.1 to 85.6 µA | met |
+| output_noise | at most 10 nA rms | 9.01 nA | ff_125c | 6.52 to 9.01 nA | met |
+| thd | at most 2% | 10.3% | fs_m40c | 3.15 to 10.3% | missed |
+| fp_mismatch | σ/mean at most 3% | 2.68% | tt_m40c | 1.08% to 2.68% | met |
+| area (stretch) | under 50,000 µm² | 36,982 µm² | bounding box of apf | | met |
+| psrr (stretch) | at least 40 dB | 45.2 dB | fs_125c | 45.2 to 47.2 dB | met |
+| startup (stretch) | at most 20 µs | 13.3 µs | sf_m40c | 10.0 to 13.3 µs | met |
+| dynamic_range (stretch) | at least 60 dB | 51.9 dB | ff_125c | 51.9 to 54.7 dB | missed |
 
-Against the hand design of commit 361a050 the tail is 10.0 µA instead of 10.4 µA, so the supply is 3 µA lower at 125 °C and THD 0.4 points worse at fs_m40c, and σ(fp)/fp reads 2.27% against 2.66%, although the tool predicts 2.39% against 2.34%; the difference lies within the sampling error of 40 seeds (about 11%). The cell areas are 19,604 µm² for `apf_core` and 20,794 µm² for `ptat_bias`, whose ten units of M14 and larger copies make it tall, so the bounding box of `apf` now misses the area stretch row, which gates nothing.
+Against the bias of f6532e4 (M14 of ten units, copies of four fingers), the smaller copies and fewer units take the bias cell from 20,794 µm² to 12,751 µm², so the area stretch row is now met, and σ(fp)/fp at tt_m40c reads 2.68% against 2.27%. The tool predicted 2.40% for it, at the budget's edge of 0.8 of the row, and the 40 seeds carry a sampling error of about 11%. THD is 0.3 points worse at fs_m40c.
 
 ## With and without the resistor coefficient
 
@@ -71,7 +69,7 @@ With the coefficient the currents spread as the supply budget planned, 37 µA at
 
 ## What was not run here
 
-The crossings, the 500-seed Monte Carlo, the coefficient checks and the PTAT check are separate runs, reported in `runs/crossings.md`, `runs/mc500.md`, `runs/res-tempco.md` and `runs/bias-ptat.md`. The PTAT check is from an earlier design without the coefficient. The THD attempts are in `doc/thd_study.md`.
+The crossings, the 500-seed Monte Carlo, the coefficient checks and the PTAT check are separate runs, reported in `runs/crossings.md`, `runs/mc500.md`, `runs/res-tempco.md` and `runs/bias-ptat.md`. The PTAT check is from an earlier design without the coefficient, and the 500-seed Monte Carlo is of the bias of f6532e4 and was not made again for the present one. The THD attempts are in `doc/thd_study.md`.
 
 ## Run time
 
