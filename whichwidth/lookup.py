@@ -370,31 +370,28 @@ class Table:
         if not (math.isfinite(id_per_um) and id_per_um > 0):
             raise OutOfTable(f"a drain current of {id_per_um:g} A/um is not a current", math.nan, math.nan)
         log_current = math.log(id_per_um)
-        low, high = -math.inf, math.inf
-        for where, _ in nodes:
-            curve = self.curve(where, weak=True)
-            if curve.vgs is None:
-                low, high = math.nan, math.nan
-                break
-            low = max(low, curve.current_range[0])
-            high = min(high, curve.current_range[1])
+        low, high = self._reach(nodes, lambda curve: curve.current_range)
         if not (low <= log_current <= high):
             reach = "nothing" if math.isnan(low) else f"{math.exp(low):.3g} to {math.exp(high):.3g} A/um"
             raise self._outside(f"ID = {id_per_um:.4g} A/um", reach, length, vds, vsb, low, high)
         total = self._blend(nodes, lambda where: self.curve(where, weak=True).at_current(log_current), vds)
         return self._point(total, total["gm_id"], length, vds, vsb)
 
-    def at_vgs(self, vgs, length, vds, vsb=0.0):
-        """The device at a gate voltage (V, magnitude), for a copy whose gate another device sets."""
-        nodes = self.weights(length, vds, vsb)
+    def _reach(self, nodes, bounds):
+        """The range that the weak-inversion curve of every node reaches, NaN where one reaches nothing."""
         low, high = -math.inf, math.inf
         for where, _ in nodes:
             curve = self.curve(where, weak=True)
             if curve.vgs is None:
-                low, high = math.nan, math.nan
-                break
-            low = max(low, float(curve.vgs[0]))
-            high = min(high, float(curve.vgs[-1]))
+                return math.nan, math.nan
+            first, last = bounds(curve)
+            low, high = max(low, first), min(high, last)
+        return low, high
+
+    def at_vgs(self, vgs, length, vds, vsb=0.0):
+        """The device at a gate voltage (V, magnitude), for a copy whose gate another device sets."""
+        nodes = self.weights(length, vds, vsb)
+        low, high = self._reach(nodes, lambda curve: (float(curve.vgs[0]), float(curve.vgs[-1])))
         if not (low <= vgs <= high):
             reach = "nothing" if math.isnan(low) else f"VGS {low:.3g} to {high:.3g} V"
             raise self._outside(f"VGS = {vgs:.4g} V", reach, length, vds, vsb, low, high)
