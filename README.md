@@ -60,7 +60,7 @@ Each predicted figure is held against its row of the specification: fp on the sc
 
 A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block, core, sizes, template or pending file, a template that asks for a size that the sizer does not produce, an n or R1 outside what the kit, the block's segment rules and the supply budget allow, a corner that the kit does not have, or a device outside its table. An fp target outside the fp row of the specification is refused in the same way, and so is an `--out` or `--plots` folder, or with `--write` the folder of the sizes file, in which no file can be written. These are checked before any table is built. A kept core whose fp after extraction lies outside the target's tolerance is refused before the bias is chosen, because R1 is trimmed to the same PTAT current for every choice of the bias. A run that ends with exit status 2 leaves `sizes/apf.tcl` as it was, and `--write` replaces the file whole and keeps its mode (0644 for a new file). `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice.
 
-The first `size` run builds the 68 tables that the block reads, in one ngspice run each, and `--jobs` sets how many of these run at a time, each on one thread. Into an empty tables folder with `--jobs 2`, that run took 190 s, of which 34 s was the sizing (measured at commit 45c590c, `runs/tables-benchmark.md`). Later runs reuse the tables.
+The first `size` run builds the 68 tables that the sizing reads and then the 96 tables with noise that the predictions at every locked corner read, in one ngspice run each, and `--jobs` sets how many of these run at a time, each on one thread. Into an empty tables folder with `--jobs 2`, that run took 460 s, and the sizing with the tables built about 38 s (measured at commit 58420b3, `runs/tables-benchmark.md`). Later runs reuse the tables.
 
 `--plots` draws into `plots` under the `--out` folder, or into the folder that follows it. With `predict`, give it after the sizes file, which it would otherwise take as its folder. It first builds the tables that its curves read and that the sizing may not, such as the nfet at 1 µm fingers over every length for the tail. The noise plot has no panel for the VCG stack, whose noise the predictions do not carry to OUT. The Bode plot runs the schematic's `bode` bench in ngspice under the `--out` folder. `tests/test_plots.py` draws the noise plot from the trimmed tables in `tests/cases/tables`, and both plots from `build/tables` with ngspice.
 

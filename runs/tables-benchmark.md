@@ -28,6 +28,14 @@ A first `whichwidth size apf` into an empty tables folder builds 68 tables of on
 
 The rendered `apf.tcl` equals the committed `sizes/apf.tcl`.
 
+Since commit 42381fb `size` also predicts every locked corner, so it builds a second set of 96 tables with noise after the sizing, and the noise analyses of every table run at every fourth gate voltage only. The same command was run at commit 58420b3 on two cores (`taskset -c 2,3`) while a CI run used two others:
+
+| Run | Tables | Wall time | Sizing with the tables built |
+| --- | --- | --- | --- |
+| `--jobs 2`, empty tables folder | 68 and 96 | 460 s | 37.6 s, in a second run on the built tables |
+
+The rendered `apf.tcl` again equals the committed `sizes/apf.tcl`. The time of the sizing is taken from a second run, because at 58420b3 the first one still counted the build of the 96 tables in its figure, which the command no longer does.
+
 ## One model load per point
 
 `--per-point 10` ran ten grid points of the nfet at tt, 27 °C, each in its own ngspice process that loads the kit and runs the operating point and the noise analysis of one device, in the same run as the full build.
