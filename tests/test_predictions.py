@@ -250,7 +250,8 @@ def worst_margin(evaluator, block, sizes):
     margins = {}
     for corner in block["headroom.corners"]:
         for vdd in (block["supply.vdd"], block["supply.lowest_vdd"]):
-            device, margin = search.worst_corner(evaluator.operating(sizes, corner, vdd).margins(), "min")
+            # the constraint reads the layout, with every finger its own device
+            device, margin = search.worst_corner(evaluator.operating(sizes, corner, vdd, layout=True).margins(), "min")
             margins[f"{device} at {corner}, {vdd:g} V"] = margin
     return search.worst_corner(margins, "min")[1]
 
@@ -267,7 +268,8 @@ def test_headroom_just_either_side(hand, step, misses):
 def test_mirror_pole_just_either_side(hand, step, misses):
     block, evaluator, _ = hand
     evaluator.block = block
-    reply = apf.response(block, evaluator.operating(HAND_SIZES, block["mirrors.pole_corner"]), extracted=True)
+    operating = evaluator.operating(HAND_SIZES, block["mirrors.pole_corner"], layout=True)
+    reply = apf.response(block, operating, extracted=True)
     pole = min(reply.d0_pole_hz, reply.d3_pole_hz, reply.in_pole_hz) / 1e6
     found = unmet(evaluator, edited(block, **{"mirrors.pole_mhz": pole + step}), HAND_SIZES, "poles")
     assert bool(found) == misses
