@@ -1,6 +1,7 @@
 """Building, reusing and refusing gm/ID tables"""
 
 import dataclasses
+import json
 import os
 import pathlib
 import re
@@ -337,3 +338,40 @@ def test_partial_tables_of_a_running_build_are_kept(tmp_path):
     tables.drop_partials(tmp_path)
     for name, kept in names.items():
         assert (tmp_path / name).exists() is kept, name
+
+
+# A table of another format or builder beside the one a design needs
+
+def test_the_committed_tables_are_current():
+    assert tables.current(TABLES, "nfet", "tt", 27.0, tables.TRIMMED)
+    assert not tables.current(TABLES, "nfet", "ss", 27.0, tables.TRIMMED)
+
+
+def test_a_stale_noisy_table_does_not_stand_in_for_a_built_one(tmp_path):
+    from whichwidth.library import Library
+
+    # the trimmed table under the name of the noisy table of a 1 um by 14 um nfet, whose hash cannot match
+    noisy = tables.sized(1.0, [14.0], noise=True)
+    stale = tmp_path / tables.table_name("nfet", "tt", 27.0, noisy)
+    stale.write_bytes((TABLES / "nfet_tt_27.npz").read_bytes())
+    assert not tables.current(tmp_path, "nfet", "tt", 27.0, noisy)
+
+    # a request without noise is then built, and read, rather than served by the stale file
+    library = Library(tmp_path, 1)
+    library.need("nfet", "tt", 27.0, 1.0, 14.0)
+    library.build("pytest")
+    built = tmp_path / tables.table_name("nfet", "tt", 27.0, tables.sized(1.0, [14.0], noise=False))
+    print(sorted(path.name for path in tmp_path.glob("*.npz")))
+    assert built.is_file()
+    assert library.table("nfet", "tt", 27.0, 1.0, 14.0).path == built
+
+
+def test_a_table_of_another_format_names_its_format(tmp_path):
+    with np.load(TABLES / "nfet_tt_27.npz", allow_pickle=False) as data:
+        contents = {name: data[name] for name in data.files if name != "cdg"}
+    meta = json.loads(str(contents["meta"]))
+    meta["format"] = 1
+    contents["meta"] = np.array(json.dumps(meta))
+    np.savez(tmp_path / "old.npz", **contents)
+    with pytest.raises(tables.TableError, match="has table format 1, this tool reads 2"):
+        lookup.load(tmp_path / "old.npz")

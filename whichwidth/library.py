@@ -41,6 +41,7 @@ class Library:
         self.requests = []
         self.loaded = {}
         self.found = {}
+        self.digests = {}
         self.apart = False
 
     def layout(self):
@@ -69,12 +70,18 @@ class Library:
         for kind, corner, temperature, sweep in self.requests:
             if not sweep.noise:
                 noisy = self.sweep(kind, sweep.width, sweep.lengths[0], True)
-                if (tables.name_in(self.folder, kind, corner, temperature, noisy)
+                if (self.current(kind, corner, temperature, noisy)
                         or (kind, corner, temperature, noisy) in self.requests):
                     continue
             wanted.append((kind, corner, temperature, sweep))
         tables.ensure(wanted, self.folder, self.jobs, self.pdk_root, self.report, command)
         self.requests = []
+
+    def current(self, kind, corner, temperature, sweep):
+        """Whether the folder holds a table as it would be built now, with the kit's digest kept per corner."""
+        if corner not in self.digests:
+            self.digests[corner] = tables.kit_digest(tables.kit_root(self.pdk_root), corner)
+        return tables.current(self.folder, kind, corner, temperature, sweep, self.pdk_root, self.digests[corner])
 
     def table(self, kind, corner, temperature, width, length, noise=False):
         """The table of a device; one with noise serves a request without it."""
@@ -91,7 +98,7 @@ class Library:
             key = (kind, corner, float(temperature), sweep)
             if key in self.loaded:
                 return self.loaded[key]
-            if tables.name_in(self.folder, kind, corner, temperature, sweep):
+            if self.current(kind, corner, temperature, sweep):
                 self.loaded[key] = lookup.find(kind, corner, temperature, self.folder, sweep)
                 return self.loaded[key]
         return lookup.find(kind, corner, temperature, self.folder, choices[-1])

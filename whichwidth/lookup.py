@@ -232,17 +232,20 @@ class Table:
         except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{self.path} is not a readable table ({error})") from None
 
-        # check what the file holds
-        missing = [name for name in ("meta", "length", "vds", "vsb", "vgs", *ARRAYS) if name not in contents]
-        if missing:
-            raise TableError(f"{self.path} is not a table: it has no {', '.join(missing)}")
+        # check the format first, since a table of another format lacks arrays that this one has
+        if "meta" not in contents:
+            raise TableError(f"{self.path} is not a table: it has no meta")
         try:
             self.meta = json.loads(str(contents["meta"]))
         except ValueError:
             raise TableError(f"{self.path} has garbled metadata") from None
-        if self.meta.get("format") != FORMAT:
-            raise TableError(f"{self.path} has table format {self.meta.get('format')}, this tool reads {FORMAT}; "
+        if not isinstance(self.meta, dict) or self.meta.get("format") != FORMAT:
+            found = self.meta.get("format") if isinstance(self.meta, dict) else None
+            raise TableError(f"{self.path} has table format {found}, this tool reads {FORMAT}; "
                              "rebuild it with `whichwidth tables`")
+        missing = [name for name in ("length", "vds", "vsb", "vgs", *ARRAYS) if name not in contents]
+        if missing:
+            raise TableError(f"{self.path} is not a table: it has no {', '.join(missing)}")
         self.lengths = np.asarray(contents["length"], dtype=float)
         self.vds = np.asarray(contents["vds"], dtype=float)
         self.vsb = np.asarray(contents["vsb"], dtype=float)

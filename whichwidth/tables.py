@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import functools
 import hashlib
 import json
 import math
@@ -149,6 +150,19 @@ def name_in(folder, device, corner, temperature, sweep):
     return (pathlib.Path(folder) / table_name(device, corner, temperature, sweep)).is_file()
 
 
+def current(folder, device, corner, temperature, sweep, pdk_root=None, kit=None):
+    """Whether a folder holds that table as this kit, ngspice and builder would build it now.
+
+    `kit` is the corner's kit digest where the caller keeps it, because it reads every model file.
+    """
+    path = pathlib.Path(folder) / table_name(device, corner, temperature, sweep)
+    meta = read_meta(path) if path.is_file() else None
+    if meta is None:
+        return False
+    kit = kit or kit_digest(kit_root(pdk_root), corner)
+    return meta.get("hash") == table_hash(kit, device, corner, float(temperature), sweep, ngspice_version())
+
+
 def parse_name(name):
     """The device, corner, temperature and sweep of a table's file name, or None for another name."""
     label = r"m?\d+(?:p\d+)?"
@@ -277,6 +291,7 @@ def write_spiceinit(root, folder):
     (folder / ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
 
 
+@functools.lru_cache(maxsize=None)
 def ngspice_version():
     ngspice = shutil.which("ngspice")
     if not ngspice:
