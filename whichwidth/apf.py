@@ -125,11 +125,6 @@ class Operating:
         cgg = self.small(name)[3]
         return cgg * point.cgd_cgg, cgg * point.cdg_cgg, cgg * point.cgdo_cgg
 
-    def lag(self, name):
-        """The capacitance by which the drain current of one instance lags its gate (cdg and the overlap)."""
-        _, cdg, cgdo = self.capacitances(name)
-        return cdg + cgdo
-
     def vb_gates(self):
         """The gate capacitance of M4 and M5 on VB."""
         return self.parts["m4"].count * self.small("m4")[3] + self.small("m5")[3]
@@ -340,6 +335,9 @@ def response(block, operating, extracted=False, scale=None):
         cgd, _, cgdo = caps[name]
         return cgd + cgdo
 
+    # the capacitance by which each drain current lags its gate, cdg and the overlap
+    lag = {name: cdg + cgdo for name, (_, cdg, cgdo) in caps.items()}
+
     # d1, the capacitor node, with the wiring that extraction adds
     # the pole capacitor follows the capacitor corner, as the ratio of its unit to the nominal one
     capacitor = block["filter.capacitance_pf"] * 1e-12
@@ -373,12 +371,12 @@ def response(block, operating, extracted=False, scale=None):
         vb = {"source_ohm": operating.r2 + 1 / operating.small("m11")[0],
               "c_vb": operating.c2 + operating.vb_gates(),
               "coupling": count4 * drain("m4"),
-              "count4": count4, "gm4": gm4 * scale.get("m4", 1.0), "lag4": operating.lag("m4"), "gm5": gm5,
-              "lag5": operating.lag("m5"), "total": total}
+              "count4": count4, "gm4": gm4 * scale.get("m4", 1.0), "lag4": lag["m4"], "gm5": gm5,
+              "lag5": lag["m5"], "total": total}
     return Response(a, b, (source0 / total, source1 / total), d1_load / (2 * math.pi * c_total),
                     d0_load / (2 * math.pi * d0_cap), d3_load / (2 * math.pi * d3_cap), c_total, gm,
                     total / (2 * math.pi * in_cap), vb,
-                    tuple(operating.lag(name) / gm[name] for name in ("m3", "m7", "m9")))
+                    tuple(lag[name] / gm[name] for name in ("m3", "m7", "m9")))
 
 
 # Output noise
