@@ -157,3 +157,47 @@ def vth_shift(corner, model, length, width, pdk_root=None):
         except tempco.TempcoError as error:
             raise KitError(f"the delvto of {model}, {expression}, cannot be read ({error})") from None
     raise KitError(f"the kit's {corner} section has no subckt {model}")
+
+
+@functools.lru_cache(maxsize=None)
+def width_bins(model, pdk_root=None):
+    """The kit's bins of finger width (um) of a device, each (wmin, wmax), selected as wmin <= W < wmax.
+
+    They are read from the binned models that the device's subckt names in the typical section.
+    """
+    root = tables.kit_root(pdk_root)
+    opening = re.compile(rf"^\.subckt\s+{model}\s", re.M)
+    for path in tables.model_files(root.joinpath(*tables.LIBRARY), "tt"):
+        text = path.read_text(errors="replace")
+        found = opening.search(text)
+        if not found:
+            continue
+        end = text.find(".ends", found.start())
+        if end < 0:
+            raise KitError(f"the subckt {model} has no .ends")
+        body = "\n".join(tempco.logical_lines(text[found.start():end]))
+        names = set(re.findall(rf"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\w+)", body, re.M | re.I))
+        if len(names) != 1:
+            raise KitError(f"the subckt {model} names {len(names)} models for its device, not one")
+        name = names.pop()
+        bins = set()
+        for line in body.splitlines():
+            if not re.match(rf"^\.model\s+{re.escape(name)}\.\d+\s", line, re.I):
+                continue
+            values = dict((key.lower(), value) for key, value in PARAM.findall(line))
+            try:
+                bins.add((round(float(values["wmin"]) * 1e6, 6), round(float(values["wmax"]) * 1e6, 6)))
+            except (KeyError, ValueError):
+                raise KitError(f"a binned model {name} of {model} gives no readable wmin and wmax") from None
+        if not bins:
+            raise KitError(f"the subckt {model} holds no binned models of {name}")
+        return tuple(sorted(bins))
+    raise KitError(f"the kit's tt section has no subckt {model}")
+
+
+def width_bin(kind, width, pdk_root=None):
+    """The kit's bin (wmin, wmax) in um that holds a finger width strictly inside, or None."""
+    for low, high in width_bins(tables.DEVICES[kind], pdk_root):
+        if low < width < high:
+            return (low, high)
+    return None
