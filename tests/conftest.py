@@ -11,6 +11,14 @@ LIMITS = ROOT / "signoff" / "apf.limits.toml"
 
 SIZES = ROOT / "sizes" / "apf.tcl"
 PENDING = ROOT / "signoff" / "pending"
+HAND_CORE = ROOT / "tests" / "cases" / "hand_core.tcl"
+
+
+def with_core(text):
+    """A block that keeps the hand core and sizes only the bias around it."""
+    line = 'template = "templates/apf.tcl.j2"\n'
+    assert line in text
+    return text.replace(line, line + f'core = "{HAND_CORE}"\n')
 
 
 @pytest.fixture

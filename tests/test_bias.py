@@ -9,6 +9,8 @@ import pytest
 from whichwidth import apf, bias, block as block_file, search, sizes as sizes_file, tables
 from whichwidth.library import Library
 
+from conftest import HAND_CORE, with_core
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLES = str(ROOT / "build" / "tables")
 BLOCK = ROOT / "blocks" / "apf.toml"
@@ -18,7 +20,9 @@ JOBS = max(1, min(2, len(os.sched_getaffinity(0))))
 
 @pytest.fixture(scope="module")
 def design():
+    hand = sizes_file.read(HAND_CORE)
     block = block_file.load(BLOCK, ROOT)
+    block = dataclasses.replace(block, core={key: hand[key] for key in block_file.CORE_SIZES})
     full = {"nfet": apf.widths(block, "nfet"), "pfet": apf.widths(block, "pfet")}
     library = Library(TABLES, JOBS, full_widths=full)
     sizes = sizes_file.read(SIZES)
@@ -167,7 +171,7 @@ def test_a_core_whose_tail_is_not_whole_units_of_m11_fails(design):
     (lambda text: text.replace("segment_um = [5.0, 40.0]", "segment_um = [40.0, 5.0]"), "shortest, longest"),
     (lambda text: text.replace("c_count = 16\n", ""), "[drawn] has no c_count"),
     (lambda text: text.replace("m13_nf = 4\n", "m13_nf = 4.5\n"), "not a whole count"),
-    (lambda text: text.replace('core = "blocks/apf_core.tcl"', 'core = "blocks/none.tcl"'), "missing"),
+    (lambda text: with_core(text).replace("hand_core.tcl", "none.tcl"), "missing"),
 ])
 def test_bad_bias_sections_fail(block_copy, edit, message):
     with pytest.raises(block_file.BlockError, match=message.replace("[", r"\[").replace("]", r"\]")):

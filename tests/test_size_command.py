@@ -10,6 +10,8 @@ from whichwidth import apf, block as block_file, cli
 from whichwidth.cli import main
 from whichwidth.library import Library
 
+from conftest import with_core
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizes" / "apf.tcl"
 TABLES = str(ROOT / "build" / "tables")
@@ -86,11 +88,11 @@ def test_a_missing_folder_is_created_and_left_empty(tmp_path):
 # The fp target against the window of the specification's fp row
 
 def kept(text):
-    return text
+    return with_core(text)
 
 
 def searched(text):
-    return text.replace('core = "blocks/apf_core.tcl"\n', "")
+    return text
 
 
 def target(value, core):

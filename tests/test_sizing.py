@@ -9,6 +9,8 @@ import pytest
 from whichwidth import block, kit, noise, search, sizes, tables
 from whichwidth.library import Device, Library
 
+from conftest import with_core
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "blocks" / "apf.toml"
 
@@ -62,7 +64,7 @@ def test_the_apf_block_reads_its_limits_from_the_specification():
     (lambda text: text.replace('pole_corner = "ss_m40c"', 'pole_corner = "nokit_27c"'), "not in"),
     (lambda text: text.replace("gm_id = [3.0, 16.0, 0.5]", "gm_id = [16.0, 3.0, 0.5]"), "gm_id must be"),
     (lambda text: text.replace("split = 0.5", "split = 1.5"), "split must lie"),
-    (lambda text: text.replace('core = "blocks/apf_core.tcl"', 'core = "blocks/none.tcl"'), "missing"),
+    (lambda text: with_core(text).replace("hand_core.tcl", "none.tcl"), "missing"),
     (lambda text: text.replace("[filter]", "[filter"), "not valid TOML"),
 ])
 def test_bad_block_files_fail(block_copy, edit, message):

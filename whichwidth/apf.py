@@ -6,6 +6,7 @@ import math
 import numpy as np
 
 from . import bias, kit, noise, search, tables
+from .block import start_name
 from .library import Device
 from .lookup import OutOfTable
 
@@ -48,8 +49,6 @@ FIT = "M8 and M9"
 # only the VB diode, whose room is large, so it is only reported.
 HEADROOM = ("m0", "m1", "m3", "m4", "m5", "m7", "m9")
 BIAS_HEADROOM = ("m12", "m17")
-# Candidates of a group that a step checks at most, in order of noise, when none meets every constraint
-CHECKS_PER_STEP = 80
 # Fingers of M18 and M19 that the VCG stack may take each
 STACK_FINGERS = 4
 # C2 units that the sizer may add to those drawn before it gives up on the VB low-pass
@@ -700,7 +699,14 @@ class Evaluator:
 
         `only` limits them to some kinds: fp, gain, supply, noise, headroom, poles and mismatch,
         and `group` limits the headroom to the devices of one group. With `every`, all are judged.
+        A design that the equations cannot solve at some corner misses as a whole.
         """
+        try:
+            return self._shortfalls(sizes, only, group, every)
+        except (OutOfTable, DesignError, tables.TableError, noise.NoiseError) as error:
+            return [search.unsolved(f"the design ({error})")]
+
+    def _shortfalls(self, sizes, only, group, every):
         block = self.block
         kinds = set(only or KINDS)
         limits = block.limits
@@ -717,7 +723,7 @@ class Evaluator:
         try:
             nominal = self.operating(sizes, "tt_27c")
         except (OutOfTable, DesignError, tables.TableError) as error:
-            return [search.at_least(f"a solution at tt_27c ({error})", 0.0, 1.0)]
+            return [search.unsolved(f"the design at tt_27c ({error})")]
         extracted = response(block, nominal, extracted=True)
         target, tolerance = block["filter.fp_khz"], block["filter.fp_tolerance"]
         try:
@@ -751,7 +757,7 @@ class Evaluator:
                 try:
                     operating = self.operating(sizes, name, vdd, layout=True)
                 except (OutOfTable, DesignError) as error:
-                    return found + [search.at_least(f"a solution at {name}, {vdd:g} V ({error})", 0.0, 1.0)]
+                    return found + [search.unsolved(f"the design at {name}, {vdd:g} V ({error})")]
                 margins = {name: value for name, value in operating.margins().items()
                            if group is None or name in GROUPS[group]}
                 if not margins:
@@ -797,7 +803,10 @@ def gm_id_grid(block):
 
 
 class Sizer:
-    """The least-noise choice of gm/ID and L for each device group, under the block's constraints."""
+    """The block's groups, candidates and constraints, which the search sizes for least noise."""
+
+    groups = ORDER
+    follower = FIT
 
     def __init__(self, block, library, report=print):
         self.block = block
@@ -805,6 +814,8 @@ class Sizer:
         self.report = report
         self.evaluator = Evaluator(block, library)
         self.checks = 0
+        self.reached = {}
+        self.present = None
 
     def check_target(self):
         """Refuse an fp target outside the window of the specification's fp row, before any table is read."""
@@ -819,6 +830,21 @@ class Sizer:
             return
         raise search.Infeasible(f"the fp target of {target:g} kHz lies {side} the window of the specification's "
                                 f"fp row, {low:g} to {high:g} kHz", shortfall, kind="fp")
+
+    def check_widths(self):
+        """Refuse a finger width that lies on an edge of the kit's width bins or outside them, or two in one bin."""
+        for kind in ("nfet", "pfet"):
+            taken = {}
+            for width in widths(self.block, kind):
+                found = kit.width_bin(kind, width, self.library.pdk_root)
+                if found is None:
+                    edges = ", ".join(f"{low:g} to {high:g}" for low, high in kit.width_bins(tables.DEVICES[kind]))
+                    raise DesignError(f"the {kind} finger width of {width:g} um in [search] lies on an edge of the "
+                                      f"kit's width bins or outside them ({edges} um)")
+                if found in taken:
+                    raise DesignError(f"the {kind} finger widths of {taken[found]:g} and {width:g} um in [search] "
+                                      f"lie in one bin of the kit, {found[0]:g} to {found[1]:g} um")
+                taken[found] = width
 
     def tables_needed(self, sizes):
         block, library = self.block, self.library
@@ -855,30 +881,46 @@ class Sizer:
                 raise OutOfTable(f"the search's gm/ID of {grid[0]:g} to {grid[-1]:g} /V lies outside the {kind} "
                                  f"tables, which reach {lowest:.2f} to {highest:.2f} /V", lowest, highest)
 
-    def gains(self, sizes, nominal):
-        """Noise transfer to OUT of each device of the present design, over the band."""
-        vb_filter(self.block, self.library, sizes, nominal)
-        return _gains(nominal, response(self.block, nominal), self.evaluator.frequencies)
+    # The problem that the search solves
 
-    def group_noise(self, updates, nominal, gains):
-        """Noise power of the devices that a candidate changes, at their present currents and voltages."""
-        frequencies = self.evaluator.frequencies
-        total = 0.0
-        for name, device in updates.items():
-            if name not in gains:
-                continue
-            point = nominal.points[name]
-            table = self.library.table(device.kind, "tt", 27.0, device.width, device.length, True)
+    def nominal(self, sizes):
+        """The operating point at tt and 27 C and the noise gain of each device, kept for the last design asked."""
+        key = tuple(sorted(sizes.items()))
+        if self.present is None or self.present[0] != key:
             try:
-                found = table.at_current(nominal.currents[name] / device.total_width, device.length,
-                                         point.vds, point.vsb)
-                density = device.count * noise.density(found, nominal.currents[name] * 1e6, frequencies)
-            except (OutOfTable, noise.NoiseError):
-                return None
-            total += noise.rms(frequencies, density * gains[name] ** 2) ** 2
-        return total
+                nominal = self.evaluator.operating(sizes, "tt_27c")
+                vb_filter(self.block, self.library, sizes, nominal)
+                gains = _gains(nominal, response(self.block, nominal), self.evaluator.frequencies)
+            except (OutOfTable, DesignError) as error:
+                raise search.Unsolved(f"the design has no solution at tt_27c ({error})") from None
+            self.present = (key, nominal, gains)
+        return self.present[1], self.present[2]
 
-    def candidates(self, group, sizes, nominal):
+    def costs(self, group, sizes, choices):
+        """Noise power of the devices that each candidate changes, at their present currents and voltages."""
+        nominal, gains = self.nominal(sizes)
+        frequencies = self.evaluator.frequencies
+        found = []
+        for updates in choices:
+            total = 0.0
+            for name, device in updates.items():
+                if name not in gains:
+                    continue
+                point = nominal.points[name]
+                table = self.library.table(device.kind, "tt", 27.0, device.width, device.length, True)
+                try:
+                    reading = table.at_current(nominal.currents[name] / device.total_width, device.length,
+                                               point.vds, point.vsb)
+                    density = device.count * noise.density(reading, nominal.currents[name] * 1e6, frequencies)
+                except (OutOfTable, noise.NoiseError):
+                    total = None
+                    break
+                total += noise.rms(frequencies, density * gains[name] ** 2) ** 2
+            found.append(total)
+        self.noise_floor(group, found)
+        return found
+
+    def candidates(self, group, sizes):
         """Size updates of one group: every gm/ID, length and finger width of the search."""
         block = self.block
         parts = devices(sizes)
@@ -903,6 +945,7 @@ class Sizer:
                                   "m5": Device(kind, width, length, unit),
                                   "m11": Device(kind, width, length, 1)})
             return found
+        nominal, _ = self.nominal(sizes)
         reference = names[0]
         point = nominal.points[reference]
         current = nominal.currents[reference]
@@ -916,7 +959,7 @@ class Sizer:
                     except OutOfTable:
                         continue
                     counts.add(fingers(current, density, width))
-                for count in sorted(counts):
+                for count in sorted(count for count in counts if count <= block["search.most_fingers"]):
                     found.append({name: Device(kind, width, length, count, parts[name].count) for name in names})
         return found
 
@@ -930,6 +973,63 @@ class Sizer:
         if "m4" in updates:
             changed.update(self.vb_resistor(changed))
         return changed
+
+    def kinds(self, group, first):
+        """The constraints that a step of one group is held to.
+
+        On the first pass each group meets only its own (FIRST_PASS). Later, every group but
+        M8 and M9 is held to all but fp, and M8 and M9 are then tuned again for fp.
+        """
+        if first:
+            return FIRST_PASS[group], group
+        if group == FIT:
+            return KINDS, None
+        return tuple(kind for kind in KINDS if kind != "fp"), None
+
+    def narrow(self, group, sizes, choices, kinds):
+        """The candidates of M8 and M9 whose fp after extraction lies in the window, or all if none does."""
+        if group != FIT or "fp" not in kinds:
+            return choices
+        block = self.block
+        target, tolerance = block["filter.fp_khz"] * 1e3, block["filter.fp_tolerance"]
+        kept = []
+        for updates in choices:
+            try:
+                changed = self.apply(sizes, updates)
+                fp = response(block, self.evaluator.operating(changed, "tt_27c"), extracted=True).fp()
+            except (OutOfTable, DesignError):
+                continue
+            if abs(fp / target - 1) <= tolerance:
+                kept.append(updates)
+        return kept or choices
+
+    def check(self, sizes, only=None, group=None, every=False):
+        self.checks += 1
+        return self.evaluator.shortfalls(sizes, only, group, every)
+
+    def describe(self, group, chosen, cost):
+        if group == "VCG stack":
+            return f"M18 of {chosen['m18'].fingers} and M19 of {chosen['m19'].fingers} fingers"
+        device = next(iter(chosen.values()))
+        return (f"{device.width:g} um fingers, L = {device.length:g} um, {device.fingers} fingers, "
+                f"{math.sqrt(cost) * 1e9:.2f} nA rms of its own")
+
+    def score(self, sizes):
+        """The output noise of a design at tt and 27 C, by which the designs of several starts are ranked."""
+        nominal, _ = self.nominal(sizes)
+        return noise.total(self.evaluator.noise(sizes, nominal))
+
+    def noise_floor(self, group, costs):
+        """Refuse a noise budget that the quietest candidate of one group misses on its own."""
+        costs = [value for value in costs if value is not None]
+        bound = self.block["budgets.noise"] * self.block.limits["output_noise.max"]
+        if costs and math.sqrt(min(costs)) * 1e9 > bound:
+            shortfall = search.at_most(f"output noise of the {group} alone", math.sqrt(min(costs)) * 1e9, bound,
+                                       "nA", "noise")
+            raise search.Infeasible(f"{shortfall} (short by {100 * shortfall.fraction:.1f}%), at the least-noise "
+                                    f"size of the group", shortfall, kind="noise")
+
+    # The bias
 
     def rules(self):
         block = self.block
@@ -976,118 +1076,6 @@ class Sizer:
                                        self.block["supply.vdd"])
         return core, changed
 
-    def check(self, sizes, only=None, group=None, every=False):
-        self.checks += 1
-        return self.evaluator.shortfalls(sizes, only, group, every)
-
-    def kinds(self, group, first):
-        """The constraints that a step of one group is held to.
-
-        On the first pass each group meets only its own (FIRST_PASS). Later, every group but
-        M8 and M9 is held to all but fp, and M8 and M9 are then tuned again for fp.
-        """
-        if first:
-            return FIRST_PASS[group], group
-        if group == FIT:
-            return KINDS, None
-        return tuple(kind for kind in KINDS if kind != "fp"), None
-
-    def improve(self, group, sizes, first=False):
-        """The least-noise candidate of one group that meets its constraints.
-
-        Without such a candidate the nearest one is taken if its missed constraints add up to less
-        than those of the present design, and otherwise the present design is kept.
-        """
-        only, scope = self.kinds(group, first)
-        nominal = self.evaluator.operating(sizes, "tt_27c")
-        gains = self.gains(sizes, nominal)
-        choices = self.candidates(group, sizes, nominal)
-        costs = {id(updates): self.group_noise(updates, nominal, gains) for updates in choices}
-        self.noise_floor(group, costs.values())
-        if group == FIT and "fp" in only:
-            choices = self.in_window(sizes, choices)
-        judged = {}
-
-        def full(updates):
-            key = tuple(sorted(updates.items()))
-            if key not in judged:
-                judged[key] = self.check(self.apply(sizes, updates), only, scope, every=True)
-            return judged[key]
-
-        # An infeasible design has every candidate judged in full, so each is judged once
-        present = self.check(sizes, only, scope, every=True)
-        feasible = not search.excess(present)
-        try:
-            chosen, cost = search.best(
-                choices,
-                lambda updates: costs[id(updates)],
-                (lambda updates: self.check(self.apply(sizes, updates), only, scope)) if feasible else full,
-                group, CHECKS_PER_STEP, full)
-        except search.Infeasible as error:
-            if error.candidate is None:
-                raise
-            if search.excess(present) <= error.excess:
-                return sizes, None, None, search.worst(present)
-            return self.apply(sizes, error.candidate), error.candidate, error.cost, error.shortfall
-        return self.apply(sizes, chosen), chosen, cost, None
-
-    def in_window(self, sizes, choices):
-        """The candidates of M8 and M9 whose fp after extraction lies in the window, or all if none does."""
-        block = self.block
-        target, tolerance = block["filter.fp_khz"] * 1e3, block["filter.fp_tolerance"]
-        kept = []
-        for updates in choices:
-            try:
-                changed = self.apply(sizes, updates)
-                fp = response(block, self.evaluator.operating(changed, "tt_27c"), extracted=True).fp()
-            except (OutOfTable, DesignError):
-                continue
-            if abs(fp / target - 1) <= tolerance:
-                kept.append(updates)
-        return kept or choices
-
-    def noise_floor(self, group, costs):
-        """Refuse a noise budget that the quietest candidate of one group misses on its own."""
-        costs = [value for value in costs if value is not None]
-        bound = self.block["budgets.noise"] * self.block.limits["output_noise.max"]
-        if costs and math.sqrt(min(costs)) * 1e9 > bound:
-            shortfall = search.at_most(f"output noise of the {group} alone", math.sqrt(min(costs)) * 1e9, bound,
-                                       "nA", "noise")
-            raise search.Infeasible(f"{shortfall} (short by {100 * shortfall.fraction:.1f}%), at the least-noise "
-                                    f"size of the group", shortfall, kind="noise")
-
-    def start(self):
-        """The bias for the tail, and a first design of the core at the middle of the grid.
-
-        M14 and the PMOS copies take the largest counts of the block while the core is sized, and
-        the least gate area that meets every constraint afterwards.
-        """
-        block = self.block
-        sizes = dict(block.sizes)
-        sizes.update({"m4_count": block["topology.m4_per_m5"], "m9_count": block["topology.m9_per_m8"]})
-        unit, self.target = self.bias_plan()
-        core, sizes = self.size_bias(sizes, block["bias.ratios"][-1], int(block["bias.copy_fingers"][-1]))
-        self.report(f"bias: {unit} of M11's units in the tail for {1e6 * self.target * unit:.2f} uA, "
-                    f"PTAT current {1e6 * self.target:.4f} uA, {BRANCHES} branches of the bias "
-                    f"{1e6 * BRANCHES * self.target:.3f} uA")
-        self.report(self.bias_line(core))
-        ptat = bias.ptat(self.library, sizes, "tt", 27.0, block["supply.vdd"])
-        middle = block["search.lengths"][len(block["search.lengths"]) // 2]
-        guesses = {"m0": (1.0, 0.9), "m1": (1.0, 0.9), "m2": (1.3, 0.0), "m3": (1.3, 0.0), "m6": (1.1, 0.0),
-                   "m7": (1.1, 0.0), "m8": (1.3, 0.0), "m9": (1.3, 0.0)}
-        for name, (vds, vsb) in guesses.items():
-            kind = CORE[name][0]
-            width = widths(block, kind)[-1]
-            table = self.library.table(kind, "tt", 27.0, width, middle, True)
-            density = table.at(8.0, middle, vds, vsb).id_per_um
-            sizes.update({f"{name}_w": width, f"{name}_l": middle,
-                          f"{name}_nf": fingers(unit * ptat.current, density, width)})
-        tail_width = widths(block, "nfet")[0]
-        for name, count in (("m4", unit), ("m5", unit), ("m11", 1)):
-            sizes.update({f"{name}_w": tail_width, f"{name}_l": middle, f"{name}_nf": count})
-        sizes.update(self.vb_resistor(sizes))
-        return sizes, unit
-
     def bias_line(self, core):
         return (f"bias: M14 of {core.ratio} units, R1 {core.r1_count} x {core.r1_length:g} um, m {core.slope_table:.3f} "
                 f"from M14's table and {core.slope_solved:.3f} solved, PTAT current {1e6 * core.current:.4f} uA")
@@ -1115,22 +1103,6 @@ class Sizer:
                             f"um2 of gate, the least that meets every constraint")
                 return changed
             self.report(f"bias: M14 of {ratio} units and copies of {fingers} fingers miss as {missing}")
-        return sizes
-
-    def step(self, index, group, sizes):
-        sizes, chosen, cost, missing = self.improve(group, sizes, first=index == 0)
-        if chosen is None:
-            self.report(f"pass {index + 1}, {group}: kept, as no candidate misses by less"
-                        + (f" than {missing}" if missing else ""))
-            return sizes
-        if group == "VCG stack":
-            self.report(f"pass {index + 1}, {group}: M18 of {chosen['m18'].fingers} and M19 of "
-                        f"{chosen['m19'].fingers} fingers" + (f", nearest as {missing}" if missing else ""))
-            return sizes
-        device = next(iter(chosen.values()))
-        self.report(f"pass {index + 1}, {group}: {device.width:g} um fingers, L = {device.length:g} um, "
-                    f"{device.fingers} fingers, {math.sqrt(cost) * 1e9:.2f} nA rms of its own"
-                    + (f", nearest as {missing}" if missing else ""))
         return sizes
 
     def check_supply(self, sizes):
@@ -1178,7 +1150,48 @@ class Sizer:
                                     f"and the bias cannot move fp", missing, kind="fp")
         return self.choose_bias(sizes)
 
-    def size(self, passes=5):
+    # The core
+
+    def bias_start(self):
+        """The bias for the tail, with M14 and the PMOS copies at the largest counts of the block.
+
+        They take the least gate area that meets every constraint once the core is sized.
+        """
+        block = self.block
+        sizes = dict(block.sizes)
+        sizes.update({"m4_count": block["topology.m4_per_m5"], "m9_count": block["topology.m9_per_m8"]})
+        unit, self.target = self.bias_plan()
+        core, sizes = self.size_bias(sizes, block["bias.ratios"][-1], int(block["bias.copy_fingers"][-1]))
+        self.report(f"bias: {unit} of M11's units in the tail for {1e6 * self.target * unit:.2f} uA, "
+                    f"PTAT current {1e6 * self.target:.4f} uA, {BRANCHES} branches of the bias "
+                    f"{1e6 * BRANCHES * self.target:.3f} uA")
+        self.report(self.bias_line(core))
+        return sizes, unit
+
+    def start(self, sizes, unit, start):
+        """A first design of the core: every group at one gm/ID, length and finger width of the start."""
+        block = self.block
+        ptat = bias.ptat(self.library, sizes, "tt", 27.0, block["supply.vdd"])
+        sizes = dict(sizes)
+        guesses = {"m0": (1.0, 0.9), "m1": (1.0, 0.9), "m2": (1.3, 0.0), "m3": (1.3, 0.0), "m6": (1.1, 0.0),
+                   "m7": (1.1, 0.0), "m8": (1.3, 0.0), "m9": (1.3, 0.0)}
+        length = start["length"]
+        for name, (vds, vsb) in guesses.items():
+            kind = CORE[name][0]
+            width = start_width(block, kind, start["width"])
+            table = self.library.table(kind, "tt", 27.0, width, length, True)
+            low, high = table.range(length, vds, vsb)
+            gm_id = min(max(start["gm_id"], low), high)
+            density = table.at(gm_id, length, vds, vsb).id_per_um
+            count = min(fingers(unit * ptat.current, density, width), int(block["search.most_fingers"]))
+            sizes.update({f"{name}_w": width, f"{name}_l": length, f"{name}_nf": count})
+        tail_width = start_width(block, "nfet", start["width"])
+        for name, count in (("m4", unit), ("m5", unit), ("m11", 1)):
+            sizes.update({f"{name}_w": tail_width, f"{name}_l": length, f"{name}_nf": count})
+        sizes.update(self.vb_resistor(sizes))
+        return sizes
+
+    def size(self):
         self.check_target()
         if self.block.core is not None:
             sizes = self.size_bias_only()
@@ -1188,28 +1201,25 @@ class Sizer:
                                         missing, kind=missing.kind)
             return sizes
         self.check_grid()
-        sizes, unit = self.start()
+        sizes, unit = self.bias_start()
         self.report(f"the tail is {unit} fingers of M11's unit, for a modulation index of at most "
                     f"{self.block['topology.modulation']:g}")
-        self.check_supply(sizes)
-        for index in range(passes):
-            before = dict(sizes)
-            for group in ORDER:
-                stepped = self.step(index, group, sizes)
-                # fp moves with every group, so M8 and M9 follow any change of another group
-                if group != FIT and index > 0 and stepped != sizes:
-                    stepped = self.step(index, FIT, stepped)
-                sizes = stepped
-            if index > 0 and sizes == before:
-                self.report(f"pass {index + 1} changed nothing, so the search has settled")
-                break
-        if not search.excess(self.check(sizes, every=True)):
-            sizes = self.choose_bias(sizes)
+        starts = {start_name(start): self.start(sizes, unit, start) for start in self.block["search.starts"]}
+        self.check_supply(next(iter(starts.values())))
+        finder = search.Search(self, int(self.block["search.passes"]), int(self.block["search.checks"]), self.report)
+        sizes, self.reached = finder.run(starts)
+        sizes = self.choose_bias(sizes)
         missing = search.worst(self.check(sizes))
         if not missing.met:
             raise search.Infeasible(f"the sized design misses as {missing} (short by {100 * missing.fraction:.2f}%)",
                                     missing, kind=missing.kind)
         return sizes
+
+
+def start_width(block, kind, which):
+    """The finger width of a start: the narrowest, middle or widest of the search's widths of a kind."""
+    choices = widths(block, kind)
+    return {"narrowest": choices[0], "middle": choices[len(choices) // 2], "widest": choices[-1]}[which]
 
 
 def _gains(operating, reply, frequencies):

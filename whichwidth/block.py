@@ -15,7 +15,7 @@ SECTIONS = {
     "budgets": ("noise", "supply", "mismatch", "gain_db"),
     "headroom": ("margin_v", "corners"),
     "mirrors": ("pole_mhz", "pole_corner", "d0_wiring_ff", "d3_wiring_ff"),
-    "search": ("gm_id", "lengths", "nfet_widths", "pfet_widths"),
+    "search": ("gm_id", "lengths", "nfet_widths", "pfet_widths", "most_fingers", "passes", "checks", "starts"),
     "bias": ("current_ua", "ratios", "copy_fingers", "resistor_width", "segment_um", "segments", "vb_corner_khz"),
 }
 # Sizes that the tool takes as drawn, each a positive number
@@ -31,6 +31,9 @@ TEXTS = {("headroom", "corners"), ("mirrors", "pole_corner")}
 LISTS = {("headroom", "corners"), ("search", "gm_id"), ("search", "lengths"), ("search", "nfet_widths"),
          ("search", "pfet_widths"), ("bias", "ratios"), ("bias", "copy_fingers"),
          ("bias", "segment_um")}
+# Keys of a start of the search, and the finger widths that it may name
+START_KEYS = ("gm_id", "length", "width")
+START_WIDTHS = ("narrowest", "middle", "widest")
 ZERO = {("filter", "extraction_pf"), ("mirrors", "d0_wiring_ff"), ("mirrors", "d3_wiring_ff")}
 ROWS = {"fp": ("min", "max"), "gain_flatness": ("max",), "supply_current": ("max",), "output_noise": ("max",),
         "fp_mismatch": ("max",), "thd": ("max",)}
@@ -123,6 +126,8 @@ def load(path, root="."):
         for key in keys:
             if key not in table:
                 raise BlockError(f"{path}: [{section}] has no {key}")
+            if (section, key) == ("search", "starts"):
+                continue
             values[f"{section}.{key}"] = _value(path, section, key, table[key])
 
     # read what the block refers to
@@ -146,6 +151,10 @@ def load(path, root="."):
     low, high, step = values["search.gm_id"] if len(values["search.gm_id"]) == 3 else (0, 0, 0)
     if not (0 < low < high and step > 0):
         raise BlockError(f"{path}: [search] gm_id must be [lowest, highest, step] in 1/V")
+    for key in ("most_fingers", "passes", "checks"):
+        if values[f"search.{key}"] != int(values[f"search.{key}"]):
+            raise BlockError(f"{path}: [search] {key} must be a whole count of at least 1")
+    values["search.starts"] = _starts(path, data["search"]["starts"], values)
     if not 0 < values["topology.split"] < 1:
         raise BlockError(f"{path}: [topology] split must lie between 0 and 1")
     ratios = values["bias.ratios"]
@@ -161,6 +170,35 @@ def load(path, root="."):
         raise BlockError(f"{path}: [bias] segments must be a whole count")
     return Block(path.stem, path, root, root / data["sizes"], root / data["template"], sizes, limits, corners,
                  spread, values, core, root / data["pending"])
+
+
+def _starts(path, starts, values):
+    """The fixed starts of the search, each a gm/ID and a length of its grid and a finger width."""
+    where = f"{path}: [search] starts"
+    if not isinstance(starts, list) or not starts:
+        raise BlockError(f"{where} must be a list of starts, each with {', '.join(START_KEYS)}")
+    low, high, _ = values["search.gm_id"]
+    found = []
+    for index, start in enumerate(starts, 1):
+        if not isinstance(start, dict) or set(start) != set(START_KEYS):
+            raise BlockError(f"{where}: start {index} must have exactly the keys {', '.join(START_KEYS)}")
+        gm_id, length = (_value(path, "search", f"starts {index} {key}", start[key]) for key in ("gm_id", "length"))
+        if not low <= gm_id <= high:
+            raise BlockError(f"{where}: start {index} has gm/ID {gm_id:g} /V, outside the search's {low:g} to "
+                             f"{high:g} /V")
+        if length not in values["search.lengths"]:
+            raise BlockError(f"{where}: start {index} has L {length:g} um, which is not one of the search's lengths")
+        if start["width"] not in START_WIDTHS:
+            raise BlockError(f"{where}: start {index} has the width '{start['width']}', not one of "
+                             f"{', '.join(START_WIDTHS)}")
+        found.append({"gm_id": gm_id, "length": length, "width": start["width"]})
+    if len({(start["gm_id"], start["length"], start["width"]) for start in found}) != len(found):
+        raise BlockError(f"{where} holds one start twice")
+    return found
+
+
+def start_name(start):
+    return f"gm/ID {start['gm_id']:g}, L {start['length']:g} um, {start['width']} fingers"
 
 
 def _drawn(path, table):

@@ -195,6 +195,7 @@ def size_command(command_name, argv, command):
         sizer = apf.Sizer(block, library, report=say)
         if sizing:
             sizer.check_target()
+            sizer.check_widths()
             sizes = dict(block.sizes)
             render.check(block.template_path, [*apf.CHOSEN, *block.sizes])
         else:
@@ -235,7 +236,9 @@ def size_command(command_name, argv, command):
         out = pathlib.Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         name = args.block if sizing else f"{args.block}_predicted"
-        extra = {"command": command, "seconds": seconds, "checks": sizer.checks,
+        starts = {name: {"met": missing.met, "worst": str(missing), "short_by": max(missing.fraction, 0.0)}
+                  for name, (_, missing) in sizer.reached.items()}
+        extra = {"command": command, "seconds": seconds, "checks": sizer.checks, "starts": starts,
                  "sizes_file": None if sizing else str(args.sizes), **report.verdict_json(found)}
         (out / f"{name}.json").write_text(report.as_json(prediction, sizes, extra))
         say(f"wrote {out / f'{name}.json'}")
