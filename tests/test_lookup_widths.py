@@ -5,10 +5,11 @@ import dataclasses
 import math
 import os
 import pathlib
+import re
 
 import pytest
 
-from whichwidth import apf, block as block_file
+from whichwidth import apf, block as block_file, kit, lookup, tables, tempco
 from whichwidth.library import Library
 from whichwidth.tables import TableError
 
@@ -38,9 +39,6 @@ MISSES = {
     "nfet-w2x1-L0.55-vgs0.855": f"gm/ID 15.11 /V, ID -8.2%, gm/gds +2.4%, {EDGE}",
     "nfet-w2x1-L0.6-vgs0.875": f"gm/ID 15.02 /V, ID -10.9%, gm/gds +4.5%, {EDGE}",
     "nfet-w4x1-L0.6-vgs0.875": f"gm/ID 14.77 /V, ID -5.1%, gm/gds -0.3%, {EDGE}",
-    "nfet-w4x1-L0.9-vgs1.205": f"gm/ID 4.44 /V, ID -0.7%, gm/gds +11.0%, {EMPTY}",
-    "nfet-w4x1-L0.9-vgs1.025": f"gm/ID 7.92 /V, ID -0.6%, gm/gds +10.8%, {EMPTY}",
-    "nfet-w4x1-L0.9-vgs0.935": f"gm/ID 11.61 /V, ID -0.8%, gm/gds +10.1%, {EMPTY}",
     "nfet-w10x1-L0.6-vgs1.015": f"gm/ID 8.05 /V, ID +6.2%, gm/gds -5.8%, {EDGE}",
     "nfet-w10x1-L0.6-vgs0.935": f"gm/ID 11.44 /V, ID +7.1%, gm/gds -4.3%, {EDGE}",
     "nfet-w10x1-L0.6-vgs0.865": f"gm/ID 15.04 /V, ID +7.6%, gm/gds -1.7%, {EDGE}",
@@ -48,30 +46,22 @@ MISSES = {
     "nfet-w17.5x1-L0.6-vgs1.015": f"gm/ID 8.06 /V, ID +6.2%, gm/gds -6.1%, {EDGE}",
     "nfet-w17.5x1-L0.6-vgs0.935": f"gm/ID 11.46 /V, ID +7.6%, gm/gds -4.4%, {EDGE}",
     "nfet-w17.5x1-L0.6-vgs0.865": f"gm/ID 15.06 /V, ID +10.0%, gm/gds -1.5%, {EDGE}",
-    "nfet-w17.5x1-L0.9-vgs1.205": f"gm/ID 4.47 /V, ID +0.4%, gm/gds +15.6%, {EMPTY}",
-    "nfet-w17.5x1-L0.9-vgs1.025": f"gm/ID 8.04 /V, ID +0.5%, gm/gds +16.0%, {EMPTY}",
-    "nfet-w17.5x1-L0.9-vgs0.945": f"gm/ID 11.34 /V, ID +0.4%, gm/gds +15.2%, {EMPTY}",
-    "nfet-w17.5x1-L0.9-vgs0.875": f"gm/ID 15.23 /V, ID -0.0%, gm/gds +13.8%, {EMPTY}",
     "pfet-w2x1-L0.55-vgs1.035": f"gm/ID 11.70 /V, ID -5.8%, gm/gds -11.0%, {EDGE}",
     "pfet-w2x1-L0.55-vgs0.965": f"gm/ID 15.00 /V, ID -6.5%, gm/gds -10.2%, {EDGE}",
     "pfet-w2x1-L0.6-vgs1.145": f"gm/ID 8.00 /V, ID -6.9%, gm/gds +0.8%, {EDGE}",
     "pfet-w2x1-L0.6-vgs1.055": f"gm/ID 11.65 /V, ID -9.1%, gm/gds -0.0%, {EDGE}",
     "pfet-w2x1-L0.6-vgs0.985": f"gm/ID 14.86 /V, ID -5.1%, gm/gds +3.3%, {EDGE}",
+    "pfet-w2x1-L0.9-vgs1.035": f"gm/ID 15.09 /V, ID +1.0%, gm/gds -10.2%, {EMPTY}",
     "pfet-w5x1-L0.55-vgs1.165": f"gm/ID 7.91 /V, ID -1.6%, gm/gds -11.4%, {EDGE}",
     "pfet-w5x1-L0.55-vgs1.075": f"gm/ID 11.49 /V, ID -3.6%, gm/gds -12.7%, {EDGE}",
     "pfet-w5x1-L0.55-vgs1.005": f"gm/ID 14.80 /V, ID -4.3%, gm/gds -12.4%, {EDGE}",
     "pfet-w5x1-L0.6-vgs1.085": f"gm/ID 11.58 /V, ID -5.3%, gm/gds +2.2%, {EDGE}",
-    "pfet-w5x1-L0.9-vgs1.065": f"gm/ID 14.98 /V, ID +0.1%, gm/gds +11.1%, {EMPTY}",
     "pfet-w10x1-L0.55-vgs1.175": f"gm/ID 7.98 /V, ID -0.2%, gm/gds -10.9%, {EDGE}",
     "pfet-w10x1-L0.55-vgs1.085": f"gm/ID 11.65 /V, ID -1.8%, gm/gds -11.9%, {EDGE}",
     "pfet-w10x1-L0.55-vgs1.015": f"gm/ID 14.98 /V, ID -2.5%, gm/gds -11.4%, {EDGE}",
-    "pfet-w10x1-L0.9-vgs1.145": f"gm/ID 11.45 /V, ID +0.6%, gm/gds +13.0%, {EMPTY}",
-    "pfet-w10x1-L0.9-vgs1.075": f"gm/ID 15.03 /V, ID +0.9%, gm/gds +18.8%, {EMPTY}",
     "pfet-w17.5x1-L0.55-vgs1.175": f"gm/ID 8.09 /V, ID +0.2%, gm/gds -11.2%, {EDGE}",
     "pfet-w17.5x1-L0.55-vgs1.095": f"gm/ID 11.35 /V, ID -1.1%, gm/gds -12.1%, {EDGE}",
     "pfet-w17.5x1-L0.55-vgs1.015": f"gm/ID 15.18 /V, ID -1.5%, gm/gds -11.7%, {EDGE}",
-    "pfet-w17.5x1-L0.9-vgs1.145": f"gm/ID 11.69 /V, ID +0.7%, gm/gds +13.3%, {EMPTY}",
-    "pfet-w17.5x1-L0.9-vgs1.085": f"gm/ID 14.80 /V, ID +0.9%, gm/gds +18.2%, {EMPTY}",
 }
 
 
@@ -185,6 +175,34 @@ def test_every_listed_miss_is_a_point():
     unknown = sorted(set(MISSES) - names)
     print(f"{len(MISSES)} listed misses of {len(names)} points")
     assert not unknown, f"listed misses that the points file does not hold: {', '.join(unknown)}"
+
+
+# Length bins that the lookup holds
+
+def kit_length_edges(kind):
+    """The edges (um) of the length bins of a device's binned models in the kit's tt section."""
+    model = tables.DEVICES[kind]
+    for path in tables.model_files(tables.kit_root().joinpath(*tables.LIBRARY), CORNER):
+        text = path.read_text(errors="replace")
+        found = re.search(rf"^\.subckt\s+{model}\s", text, re.M)
+        if not found:
+            continue
+        body = "\n".join(tempco.logical_lines(text[found.start():text.find(".ends", found.start())]))
+        name = re.search(r"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\w+)", body, re.M | re.I)[1]
+        edges = set()
+        for line in body.splitlines():
+            if re.match(rf"^\.model\s+{re.escape(name)}\.\d+\s", line, re.I):
+                values = {key.lower(): value for key, value in kit.PARAM.findall(line)}
+                edges |= {round(float(values["lmin"]) * 1e6, 6), round(float(values["lmax"]) * 1e6, 6)}
+        return tuple(sorted(edges))
+    pytest.fail(f"the kit's {CORNER} section has no subckt {model}")
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_length_bins_are_the_kits(kind):
+    edges = kit_length_edges(kind)
+    print(f"{kind}: the kit's length bins meet at {', '.join(f'{edge:g}' for edge in edges)} um")
+    assert edges == lookup.LENGTH_BINS
 
 
 # What the test refuses
