@@ -26,9 +26,9 @@ VDS = 1.2
 VSB = 0.0
 STEP = 0.01
 
-# Lengths between the swept ones. Those up to 0.9 um lie in the kit's short length bins, which hold one
+# Lengths between the swept ones. Those up to 0.95 um lie in the kit's short length bins, which hold one
 # swept length or none.
-LENGTHS = (0.55, 0.6, 0.7, 0.9, 1.25, 1.75, 2.5, 3.5, 5.0, 7.0, 10.0, 14.0)
+LENGTHS = (0.55, 0.6, 0.7, 0.8, 0.825, 0.85, 0.9, 0.95, 1.25, 1.75, 2.5, 3.5, 5.0, 7.0, 10.0, 14.0)
 GM_ID = (4.5, 8.0, 11.5, 15.0)
 
 # A device of several fingers, whose whole width lies in another width bin than its fingers
