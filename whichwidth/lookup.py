@@ -19,9 +19,6 @@ KELVIN = 273.15
 CURRENT_FLOOR = 1e-10
 NOISE = ("log_white", "log_flicker", "log_flicker_high")
 
-# Edges of the kit's length bins (um), the same for both g5v0d10v5 devices, each bin taken as lmin <= L < lmax
-LENGTH_BINS = (0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 8.0, 20.2)
-
 
 class OutOfTable(ValueError):
     """A request that lies outside what the table holds."""
@@ -300,7 +297,7 @@ class Table:
                 per_axis.append([(index, 1.0)])
                 continue
             if logarithmic:
-                fraction = self._length_fraction(value, axis[index], axis[index + 1])
+                fraction = math.log(value / axis[index]) / math.log(axis[index + 1] / axis[index])
             else:
                 fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
             per_axis.append([(index, 1.0 - fraction), (index + 1, fraction)])
@@ -312,23 +309,6 @@ class Table:
                     if weight > 0:
                         nodes.append(((length_index, vds_index, vsb_index), weight))
         return nodes
-
-    @staticmethod
-    def _length_fraction(length, below, above):
-        """The weight of the swept length above a request, in the logarithm of L.
-
-        A kit bin that holds no swept length, such as 0.8 to 1 um in the full sweep, is read in 1/L
-        between its own edges instead, with the nodes in the bins next to it standing for those edges.
-        The kit's bins join without a step but bend differently, so the nodes' own lengths would spread
-        the steep gm/gds of that bin over the one below.
-        """
-        lower = max((edge for edge in LENGTH_BINS if edge <= length), default=None)
-        upper = min((edge for edge in LENGTH_BINS if edge > length), default=None)
-        if lower is not None and upper is not None and lower > LENGTH_BINS[0] and upper < LENGTH_BINS[-1]:
-            index = LENGTH_BINS.index(lower)
-            if LENGTH_BINS[index - 1] <= below < lower and upper <= above < LENGTH_BINS[index + 2]:
-                return (1 / lower - 1 / length) / (1 / lower - 1 / upper)
-        return math.log(length / below) / math.log(above / below)
 
     def range(self, length, vds, vsb=0.0):
         """The gm/ID range (1/V) that the table reaches at this length and bias."""
