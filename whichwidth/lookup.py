@@ -1,5 +1,6 @@
 """Lookup in the gm/ID tables"""
 
+import bisect
 import dataclasses
 import json
 import math
@@ -18,6 +19,16 @@ KELVIN = 273.15
 # gm/ID there no longer describes the device, so these points are left out of every lookup.
 CURRENT_FLOOR = 1e-10
 NOISE = ("log_white", "log_flicker", "log_flicker_high")
+
+# Figures of a point on a curve, in the order that a curve's solutions hold them
+CUBICS = ("log_current", "log_gds", "log_cgg", "gmbs", "cgd", "cdg", "cgdo", "vdsat", "gm_id")
+FIELDS = ("vgs", *CUBICS, *NOISE)
+GM_ID = CUBICS.index("gm_id")
+SMOOTH = len(FIELDS) - len(NOISE)
+VDSAT = FIELDS.index("vdsat")
+BLENDED_GM_ID = FIELDS.index("gm_id")
+# Solutions that each curve keeps before it starts afresh
+SOLUTIONS_KEPT = 512
 
 
 class OutOfTable(ValueError):
@@ -68,20 +79,27 @@ class Point:
 
 
 class Curve:
-    """One VGS sweep of the table, cut to the branch where gm/ID falls with VGS."""
+    """One VGS sweep of the table, cut to the branch where gm/ID falls with VGS.
+
+    Each segment between swept gate voltages holds its cubics in powers of the fraction s of the
+    segment, so that a point costs a few multiplications. The solutions of a curve are kept by
+    their exact request, because the iterations of the bias and of the node voltages ask for the
+    same current and gate voltage again.
+    """
 
     def __init__(self, table, where, weak=False):
         current = table.arrays["id"][where]
         gm = table.arrays["gm"][where]
         usable = np.isfinite(current) & np.isfinite(gm) & (current >= CURRENT_FLOOR) & (gm > 0)
         ratio = np.where(usable, gm / np.where(usable, current, 1.0), np.nan)
+        self.vgs = None
+        self.range = self.current_range = self.vgs_range = None
 
         # walk down from the top of the sweep while gm/ID keeps rising
         top = len(ratio) - 1
         while top > 0 and usable[top - 1] and ratio[top - 1] > ratio[top]:
             top -= 1
         if not usable[top] or top == len(ratio) - 1:
-            self.vgs = None
             return
 
         # A device held at a current, such as a PTAT core, may sit below the peak of gm/ID, so
@@ -107,114 +125,90 @@ class Curve:
             self.log_white = np.log((high - flicker_high) / current[branch])
             self.log_flicker = np.log(table.arrays["flicker_low"][where][branch] / current[branch])
             self.log_flicker_high = np.log(flicker_high / current[branch])
-        self.slopes = {name: _pchip_slopes(self.vgs, getattr(self, name)).tolist()
-                       for name in ("gm_id", "log_gds", "log_cgg", "gmbs", "cgd", "cdg", "cgdo", "vdsat")}
+        self.range = (float(self.gm_id[-1]), float(self.gm_id[0]))
+        self.current_range = (float(self.log_current[0]), float(self.log_current[-1]))
+        self.vgs_range = (float(self.vgs[0]), float(self.vgs[-1]))
 
-        # plain lists for the point-by-point arithmetic, which numpy scalars slow down
-        self.lists = {name: getattr(self, name).tolist()
-                      for name in ("vgs", "gm_id", "log_current", "log_gds", "log_cgg", "gmbs", "cgd", "cdg", "cgdo",
-                                   "vdsat",
-                                   "log_white", "log_flicker", "log_flicker_high")}
-
-    @property
-    def range(self):
-        return (float(self.gm_id[-1]), float(self.gm_id[0]))
+        # ln ID follows the cubic whose slopes are gm/ID, every other figure a monotone cubic,
+        # and the noise per microamp a straight line in its logarithm, since it is smooth in VGS
+        width = np.diff(self.vgs)
+        cubics = [_power_cubic(width, self.log_current, self.gm_id)]
+        cubics += [_power_cubic(width, getattr(self, name), _pchip_slopes(self.vgs, getattr(self, name)))
+                   for name in CUBICS[1:]]
+        with np.errstate(invalid="ignore"):
+            lines = [(getattr(self, name)[:-1], np.diff(getattr(self, name))) for name in NOISE]
+        self.pieces = list(zip(self.vgs[:-1].tolist(), width.tolist(),
+                               zip(*(zip(*(part.tolist() for part in cubic)) for cubic in cubics)),
+                               zip(*(zip(start.tolist(), rise.tolist()) for start, rise in lines))))
+        self.currents = self.log_current.tolist()
+        self.falling = (-self.gm_id).tolist()
+        self.grid = self.vgs.tolist()
+        self.by_gm_id, self.by_current, self.by_vgs = {}, {}, {}
 
     def at(self, gm_id):
         """Quantities at the VGS where gm/ID equals `gm_id`, which must lie on the branch."""
-        index = int(np.searchsorted(-self.gm_id, -gm_id, side="right")) - 1
-        index = min(max(index, 0), len(self.vgs) - 2)
-        low, high = self.vgs[index], self.vgs[index + 1]
-
-        # solve for VGS on the monotone cubic through gm/ID
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if self._cubic("gm_id", index, middle) > gm_id:
-                low = middle
-            else:
-                high = middle
-        return self._values(index, 0.5 * (low + high))
-
-    @property
-    def current_range(self):
-        return (float(self.log_current[0]), float(self.log_current[-1]))
+        return dict(zip(FIELDS, self.solve(gm_id)))
 
     def at_current(self, log_current):
         """Quantities at the VGS where ln ID (A/um) equals `log_current`, which must lie on the branch."""
-        index = int(np.searchsorted(self.log_current, log_current, side="right")) - 1
-        index = min(max(index, 0), len(self.vgs) - 2)
-        low, high = self.vgs[index], self.vgs[index + 1]
-
-        # solve for VGS on the cubic of ln ID, which rises with VGS: Newton steps kept inside
-        # the bracket, and a halving wherever a step would leave it
-        vgs = 0.5 * (low + high)
-        for _ in range(60):
-            error = self._log_current(index, vgs) - log_current
-            if abs(error) < 1e-13 or high - low < 1e-12:
-                break
-            if error < 0:
-                low = vgs
-            else:
-                high = vgs
-            slope = self._log_current_slope(index, vgs)
-            step = vgs - error / slope if slope > 0 else math.nan
-            vgs = step if low < step < high else 0.5 * (low + high)
-        values = self._values(index, vgs)
-        values["gm_id"] = self._cubic("gm_id", index, values["vgs"])
-        return values
+        return dict(zip(FIELDS, self.solve_current(log_current)))
 
     def at_vgs(self, vgs):
         """Quantities at a gate voltage, which must lie on the branch."""
-        index = int(np.searchsorted(self.vgs, vgs, side="right")) - 1
-        index = min(max(index, 0), len(self.vgs) - 2)
-        values = self._values(index, vgs)
-        values["gm_id"] = self._cubic("gm_id", index, vgs)
-        return values
+        return dict(zip(FIELDS, self.solve_vgs(vgs)))
+
+    def solve(self, gm_id):
+        """The figures in the order of FIELDS where gm/ID equals `gm_id`."""
+        if gm_id in self.by_gm_id:
+            return self.by_gm_id[gm_id]
+        index = min(max(bisect.bisect_right(self.falling, -gm_id) - 1, 0), len(self.pieces) - 1)
+        piece = self.pieces[index]
+        first, second, third, fourth = piece[2][GM_ID]
+
+        # Newton steps on the falling cubic of gm/ID, from the straight line through the segment
+        fall = -(second + third + fourth)
+        s = _root(lambda s: gm_id - (first + s * (second + s * (third + s * fourth))),
+                  lambda s: -(second + s * (2 * third + 3 * s * fourth)),
+                  (first - gm_id) / fall if fall > 0 else 0.5, 1e-12, 1e-12 / piece[1])
+        return _keep(self.by_gm_id, gm_id, self._figures(piece, s))
+
+    def solve_current(self, log_current):
+        """The figures in the order of FIELDS where ln ID (A/um) equals `log_current`."""
+        if log_current in self.by_current:
+            return self.by_current[log_current]
+        index = min(max(bisect.bisect_right(self.currents, log_current) - 1, 0), len(self.pieces) - 1)
+        piece = self.pieces[index]
+        first, second, third, fourth = piece[2][0]
+
+        # Newton steps on the rising cubic of ln ID, from the straight line through the segment
+        target = log_current - first
+        rise = second + third + fourth
+        s = _root(lambda s: s * (second + s * (third + s * fourth)) - target,
+                  lambda s: second + s * (2 * third + 3 * s * fourth),
+                  target / rise if rise > 0 else 0.5, 1e-13, 1e-12 / piece[1])
+        return _keep(self.by_current, log_current, self._figures(piece, s))
+
+    def solve_vgs(self, vgs):
+        """The figures in the order of FIELDS at a gate voltage."""
+        if vgs in self.by_vgs:
+            return self.by_vgs[vgs]
+        index = min(max(bisect.bisect_right(self.grid, vgs) - 1, 0), len(self.pieces) - 1)
+        piece = self.pieces[index]
+        return _keep(self.by_vgs, vgs, self._figures(piece, (vgs - piece[0]) / piece[1], vgs))
+
+    @staticmethod
+    def _figures(piece, s, vgs=None):
+        square, cube = s * s, s * s * s
+        return (piece[0] + s * piece[1] if vgs is None else vgs,
+                *[first + second * s + third * square + fourth * cube for first, second, third, fourth in piece[2]],
+                *[start + s * rise for start, rise in piece[3]])
 
     def _log_current(self, index, vgs):
-        # follow ln ID on the cubic whose slopes are gm/ID
-        grid, current, gm_id = self.lists["vgs"], self.lists["log_current"], self.lists["gm_id"]
-        width = grid[index + 1] - grid[index]
-        s = (vgs - grid[index]) / width
-        return (_h00(s) * current[index] + _h10(s) * width * gm_id[index]
-                + _h01(s) * current[index + 1] + _h11(s) * width * gm_id[index + 1])
-
-    def _log_current_slope(self, index, vgs):
-        # the derivative of that cubic in VGS
-        grid, current, gm_id = self.lists["vgs"], self.lists["log_current"], self.lists["gm_id"]
-        width = grid[index + 1] - grid[index]
-        s = (vgs - grid[index]) / width
-        return ((6 * s * s - 6 * s) * (current[index] - current[index + 1]) / width
-                + (3 * s * s - 4 * s + 1) * gm_id[index] + (3 * s * s - 2 * s) * gm_id[index + 1])
-
-    def _values(self, index, vgs):
-        # interpolate noise per microamp on a straight line in its logarithm, since it is smooth in VGS
-        grid = self.lists["vgs"]
-        s = (vgs - grid[index]) / (grid[index + 1] - grid[index])
-        values = {
-            "vgs": vgs,
-            "log_current": self._log_current(index, vgs),
-            "log_gds": self._cubic("log_gds", index, vgs),
-            "log_cgg": self._cubic("log_cgg", index, vgs),
-            "gmbs": self._cubic("gmbs", index, vgs),
-            "cgd": self._cubic("cgd", index, vgs),
-            "cdg": self._cubic("cdg", index, vgs),
-            "cgdo": self._cubic("cgdo", index, vgs),
-            "vdsat": self._cubic("vdsat", index, vgs),
-        }
-        for name in ("log_white", "log_flicker", "log_flicker_high"):
-            array = self.lists[name]
-            values[name] = array[index] + s * (array[index + 1] - array[index])
-        return values
-
-    def _cubic(self, name, index, vgs):
-        values = self.lists[name]
-        slopes = self.slopes[name]
-        grid = self.lists["vgs"]
-        width = grid[index + 1] - grid[index]
-        s = (vgs - grid[index]) / width
-        return (_h00(s) * values[index] + _h10(s) * width * slopes[index]
-                + _h01(s) * values[index + 1] + _h11(s) * width * slopes[index + 1])
+        # ln ID on the cubic of one segment
+        start, width, cubics, _ = self.pieces[index]
+        s = (vgs - start) / width
+        first, second, third, fourth = cubics[0]
+        return first + second * s + third * s * s + fourth * s * s * s
 
 
 class Table:
@@ -270,56 +264,65 @@ class Table:
         except (KeyError, TypeError, ValueError):
             raise TableError(f"{self.path} has incomplete metadata") from None
         self.curves = {}
+        self.axes = (("L", self.lengths.tolist(), "um", True), ("VDS", self.vds.tolist(), "V", False),
+                     ("VSB", self.vsb.tolist(), "V", False))
+        self.span = math.log(self.high_frequency / self.low_frequency)
+        self.kt = BOLTZMANN * (self.temperature + KELVIN)
 
     def __repr__(self):
         return f"Table({self.device} {self.corner} {self.temperature:g} C, {self.path})"
 
     def curve(self, where, weak=False):
-        if (where, weak) not in self.curves:
-            self.curves[(where, weak)] = Curve(self, where, weak)
-        return self.curves[(where, weak)]
+        found = self.curves.get((where, weak))
+        if found is None:
+            found = self.curves[(where, weak)] = Curve(self, where, weak)
+        return found
 
     def weights(self, length, vds, vsb):
         """The grid nodes around a request and their weights."""
-        per_axis = []
-        for name, value, axis, unit, logarithmic in (("L", length, self.lengths, "um", True),
-                                                     ("VDS", vds, self.vds, "V", False),
-                                                     ("VSB", vsb, self.vsb, "V", False)):
-            low, high = axis[0], axis[-1]
-            tolerance = 1e-9 * max(1.0, abs(high))
-            if not (low - tolerance <= value <= high + tolerance):
-                raise OutOfTable(f"{name} = {value:g} {unit} is outside the {self.device} table "
-                                 f"({self.corner} {self.temperature:g} C), which covers {name} "
-                                 f"{low:g} to {high:g} {unit}", low, high)
-            index = int(np.searchsorted(axis, value, side="right")) - 1
-            index = min(max(index, 0), len(axis) - 1)
-            if abs(value - axis[index]) <= tolerance or index == len(axis) - 1:
-                per_axis.append([(index, 1.0)])
-                continue
-            if logarithmic:
-                fraction = math.log(value / axis[index]) / math.log(axis[index + 1] / axis[index])
-            else:
-                fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
-            per_axis.append([(index, 1.0 - fraction), (index + 1, fraction)])
+        lengths = self._axis(0, length)
+        voltages = self._axis(1, vds)
+        bodies = self._axis(2, vsb)
         nodes = []
-        for length_index, length_weight in per_axis[0]:
-            for vds_index, vds_weight in per_axis[1]:
-                for vsb_index, vsb_weight in per_axis[2]:
+        for length_index, length_weight in lengths:
+            for vds_index, vds_weight in voltages:
+                for vsb_index, vsb_weight in bodies:
                     weight = length_weight * vds_weight * vsb_weight
                     if weight > 0:
                         nodes.append(((length_index, vds_index, vsb_index), weight))
         return nodes
 
+    def _axis(self, which, value):
+        # the one or two grid values of an axis around a request, L in its logarithm
+        name, axis, unit, logarithmic = self.axes[which]
+        low, high = axis[0], axis[-1]
+        tolerance = 1e-9 * max(1.0, abs(high))
+        if not (low - tolerance <= value <= high + tolerance):
+            raise OutOfTable(f"{name} = {value:g} {unit} is outside the {self.device} table "
+                             f"({self.corner} {self.temperature:g} C), which covers {name} "
+                             f"{low:g} to {high:g} {unit}", low, high)
+        index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 1)
+        if abs(value - axis[index]) <= tolerance or index == len(axis) - 1:
+            return ((index, 1.0),)
+        if logarithmic:
+            fraction = math.log(value / axis[index]) / math.log(axis[index + 1] / axis[index])
+        else:
+            fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
+        return ((index, 1.0 - fraction), (index + 1, fraction))
+
     def range(self, length, vds, vsb=0.0):
         """The gm/ID range (1/V) that the table reaches at this length and bias."""
+        return self._reach(self.weights(length, vds, vsb), False, "range")
+
+    def _reach(self, nodes, weak, bounds):
+        """The range named `bounds` that the curve of every node reaches, NaN where one reaches nothing."""
         low, high = -math.inf, math.inf
-        for where, _ in self.weights(length, vds, vsb):
-            curve = self.curve(where)
-            if curve.vgs is None:
-                return (math.nan, math.nan)
-            low = max(low, curve.range[0])
-            high = min(high, curve.range[1])
-        return (low, high)
+        for where, _ in nodes:
+            reach = getattr(self.curve(where, weak), bounds)
+            if reach is None:
+                return math.nan, math.nan
+            low, high = max(low, reach[0]), min(high, reach[1])
+        return low, high
 
     def at(self, gm_id, length, vds, vsb=0.0):
         """The device at gm/ID (1/V), L (um), VDS and VSB (V, magnitudes).
@@ -328,108 +331,99 @@ class Table:
         make gm/gds step between swept lengths, so a length that a design uses should be swept.
         """
         nodes = self.weights(length, vds, vsb)
-        low, high = self.range(length, vds, vsb)
+        low, high = self._reach(nodes, False, "range")
         if not (low <= gm_id <= high):
             reach = "nothing" if math.isnan(low) else f"{low:.3g} to {high:.3g} /V"
             raise self._outside(f"gm/ID = {gm_id:g} /V", reach, length, vds, vsb, low, high)
 
         # blend the nodes, positive figures in their logarithm
-        total = self._blend(nodes, lambda where: self.curve(where).at(gm_id), vds)
-        return self._point(total, gm_id, length, vds, vsb)
+        total = self._blend([(self.curve(where).solve(gm_id), weight) for where, weight in nodes], vds)
+        return self._point(total, gm_id, length, vds, vsb, total[0])
 
     def _outside(self, what, reach, length, vds, vsb, low, high):
         return OutOfTable(f"{what} is outside the {self.device} table ({self.corner} {self.temperature:g} C) at "
                           f"L = {length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V, which reaches {reach}", low, high)
 
-    def _blend(self, nodes, solve, vds):
-        """Blend the nodes' figures, the noise only from the nodes that hold it.
+    def _blend(self, solved, vds):
+        """Blend the figures of the nodes, the noise only from the nodes that hold it.
 
         A grid node below the request in VDS may lie outside saturation and hold no noise while the
         request is saturated, so the noise is taken from the other nodes, whose noise per microamp
         hardly moves with VDS. A request within the sweep's margin of VDSAT has none.
         """
-        total, noisy, held = {}, {}, 0.0
-        for where, weight in nodes:
-            values = solve(where)
-            for name, value in values.items():
-                if name not in NOISE:
-                    total[name] = total.get(name, 0.0) + weight * value
-            if all(math.isfinite(values[name]) for name in NOISE):
+        total, noisy, held = [0.0] * SMOOTH, [0.0] * len(NOISE), 0.0
+        for figures, weight in solved:
+            total = [part + weight * value for part, value in zip(total, figures)]
+            noise = figures[SMOOTH:]
+            if math.isfinite(noise[0]) and math.isfinite(noise[1]) and math.isfinite(noise[2]):
                 held += weight
-                for name in NOISE:
-                    noisy[name] = noisy.get(name, 0.0) + weight * values[name]
-        saturated = held > 0 and vds - total["vdsat"] >= self.margin
-        for name in NOISE:
-            total[name] = noisy[name] / held if saturated else math.nan
-        return total
+                noisy = [part + weight * value for part, value in zip(noisy, noise)]
+        if held > 0 and vds - total[VDSAT] >= self.margin:
+            return total + [part / held for part in noisy]
+        return total + [math.nan] * len(NOISE)
 
-    def at_current(self, id_per_um, length, vds, vsb=0.0):
+    def at_current(self, id_per_um, length, vds, vsb=0.0, shift=0.0):
         """The device that carries `id_per_um` (A/um) at L (um), VDS and VSB (V, magnitudes).
 
         The inverse of `at`, for a device whose width and current are both fixed. The grid nodes
         are blended at equal current density, so gm/ID is interpolated like every other figure.
+        `shift` (V) adds to the point's VGS, for a threshold that the table does not hold.
         """
         nodes = self.weights(length, vds, vsb)
         if not (math.isfinite(id_per_um) and id_per_um > 0):
             raise OutOfTable(f"a drain current of {id_per_um:g} A/um is not a current", math.nan, math.nan)
         log_current = math.log(id_per_um)
-        low, high = self._reach(nodes, lambda curve: curve.current_range)
+        low, high = self._reach(nodes, True, "current_range")
         if not (low <= log_current <= high):
             reach = "nothing" if math.isnan(low) else f"{math.exp(low):.3g} to {math.exp(high):.3g} A/um"
             raise self._outside(f"ID = {id_per_um:.4g} A/um", reach, length, vds, vsb, low, high)
-        total = self._blend(nodes, lambda where: self.curve(where, weak=True).at_current(log_current), vds)
-        return self._point(total, total["gm_id"], length, vds, vsb)
+        total = self._blend([(self.curve(where, True).solve_current(log_current), weight)
+                             for where, weight in nodes], vds)
+        return self._point(total, total[BLENDED_GM_ID], length, vds, vsb, total[0] + shift)
 
-    def _reach(self, nodes, bounds):
-        """The range that the weak-inversion curve of every node reaches, NaN where one reaches nothing."""
-        low, high = -math.inf, math.inf
-        for where, _ in nodes:
-            curve = self.curve(where, weak=True)
-            if curve.vgs is None:
-                return math.nan, math.nan
-            first, last = bounds(curve)
-            low, high = max(low, first), min(high, last)
-        return low, high
+    def at_vgs(self, vgs, length, vds, vsb=0.0, shift=0.0):
+        """The device at a gate voltage (V, magnitude), for a copy whose gate another device sets.
 
-    def at_vgs(self, vgs, length, vds, vsb=0.0):
-        """The device at a gate voltage (V, magnitude), for a copy whose gate another device sets."""
+        The table is read at `vgs` less `shift` (V), the part of VGS that it does not hold, and the
+        point keeps `vgs`.
+        """
         nodes = self.weights(length, vds, vsb)
-        low, high = self._reach(nodes, lambda curve: (float(curve.vgs[0]), float(curve.vgs[-1])))
-        if not (low <= vgs <= high):
+        read = vgs - shift
+        low, high = self._reach(nodes, True, "vgs_range")
+        if not (low <= read <= high):
             reach = "nothing" if math.isnan(low) else f"VGS {low:.3g} to {high:.3g} V"
-            raise self._outside(f"VGS = {vgs:.4g} V", reach, length, vds, vsb, low, high)
-        total = self._blend(nodes, lambda where: self.curve(where, weak=True).at_vgs(vgs), vds)
-        return self._point(total, total["gm_id"], length, vds, vsb)
+            raise self._outside(f"VGS = {read:.4g} V", reach, length, vds, vsb, low, high)
+        total = self._blend([(self.curve(where, True).solve_vgs(read), weight) for where, weight in nodes], vds)
+        return self._point(total, total[BLENDED_GM_ID], length, vds, vsb, vgs)
 
-    def _point(self, total, gm_id, length, vds, vsb):
-        current = math.exp(total["log_current"])
-        thermal = math.exp(total["log_white"]) if math.isfinite(total["log_white"]) else math.nan
-        flicker = math.exp(total["log_flicker"]) if math.isfinite(total["log_flicker"]) else math.nan
-        flicker_high = math.exp(total["log_flicker_high"]) if math.isfinite(total["log_flicker_high"]) else math.nan
-        saturated = all(math.isfinite(value) for value in (thermal, flicker, flicker_high))
-        slope = math.log(flicker / flicker_high) / math.log(self.high_frequency / self.low_frequency) \
-            if saturated else math.nan
-        kt = BOLTZMANN * (self.temperature + KELVIN)
+    def _point(self, total, gm_id, length, vds, vsb, vgs):
+        _, log_current, log_gds, log_cgg, gmbs, cgd, cdg, cgdo, vdsat, _, *noise = total
+        log_white, log_flicker, log_flicker_high = noise
+        thermal = math.exp(log_white) if math.isfinite(log_white) else math.nan
+        flicker = math.exp(log_flicker) if math.isfinite(log_flicker) else math.nan
+        flicker_high = math.exp(log_flicker_high) if math.isfinite(log_flicker_high) else math.nan
+        saturated = math.isfinite(thermal) and math.isfinite(flicker) and math.isfinite(flicker_high)
+        slope = math.log(flicker / flicker_high) / self.span if saturated else math.nan
         return Point(
             device=self.device,
             gm_id=float(gm_id),
             length=float(length),
             vds=float(vds),
             vsb=float(vsb),
-            vgs=float(total["vgs"]),
-            id_per_um=current,
-            gm_gds=float(gm_id / math.exp(total["log_gds"])),
-            ft=float(gm_id / math.exp(total["log_cgg"]) / (2 * math.pi)),
-            vdsat=float(total["vdsat"]),
-            gmbs_gm=float(total["gmbs"] / gm_id),
-            cgd_cgg=float(total["cgd"]),
-            cdg_cgg=float(total["cdg"]),
-            cgdo_cgg=float(total["cgdo"]),
+            vgs=float(vgs),
+            id_per_um=math.exp(log_current),
+            gm_gds=float(gm_id / math.exp(log_gds)),
+            ft=float(gm_id / math.exp(log_cgg) / (2 * math.pi)),
+            vdsat=float(vdsat),
+            gmbs_gm=float(gmbs / gm_id),
+            cgd_cgg=float(cgd),
+            cdg_cgg=float(cdg),
+            cgdo_cgg=float(cgdo),
             white_per_ua=thermal * 1e-6,
             flicker_per_ua=flicker * 1e-6,
             flicker_frequency=self.low_frequency,
             flicker_slope=float(slope),
-            gamma=float(thermal / (4 * kt * gm_id)),
+            gamma=float(thermal / (4 * self.kt * gm_id)),
             saturated=saturated,
         )
 
@@ -455,22 +449,45 @@ def find(device, corner, temperature, folder="build/tables", sweep=None):
     return table
 
 
+# Solutions on one segment
+
+def _root(error_of, slope_of, s, tolerance, smallest):
+    """The fraction s of a segment where a rising error crosses zero.
+
+    Newton steps are kept inside the bracket, and a halving is taken wherever a step would leave it.
+    """
+    low, high = 0.0, 1.0
+    if not low < s < high:
+        s = 0.5
+    for _ in range(60):
+        error = error_of(s)
+        if abs(error) < tolerance or high - low < smallest:
+            break
+        if error < 0:
+            low = s
+        else:
+            high = s
+        slope = slope_of(s)
+        step = s - error / slope if slope > 0 else math.nan
+        s = step if low < step < high else 0.5 * (low + high)
+    return s
+
+
+def _keep(solutions, key, figures):
+    # start afresh when full, since a search seldom returns to old requests
+    if len(solutions) >= SOLUTIONS_KEPT:
+        solutions.clear()
+    solutions[key] = figures
+    return figures
+
+
 # Cubic Hermite pieces
 
-def _h00(s):
-    return (1 + 2 * s) * (1 - s) ** 2
-
-
-def _h10(s):
-    return s * (1 - s) ** 2
-
-
-def _h01(s):
-    return s * s * (3 - 2 * s)
-
-
-def _h11(s):
-    return s * s * (s - 1)
+def _power_cubic(width, values, slopes):
+    """Coefficients of s^0 to s^3 of the Hermite cubic on each segment, s running from 0 to 1 across it."""
+    start, end = values[:-1], values[1:]
+    first, last = width * slopes[:-1], width * slopes[1:]
+    return start, first, 3 * (end - start) - 2 * first - last, 2 * (start - end) + first + last
 
 
 def _pchip_slopes(x, y):
