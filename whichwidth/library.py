@@ -8,6 +8,8 @@ from . import kit, lookup, tables
 
 # Progress lines of each sweep, which a sizing run leaves out
 PROGRESS = re.compile(r"dc sweep \d+ of|noise analyses so far")
+# Operating points that a library keeps before it starts afresh, about 1 kB each
+POINTS_KEPT = 50000
 
 
 @dataclasses.dataclass(frozen=True)
@@ -43,6 +45,9 @@ class Library:
         self.found = {}
         self.digests = {}
         self.apart = False
+        self.points = {}
+        self.copies = {}
+        self.shifts = {}
 
     def layout(self):
         """The same tables read as the extracted layout has its devices: every finger an instance of its own.
@@ -52,6 +57,7 @@ class Library:
         """
         view = copy.copy(self)
         view.apart = True
+        view.points, view.copies, view.shifts = {}, {}, {}
         return view
 
     def sweep(self, kind, width, length, noise):
@@ -104,16 +110,29 @@ class Library:
         return lookup.find(kind, corner, temperature, self.folder, choices[-1])
 
     def point(self, device, corner, temperature, current, vds, vsb=0.0, noise=False):
-        """The operating point of a device that carries `current` (A) in each instance."""
-        table = self.table(device.kind, corner, temperature, device.width, device.length, noise)
-        found = table.at_current(current / device.total_width, device.length, vds, vsb)
-        return dataclasses.replace(found, vgs=found.vgs + self.shift(device, corner))
+        """The operating point of a device that carries `current` (A) in each instance.
+
+        Points are kept by their exact request, because the diodes of the bias and of the core
+        repeat their iterations for every design that shares them.
+        """
+        key = (device, corner, temperature, current, vds, vsb, noise)
+        found = self.points.get(key)
+        if found is None:
+            table = self.table(device.kind, corner, temperature, device.width, device.length, noise)
+            found = table.at_current(current / device.total_width, device.length, vds, vsb,
+                                     self.shift(device, corner))
+            _keep(self.points, key, found)
+        return found
 
     def copy(self, device, corner, temperature, vgs, vds, vsb=0.0, noise=False):
         """The current (A) of each instance and the point of a device whose gate voltage is set elsewhere."""
-        table = self.table(device.kind, corner, temperature, device.width, device.length, noise)
-        found = table.at_vgs(vgs - self.shift(device, corner), device.length, vds, vsb)
-        return found.id_per_um * device.total_width, dataclasses.replace(found, vgs=vgs)
+        key = (device, corner, temperature, vgs, vds, vsb, noise)
+        found = self.copies.get(key)
+        if found is None:
+            table = self.table(device.kind, corner, temperature, device.width, device.length, noise)
+            point = table.at_vgs(vgs, device.length, vds, vsb, self.shift(device, corner))
+            found = _keep(self.copies, key, (point.id_per_um * device.total_width, point))
+        return found
 
     def shift(self, device, corner):
         """The gate voltage (V, magnitude) that a device of several fingers needs beyond the table's one finger.
@@ -123,7 +142,18 @@ class Library:
         """
         if self.apart:
             return 0.0
-        model = tables.DEVICES[device.kind]
-        moved = (kit.vth_shift(corner, model, device.length, device.total_width, self.pdk_root)
-                 - kit.vth_shift(corner, model, device.length, device.width, self.pdk_root))
-        return moved if device.kind == "nfet" else -moved
+        key = (device.kind, device.width, device.length, device.total_width, corner)
+        if key not in self.shifts:
+            model = tables.DEVICES[device.kind]
+            moved = (kit.vth_shift(corner, model, device.length, device.total_width, self.pdk_root)
+                     - kit.vth_shift(corner, model, device.length, device.width, self.pdk_root))
+            self.shifts[key] = moved if device.kind == "nfet" else -moved
+        return self.shifts[key]
+
+
+def _keep(kept, key, value):
+    # start afresh when full, since a search seldom returns to old requests
+    if len(kept) >= POINTS_KEPT:
+        kept.clear()
+    kept[key] = value
+    return value
