@@ -15,6 +15,7 @@ WIDEST_CROWDING = 0.69
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
+RESISTANCES = {}
 
 
 class BiasError(ValueError):
@@ -52,6 +53,14 @@ def resistance(corner, temperature, width, length, count=1, pdk_root=None, passi
     The body follows the model card's coefficient at the temperature; the heads are taken at
     their nominal value, because they are about 0.3% of a 20 um segment.
     """
+    # keep each resistance, since every kit parameter reads the kit's library file again
+    key = (corner, temperature, width, length, count, pdk_root, tuple(sorted(passives.items())) if passives else None)
+    if key not in RESISTANCES:
+        RESISTANCES[key] = _resistance(corner, temperature, width, length, count, pdk_root, passives)
+    return RESISTANCES[key]
+
+
+def _resistance(corner, temperature, width, length, count, pdk_root, passives):
     if width < WIDEST_CROWDING:
         raise KitError(f"a res_xhigh_po of {width:g} um is narrower than {WIDEST_CROWDING} um, where the model "
                        "adds a current-crowding term that this tool does not read")
