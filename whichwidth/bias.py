@@ -129,7 +129,7 @@ def ptat(library, sizes, corner, temperature, vdd, ratio=1.0, offsets=None, pdk_
         vgs14 += offsets.get("m14", 0.0)
         return vgs13 - vgs14 - source, vgs13, vgs14, vsg16
 
-    # bracket the crossing on a log grid of currents, then halve it
+    # bracket the crossing on a log grid of currents
     grid = [1e-8 * (5e3 ** (index / 40)) for index in range(41)]
     previous = None
     for current in grid:
@@ -138,24 +138,48 @@ def ptat(library, sizes, corner, temperature, vdd, ratio=1.0, offsets=None, pdk_
         except OutOfTable:
             continue
         if previous is not None and previous[1] > 0 >= value:
-            low, high = previous[0], current
             break
         previous = (current, value)
     else:
         raise KitError(f"the PTAT core has no operating point between 10 nA and 50 uA at {corner} "
                        f"{temperature:g} C in the tables")
-    for _ in range(40):
-        middle = math.sqrt(low * high)
-        if balance(middle)[0] > 0:
-            low = middle
-        else:
-            high = middle
-    current = math.sqrt(low * high)
+
+    # close in on it in ln I
+    current = math.exp(falling_root(lambda log_current: balance(math.exp(log_current))[0],
+                                    math.log(previous[0]), math.log(current), previous[1], value))
     _, vgs13, vgs14, vsg16 = balance(current)
 
     # the slope factor m of the core, from I*R1 = m*V_T*ln(n)
     slope = current * r1 / (thermal_voltage(temperature) * math.log(count))
     return Ptat(current, r1, vgs13, vgs14, vsg16, slope)
+
+
+def falling_root(function, low, high, value_low, value_high, tolerance=2e-13):
+    """Where a function that is positive at `low` and not at `high` falls through zero.
+
+    Illinois steps narrow the bracket to `tolerance`, each halving the value kept at an end that
+    a step has not moved twice running, and a halving of the bracket stands in for a step that
+    rounding puts outside it.
+    """
+    side = 0
+    for _ in range(200):
+        if high - low < tolerance:
+            break
+        middle = (low * value_high - high * value_low) / (value_high - value_low)
+        if not low < middle < high:
+            middle = 0.5 * (low + high)
+        value = function(middle)
+        if value > 0:
+            low, value_low = middle, value
+            if side > 0:
+                value_high /= 2
+            side = 1
+        else:
+            high, value_high = middle, value
+            if side < 0:
+                value_low /= 2
+            side = -1
+    return 0.5 * (low + high)
 
 
 # Sizing of R1, n and R2
