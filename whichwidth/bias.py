@@ -15,7 +15,7 @@ WIDEST_CROWDING = 0.69
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
-RESISTANCES = {}
+PARAMETERS = {}
 
 
 class BiasError(ValueError):
@@ -53,28 +53,30 @@ def resistance(corner, temperature, width, length, count=1, pdk_root=None, passi
     The body follows the model card's coefficient at the temperature; the heads are taken at
     their nominal value, because they are about 0.3% of a 20 um segment.
     """
-    # keep each resistance, since every kit parameter reads the kit's library file again
-    key = (corner, temperature, width, length, count, pdk_root, tuple(sorted(passives.items())) if passives else None)
-    if key not in RESISTANCES:
-        RESISTANCES[key] = _resistance(corner, temperature, width, length, count, pdk_root, passives)
-    return RESISTANCES[key]
-
-
-def _resistance(corner, temperature, width, length, count, pdk_root, passives):
     if width < WIDEST_CROWDING:
         raise KitError(f"a res_xhigh_po of {width:g} um is narrower than {WIDEST_CROWDING} um, where the model "
                        "adds a current-crowding term that this tool does not read")
     model = resistor_model(corner, pdk_root)
-    rs = kit.parameter(corner, tempco.SHEET, pdk_root, fixed=passives)
-    polycd = kit.parameter(corner, "sw_polycd", pdk_root, fixed=passives)
+    rs, polycd, head_scale = resistor_parameters(corner, pdk_root, passives)
     weff = tempco.evaluate(model["weff"], {"w": width, "sw_polycd": polycd})
     leff = length - model["offset"]
     if not (weff > 0 and leff > 0):
         raise KitError(f"a res_xhigh_po of {width:g} by {length:g} um has no body")
     body = rs * leff / weff * tempco.body_scale(temperature, rs, model)
-    head = (model["head"] / (weff + model["head_add"])
-            * kit.parameter(corner, "sw_poly_head_res", pdk_root, fixed=passives))
+    head = model["head"] / (weff + model["head_add"]) * head_scale
     return count * (body + 2 * head)
+
+
+def resistor_parameters(corner, pdk_root=None, passives=None):
+    """The sheet resistance, poly CD offset and head factor of res_xhigh_po at a corner and passive corner.
+
+    Each is read from the kit once, because every kit parameter reads the kit's library file again.
+    """
+    key = (corner, pdk_root, tuple(sorted(passives.items())) if passives else None)
+    if key not in PARAMETERS:
+        PARAMETERS[key] = tuple(kit.parameter(corner, name, pdk_root, fixed=passives)
+                                for name in (tempco.SHEET, "sw_polycd", "sw_poly_head_res"))
+    return PARAMETERS[key]
 
 
 @dataclasses.dataclass
