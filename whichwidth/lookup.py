@@ -264,8 +264,10 @@ class Table:
         except (KeyError, TypeError, ValueError):
             raise TableError(f"{self.path} has incomplete metadata") from None
         self.curves = {}
-        self.axes = (("L", self.lengths.tolist(), "um", True), ("VDS", self.vds.tolist(), "V", False),
-                     ("VSB", self.vsb.tolist(), "V", False))
+        self.axes = [(name, axis.tolist(), unit, logarithmic, 1e-9 * max(1.0, abs(axis[-1])))
+                     for name, axis, unit, logarithmic in (("L", self.lengths, "um", True),
+                                                           ("VDS", self.vds, "V", False),
+                                                           ("VSB", self.vsb, "V", False))]
         self.span = math.log(self.high_frequency / self.low_frequency)
         self.kt = BOLTZMANN * (self.temperature + KELVIN)
 
@@ -294,9 +296,8 @@ class Table:
 
     def _axis(self, which, value):
         # the one or two grid values of an axis around a request, L in its logarithm
-        name, axis, unit, logarithmic = self.axes[which]
+        name, axis, unit, logarithmic, tolerance = self.axes[which]
         low, high = axis[0], axis[-1]
-        tolerance = 1e-9 * max(1.0, abs(high))
         if not (low - tolerance <= value <= high + tolerance):
             raise OutOfTable(f"{name} = {value:g} {unit} is outside the {self.device} table "
                              f"({self.corner} {self.temperature:g} C), which covers {name} "
@@ -312,17 +313,10 @@ class Table:
 
     def range(self, length, vds, vsb=0.0):
         """The gm/ID range (1/V) that the table reaches at this length and bias."""
-        return self._reach(self.weights(length, vds, vsb), False, "range")
+        return _reach(self._curves(self.weights(length, vds, vsb), False), "range")
 
-    def _reach(self, nodes, weak, bounds):
-        """The range named `bounds` that the curve of every node reaches, NaN where one reaches nothing."""
-        low, high = -math.inf, math.inf
-        for where, _ in nodes:
-            reach = getattr(self.curve(where, weak), bounds)
-            if reach is None:
-                return math.nan, math.nan
-            low, high = max(low, reach[0]), min(high, reach[1])
-        return low, high
+    def _curves(self, nodes, weak):
+        return [(self.curve(where, weak), weight) for where, weight in nodes]
 
     def at(self, gm_id, length, vds, vsb=0.0):
         """The device at gm/ID (1/V), L (um), VDS and VSB (V, magnitudes).
@@ -330,14 +324,14 @@ class Table:
         Between swept values the table is interpolated, L in its logarithm. The kit's length bins
         make gm/gds step between swept lengths, so a length that a design uses should be swept.
         """
-        nodes = self.weights(length, vds, vsb)
-        low, high = self._reach(nodes, False, "range")
+        curves = self._curves(self.weights(length, vds, vsb), False)
+        low, high = _reach(curves, "range")
         if not (low <= gm_id <= high):
             reach = "nothing" if math.isnan(low) else f"{low:.3g} to {high:.3g} /V"
             raise self._outside(f"gm/ID = {gm_id:g} /V", reach, length, vds, vsb, low, high)
 
         # blend the nodes, positive figures in their logarithm
-        total = self._blend([(self.curve(where).solve(gm_id), weight) for where, weight in nodes], vds)
+        total = self._blend([(curve.solve(gm_id), weight) for curve, weight in curves], vds)
         return self._point(total, gm_id, length, vds, vsb, total[0])
 
     def _outside(self, what, reach, length, vds, vsb, low, high):
@@ -369,16 +363,15 @@ class Table:
         are blended at equal current density, so gm/ID is interpolated like every other figure.
         `shift` (V) adds to the point's VGS, for a threshold that the table does not hold.
         """
-        nodes = self.weights(length, vds, vsb)
+        curves = self._curves(self.weights(length, vds, vsb), True)
         if not (math.isfinite(id_per_um) and id_per_um > 0):
             raise OutOfTable(f"a drain current of {id_per_um:g} A/um is not a current", math.nan, math.nan)
         log_current = math.log(id_per_um)
-        low, high = self._reach(nodes, True, "current_range")
+        low, high = _reach(curves, "current_range")
         if not (low <= log_current <= high):
             reach = "nothing" if math.isnan(low) else f"{math.exp(low):.3g} to {math.exp(high):.3g} A/um"
             raise self._outside(f"ID = {id_per_um:.4g} A/um", reach, length, vds, vsb, low, high)
-        total = self._blend([(self.curve(where, True).solve_current(log_current), weight)
-                             for where, weight in nodes], vds)
+        total = self._blend([(curve.solve_current(log_current), weight) for curve, weight in curves], vds)
         return self._point(total, total[BLENDED_GM_ID], length, vds, vsb, total[0] + shift)
 
     def at_vgs(self, vgs, length, vds, vsb=0.0, shift=0.0):
@@ -387,13 +380,13 @@ class Table:
         The table is read at `vgs` less `shift` (V), the part of VGS that it does not hold, and the
         point keeps `vgs`.
         """
-        nodes = self.weights(length, vds, vsb)
+        curves = self._curves(self.weights(length, vds, vsb), True)
         read = vgs - shift
-        low, high = self._reach(nodes, True, "vgs_range")
+        low, high = _reach(curves, "vgs_range")
         if not (low <= read <= high):
             reach = "nothing" if math.isnan(low) else f"VGS {low:.3g} to {high:.3g} V"
             raise self._outside(f"VGS = {read:.4g} V", reach, length, vds, vsb, low, high)
-        total = self._blend([(self.curve(where, True).solve_vgs(read), weight) for where, weight in nodes], vds)
+        total = self._blend([(curve.solve_vgs(read), weight) for curve, weight in curves], vds)
         return self._point(total, total[BLENDED_GM_ID], length, vds, vsb, vgs)
 
     def _point(self, total, gm_id, length, vds, vsb, vgs):
@@ -447,6 +440,19 @@ def find(device, corner, temperature, folder="build/tables", sweep=None):
                          f"{corner} {float(temperature):g} C; `{tables.build_command(device, corner, temperature, sweep, folder)}` "
                          "builds it")
     return table
+
+
+# Nodes of a request
+
+def _reach(curves, bounds):
+    """The range named `bounds` that every curve reaches, NaN where one reaches nothing."""
+    low, high = -math.inf, math.inf
+    for curve, _ in curves:
+        reach = getattr(curve, bounds)
+        if reach is None:
+            return math.nan, math.nan
+        low, high = max(low, reach[0]), min(high, reach[1])
+    return low, high
 
 
 # Solutions on one segment
