@@ -44,6 +44,7 @@ class Library:
         self.loaded = {}
         self.found = {}
         self.digests = {}
+        self.fresh = set()
         self.apart = False
         self.points = {}
         self.copies = {}
@@ -84,10 +85,20 @@ class Library:
         self.requests = []
 
     def current(self, kind, corner, temperature, sweep):
-        """Whether the folder holds a table as it would be built now, with the kit's digest kept per corner."""
+        """Whether the folder holds a table as it would be built now, with the kit's digest kept per corner.
+
+        A table found current is taken as current for the rest of the run, because its check reads
+        the deck and the kit again.
+        """
+        key = (kind, corner, float(temperature), sweep)
+        if key in self.fresh:
+            return True
         if corner not in self.digests:
             self.digests[corner] = tables.kit_digest(tables.kit_root(self.pdk_root), corner)
-        return tables.current(self.folder, kind, corner, temperature, sweep, self.pdk_root, self.digests[corner])
+        if tables.current(self.folder, kind, corner, temperature, sweep, self.pdk_root, self.digests[corner]):
+            self.fresh.add(key)
+            return True
+        return False
 
     def table(self, kind, corner, temperature, width, length, noise=False):
         """The table of a device; one with noise serves a request without it."""
