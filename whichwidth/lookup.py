@@ -129,8 +129,8 @@ class Curve:
         self.current_range = (float(self.log_current[0]), float(self.log_current[-1]))
         self.vgs_range = (float(self.vgs[0]), float(self.vgs[-1]))
 
-        # ln ID follows the cubic whose slopes are gm/ID, every other figure a monotone cubic,
-        # and the noise per microamp a straight line in its logarithm, since it is smooth in VGS
+        # fit ln ID with the cubic whose slopes are gm/ID, every other figure with a monotone cubic,
+        # and the noise per microamp with a straight line in its logarithm, since it is smooth in VGS
         width = np.diff(self.vgs)
         cubics = [_power_cubic(width, self.log_current, self.gm_id)]
         cubics += [_power_cubic(width, getattr(self, name), _pchip_slopes(self.vgs, getattr(self, name)))
@@ -165,7 +165,7 @@ class Curve:
         piece = self.pieces[index]
         first, second, third, fourth = piece[2][GM_ID]
 
-        # Newton steps on the falling cubic of gm/ID, from the straight line through the segment
+        # take Newton steps on the falling cubic of gm/ID, from the straight line through the segment
         fall = -(second + third + fourth)
         s = _root(lambda s: gm_id - (first + s * (second + s * (third + s * fourth))),
                   lambda s: -(second + s * (2 * third + 3 * s * fourth)),
@@ -180,7 +180,7 @@ class Curve:
         piece = self.pieces[index]
         first, second, third, fourth = piece[2][0]
 
-        # Newton steps on the rising cubic of ln ID, from the straight line through the segment
+        # take Newton steps on the rising cubic of ln ID, from the straight line through the segment
         target = log_current - first
         rise = second + third + fourth
         s = _root(lambda s: s * (second + s * (third + s * fourth)) - target,
@@ -204,7 +204,7 @@ class Curve:
                 *[start + s * rise for start, rise in piece[3]])
 
     def _log_current(self, index, vgs):
-        # ln ID on the cubic of one segment
+        # evaluate ln ID on the cubic of one segment
         start, width, cubics, _ = self.pieces[index]
         s = (vgs - start) / width
         first, second, third, fourth = cubics[0]
@@ -295,7 +295,7 @@ class Table:
         return nodes
 
     def _axis(self, which, value):
-        # the one or two grid values of an axis around a request, L in its logarithm
+        # find the one or two grid values of an axis around a request, L in its logarithm
         name, axis, unit, logarithmic, tolerance = self.axes[which]
         low, high = axis[0], axis[-1]
         if not (low - tolerance <= value <= high + tolerance):
