@@ -135,14 +135,15 @@ class Curve:
         cubics = [_power_cubic(width, self.log_current, self.gm_id)]
         cubics += [_power_cubic(width, getattr(self, name), _pchip_slopes(self.vgs, getattr(self, name)))
                    for name in CUBICS[1:]]
+        self.cubics = np.stack([np.stack(cubic, axis=-1) for cubic in cubics], axis=1)
         with np.errstate(invalid="ignore"):
-            lines = [(getattr(self, name)[:-1], np.diff(getattr(self, name))) for name in NOISE]
-        self.pieces = list(zip(self.vgs[:-1].tolist(), width.tolist(),
-                               zip(*(zip(*(part.tolist() for part in cubic)) for cubic in cubics)),
-                               zip(*(zip(start.tolist(), rise.tolist()) for start, rise in lines))))
+            self.lines = np.stack([np.stack((getattr(self, name)[:-1], np.diff(getattr(self, name))), axis=-1)
+                                   for name in NOISE], axis=1)
         self.currents = self.log_current.tolist()
         self.falling = (-self.gm_id).tolist()
         self.grid = self.vgs.tolist()
+        self.last = len(self.grid) - 2
+        self.pieces = {}
         self.by_gm_id, self.by_current, self.by_vgs = {}, {}, {}
 
     def at(self, gm_id):
@@ -161,8 +162,7 @@ class Curve:
         """The figures in the order of FIELDS where gm/ID equals `gm_id`."""
         if gm_id in self.by_gm_id:
             return self.by_gm_id[gm_id]
-        index = min(max(bisect.bisect_right(self.falling, -gm_id) - 1, 0), len(self.pieces) - 1)
-        piece = self.pieces[index]
+        piece = self._piece(bisect.bisect_right(self.falling, -gm_id) - 1)
         first, second, third, fourth = piece[2][GM_ID]
 
         # take Newton steps on the falling cubic of gm/ID, from the straight line through the segment
@@ -176,8 +176,7 @@ class Curve:
         """The figures in the order of FIELDS where ln ID (A/um) equals `log_current`."""
         if log_current in self.by_current:
             return self.by_current[log_current]
-        index = min(max(bisect.bisect_right(self.currents, log_current) - 1, 0), len(self.pieces) - 1)
-        piece = self.pieces[index]
+        piece = self._piece(bisect.bisect_right(self.currents, log_current) - 1)
         first, second, third, fourth = piece[2][0]
 
         # take Newton steps on the rising cubic of ln ID, from the straight line through the segment
@@ -192,9 +191,22 @@ class Curve:
         """The figures in the order of FIELDS at a gate voltage."""
         if vgs in self.by_vgs:
             return self.by_vgs[vgs]
-        index = min(max(bisect.bisect_right(self.grid, vgs) - 1, 0), len(self.pieces) - 1)
-        piece = self.pieces[index]
+        piece = self._piece(bisect.bisect_right(self.grid, vgs) - 1)
         return _keep(self.by_vgs, vgs, self._figures(piece, (vgs - piece[0]) / piece[1], vgs))
+
+    def _piece(self, index):
+        """The start, width, cubics and lines of one segment, as plain numbers.
+
+        Plain numbers make the arithmetic of one point fast, and only the segments that are read
+        are held so, to keep a curve small.
+        """
+        index = min(max(index, 0), self.last)
+        piece = self.pieces.get(index)
+        if piece is None:
+            piece = self.pieces[index] = (self.grid[index], self.grid[index + 1] - self.grid[index],
+                                          tuple(map(tuple, self.cubics[index].tolist())),
+                                          tuple(map(tuple, self.lines[index].tolist())))
+        return piece
 
     @staticmethod
     def _figures(piece, s, vgs=None):
@@ -205,7 +217,7 @@ class Curve:
 
     def _log_current(self, index, vgs):
         # evaluate ln ID on the cubic of one segment
-        start, width, cubics, _ = self.pieces[index]
+        start, width, cubics, _ = self._piece(index)
         s = (vgs - start) / width
         first, second, third, fourth = cubics[0]
         return first + second * s + third * s * s + fourth * s * s * s
