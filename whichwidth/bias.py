@@ -159,9 +159,9 @@ def ptat(library, sizes, corner, temperature, vdd, ratio=1.0, offsets=None, pdk_
 def falling_root(function, low, high, value_low, value_high, tolerance=2e-13):
     """Where a function that is positive at `low` and not at `high` falls through zero.
 
-    Illinois steps narrow the bracket to `tolerance`, each halving the value kept at an end that
-    a step has not moved twice running, and a halving of the bracket stands in for a step that
-    rounding puts outside it.
+    Illinois steps narrow the bracket to `tolerance`. Where two steps running move the same end,
+    the value kept at the other end is halved, so that end moves too. A step that rounding puts
+    outside the bracket is replaced by a halving.
     """
     side = 0
     for _ in range(200):
