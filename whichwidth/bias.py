@@ -15,6 +15,7 @@ WIDEST_CROWDING = 0.69
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
+PARAMETERS = {}
 
 
 class BiasError(ValueError):
@@ -56,16 +57,26 @@ def resistance(corner, temperature, width, length, count=1, pdk_root=None, passi
         raise KitError(f"a res_xhigh_po of {width:g} um is narrower than {WIDEST_CROWDING} um, where the model "
                        "adds a current-crowding term that this tool does not read")
     model = resistor_model(corner, pdk_root)
-    rs = kit.parameter(corner, tempco.SHEET, pdk_root, fixed=passives)
-    polycd = kit.parameter(corner, "sw_polycd", pdk_root, fixed=passives)
+    rs, polycd, head_scale = resistor_parameters(corner, pdk_root, passives)
     weff = tempco.evaluate(model["weff"], {"w": width, "sw_polycd": polycd})
     leff = length - model["offset"]
     if not (weff > 0 and leff > 0):
         raise KitError(f"a res_xhigh_po of {width:g} by {length:g} um has no body")
     body = rs * leff / weff * tempco.body_scale(temperature, rs, model)
-    head = (model["head"] / (weff + model["head_add"])
-            * kit.parameter(corner, "sw_poly_head_res", pdk_root, fixed=passives))
+    head = model["head"] / (weff + model["head_add"]) * head_scale
     return count * (body + 2 * head)
+
+
+def resistor_parameters(corner, pdk_root=None, passives=None):
+    """The sheet resistance, poly CD offset and head factor of res_xhigh_po at a corner and passive corner.
+
+    Each is read from the kit once, because every kit parameter reads the kit's library file again.
+    """
+    key = (corner, pdk_root, tuple(sorted(passives.items())) if passives else None)
+    if key not in PARAMETERS:
+        PARAMETERS[key] = tuple(kit.parameter(corner, name, pdk_root, fixed=passives)
+                                for name in (tempco.SHEET, "sw_polycd", "sw_poly_head_res"))
+    return PARAMETERS[key]
 
 
 @dataclasses.dataclass
@@ -120,7 +131,7 @@ def ptat(library, sizes, corner, temperature, vdd, ratio=1.0, offsets=None, pdk_
         vgs14 += offsets.get("m14", 0.0)
         return vgs13 - vgs14 - source, vgs13, vgs14, vsg16
 
-    # bracket the crossing on a log grid of currents, then halve it
+    # bracket the crossing on a log grid of currents
     grid = [1e-8 * (5e3 ** (index / 40)) for index in range(41)]
     previous = None
     for current in grid:
@@ -129,24 +140,48 @@ def ptat(library, sizes, corner, temperature, vdd, ratio=1.0, offsets=None, pdk_
         except OutOfTable:
             continue
         if previous is not None and previous[1] > 0 >= value:
-            low, high = previous[0], current
             break
         previous = (current, value)
     else:
         raise KitError(f"the PTAT core has no operating point between 10 nA and 50 uA at {corner} "
                        f"{temperature:g} C in the tables")
-    for _ in range(40):
-        middle = math.sqrt(low * high)
-        if balance(middle)[0] > 0:
-            low = middle
-        else:
-            high = middle
-    current = math.sqrt(low * high)
+
+    # close in on it in ln I
+    current = math.exp(falling_root(lambda log_current: balance(math.exp(log_current))[0],
+                                    math.log(previous[0]), math.log(current), previous[1], value))
     _, vgs13, vgs14, vsg16 = balance(current)
 
     # the slope factor m of the core, from I*R1 = m*V_T*ln(n)
     slope = current * r1 / (thermal_voltage(temperature) * math.log(count))
     return Ptat(current, r1, vgs13, vgs14, vsg16, slope)
+
+
+def falling_root(function, low, high, value_low, value_high, tolerance=2e-13):
+    """Where a function that is positive at `low` and not at `high` falls through zero.
+
+    Illinois steps narrow the bracket to `tolerance`. Where two steps running move the same end,
+    the value kept at the other end is halved, so that end moves too. A step that rounding puts
+    outside the bracket is replaced by a halving.
+    """
+    side = 0
+    for _ in range(200):
+        if high - low < tolerance:
+            break
+        middle = (low * value_high - high * value_low) / (value_high - value_low)
+        if not low < middle < high:
+            middle = 0.5 * (low + high)
+        value = function(middle)
+        if value > 0:
+            low, value_low = middle, value
+            if side > 0:
+                value_high /= 2
+            side = 1
+        else:
+            high, value_high = middle, value
+            if side < 0:
+                value_low /= 2
+            side = -1
+    return 0.5 * (low + high)
 
 
 # Sizing of R1, n and R2
