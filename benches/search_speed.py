@@ -2,6 +2,7 @@
 """Speed of a design's judgement and of the bias sizing"""
 
 import argparse
+import dataclasses
 import pathlib
 import sys
 import time
@@ -29,6 +30,9 @@ def main():
     parser = argparse.ArgumentParser(description="Time Evaluator.shortfalls on perturbed sizes and the bias sizing.")
     parser.add_argument("--tables", default=str(ROOT / "build" / "tables"), help="folder of the gm/ID tables")
     parser.add_argument("--sizes", default=str(ROOT / "sizes" / "apf.tcl"), help="the sizes to perturb")
+    parser.add_argument("--core", default=str(ROOT / "tests" / "cases" / "hand_core.tcl"),
+                        help="the core that the bias is sized around")
+    parser.add_argument("--search", action="store_true", help="also time the whole search of the core and bias")
     args = parser.parse_args()
 
     block = block_file.load(ROOT / "blocks" / "apf.toml", ROOT)
@@ -64,13 +68,29 @@ def main():
     seconds = time.perf_counter() - start
     print(f"shortfalls: {len(designs)} designs in {seconds:.2f} s, {len(designs) / seconds:.1f} designs per second")
 
-    # size the bias around the committed core with a fresh sizer
-    sizer = apf.Sizer(block, library, report=lambda line: None)
+    # size the bias around the kept core with a fresh sizer
+    core = sizes_file.read(args.core)
+    kept = dataclasses.replace(block, core={key: core[key] for key in block_file.CORE_SIZES})
+    apf.need_all(kept, library, {**sizes, **kept.core})
+    library.build()
+    sizer = apf.Sizer(kept, library, report=lambda line: None)
     start = time.perf_counter()
     chosen = sizer.size_bias_only()
     seconds = time.perf_counter() - start
     print(f"bias sizing: {seconds:.2f} s, {sizer.checks} designs checked, M14 of {int(chosen['m14_count'])} units, "
           f"R1 {int(chosen['r1_count'])} x {chosen['r1_l']:g} um, copies of {int(chosen['m16_nf'])} fingers")
+    if not args.search:
+        return
+
+    # search the core and the bias from every start of the block, with a fresh library
+    library = Library(args.tables, 1, report=print, full_widths=full)
+    sizer = apf.Sizer(block, library, report=print)
+    sizer.tables_needed(dict(block.sizes))
+    library.build()
+    start = time.perf_counter()
+    sizer.size()
+    seconds = time.perf_counter() - start
+    print(f"search: {seconds:.1f} s, {sizer.checks} designs checked, {sizer.checks / seconds:.1f} designs per second")
 
 
 if __name__ == "__main__":

@@ -17,10 +17,10 @@ from whichwidth.library import Library  # noqa: E402
 
 TABLES = ROOT / "build" / "tables"
 BLOCK = ROOT / "blocks" / "apf.toml"
-DESIGNS = ("sizes/apf.tcl", "tests/cases/hand_sizes.tcl")
+DESIGNS = ("tests/cases/tool_sizes_6098927.tcl", "tests/cases/hand_sizes.tcl")
 # Figures of Evaluator.predict for both designs, written by `python tests/test_fast_lookup.py --write`
-# at commit 6098927, before the lookups were made fast. A change of the equations or of the kit
-# needs them written again. The tables must be built, since this test builds none.
+# at commit 6098927, before the lookups were made fast, for the tool's sizes of that commit and the
+# hand sizes. A change of the equations or of the kit needs them written again.
 REFERENCE = ROOT / "tests" / "cases" / "predictions_6098927.json"
 RELATIVE = 1e-4
 
@@ -90,6 +90,9 @@ def predictions():
     block = block_file.load(BLOCK, ROOT)
     full = {"nfet": apf.widths(block, "nfet"), "pfet": apf.widths(block, "pfet")}
     library = Library(str(TABLES), full_widths=full)
+    for design in DESIGNS:
+        apf.need_predictions(block, library, sizes_file.read(ROOT / design))
+    library.build()
     found = {}
     for design in DESIGNS:
         print(f"predicting {design}")

@@ -52,7 +52,7 @@ def test_the_apf_block_reads_its_limits_from_the_specification():
     assert f"max = {found.limits['output_noise.max']:g}\n" in row
     assert found["filter.fp_khz"] == 500.0
     assert "tt_27c" in found.corners and found.corners["ff_125c"][1] == 125.0
-    assert found.core["m0_nf"] > 0 and found.sizes["c_count"] == 16
+    assert found.core is None and found.sizes["c_count"] == 16
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -212,10 +212,18 @@ def test_best_without_any_candidate_in_the_tables_fails():
 # Library
 
 def test_library_sweeps_a_search_width_fully_and_any_other_at_its_length():
-    library = Library("unused", full_widths={"nfet": (1.0, 5.0), "pfet": (5.0,)})
-    assert library.sweep("nfet", 1.0, 2.0, True).lengths == tables.FULL.lengths
-    assert library.sweep("nfet", 16.0, 6.5, False).lengths == (6.5,)
-    assert library.sweep("pfet", 5.0, 6.5, True).lengths == (6.5,)
+    library = Library("unused", full_widths={"nfet": (2.0, 6.0), "pfet": (5.0,)})
+    assert library.sweep("nfet", 2.0, 2.0, True, "tt", 27.0).lengths == tables.FULL.lengths
+    assert library.sweep("nfet", 16.0, 6.5, False, "tt", 27.0).lengths == (6.5,)
+    assert library.sweep("pfet", 5.0, 6.5, True, "tt", 27.0).lengths == (6.5,)
+
+
+def test_library_sweeps_the_noise_of_a_search_width_fully_only_at_tt_and_27_c():
+    library = Library("unused", full_widths={"nfet": (2.0, 6.0), "pfet": (5.0,)})
+    assert library.sweep("nfet", 6.0, 2.0, False, "ss", -40.0).lengths == tables.FULL.lengths
+    assert library.sweep("nfet", 6.0, 2.0, True, "ss", -40.0).lengths == (2.0,)
+    assert library.sweep("nfet", 6.0, 2.0, True, "tt", 125.0).lengths == (2.0,)
+    assert library.sweep("pfet", 5.0, 2.0, True, "tt", 27.0) == tables.FULL
 
 
 def test_device_total_width():

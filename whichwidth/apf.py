@@ -290,15 +290,24 @@ class Response:
         return np.abs(20 * np.log10(np.abs(self.transfer(frequency))) + 20 * math.log10(2))
 
 
-def quadrature(transfer, pole_hz):
-    """The frequency where the phase of a transfer falls through 90 degrees, searched around its pole."""
-    frequency = np.geomspace(pole_hz / 30, pole_hz * 30, 3000)
-    phase = np.degrees(np.angle(transfer(frequency))) % 360
-    falling = np.nonzero((phase[:-1] > 90) & (phase[1:] <= 90))[0]
-    if not len(falling):
+def quadrature(transfer, pole_hz, points=3000, stride=20):
+    """The frequency where the phase of a transfer falls through 90 degrees, searched around its pole.
+
+    The phase is read on every `stride`-th frequency of the grid first, and then on every one
+    between the two where it first falls through 90 degrees.
+    """
+    frequency = np.geomspace(pole_hz / 30, pole_hz * 30, points)
+
+    def falling(indices):
+        phase = np.degrees(np.angle(transfer(frequency[indices]))) % 360
+        found = np.nonzero((phase[:-1] > 90) & (phase[1:] <= 90))[0]
+        return (indices[found[0]], phase[found[0]], phase[found[0] + 1]) if len(found) else None
+
+    coarse = falling(np.unique(np.append(np.arange(0, points, stride), points - 1)))
+    if coarse is None:
         raise DesignError("the phase of the response never falls through 90 degrees")
-    index = falling[0]
-    share = (phase[index] - 90) / (phase[index] - phase[index + 1])
+    index, before, after = falling(np.arange(coarse[0], min(coarse[0] + stride, points - 1) + 1))
+    share = (before - 90) / (before - after)
     return float(frequency[index] * (frequency[index + 1] / frequency[index]) ** share)
 
 

@@ -42,10 +42,26 @@ def _section(text, corner):
     return "\n".join(lines)
 
 
+@functools.lru_cache(maxsize=None)
+def _checked(root, corner):
+    tables.check_corners(root, [corner])
+    return root
+
+
 def parameter(corner, name, pdk_root=None, fixed=None):
     """The value of a kit parameter at a corner, with Monte Carlo switched off and nominal passives."""
-    root = tables.kit_root(pdk_root)
-    tables.check_corners(root, [corner])
+    if fixed is None:
+        return _parameter(corner, name, pdk_root)
+    return _resolve(corner, name, pdk_root, fixed)
+
+
+@functools.lru_cache(maxsize=None)
+def _parameter(corner, name, pdk_root):
+    return _resolve(corner, name, pdk_root, None)
+
+
+def _resolve(corner, name, pdk_root, fixed):
+    root = _checked(tables.kit_root(pdk_root), corner)
     definitions = _definitions(root, corner)
     values = {"mc_mm_switch": 0.0, "mc_pr_switch": 0.0, "corner_factor": 0.0, **(fixed or {})}
 
@@ -127,6 +143,19 @@ def vth_shift(corner, model, length, width, pdk_root=None):
     The kit scales the shift by the instance's whole width and length, so a device of several
     fingers is shifted less than the one-finger device of a table.
     """
+    found = _delvto(corner, model, pdk_root)
+    if found is None:
+        return 0.0
+    expression, kept, names = found
+    try:
+        return tempco.evaluate(kept, {**names, "l": float(length), "w": float(width)})
+    except tempco.TempcoError as error:
+        raise KitError(f"the delvto of {model}, {expression}, cannot be read ({error})") from None
+
+
+@functools.lru_cache(maxsize=None)
+def _delvto(corner, model, pdk_root):
+    """The delvto expression of a device without its Monte Carlo terms, and its kit parameters at a corner."""
     root = tables.kit_root(pdk_root)
     opening = re.compile(rf"^\.subckt\s+{model}\s", re.M)
     for path in tables.model_files(root.joinpath(*tables.LIBRARY), corner):
@@ -144,18 +173,15 @@ def vth_shift(corner, model, length, width, pdk_root=None):
         except SyntaxError:
             raise KitError(f"the delvto of {model}, {expression}, cannot be read") from None
         if tree is None:
-            return 0.0
+            return None
         kept = ast.unparse(tree)
         # read the corner's own factor, which parameter() otherwise holds at zero
         factor = {"corner_factor": tempco.evaluate(_definitions(root, corner).get("corner_factor", "1"), {})}
-        names = {"l": float(length), "w": float(width)}
+        names = {}
         for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", kept):
-            if word not in names:
+            if word not in ("l", "w") and word not in names:
                 names[word] = parameter(corner, word, pdk_root, fixed=factor)
-        try:
-            return tempco.evaluate(kept, names)
-        except tempco.TempcoError as error:
-            raise KitError(f"the delvto of {model}, {expression}, cannot be read ({error})") from None
+        return expression, kept, names
     raise KitError(f"the kit's {corner} section has no subckt {model}")
 
 

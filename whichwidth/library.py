@@ -31,8 +31,12 @@ class Library:
     """The tables of a design, each swept at the finger width and length that it reads.
 
     A width in `full_widths` is swept over every length of the full sweep, so a search can read
-    it at any of them. Any other width is swept at the one length that the device draws.
+    it at any of them. Its noise analyses cover every length only at the corners of `full_noise`,
+    because they cost several times the dc sweeps. Any other table is swept at the one length
+    that the device draws.
     """
+
+    full_noise = {("tt", 27.0)}
 
     def __init__(self, folder="build/tables", jobs=1, pdk_root=None, report=print, full_widths=None):
         self.folder = folder
@@ -61,13 +65,14 @@ class Library:
         view.points, view.copies, view.shifts = {}, {}, {}
         return view
 
-    def sweep(self, kind, width, length, noise):
-        if length in tables.FULL.lengths and width in self.full_widths.get(kind, ()):
+    def sweep(self, kind, width, length, noise, corner=None, temperature=None):
+        full = length in tables.FULL.lengths and width in self.full_widths.get(kind, ())
+        if full and (not noise or (corner, None if temperature is None else float(temperature)) in self.full_noise):
             return tables.sized(width, noise=noise)
         return tables.sized(width, [length], noise=noise)
 
     def need(self, kind, corner, temperature, width, length, noise=False):
-        request = (kind, corner, float(temperature), self.sweep(kind, width, length, noise))
+        request = (kind, corner, float(temperature), self.sweep(kind, width, length, noise, corner, temperature))
         if request not in self.requests:
             self.requests.append(request)
 
@@ -76,7 +81,7 @@ class Library:
         wanted = []
         for kind, corner, temperature, sweep in self.requests:
             if not sweep.noise:
-                noisy = self.sweep(kind, sweep.width, sweep.lengths[0], True)
+                noisy = tables.sized(sweep.width, None if sweep.lengths == tables.FULL.lengths else sweep.lengths)
                 if (self.current(kind, corner, temperature, noisy)
                         or (kind, corner, temperature, noisy) in self.requests):
                     continue
@@ -108,9 +113,9 @@ class Library:
         return self.found[key]
 
     def _table(self, kind, corner, temperature, width, length, noise):
-        choices = [self.sweep(kind, width, length, True)]
+        choices = [self.sweep(kind, width, length, True, corner, temperature)]
         if not noise:
-            choices.append(self.sweep(kind, width, length, False))
+            choices.append(self.sweep(kind, width, length, False, corner, temperature))
         for sweep in choices:
             key = (kind, corner, float(temperature), sweep)
             if key in self.loaded:

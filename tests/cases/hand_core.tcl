@@ -1,6 +1,6 @@
 # Hand sizes of the apf filter core
-# Hand-written from the design equations in doc/sizing.md. whichwidth size apf keeps this core, which
-# its own search does not yet match within every budget, and sizes the bias around it.
+# Hand-written from the design equations in doc/sizing.md. It was the block's core until the tool's
+# search sized the core, and a block file that names it with `core` keeps it and sizes only the bias.
 # Lengths and widths in um; a count is that many repeated instances of the device.
 
 # Input pair and tail
