@@ -18,10 +18,10 @@ from whichwidth.library import Library  # noqa: E402
 TABLES = ROOT / "build" / "tables"
 BLOCK = ROOT / "blocks" / "apf.toml"
 DESIGNS = ("tests/cases/tool_sizes_6098927.tcl", "tests/cases/hand_sizes.tcl")
-# Figures of Evaluator.predict for both designs, written by `python tests/test_fast_lookup.py --write`
-# at commit 6098927, before the lookups were made fast, for the tool's sizes of that commit and the
-# hand sizes. A change of the equations or of the kit needs them written again.
-REFERENCE = ROOT / "tests" / "cases" / "predictions_6098927.json"
+# Figures of Evaluator.predict for the tool's sizes of commit 6098927 and the hand sizes, written by
+# `python tests/test_fast_lookup.py --write` at that commit, before the lookups were made fast. A change
+# of the equations or of the kit needs them written again.
+REFERENCE = ROOT / "tests" / "cases" / "predictions_reference.json"
 RELATIVE = 1e-4
 
 

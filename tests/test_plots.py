@@ -86,7 +86,9 @@ def test_the_plots_ask_for_the_tables_of_their_curves(tmp_path):
     plots.need(block, library, sizes_file.read(SIZES))
     names = sorted({tables.table_name(*request) for request in library.requests})
     print("asked for " + ", ".join(names))
-    assert "nfet_tt_27_w1.npz" in names
+    # the tail's finger width is one of the search's, so its curves span every length
+    tail = apf.devices(sizes_file.read(SIZES))["m4"]
+    assert tables.table_name("nfet", "tt", 27.0, tables.sized(tail.width)) in names
     assert all(request[1:3] == ("tt", 27.0) and request[3].noise for request in library.requests)
 
 

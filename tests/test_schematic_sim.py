@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 import tomllib
 
 import pytest
@@ -80,8 +81,9 @@ def test_reader_refuses_a_missing_log(tmp_path, logs):
 
 
 def test_garbled_sizes_fail(tmp_path):
-    sizes = (ROOT / "sizes" / "apf.tcl").read_text().replace("set m0_w 8\n", "set m0_w eight\n")
-    assert "m0_w eight" in sizes
+    sizes = re.sub(r"^set m0_w \S+$", "set m0_w eight", (ROOT / "sizes" / "apf.tcl").read_text(), count=1,
+                   flags=re.M)
+    assert "set m0_w eight\n" in sizes
     with pytest.raises(SimulationError, match="netlist of apf_core"):
         simulate(sizes, tmp_path)
 

@@ -57,8 +57,7 @@ def group_curves(block, library, sizes, names, nominal, gains, frequencies):
 
 def draw(block, library, sizer, sizes, prediction, folder, say=print, sizes_text=None, root=".", work=None):
     """Write the noise plot of every group and the Bode plot; returns the files written."""
-    nominal = prediction["operating"]
-    gains = sizer.gains(sizes, nominal)
+    nominal, gains = sizer.nominal(sizes)
     written = [draw_noise(block, library, sizes, nominal, gains, sizer.evaluator.frequencies, folder)]
     written.append(draw_bode(block, prediction, folder, say, sizes_text, root, work))
     return written

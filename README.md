@@ -46,9 +46,13 @@ The sizing stages read `blocks/apf.toml`, which holds what a designer asks of th
     whichwidth size apf                          # the same into build/sizes/apf.json and apf.tcl only
     whichwidth predict apf sizes/apf.tcl         # the predictions of sizes already chosen
 
-The block keeps the filter core of `blocks/apf_core.tcl`, which is hand-sized, and the tool sizes the bias around it. The copy ratio of the tail to M11 sets the PTAT current, and the tool then chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, as straight res_xhigh_po segments whose length comes from the kit's model with its effective width and heads, and it is then trimmed until the PTAT core solved from the tables carries the target current. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5. The sizing of the bias took 44 s with the tables built in the test run of `runs/predictions.md`.
+The tool sizes the whole block. The search of the core works group by group (the input pair, the tail with M5 and M11, each wideband mirror, M8 with M9, and the VCG stack): for the group it takes every finger width of `[search]`, every length and every finger count that a gm/ID of the grid gives, ranks these by the group's own integrated output noise, and takes the quietest that meets fp after extraction, the gain error over the band, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp. A design that misses is mended first, from candidates taken along the whole range of noise. M8 and M9 are sized again after any other group changes, because they set fp. Passes repeat until one changes nothing.
 
-Without the `core` line in the block file, `size` searches the core as well. It then picks, group by group, the gm/ID, L and finger width of least integrated output noise that meets fp, the gain error, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp, with finger widths and lengths that it has tables for, because the kit bins both devices by both. It builds the search tables that it reads when they are missing (the nfet at 1 and 5 µm fingers and the pfet at 5 µm, at the corners of the headroom, pole and mismatch checks), which took 478 s of ngspice in 73 runs here. With the drain-current lag and the whole gate-drain capacitance of the tail in the model, this search finds a core that meets every budget (`tests/test_predictions.py`), but that core has not been drawn or signed off yet, so the block keeps the hand core and `signoff/pending` lists `whichwidth:apf`. `doc/sizing.md` gives the history.
+The result must not depend on where the search begins, so it starts from every start in `[search] starts` (each sets every core device to one gm/ID, length and finger width) and keeps, of the designs that meet every budget, the one of least output noise. `whichwidth/search.py` holds this machinery and knows no device of the filter; `whichwidth/apf.py` hands it the groups, candidates and constraints. The JSON report says for each start whether its design meets every budget, or else its worst shortfall. The finger widths must each lie strictly inside one of the kit's width bins, which the tool reads from the binned models of the kit (nfet: 1 to 3, 3 to 5, 5 to 7, 7 to 15, 15 to 20 and 20 to 1010 µm among others, pfet: 1 to 3, 3 to 7, 7 to 15 and so on), with at most one width in a bin, because each bin has its own parameters and a table is exact only at its own finger width. `[search] most_fingers` keeps each row of the layout short.
+
+The copy ratio of the tail to M11 sets the PTAT current. Once the core is sized with M14 and the PMOS copies at their largest counts, the tool chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, as straight res_xhigh_po segments whose length comes from the kit's model with its effective width and heads, and it is then trimmed until the PTAT core solved from the tables carries the target current. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5.
+
+With the tables built, the search of the core and the bias took SEARCH_SECONDS on one core (`runs/search-benchmark.md`), and a design is judged about 29 times a second. A block file with a `core` line that names a sizes file (such as the hand core in `tests/cases/hand_core.tcl`) keeps that core and sizes only the bias around it.
 
 `size` and `predict` print each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions there, and a table with one row for every locked corner: fp, the gain error at 100 Hz and at 5 MHz, I_B (the current of M5), the supply current, the output noise and the least room above VDSAT with its device, all on the schematic with the resistor coefficient. The JSON report holds that table as `corners`, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner as `bias`.
 
@@ -58,9 +62,9 @@ Without the `core` line in the block file, `size` searches the core as well. It 
 
 Each predicted figure is held against its row of the specification: fp on the schematic and with the extraction allowance, the gain error over the band, the supply current at every corner printed, the output noise, σ(fp)/fp at each mismatch corner and the THD estimate. A line with a figure past its row ends with `MISSED`, and the run ends with a summary of the missed rows. Each row there names the row of the pending list (the block file's `pending`, here `signoff/pending`) that carries it, or says that it is not in the list. The key of a row is `apf:spec:ROW` (for example `apf:spec:thd`), and a row of the list carries it when its key matches, where `*` matches anything and `NAME:CHECK` carries all of its items. The JSON report holds the same as `spec_rows` and `missed_rows`. A missed row, carried or not, leaves the exit status at 0, because `size` and `predict` predict and do not sign off. `signoff run` gives the verdict.
 
-A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block, core, sizes, template or pending file, a template that asks for a size that the sizer does not produce, an n or R1 outside what the kit, the block's segment rules and the supply budget allow, a corner that the kit does not have, or a device outside its table. An fp target outside the fp row of the specification is refused in the same way, and so is an `--out` or `--plots` folder, or with `--write` the folder of the sizes file, in which no file can be written. These are checked before any table is built. A kept core whose fp after extraction lies outside the target's tolerance is refused before the bias is chosen, because R1 is trimmed to the same PTAT current for every choice of the bias. A run that ends with exit status 2 leaves `sizes/apf.tcl` as it was, and `--write` replaces the file whole and keeps its mode (0644 for a new file). `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice.
+A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block, core, sizes, template or pending file, a finger width of `[search]` on an edge of the kit's width bins or outside them, two widths in one bin, a search limit (`passes`, `checks` or `most_fingers`) of zero, a garbled start, a template that asks for a size that the sizer does not produce, an n or R1 outside what the kit, the block's segment rules and the supply budget allow, a corner that the kit does not have, or a device outside its table. An fp target outside the fp row of the specification is refused in the same way, and so is an `--out` or `--plots` folder, or with `--write` the folder of the sizes file, in which no file can be written. These are checked before any table is built. A kept core whose fp after extraction lies outside the target's tolerance is refused before the bias is chosen, because R1 is trimmed to the same PTAT current for every choice of the bias. A run that ends with exit status 2 leaves `sizes/apf.tcl` as it was, and `--write` replaces the file whole and keeps its mode (0644 for a new file). `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice.
 
-The first `size` run builds the 68 tables that the sizing reads and then the 96 tables with noise that the predictions at every locked corner read, in one ngspice run each, and `--jobs` sets how many of these run at a time, each on one thread. Into an empty tables folder with `--jobs 2`, that run took 460 s, and the sizing with the tables built about 38 s (measured at commit 58420b3, `runs/tables-benchmark.md`). Later runs reuse the tables.
+The first `size` run builds the tables that the search reads (a full table of every finger width of `[search]` at tt and 27 °C with noise and at six other corners without) and then the tables with noise, swept at each device's own length, that the predictions at every locked corner read, in one ngspice run each. `--jobs` sets how many of these run at a time, each on one thread. `runs/search-benchmark.md` gives their cost. Later runs reuse the tables.
 
 `--plots` draws into `plots` under the `--out` folder, or into the folder that follows it. With `predict`, give it after the sizes file, which it would otherwise take as its folder. It first builds the tables that its curves read and that the sizing may not, such as the nfet at 1 µm fingers over every length for the tail. The noise plot has no panel for the VCG stack, whose noise the predictions do not carry to OUT. The Bode plot runs the schematic's `bode` bench in ngspice under the `--out` folder. `tests/test_plots.py` draws the noise plot from the trimmed tables in `tests/cases/tables`, and both plots from `build/tables` with ngspice.
 
@@ -170,7 +174,7 @@ The file is generated and must not be edited. Every card takes its noise from th
 | Folder | Contents |
 | --- | --- |
 | `whichwidth/` | the package: the gm/ID tables and their lookup (`tables.py`, `lookup.py`), the machinery that every block reuses (`library.py`, `noise.py`, `search.py`, `kit.py`, `sizes.py`, `block.py`), the apf and bias equations (`apf.py`, `bias.py`), the rendering of the sizes file (`render.py`), the recomputation of the paper's example (`paper.py`), the reports and plots, and `ngspice.py`, the schematic run for the predictions |
-| `blocks/` | `apf.toml`, what a designer asks of the block, `apf_core.tcl`, the hand-sized filter core that it keeps, and `apf_paper.toml`, the figures of the reference paper's example |
+| `blocks/` | `apf.toml`, what a designer asks of the block, and `apf_paper.toml`, the figures of the reference paper's example |
 | `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts, rendered by whichwidth |
 | `templates/` | `apf.tcl.j2`, the Jinja2 template of that file |
 | `xschem/` | schematics, symbols, the netlist script and `apf_tb.sch`, the bench schematic of the symbol |

@@ -1,6 +1,6 @@
 # Sizing of the apf block
 
-`sizes/apf.tcl` is rendered by `whichwidth size apf --write` from `blocks/apf.toml`. The filter core comes from `blocks/apf_core.tcl`, which is sized by hand from the equations on this page, and the tool sizes the bias around it: the count n of M14's units, R1, the fingers of the PMOS copies, R2 and C2. Every size there is a width per finger, a finger count and a length. A device that is a multiple of another is drawn as repeated instances of the unit.
+`sizes/apf.tcl` is rendered by `whichwidth size apf --write` from `blocks/apf.toml`. The tool sizes the whole block: the filter core by its search over the kit's finger widths, lengths and gm/ID from three fixed starts, and then the bias around it (the count n of M14's units, R1, the fingers of the PMOS copies, R2 and C2). Every size there is a width per finger, a finger count and a length. A device that is a multiple of another is drawn as repeated instances of the unit. The hand-sized core of the earlier releases, sized from the equations on this page, is kept as a test case in `tests/cases/hand_core.tcl`.
 
 The tool's figures on this page are from the run of `tests/test_predictions.py` at commit f6532e4 (`runs/predictions.md`), which also simulated the design on the schematic, and the hand calculation of each figure is given beside it. The figures that the specification judges are the ones in `runs/signoff.md`, which names the sign-off run that made them. The sections on the core (pole frequency to distortion) are the hand calculation of the core at the earlier bias of commit 361a050, whose PTAT current was 0.64 µA where the present bias gives 0.62 µA. Those operating points were read with `signoff sim --schematic` and a probe deck that is not part of the repository. Like every bench, the probe runs through `benches/res_tempco.py`, so R1 and R2 carry the model's coefficient at −40 °C and 125 °C.
 
@@ -181,6 +181,14 @@ The gain error was the larger fault. A probe of the schematic at ss_125c and tt_
 The mismatch miss is within the sampling error of 40 seeds (about 11%), and the schematic's 40 seeds read 2.47% for the same sizes. The budget stays at 0.8 of the row, and the bias stage now chooses the bias of least area that holds it.
 
 With the VB term in the model, the core search finds no design that meets every budget. The wide tail that it chose before now misses the gain error, a tail of 1 µm fingers raises VDSAT of M4 so far that the input pair cannot grow, and the search settles at σ(fp)/fp of 2.60% at tt and −40 °C against the budget of 2.4%. The hand core meets every budget in the same model (0.391 dB of gain error at ss_125c and 2.34% of σ(fp)/fp with the hand bias), but it uses finger widths that the search does not have tables for. The block therefore keeps the hand core, `tests/test_predictions.py` holds the search's failure as a listed miss, and `signoff/pending` lists `whichwidth:apf` until the search finds a core of its own.
+
+## The tool's own core
+
+The search was first run with the extraction allowances that the hand layout had shown (1.0 pF on d1, 40 fF on d0 and 25 fF on d3). Its core (M8 and M9 of 9 fingers of 17.5 µm by 12 µm, the tail of 2 µm by 20 µm) was drawn, extracted and signed off during this change, and missed gain_flatness at ss_125c with 0.527 dB after extraction, fp at tt_27c reading 478.0 kHz against the tool's 485.5 kHz. The extracted netlist of `apf_core` held 1.32 pF of wiring on d1, 72.7 fF on d0 and 56.9 fF on d3. The spines of d0 and d3 run the height of the core, which the large M8, M9 and tail had doubled, so the hand layout's allowances did not hold for it. With 1.5 pF, 75 fF and 60 fF the tool read that design's fp at tt_27c within 0.1 kHz of the extracted figure and its 5 MHz edge within 0.03 to 0.06 dB below it, and the block now carries these allowances. The next search chose smaller devices, and its core met every binding row but THD after extraction.
+
+A probe of that design on the schematic then showed the 100 Hz edge read up to 0.12 dB high at tt_27c. The drain conductance of each device of the common-gate pair joins its drain to IN, not to ground, so it belongs to the pair's source admittance (reduced by G/(G + gds), with G the diode's conductance on the drain) and not to the load of d0 and d1. With that change the hand design's 100 Hz edge is read within 0.013 dB at five corners, against 0.034 dB before. For the tool's design both edges still differ from the schematic by up to about 0.1 dB at some corners, with either sign, although every device's gm, gds and current are within 2% of ngspice. Its wideband mirrors are short (M2 and M3 at 2 µm, M6 and M7 at 3 µm) and their copy ratio is 2.5% above one, so the edges are a small difference of two paths that each carry these errors. `tests/test_predictions.py` lists the corners that miss with their figures.
+
+The search ranks candidates by noise alone and sizes the core with the bias at its largest, so its core uses the whole mismatch budget that the largest bias leaves. The bias stage then finds no smaller bias that holds σ(fp)/fp, and the block is larger than the hand design's (`runs/signoff.md`), which misses the area stretch row.
 
 ## Predictions away from tt and 27 °C
 
