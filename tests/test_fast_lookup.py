@@ -19,8 +19,10 @@ TABLES = ROOT / "build" / "tables"
 BLOCK = ROOT / "blocks" / "apf.toml"
 DESIGNS = ("tests/cases/tool_sizes_6098927.tcl", "tests/cases/hand_sizes.tcl")
 # Figures of Evaluator.predict for the tool's sizes of commit 6098927 and the hand sizes, written by
-# `python tests/test_fast_lookup.py --write` at that commit, before the lookups were made fast. A change
-# of the equations or of the kit needs them written again.
+# `python tests/test_fast_lookup.py --write`. At 6098927 they were written with the slow lookups, and
+# the fast ones met them within 4.4e-12. The block's extraction allowances then changed, so they were
+# written again with the fast lookups; a later change of the equations, the block or the kit needs
+# them written again.
 REFERENCE = ROOT / "tests" / "cases" / "predictions_reference.json"
 RELATIVE = 1e-4
 

@@ -25,7 +25,7 @@ NODES = ("vb_v", "vcg_v", "in_v", "d0_v", "d1_v", "d3_v")
 REQUIRED = {
     "op": [quantity.format(device) for device in DEVICES for quantity in QUANTITIES]
     + ["id_m11_ua", "id_m14a_na", "ir1_ua", "vds_m12_v", "vdsat_m12_v", "vds_m17_v", "vdsat_m17_v", *NODES],
-    "ac": ["fp_khz", "gain_err_db", "err_100hz_db", "err_5mhz_db", "excess_100hz_db", "excess_5mhz_db"],
+    "ac": ["fp_khz", "gain_err_db", "err_100hz_db", "err_5mhz_db"],
     "dc": ["idd_ua"],
     "noise": ["out_rms_na", "dr_db"],
     "bode": ["bode_points"],

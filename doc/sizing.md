@@ -184,9 +184,9 @@ With the VB term in the model, the core search finds no design that meets every 
 
 ## The tool's own core
 
-The search was first run with the extraction allowances that the hand layout had shown (1.0 pF on d1, 40 fF on d0 and 25 fF on d3). Its core (M8 and M9 of 9 fingers of 17.5 µm by 12 µm, the tail of 2 µm by 20 µm) was drawn, extracted and signed off during this change, and missed gain_flatness at ss_125c with 0.527 dB after extraction, fp at tt_27c reading 478.0 kHz against the tool's 485.5 kHz. The extracted netlist of `apf_core` held 1.32 pF of wiring on d1, 72.7 fF on d0 and 56.9 fF on d3. The spines of d0 and d3 run the height of the core, which the large M8, M9 and tail had doubled, so the hand layout's allowances did not hold for it. With 1.5 pF, 75 fF and 60 fF the tool read that design's fp at tt_27c within 0.1 kHz of the extracted figure and its 5 MHz edge within 0.03 to 0.06 dB below it, and the block now carries these allowances. The next search chose smaller devices, and its core met every binding row but THD after extraction.
+The search was first run with the extraction allowances that the hand layout had shown (1.0 pF on d1, 40 fF on d0 and 25 fF on d3). Its core (M8 and M9 of 9 fingers of 17.5 µm by 12 µm, the tail of 2 µm by 20 µm) was drawn, extracted and signed off during this change, and missed gain_flatness at ss_125c with 0.527 dB after extraction, fp at tt_27c reading 478.0 kHz against the tool's 485.5 kHz. The extracted netlist of `apf_core` held 1.32 pF of wiring on d1, 72.7 fF on d0 and 56.9 fF on d3. The spines of d0 and d3 run the height of the core, which the large M8, M9 and tail had doubled, so the hand layout's allowances did not hold for it. With 1.5 pF, 75 fF and 60 fF the tool read that design's fp at tt_27c within 0.1 kHz of the extracted figure and its 5 MHz edge within 0.03 to 0.06 dB below it, and the block now carries these allowances. The next search chose smaller devices, and its core meets every binding row but THD after extraction (`runs/signoff.md`).
 
-A probe of that design on the schematic then showed the 100 Hz edge read up to 0.12 dB high at tt_27c. The drain conductance of each device of the common-gate pair joins its drain to IN, not to ground, so it belongs to the pair's source admittance (reduced by G/(G + gds), with G the diode's conductance on the drain) and not to the load of d0 and d1. With that change the hand design's 100 Hz edge is read within 0.013 dB at five corners, against 0.034 dB before. For the tool's design both edges still differ from the schematic by up to about 0.1 dB at some corners, with either sign, although every device's gm, gds and current are within 2% of ngspice. Its wideband mirrors are short (M2 and M3 at 2 µm, M6 and M7 at 3 µm) and their copy ratio is 2.5% above one, so the edges are a small difference of two paths that each carry these errors. `tests/test_predictions.py` lists the corners that miss with their figures.
+On the schematic the tool's design reads its gain-error edges up to about 0.12 dB away from ngspice at 11 of the 15 locked corners, with either sign, although every device's gm, gds and current are within 2% of ngspice (a probe of the operating point at tt_27c). The model's structure is therefore short of something that this design shows and the hand design does not. Its wideband mirrors are short (M2 and M3 at 2 µm, M6 and M7 at 3 µm) and their copy ratio is 2.5% above one, so each edge is a small difference of two paths that carry these errors. `tests/test_predictions.py` lists the corners that miss with their figures. One term was found: the drain conductance of each device of the common-gate pair joins its drain to IN and not to ground, so it belongs to the pair's source admittance, reduced by G/(G + gds) with G the conductance of the diode on its drain, and not to the load of d0 and d1. With that change the hand design's 100 Hz edge was read within 0.013 dB at five corners against 0.034 dB before, but the tool's design still missed by up to 0.11 dB. The search then chose a core whose input pair takes two rows of the layout, and the layout scripts join the second row's drains to the wrong nets, so LVS failed. The change is not in the model, and the layout of a pair in two rows is an open fault of the layout scripts.
 
 The search ranks candidates by noise alone and sizes the core with the bias at its largest, so its core uses the whole mismatch budget that the largest bias leaves. The bias stage then finds no smaller bias that holds σ(fp)/fp, and the block is larger than the hand design's (`runs/signoff.md`), which misses the area stretch row.
 

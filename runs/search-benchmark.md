@@ -20,7 +20,15 @@ The reviewer's figures of 0.15 s a design and 65 s for the bias were taken on an
 
 ## The whole search
 
-SEARCH_TABLE
+The search of the core from the block's three starts, with the bias chosen after it, was run with `whichwidth size apf` on one core (`taskset -c 5`, with two other jobs on other cores) before and after the lookups were made fast. Both runs had the tables built and the same widths, lengths and starts. The time is the one that `size` prints, which includes the predictions at every locked corner (a few seconds).
+
+| Run | Designs judged | Wall time | Designs per second |
+| --- | --- | --- | --- |
+| before the fast lookups, this change's search at the hand layout's extraction allowances | 4608 | 1198.7 s | 3.8 |
+| the same after the fast lookups, and the same design | 4608 | 198.3 s | 23.2 |
+| the committed block, with the allowances of the tool's own layout (the design of `sizes/apf.tcl`) | 4761 | 216.9 s | 22.0 |
+
+The aim of the whole core and bias search in under a minute on one core is not met. Each design is judged in about 45 ms, of which the operating points at the 11 corners of the constraints take most, and the search judges about 1,600 designs from each start. In CI the search runs once, in the `tool` fixture of `tests/test_predictions.py`.
 
 ## Tables of the search
 

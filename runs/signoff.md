@@ -1,6 +1,6 @@
 # Sign-off run of apf after extraction
 
-This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, at commit 36c1c3e, on six cores (`taskset -c 2-7`). The design is the hand core of `blocks/apf_core.tcl` with the bias that `whichwidth size apf --write` rendered since commit 01e46bd: M14 of 8 units, PMOS copies (M15, M16, M12 and M17) of one finger of 4 µm by 16 µm, R1 of 2 × 21.13 µm and R2 of 8 × 38.18 µm. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
+This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, at commit fd653f8, on six cores (`taskset -c 2-7`). The design is the tool's own from end to end: `whichwidth size apf --write` searched the filter core from three fixed starts and sized the bias around it. The core has the input pair at 2 µm by 6 µm in 6 fingers each, the tail M4 and M5 and M11 at 2 µm by 20 µm, M2 and M3 at 2 µm by 2 µm in 3 fingers, M6 and M7 at 2 µm by 3 µm in 8 fingers, and M8 and M9 at 10 µm by 8 µm in 7 fingers (M9 two instances). The bias has M14 of 16 units, PMOS copies of 4 fingers of 4 µm by 16 µm, R1 of 2 × 24.63 µm and R2 of 5 × 33.99 µm. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
 
 The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is listed in `signoff/pending` and is not recorded as out of reach.
 
@@ -12,19 +12,19 @@ The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is lis
 | rebuilt | passed, `lef/apf.lef` equal to the one rebuilt |
 | lef | passed on `apf`, the only cell with a LEF |
 | drc | passed on all three cells, no violation |
-| lvs | passed on all three cells with pins and port order (28, 37 and 65 devices) |
-| pex | passed, 1744 fF of wiring in `apf_core`, 842 fF in `ptat_bias` and 2634 fF in `apf` |
+| lvs | passed on all three cells with pins and port order |
+| pex | passed |
 | spec | open, THD missed |
 | faults | passed, 6 of 6 |
 | goals | not applicable |
 
 | Fault | Caught by |
 | --- | --- |
-| M3 width halved | `spec:gain_flatness`, 6.10 dB at ss_125c |
-| R1 cut to half its length, first entry | `spec:fp`, 731.7 kHz at fs_125c |
-| R1 cut to half its length, second entry | `spec:supply_current`, 166.7 µA at ff_125c |
-| R1 shortened by a fifth | `spec:supply_current`, 106.0 µA at ff_125c |
-| MIM plate halved in layout | `spec:fp`, 1017.0 kHz at fs_125c |
+| M3 width halved | `spec:gain_flatness`, 6.22 dB at ss_125c |
+| R1 cut to half its length, first entry | `spec:fp`, 936.2 kHz at ss_125c |
+| R1 cut to half its length, second entry | `spec:supply_current`, 171.8 µA at fs_125c |
+| R1 shortened by a fifth | `spec:supply_current`, 109.2 µA at ff_125c |
+| MIM plate halved in layout | `spec:fp`, 1006.2 kHz at ff_125c |
 | guard ring removed | the guard-ring check, which exited 1 and printed "guard ring missing" |
 
 The patches of M3 and R1 act on the lines of the rendered `sizes/apf.tcl`.
@@ -35,18 +35,18 @@ Every row was run at the 15 locked corners, and the mismatch row with 40 seeds a
 
 | Row | Limit | Worst | Where | Range over the corners | State |
 | --- | --- | --- | --- | --- | --- |
-| fp | 400 to 650 kHz | 453.0 kHz | sf_m40c | 453.0 to 550.4 kHz | met |
-| gain_flatness | at most 0.5 dB | 0.385 dB | sf_125c | 0.133 to 0.385 dB | met |
-| supply_current | at most 100 µA | 85.6 µA | ff_125c | 35.1 to 85.6 µA | met |
-| output_noise | at most 10 nA rms | 9.01 nA | ff_125c | 6.52 to 9.01 nA | met |
-| thd | at most 2% | 10.3% | fs_m40c | 3.15 to 10.3% | missed |
-| fp_mismatch | σ/mean at most 3% | 2.68% | tt_m40c | 1.08% to 2.68% | met |
-| area (stretch) | under 50,000 µm² | 36,982 µm² | bounding box of apf | | met |
-| psrr (stretch) | at least 40 dB | 45.2 dB | fs_125c | 45.2 to 47.2 dB | met |
-| startup (stretch) | at most 20 µs | 13.3 µs | sf_m40c | 10.0 to 13.3 µs | met |
-| dynamic_range (stretch) | at least 60 dB | 51.9 dB | ff_125c | 51.9 to 54.7 dB | missed |
+| fp | 400 to 650 kHz | 446.4 kHz | sf_m40c | 446.4 to 570.6 kHz | met |
+| gain_flatness | at most 0.5 dB | 0.389 dB | sf_125c | 0.076 to 0.389 dB | met |
+| supply_current | at most 100 µA | 88.3 µA | ff_125c | 36.2 to 88.3 µA | met |
+| output_noise | at most 10 nA rms | 9.50 nA | ff_125c | 6.83 to 9.50 nA | met |
+| thd | at most 2% | 10.8% | ff_m40c | 3.18 to 10.8% | missed |
+| fp_mismatch | σ/mean at most 3% | 2.43% | tt_m40c | 1.08% to 2.43% | met |
+| area (stretch) | under 50,000 µm² | 71,161 µm² | bounding box of apf | | missed |
+| psrr (stretch) | at least 40 dB | 36.2 dB | ff_27c | 36.2 to 41.3 dB | missed |
+| startup (stretch) | at most 20 µs | 9.56 µs | sf_125c | 1.65 to 9.56 µs | met |
+| dynamic_range (stretch) | at least 60 dB | 51.4 dB | ff_125c | 51.4 to 54.3 dB | missed |
 
-Against the bias of f6532e4 (M14 of ten units, copies of four fingers), the smaller copies and fewer units take the bias cell from 20,794 µm² to 12,751 µm², so the area stretch row is now met, and σ(fp)/fp at tt_m40c reads 2.68% against 2.27%. The tool predicted 2.40% for it, at the budget's edge of 0.8 of the row, and the 40 seeds carry a sampling error of about 11%. THD is 0.3 points worse at fs_m40c.
+Against the hand core with the tool's bias (commit 36c1c3e: fp 453.0 to 550.4 kHz, gain 0.385 dB, 85.6 µA, 9.01 nA, σ(fp)/fp 2.68%, 36,982 µm²), the tool's core keeps every binding row but THD and holds σ(fp)/fp lower. It costs area and supply rejection: the core takes 27,974 µm² and the bias 25,141 µm², because the search sizes the core with M14 and the copies at their largest counts and no smaller bias then holds σ(fp)/fp (`doc/sizing.md`, The tool's own core). The area and PSRR stretch rows, met before, are missed.
 
 ## With and without the resistor coefficient
 
