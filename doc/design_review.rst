@@ -189,12 +189,12 @@ The design signed off at commit 24a696b was read again with short runs on a clon
      - At fs_m40c the tool reads fp 5.0% low and I_B 8.9% low, at ff_125c and sf_125c it gives no noise, and each gain-error edge reads 9% to 154% high.
      - high
      - Every copy is solved at its own gate and drain voltages with the kit's corner shift of the threshold, which follows the instance's whole width and which the one-finger tables do not carry. Noise is read from the table nodes that hold it. The gain-error model carries each drain current's lag (cdg) and the tail's whole gate-drain capacitance, which the tables now keep (Sizing of the apf block, section Predictions away from tt and 27 °C).
-     - Covered: ``tests/test_predictions.py`` holds gm of every core device, fp, I_B, supply and noise within 5% and each gain-error edge within 0.05 dB at all 15 locked corners for the design and the hand sizes (``runs/predictions.md``), and ``tests/test_corners.py`` holds the shift by hand and a 16-finger copy against ngspice. ``make crossings`` prints the tool beside each crossing (``runs/crossings.md``).
+     - Covered for the hand sizes: ``tests/test_predictions.py`` holds gm of every core device, fp, I_B, supply and noise within 5% and each gain-error edge within 0.05 dB at all 15 locked corners, and ``tests/test_corners.py`` holds the shift by hand and a 16-finger copy against ngspice. Open for the tool's searched core, which is now the design: its gain-error edges miss 0.05 dB at 11 of the 15 corners by up to 0.13 dB, listed in the test (Sizing of the apf block, section The tool's own core). The tool's prediction of the crossings exits with status 2 on that design, because M0 holds no noise at one 3.0 V crossing (``runs/crossings.md``).
    * - V1
      - Two tables in each of eight width bins and tables at the other locked corners would take CI to about 85 to 90 minutes against 60.
      - high
      - One width strictly inside each bin, noise at one width, and the table budget measured before it grows. ``.ci/run`` now prints the time of each stage.
-     - Open: "The tool sizes the filter core: tables across the kit's width bins, a global search fast enough to run in CI, and the tool's core signed off".
+     - Covered: the search reads one width strictly inside each of the kit's bins that it uses (nfet 2, 4, 6, 10 and 17.5 µm, pfet 2, 5, 10 and 17.5 µm), each with noise at tt and 27 °C and without noise at six corners, 63 tables in all, and the predictions read tables swept at each device's own length (``runs/search-benchmark.md``). A design is judged about 29 times a second. ``.ci/run`` prints the time of each stage.
    * - V2
      - With a zero-coefficient R1 the case "R1 a fifth shorter" reads about 84 µA and is no longer caught, and halving only the res_xhigh_po part of a mixed R1 moves the current by 1.16 to 1.27 times, which no row catches.
      - high
