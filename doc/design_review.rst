@@ -184,7 +184,7 @@ The design signed off at commit 24a696b was read again with short runs on a clon
      - 200 seeds at tt_m40c after extraction put 3.5% to 5.5% of parts beyond 0.5 dB of gain error, and the only 500-seed run is of an earlier design.
      - medium
      - ``make mc500`` is to be run on the design with ``benches/gain_yield.py``, and the wideband mirrors' offset reduced where the 5 MHz margin allows.
-     - Open: "The tool sizes the filter core: tables across the kit's width bins, a global search fast enough to run in CI, and the tool's core signed off".
+     - Run, not mended: on the tool's searched core 500 seeds put 11.6% of the parts at tt_m40c above 0.5 dB (``runs/mc500.md``). The tool holds no budget of the gain error's spread.
    * - U6
      - At fs_m40c the tool reads fp 5.0% low and I_B 8.9% low, at ff_125c and sf_125c it gives no noise, and each gain-error edge reads 9% to 154% high.
      - high

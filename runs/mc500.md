@@ -1,5 +1,24 @@
 # Monte Carlo with 500 seeds
 
+## The tool's searched core
+
+`make mc500` was run on the tool's own design at commit 88a95d2, the design of `runs/signoff.md`, as
+
+    signoff sim signoff/apf.toml ac --samples 500 --corner tt_m40c,tt_27c,tt_125c --out build/mc500_tool
+    python3 benches/gain_yield.py build/mc500_tool --samples 500 --corner tt_m40c,tt_27c,tt_125c
+
+on four cores (`taskset -c 4-7`). The tool's prediction of σ(fp)/fp is the Pelgrom sum of `whichwidth size apf` with the extraction allowance, from the same run that rendered the sizes.
+
+| Corner | σ(fp)/fp, 500 seeds | σ(fp)/fp, tool | fp (kHz) | gain_err_db (dB) | Above 0.5 dB |
+| --- | --- | --- | --- | --- | --- |
+| tt_m40c | 2.63% | 2.40% | 416.8 to 483.3 | 0.027 to 0.842 | 58 (11.6%) |
+| tt_27c | 1.79% | 1.56% | 472.5 to 522.2 | 0.030 to 0.468 | 0 (0.0%) |
+| tt_125c | 1.15% | 0.92% | 542.3 to 578.6 | 0.122 to 0.520 | 7 (1.4%) |
+
+The tool reads σ(fp)/fp 0.23 points low at each corner, about a tenth at tt_m40c, and the 40 seeds of sign-off gave 2.43% there. 11.6% of the parts at tt_m40c have a gain error above 0.5 dB, against 3.5% and 5.5% of 200 parts of the hand core at review (U5). The tool's core has the shorter wideband mirrors (M2 and M3 at 2 µm, M6 and M7 at 3 µm), whose mismatch the tool does not hold to any budget of the gain error, since its mismatch budget covers fp only.
+
+## Earlier designs
+
 The ac bench was run with 500 mismatch seeds at each typical corner on the extracted netlist of `apf`, outside CI, on three designs:
 
 | Run | Commit | M2, M3 (W × L, µm) | M6, M7 (W × L, µm) | M7 trim |
