@@ -2,7 +2,7 @@
 
 ## The tool's searched core
 
-`make mc500` was run on the tool's own design at commit 88a95d2, the design of `runs/signoff.md`, as
+`make mc500` was run on the tool's own design at commit fd653f8, the design of `runs/signoff.md`, as
 
     signoff sim signoff/apf.toml ac --samples 500 --corner tt_m40c,tt_27c,tt_125c --out build/mc500_tool
     python3 benches/gain_yield.py build/mc500_tool --samples 500 --corner tt_m40c,tt_27c,tt_125c
