@@ -63,10 +63,14 @@ proc draw_apf_core {} {
     set target [expr {max(sqrt($area), $cap_width - $channel - 1.0)}]
 
     # Arrange the matched groups
+    # The input pair keeps one row however wide it grows, because IN has no spine and its sources
+    # join the tail's drains on the one source track of that row.
     set arranged {}
     foreach spec $groups {
         lassign $spec kind rail letters
-        lappend arranged [group $kind $rail $letters $target]
+        set reach $target
+        if {[lindex $letters 0 7] eq "IN"} { set reach 1e6 }
+        lappend arranged [group $kind $rail $letters $reach]
     }
     set bands [pack $arranged $target]
     lassign [stack_shape n VSS $tail $target] - tail_width

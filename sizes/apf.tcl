@@ -5,10 +5,10 @@
 
 # Filter core, input pair and tail
 set m0_w 2
-set m0_l 6
+set m0_l 8
 set m0_nf 6
 set m1_w 2
-set m1_l 6
+set m1_l 8
 set m1_nf 6
 set m4_w 2
 set m4_l 20
@@ -27,18 +27,18 @@ set m3_l 2
 set m3_nf 3
 set m6_w 2
 set m6_l 3
-set m6_nf 8
+set m6_nf 3
 set m7_w 2
 set m7_l 3
-set m7_nf 8
+set m7_nf 3
 
 # Filter core, capacitor node
-set m8_w 10
-set m8_l 8
-set m8_nf 7
-set m9_w 10
-set m9_l 8
-set m9_nf 7
+set m8_w 17.5
+set m8_l 12
+set m8_nf 11
+set m9_w 17.5
+set m9_l 12
+set m9_nf 11
 set m9_count 2
 
 # Pole capacitor, an array of cap_mim_m3_1 units
@@ -53,26 +53,26 @@ set m13_nf 4
 set m14_w 14.1
 set m14_l 3.54
 set m14_nf 4
-set m14_count 16
+set m14_count 6
 set m15_w 4
 set m15_l 16
-set m15_nf 4
+set m15_nf 1
 set m16_w 4
 set m16_l 16
-set m16_nf 4
+set m16_nf 1
 set r1_w 0.69
-set r1_l 24.63
-set r1_count 2
+set r1_l 31.77
+set r1_count 1
 
 # VB copy, diode and low-pass
 set m12_w 4
 set m12_l 16
-set m12_nf 4
+set m12_nf 1
 set m11_w 2
 set m11_l 20
 set m11_nf 1
 set r2_w 0.69
-set r2_l 33.99
+set r2_l 33.96
 set r2_count 5
 set c2_w 12.35
 set c2_l 12.35
@@ -81,7 +81,7 @@ set c2_count 4
 # VCG copy, diode stack and bypass
 set m17_w 4
 set m17_l 16
-set m17_nf 4
+set m17_nf 1
 set m18_w 3
 set m18_l 10
 set m18_nf 1

@@ -373,5 +373,5 @@ def test_a_table_of_another_format_names_its_format(tmp_path):
     meta["format"] = 1
     contents["meta"] = np.array(json.dumps(meta))
     np.savez(tmp_path / "old.npz", **contents)
-    with pytest.raises(tables.TableError, match="has table format 1, this tool reads 2"):
+    with pytest.raises(tables.TableError, match="has table format 1, this tool reads 3"):
         lookup.load(tmp_path / "old.npz")

@@ -51,6 +51,10 @@ HEADROOM = ("m0", "m1", "m3", "m4", "m5", "m7", "m9")
 BIAS_HEADROOM = ("m12", "m17")
 # Fingers of M18 and M19 that the VCG stack may take each
 STACK_FINGERS = 4
+# Substrate current of impact ionisation, as a share of the drain current, below which it is left
+# out, and the step (V) of gate and drain voltage over which its conductances are read
+SUBSTRATE_FLOOR = 1e-6
+SUBSTRATE_STEP = 0.01
 # C2 units that the sizer may add to those drawn before it gives up on the VB low-pass
 MOST_C2_UNITS = 32
 # PMOS copies of the PTAT current, drawn of one unit
@@ -103,6 +107,7 @@ class Operating:
     c2: float = math.nan
     vb_corner_hz: float = math.nan
     passives: tuple = NOMINAL_PASSIVES
+    substrate: dict = None
 
     @property
     def supply(self):
@@ -113,10 +118,11 @@ class Operating:
         return core + bias_branches
 
     def small(self, name):
-        """gm, gds, gmbs and cgg of one instance of a device."""
+        """gm, gds, gmbs and cgg of one instance of a device, gm and gds with its substrate current."""
         point = self.points[name]
         gm = point.gm_id * self.currents[name]
-        return gm, gm / point.gm_gds, gm * point.gmbs_gm, gm / (2 * math.pi * point.ft)
+        gate, drain = (self.substrate or {}).get(name, (0.0, 0.0))
+        return gm + gate, gm / point.gm_gds + drain, gm * point.gmbs_gm, gm / (2 * math.pi * point.ft)
 
     def capacitances(self, name):
         """The intrinsic gate-drain and drain-gate capacitances and the gate-drain overlap of one instance."""
@@ -207,12 +213,33 @@ def operating_point(block, library, sizes, process, temperature, vdd, bias_cache
         points["m0"] = point("m0", currents["m0"], d0 - inp, inp)
         inp = vcg - points["m0"].vgs
         currents["m3"], points["m3"] = copy("m3", points["m2"].vgs, vdd - d3)
-        points["m6"] = diode("m6", currents["m3"], d3)
+        points["m6"] = diode("m6", currents["m3"] * (1 + points["m3"].isub_id), d3)
         d3 = points["m6"].vgs
         currents["m7"], points["m7"] = copy("m7", d3, out)
         currents["m9"], points["m9"] = copy("m9", points["m8"].vgs, vdd - out)
-    currents["m6"], currents["m2"], currents["m8"] = currents["m3"], currents["m0"], currents["m1"]
+    currents["m6"] = currents["m3"] * (1 + points["m3"].isub_id)
+    currents["m2"], currents["m8"] = currents["m0"], currents["m1"]
     points["m1"] = point("m1", currents["m1"], d1 - inp, inp)
+
+    # The substrate current of impact ionisation leaves a drain through the body, so its
+    # conductances to the gate and the drain join the device's own at the drain.
+    substrate = {}
+    for name in CORE:
+        share = points[name].isub_id
+        substrate[name] = (0.0, 0.0)
+        if not share > SUBSTRATE_FLOOR:
+            continue
+        base = currents[name] * share
+        vgs, vds, vsb = points[name].vgs, points[name].vds, points[name].vsb
+        found = []
+        for gate, drain in ((SUBSTRATE_STEP, 0.0), (0.0, SUBSTRATE_STEP)):
+            try:
+                current, moved = copy(name, vgs + gate, vds + drain, vsb)
+                found.append((current * moved.isub_id - base) / SUBSTRATE_STEP)
+            except OutOfTable:
+                current, moved = copy(name, vgs - gate, vds - drain, vsb)
+                found.append((base - current * moved.isub_id) / SUBSTRATE_STEP)
+        substrate[name] = tuple(found)
 
     # the power of ID that gm follows at a fixed width, for the mismatch terms
     exponents = {}
@@ -222,7 +249,7 @@ def operating_point(block, library, sizes, process, temperature, vdd, bias_cache
         exponents[name] = math.log(higher.gm_id * 1.02 / points[name].gm_id) / math.log(1.02)
     voltages = {"vcg": vcg, "vb": vb, "in": inp, "d0": d0, "d1": d1, "d3": d3, "out": out}
     found = Operating(process, float(temperature), float(vdd), ptat, currents, points, voltages, exponents, parts,
-                      passives=passives)
+                      passives=passives, substrate=substrate)
 
     # R2 and C2 of the VB low-pass, which a first design of the sizer has not chosen yet
     if "r2_l" not in sizes:

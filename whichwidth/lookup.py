@@ -19,9 +19,11 @@ KELVIN = 273.15
 # gm/ID there no longer describes the device, so these points are left out of every lookup.
 CURRENT_FLOOR = 1e-10
 NOISE = ("log_white", "log_flicker", "log_flicker_high")
+# Substrate current over drain current below which a table's figure is taken as this floor
+ISUB_FLOOR = 1e-30
 
 # Figures of a point on a curve, in the order that a curve's solutions hold them
-CUBICS = ("log_current", "log_gds", "log_cgg", "gmbs", "cgd", "cdg", "cgdo", "vdsat", "gm_id")
+CUBICS = ("log_current", "log_gds", "log_cgg", "gmbs", "cgd", "cdg", "cgdo", "vdsat", "log_isub", "gm_id")
 FIELDS = ("vgs", *CUBICS, *NOISE)
 GM_ID = CUBICS.index("gm_id")
 SMOOTH = len(FIELDS) - len(NOISE)
@@ -48,6 +50,7 @@ class Point:
     drain-current noise density and `flicker_per_ua` the 1/f density at `flicker_frequency`,
     both in A^2/Hz per uA of drain current. The drain-current noise density of a device that
     carries I uA is then I * (white_per_ua + flicker_per_ua * (flicker_frequency / f) ** flicker_slope).
+    `isub_id` is the substrate current of impact ionisation over the drain current.
     `gamma` is the thermal density over 4kT*gm. The noise fields are NaN where the table holds
     no noise (outside saturation), and `saturated` is then False.
     """
@@ -66,6 +69,7 @@ class Point:
     cgd_cgg: float
     cdg_cgg: float
     cgdo_cgg: float
+    isub_id: float
     white_per_ua: float
     flicker_per_ua: float
     flicker_frequency: float
@@ -119,6 +123,8 @@ class Curve:
         self.cdg = table.arrays["cdg"][where][branch] / cgg
         self.cgdo = table.arrays["cgdo"][where][branch] / cgg
         self.vdsat = table.arrays["vdsat"][where][branch]
+        # the substrate current rises about exponentially with VDS, so it is blended in its logarithm
+        self.log_isub = np.log(np.maximum(table.arrays["isub"][where][branch] / current[branch], ISUB_FLOOR))
         with np.errstate(invalid="ignore", divide="ignore"):
             high = table.arrays["noise_high"][where][branch]
             flicker_high = table.arrays["flicker_high"][where][branch]
@@ -402,7 +408,7 @@ class Table:
         return self._point(total, total[BLENDED_GM_ID], length, vds, vsb, vgs)
 
     def _point(self, total, gm_id, length, vds, vsb, vgs):
-        _, log_current, log_gds, log_cgg, gmbs, cgd, cdg, cgdo, vdsat, _, *noise = total
+        _, log_current, log_gds, log_cgg, gmbs, cgd, cdg, cgdo, vdsat, log_isub, _, *noise = total
         log_white, log_flicker, log_flicker_high = noise
         thermal = math.exp(log_white) if math.isfinite(log_white) else math.nan
         flicker = math.exp(log_flicker) if math.isfinite(log_flicker) else math.nan
@@ -424,6 +430,7 @@ class Table:
             cgd_cgg=float(cgd),
             cdg_cgg=float(cdg),
             cgdo_cgg=float(cgdo),
+            isub_id=math.exp(log_isub),
             white_per_ua=thermal * 1e-6,
             flicker_per_ua=flicker * 1e-6,
             flicker_frequency=self.low_frequency,

@@ -26,14 +26,14 @@ DEVICES = {
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 LIBRARY = ("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 SPINIT = ("sky130A", "libs.tech", "combined", "spinit")
-FORMAT = 2
+FORMAT = 3
 
 # Sweep quantities and table arrays
-PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "cgd", "cdg", "vth", "vdsat")
-ARRAYS = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cdg", "cgdo", "vth", "vdsat",
+PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "cgd", "cdg", "vth", "vdsat", "isub")
+ARRAYS = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cdg", "cgdo", "vth", "vdsat", "isub",
           "noise_low", "noise_high", "flicker_low", "flicker_high")
 UNITS = {"id": "A/um", "gm": "S/um", "gds": "S/um", "gmbs": "S/um", "cgg": "F/um", "cgd": "F/um", "cdg": "F/um",
-         "cgdo": "F/um", "vth": "V", "vdsat": "V",
+         "cgdo": "F/um", "vth": "V", "vdsat": "V", "isub": "A/um",
          "noise_low": "A^2/Hz/um", "noise_high": "A^2/Hz/um", "flicker_low": "A^2/Hz/um",
          "flicker_high": "A^2/Hz/um"}
 ERROR = re.compile(r"^\s*error\b|error:|aborted|unknown subckt|could not find|not found|cannot open"
@@ -491,6 +491,10 @@ def assemble(dc, noise, devices, sweep):
             arrays["cgdo"][length_index] = np.abs(column["cgdo"]) / sweep.width
             arrays["vth"][length_index] = np.abs(column["vth"])
             arrays["vdsat"][length_index] = np.abs(column["vdsat"])
+
+            # keep the substrate current of impact ionisation, which leaves a short channel at a high
+            # VDS through its body and adds to the drain current
+            arrays["isub"][length_index] = np.abs(column["isub"]) / sweep.width
 
         # keep noise only in saturation, because the kit's thermal noise goes negative near triode
         vds = np.asarray(sweep.vds)[None, :, None, None]

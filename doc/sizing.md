@@ -188,6 +188,8 @@ The search was first run with the extraction allowances that the hand layout had
 
 On the schematic the tool's design reads its gain-error edges up to about 0.12 dB away from ngspice at 11 of the 15 locked corners, with either sign, although every device's gm, gds and current are within 2% of ngspice (a probe of the operating point at tt_27c). The model's structure is therefore short of something that this design shows and the hand design does not. Its wideband mirrors are short (M2 and M3 at 2 µm, M6 and M7 at 3 µm) and their copy ratio is 2.5% above one, so each edge is a small difference of two paths that carry these errors. `tests/test_predictions.py` lists the corners that miss with their figures. One term was found: the drain conductance of each device of the common-gate pair joins its drain to IN and not to ground, so it belongs to the pair's source admittance, reduced by G/(G + gds) with G the conductance of the diode on its drain, and not to the load of d0 and d1. With that change the hand design's 100 Hz edge was read within 0.013 dB at five corners against 0.034 dB before, but the tool's design still missed by up to 0.11 dB. The search then chose a core whose input pair takes two rows of the layout, and the layout scripts join the second row's drains to the wrong nets, so LVS failed. The change is not in the model, and the layout of a pair in two rows is an open fault of the layout scripts.
 
+The tables do not keep the substrate current of impact ionisation. ngspice's operating point of the tool's design puts it at 2.3% of M3's drain current at tt_27c and 6.0% at ff_m40c, because M3 is a pfet of 2 µm length at 2.3 V, against 0.34% at most for the hand design's M3 at the headroom corners. A trial during this change, whose code was not kept, added it to the tables. Carried into the response as a larger gain and drain conductance of M3, it moved the 100 Hz edge at tt_27c further from ngspice (0.389 against 0.065 dB), so it does not explain the misses above by itself. Held instead as a constraint of at most 0.4% at the headroom corners, it left no start with a design that met every budget: the starts settled at σ(fp)/fp of 2.64% at tt_m40c or at a d0 pole of 39.7 MHz. The misses of the gain-error edges therefore stay listed.
+
 The search ranks candidates by noise alone and sizes the core with the bias at its largest, so its core uses the whole mismatch budget that the largest bias leaves. The bias stage then finds no smaller bias that holds σ(fp)/fp, and the block is larger than the hand design's (`runs/signoff.md`), which misses the area stretch row.
 
 ## Predictions away from tt and 27 °C
