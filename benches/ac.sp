@@ -40,11 +40,6 @@ else
   meas ac err_band_db max gain_error from=100 to=5e6
   meas ac err_100hz_db find gain_error at=100
   meas ac err_5mhz_db find gain_error at=5e6
-
-  * keep the sign of the error at both edges, above 0 where |iout/iin| exceeds one half
-  let gain_excess = db(gain) + 6.0206
-  meas ac excess_100hz_db find gain_excess at=100
-  meas ac excess_5mhz_db find gain_excess at=5e6
   let err_edge = err_100hz_db gt err_5mhz_db ? err_100hz_db : err_5mhz_db
   let gain_err_db = err_band_db gt err_edge ? err_band_db : err_edge
   print gain_err_db
