@@ -184,12 +184,12 @@ The design signed off at commit 24a696b was read again with short runs on a clon
      - 200 seeds at tt_m40c after extraction put 3.5% to 5.5% of parts beyond 0.5 dB of gain error, and the only 500-seed run is of an earlier design.
      - medium
      - ``make mc500`` is to be run on the design with ``benches/gain_yield.py``, and the wideband mirrors' offset reduced where the 5 MHz margin allows.
-     - Run, not mended: on the tool's searched core 500 seeds put 11.6% of the parts at tt_m40c above 0.5 dB (``runs/mc500.md``). The tool holds no budget of the gain error's spread.
+     - Run, not mended: on the tool's searched core 500 seeds put 34.6% of the parts at tt_m40c above 0.5 dB (``runs/mc500.md``). The tool holds no budget of the gain error's spread.
    * - U6
      - At fs_m40c the tool reads fp 5.0% low and I_B 8.9% low, at ff_125c and sf_125c it gives no noise, and each gain-error edge reads 9% to 154% high.
      - high
      - Every copy is solved at its own gate and drain voltages with the kit's corner shift of the threshold, which follows the instance's whole width and which the one-finger tables do not carry. Noise is read from the table nodes that hold it. The gain-error model carries each drain current's lag (cdg) and the tail's whole gate-drain capacitance, which the tables now keep (Sizing of the apf block, section Predictions away from tt and 27 °C).
-     - Covered for the hand sizes: ``tests/test_predictions.py`` holds gm of every core device, fp, I_B, supply and noise within 5% and each gain-error edge within 0.05 dB at all 15 locked corners, and ``tests/test_corners.py`` holds the shift by hand and a 16-finger copy against ngspice. Open for the tool's searched core, which is now the design: its gain-error edges miss 0.05 dB at 11 of the 15 corners by up to 0.13 dB, listed in the test (Sizing of the apf block, section The tool's own core). The tool's prediction of the crossings exits with status 2 on that design, because M0 holds no noise at one 3.0 V crossing (``runs/crossings.md``).
+     - Covered for the hand sizes: ``tests/test_predictions.py`` holds gm of every core device, fp, I_B, supply and noise within 5% and each gain-error edge within 0.05 dB at all 15 locked corners, and ``tests/test_corners.py`` holds the shift by hand and a 16-finger copy against ngspice. Open for the tool's searched core, which is now the design: with the substrate current of impact ionisation in the model its gain-error edges hold at the ten corners at −40 °C and 27 °C and miss 0.05 dB at the five at 125 °C by up to 0.13 dB, listed in the test (Sizing of the apf block, section The tool's own core). The tool's prediction of the crossings exits with status 2 on that design, because M0 holds no noise at one 3.0 V crossing (``runs/crossings.md``).
    * - V1
      - Two tables in each of eight width bins and tables at the other locked corners would take CI to about 85 to 90 minutes against 60.
      - high

@@ -36,21 +36,15 @@ CORNERS = ("tt_m40c", "tt_27c", "tt_125c", "ss_m40c", "ss_27c", "ss_125c", "ff_m
 EDGE_DB = 0.05
 
 # Corners of a design that miss, each a listed strict xfail with its figures
-# The tool's design reads the gain-error edges beyond 0.05 dB at these corners (tool against ngspice on the
-# schematic); every gm, I_B, the supply current, fp and the noise hold within 5% there. doc/sizing.md gives
-# what is known of the cause.
+# The tool's design reads the gain-error edges beyond 0.05 dB at the 125 C corners (tool against ngspice on
+# the schematic); every gm, I_B, the supply current, fp and the noise hold within 5% there. doc/sizing.md
+# gives what is known of the cause.
 MISSES = {
-    ("tool", "tt_27c"): "gain-error edges 100 Hz 0.183 against 0.065 dB, 5 MHz 0.099 against 0.041 dB",
-    ("tool", "tt_125c"): "gain-error edges 100 Hz 0.138 against 0.060 dB, 5 MHz 0.130 against 0.192 dB",
-    ("tool", "ss_27c"): "gain-error edges 100 Hz 0.164 against 0.054 dB",
-    ("tool", "ff_m40c"): "gain-error edges 100 Hz 0.222 against 0.317 dB, 5 MHz 0.193 against 0.320 dB",
-    ("tool", "ff_27c"): "gain-error edges 100 Hz 0.202 against 0.085 dB, 5 MHz 0.128 against 0.066 dB",
-    ("tool", "ff_125c"): "gain-error edges 100 Hz 0.176 against 0.092 dB, 5 MHz 0.125 against 0.242 dB",
-    ("tool", "sf_m40c"): "gain-error edges 5 MHz 0.163 against 0.243 dB",
-    ("tool", "sf_27c"): "gain-error edges 100 Hz 0.201 against 0.082 dB",
-    ("tool", "sf_125c"): "gain-error edges 100 Hz 0.162 against 0.074 dB",
-    ("tool", "fs_27c"): "gain-error edges 100 Hz 0.166 against 0.054 dB, 5 MHz 0.101 against 0.047 dB",
-    ("tool", "fs_125c"): "gain-error edges 100 Hz 0.122 against 0.046 dB, 5 MHz 0.074 against 0.142 dB",
+    ("tool", "tt_125c"): "gain-error edges 100 Hz 0.054 against 0.139 dB, 5 MHz 0.028 against 0.126 dB",
+    ("tool", "ss_125c"): "gain-error edges 100 Hz 0.075 against 0.168 dB, 5 MHz 0.018 against 0.133 dB",
+    ("tool", "ff_125c"): "gain-error edges 100 Hz 0.055 against 0.150 dB",
+    ("tool", "sf_125c"): "gain-error edges 100 Hz 0.034 against 0.135 dB, 5 MHz 0.154 against 0.025 dB",
+    ("tool", "fs_125c"): "gain-error edges 100 Hz 0.067 against 0.143 dB, 5 MHz 0.102 against 0.199 dB",
 }
 
 
@@ -142,7 +136,8 @@ def test_the_core_search_finds_a_design(tool):
 
 # Starts of the search that do not reach a design within every budget, each a listed strict xfail
 START_MISSES = {
-    "gm/ID 8, L 6 um, widest fingers": "settles where the d3 pole at ss_m40c is 44.7 MHz, at least 45 MHz",
+    "gm/ID 8, L 6 um, widest fingers": "settles where sigma(fp)/fp at tt_m40c is 2.8 %, at most 2.4 %",
+    "gm/ID 5, L 12 um, middle fingers": "settles where sigma(fp)/fp at tt_m40c is 2.464 %, at most 2.4 %",
 }
 STARTS = [block_file.start_name(start) for start in block_file.load(BLOCK, ROOT)["search.starts"]]
 

@@ -208,8 +208,8 @@ def test_the_compiled_model_follows_its_equations(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="the tool's searched core: at ff_125c the model's gain differs from the extracted "
-                                       "transistor bench by 0.269 dB near 100 Hz (fp -2.95%), the tool's reading of the "
-                                       "100 Hz edge of this design (tt_27c -0.117 dB and ss_m40c -0.058 dB hold)")
+                                       "transistor bench by 0.209 dB at 5 MHz (fp +1.72%), the tool's reading of the "
+                                       "edges of this design at 125 C (tt_27c -0.057 dB and ss_m40c -0.052 dB hold)")
 def test_the_model_holds_the_transistor_bench(tmp_path):
     """fp within 5% and gain within 0.2 dB over 100 Hz to 5 MHz, after extraction, at three corners."""
     assert OSDI.is_file(), f"{OSDI} is missing; make models compiles it"

@@ -52,7 +52,7 @@ The result must not depend on where the search begins, so it starts from every s
 
 The copy ratio of the tail to M11 sets the PTAT current. Once the core is sized with M14 and the PMOS copies at their largest counts, the tool chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, as straight res_xhigh_po segments whose length comes from the kit's model with its effective width and heads, and it is then trimmed until the PTAT core solved from the tables carries the target current. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5.
 
-With the tables built, the search of the core and the bias took 217 s on one core, judging 4,761 designs, (`runs/search-benchmark.md`), and a design is judged about 29 times a second. A block file with a `core` line that names a sizes file (such as the hand core in `tests/cases/hand_core.tcl`) keeps that core and sizes only the bias around it.
+With the tables built, the search of the core and the bias took 274 s on one core, judging 5,036 designs, (`runs/search-benchmark.md`), and a design is judged about 29 times a second. A block file with a `core` line that names a sizes file (such as the hand core in `tests/cases/hand_core.tcl`) keeps that core and sizes only the bias around it.
 
 `size` and `predict` print each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions there, and a table with one row for every locked corner: fp, the gain error at 100 Hz and at 5 MHz, I_B (the current of M5), the supply current, the output noise and the least room above VDSAT with its device, all on the schematic with the resistor coefficient. The JSON report holds that table as `corners`, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner as `bias`.
 

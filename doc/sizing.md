@@ -184,13 +184,16 @@ With the VB term in the model, the core search finds no design that meets every 
 
 ## The tool's own core
 
-The search was first run with the extraction allowances that the hand layout had shown (1.0 pF on d1, 40 fF on d0 and 25 fF on d3). Its core (M8 and M9 of 9 fingers of 17.5 µm by 12 µm, the tail of 2 µm by 20 µm) was drawn, extracted and signed off during this change, and missed gain_flatness at ss_125c with 0.527 dB after extraction, fp at tt_27c reading 478.0 kHz against the tool's 485.5 kHz. The extracted netlist of `apf_core` held 1.32 pF of wiring on d1, 72.7 fF on d0 and 56.9 fF on d3. The spines of d0 and d3 run the height of the core, which the large M8, M9 and tail had doubled, so the hand layout's allowances did not hold for it. With 1.5 pF, 75 fF and 60 fF the tool read that design's fp at tt_27c within 0.1 kHz of the extracted figure and its 5 MHz edge within 0.03 to 0.06 dB below it, and the block now carries these allowances. The next search chose smaller devices, and its core meets every binding row but THD after extraction (`runs/signoff.md`).
+The search was first run with the extraction allowances that the hand layout had shown (1.0 pF on d1, 40 fF on d0 and 25 fF on d3). Its core (M8 and M9 of 9 fingers of 17.5 µm by 12 µm, the tail of 2 µm by 20 µm) was drawn, extracted and signed off during this change, and missed gain_flatness at ss_125c with 0.527 dB after extraction, fp at tt_27c reading 478.0 kHz against the tool's 485.5 kHz. The extracted netlist of `apf_core` held 1.32 pF of wiring on d1, 72.7 fF on d0 and 56.9 fF on d3. The spines of d0 and d3 run the height of the core, which the large M8, M9 and tail had doubled, so the hand layout's allowances did not hold for it. With 1.5 pF, 75 fF and 60 fF the tool read that design's fp at tt_27c within 0.1 kHz of the extracted figure and its 5 MHz edge within 0.03 to 0.06 dB below it, and the block now carries these allowances.
 
-On the schematic the tool's design reads its gain-error edges up to about 0.12 dB away from ngspice at 11 of the 15 locked corners, with either sign, although every device's gm, gds and current are within 2% of ngspice (a probe of the operating point at tt_27c). The model's structure is therefore short of something that this design shows and the hand design does not. Its wideband mirrors are short (M2 and M3 at 2 µm, M6 and M7 at 3 µm) and their copy ratio is 2.5% above one, so each edge is a small difference of two paths that carry these errors. `tests/test_predictions.py` lists the corners that miss with their figures. One term was found: the drain conductance of each device of the common-gate pair joins its drain to IN and not to ground, so it belongs to the pair's source admittance, reduced by G/(G + gds) with G the conductance of the diode on its drain, and not to the load of d0 and d1. With that change the hand design's 100 Hz edge was read within 0.013 dB at five corners against 0.034 dB before, but the tool's design still missed by up to 0.11 dB. The search then chose a core whose input pair takes two rows of the layout, and the layout scripts join the second row's drains to the wrong nets, so LVS failed. The change is not in the model, and the layout of a pair in two rows is an open fault of the layout scripts.
+The next core met every binding row but THD after extraction, but on the schematic the tool read its gain-error edges up to 0.12 dB away from ngspice at 11 of the 15 locked corners, although every device's gm, gds and current were within 2% of ngspice. Its M3 is a pfet of 2 µm length at 2.3 V, and ngspice's operating point put the substrate current of impact ionisation at 2.3% of M3's drain current at tt_27c and 6.0% at ff_m40c, against 0.34% at most for the hand design's M3. The AC node voltages of d0 and d3 at 100 Hz matched the model only with the drain conductance of that current (about 1 µS at tt_27c) on d3. The tables therefore keep the substrate current (table format 3), blended in its logarithm between the swept VDS values because it rises about exponentially with VDS. The operating point reads its conductances to the gate and to the drain from the tables at 10 mV steps and adds them to gm and gds of each device where it exceeds one millionth of the drain current, and the current that M3 hands to M6 carries it. `tests/test_substrate.py` holds the table's reading of a 2 µm pfet at 2.3 V within 25% of ngspice (2.30% against 2.64%). With this term the tool read that design's edges within 0.05 dB at tt_27c, ff_m40c and fs_m40c, and still 0.06 to 0.12 dB off at sf_125c. For the present core the edges hold within 0.05 dB at the ten corners at −40 °C and 27 °C, and at the five at 125 °C the tool reads them 0.08 to 0.13 dB apart from the schematic, mostly low, which `tests/test_predictions.py` lists. The cause at 125 °C was not found.
 
-The tables do not keep the substrate current of impact ionisation. ngspice's operating point of the tool's design puts it at 2.3% of M3's drain current at tt_27c and 6.0% at ff_m40c, because M3 is a pfet of 2 µm length at 2.3 V, against 0.34% at most for the hand design's M3 at the headroom corners. A trial during this change, whose code was not kept, added it to the tables. Carried into the response as a larger gain and drain conductance of M3, it moved the 100 Hz edge at tt_27c further from ngspice (0.389 against 0.065 dB), so it does not explain the misses above by itself. Held instead as a constraint of at most 0.4% at the headroom corners, it left no start with a design that met every budget: the starts settled at σ(fp)/fp of 2.64% at tt_m40c or at a d0 pole of 39.7 MHz. The misses of the gain-error edges therefore stay listed.
+Two other changes were tried and not kept:
 
-The search ranks candidates by noise alone and sizes the core with the bias at its largest, so its core uses the whole mismatch budget that the largest bias leaves. The bias stage then finds no smaller bias that holds σ(fp)/fp, and the block is larger than the hand design's (`runs/signoff.md`), which misses the area stretch row.
+- The drain conductance of each device of the common-gate pair joins its drain to IN and not to ground, so it belongs to the pair's source admittance, reduced by G/(G + gds) with G the conductance of the diode on its drain, and not to the load of d0 and d1. With that change the hand design's 100 Hz edge was read within 0.013 dB at five corners against 0.034 dB before. Its search then chose a core whose input pair took two rows of the layout, and the layout scripts joined only one row's sources to IN, so LVS failed. The layout now keeps the input pair in one row whatever its width, but the change of the model was not tried again.
+- The substrate current held as a constraint of at most 0.4% at the headroom corners left no start with a design that met every budget. The starts settled at σ(fp)/fp of 2.64% at tt_m40c or at a d0 pole of 39.7 MHz.
+
+The search ranks candidates by noise alone and sizes the core with the bias at its largest. The present core uses M8 and M9 of 33 fingers of 17.5 µm by 12 µm, and the block is larger than the hand design's (`runs/signoff.md`), which misses the area stretch row.
 
 ## Predictions away from tt and 27 °C
 

@@ -1,6 +1,6 @@
 # Crossings of the apf block
 
-The design is now the tool's searched core (commit fd653f8). `make crossings` was run on it once: the ngspice part ran, and its misses are the `handover:crossing_*` rows of `signoff/pending` (fp from 376.6 kHz at cx_ff_highrc_m40c to 712.7 kHz at cx_ss_lowrc_125c_3v0, the supply at most 101.18 µA at cx_ff_lowrc_125c, the gain error at 1.191 dB at cx_ss_lowrc_125c_3v0). The tool's prediction of the crossings then exited with status 2, because M0 is not saturated at one of the 3.0 V crossings and its table holds no noise there, so the table of both was not printed. The tables below are of the earlier design.
+The design is now the tool's searched core (commit 51d7f95). The ngspice part of `make crossings` was run on it once (`signoff sim signoff/crossings.toml dc ac --corner ... --samples 0`), and its misses are the `handover:crossing_*` rows of `signoff/pending` (fp from 361.1 kHz at cx_ss_highrc_m40c to 679.8 kHz at cx_ss_lowrc_125c_3v0, the gain error at 1.052 dB at cx_ss_lowrc_125c_3v0, the supply at most 99.0 µA at cx_ff_lowrc_125c). The tool's prediction of the crossings, `whichwidth predict apf sizes/apf.tcl --crossings`, exits with status 2 on this design, because M0 is not saturated at one of the 3.0 V crossings (VDS 0.669 V) and its table holds no noise there, so the table of both was not printed. The tables below are of the earlier design.
 
 The shortest benches of the block (`dc` and `ac`) were run once at the crossings that the specification's ranges allow, outside CI, with `make crossings` at commit 42381fb. That runs `signoff sim signoff/crossings.toml dc ac --corner ... --samples 0` on the extracted netlist of `apf`, predicts the same corners with `whichwidth predict apf sizes/apf.tcl --crossings`, and prints both with `benches/crossings_table.py`. The corners are defined in `signoff/crossings.toml`: slow and cold and fast and hot at a 3.0 V supply, the passives against the transistors (ss with low R and C, ff with high R and C) and both aligned pairs, each at −40 °C, 27 °C and 125 °C, and the low supply at the worst passives (ss and ff with low R and C at 125 °C and 3.0 V). Every bench applies the res_xhigh_po body coefficient of the model card at the corner's temperature and sheet resistance.
 

@@ -2,20 +2,20 @@
 
 ## The tool's searched core
 
-`make mc500` was run on the tool's own design at commit fd653f8, the design of `runs/signoff.md`, as
+`make mc500` was run on the tool's own design at commit 51d7f95, the design of `runs/signoff.md`, as
 
-    signoff sim signoff/apf.toml ac --samples 500 --corner tt_m40c,tt_27c,tt_125c --out build/mc500_tool
-    python3 benches/gain_yield.py build/mc500_tool --samples 500 --corner tt_m40c,tt_27c,tt_125c
+    signoff sim signoff/apf.toml ac --samples 500 --corner tt_m40c,tt_27c,tt_125c --out build/mc500_tool2
+    python3 benches/gain_yield.py build/mc500_tool2 --samples 500 --corner tt_m40c,tt_27c,tt_125c
 
-on four cores (`taskset -c 4-7`). The tool's prediction of σ(fp)/fp is the Pelgrom sum of `whichwidth size apf` with the extraction allowance, from the same run that rendered the sizes.
+on four cores (`taskset -c 2,3,6,7`). The tool's prediction of σ(fp)/fp is the Pelgrom sum of `whichwidth size apf` with the extraction allowance, from the same run that rendered the sizes.
 
 | Corner | σ(fp)/fp, 500 seeds | σ(fp)/fp, tool | fp (kHz) | gain_err_db (dB) | Above 0.5 dB |
 | --- | --- | --- | --- | --- | --- |
-| tt_m40c | 2.63% | 2.40% | 416.8 to 483.3 | 0.027 to 0.842 | 58 (11.6%) |
-| tt_27c | 1.79% | 1.56% | 472.5 to 522.2 | 0.030 to 0.468 | 0 (0.0%) |
-| tt_125c | 1.15% | 0.92% | 542.3 to 578.6 | 0.122 to 0.520 | 7 (1.4%) |
+| tt_m40c | 2.45% | 2.38% | 398.9 to 460.1 | 0.196 to 0.924 | 173 (34.6%) |
+| tt_27c | 1.68% | 1.54% | 458.7 to 505.7 | 0.161 to 0.629 | 16 (3.2%) |
+| tt_125c | 1.19% | 0.91% | 536.9 to 574.7 | 0.051 to 0.405 | 0 (0.0%) |
 
-The tool reads σ(fp)/fp 0.23 points low at each corner, about a tenth at tt_m40c, and the 40 seeds of sign-off gave 2.43% there. 11.6% of the parts at tt_m40c have a gain error above 0.5 dB, against 3.5% and 5.5% of 200 parts of the hand core at review (U5). The tool's core has the shorter wideband mirrors (M2 and M3 at 2 µm, M6 and M7 at 3 µm), whose mismatch the tool does not hold to any budget of the gain error, since its mismatch budget covers fp only.
+The tool reads σ(fp)/fp within a tenth at tt_m40c and tt_27c and 0.28 points low at tt_125c. The 40 seeds of sign-off gave 2.86% at tt_m40c. 34.6% of the parts at tt_m40c have a gain error above 0.5 dB, against 3.5% and 5.5% of 200 parts of the hand core at review (U5). The nominal gain error of this core at −40 °C is already 0.40 to 0.48 dB after extraction (`runs/signoff.md`), within the row but close to it, and the tool holds no budget of the gain error's spread, since its mismatch budget covers fp only. An earlier core of this change (commit fd653f8, with M2 and M3 at 2 µm and M6 and M7 at 3 µm as well) put 11.6% of the parts above 0.5 dB at tt_m40c, with σ(fp)/fp of 2.63%, 1.79% and 1.15%.
 
 ## Earlier designs
 

@@ -1,6 +1,6 @@
 # Predictions against ngspice
 
-The design is now the tool's searched core (commit fd653f8). `tests/test_predictions.py` holds it at all 15 locked corners on the schematic: every gm, fp, I_B, the supply current and the noise are within 5% of ngspice at every corner, and the gain-error edges miss 0.05 dB at 11 of the 15 corners by up to 0.13 dB (the test lists each with its figures, from the run of the whole suite at the working tree of fd653f8). The tables below are of the earlier design and were not run again.
+The design is now the tool's searched core (commit 51d7f95). `tests/test_predictions.py` holds it at all 15 locked corners on the schematic: every gm, fp, I_B, the supply current and the noise are within 5% of ngspice at every corner, and the gain-error edges are within 0.05 dB at the ten corners at −40 °C and 27 °C and miss by 0.08 to 0.13 dB at the five at 125 °C (the test lists each with its figures, from `pytest -s tests/test_predictions.py` at the working tree of 51d7f95). The tables below are of the earlier design and were not run again.
 
 The tool's predictions of `sizes/apf.tcl` (the design, the hand core with the bias that the tool sized) and of `tests/cases/hand_sizes.tcl` (the design before the bias stage) were held against the schematic at all 15 locked corners at commit 42381fb. Each design was netlisted in a copy of the project and simulated with `signoff sim signoff/predictions.toml op ac dc noise --corner` (all 15) `--schematic --samples 0`, with the benches' resistor coefficient, and predicted with `whichwidth predict`. The tables below were written by a script outside the repository from the same calls that `tests/test_predictions.py` makes, on two cores (`taskset -c 0,1`). Each error is the prediction over ngspice, less one. The test fails on any error beyond 5% or any gain-error edge more than 0.05 dB from ngspice, and no corner of either design does.
 

@@ -26,12 +26,13 @@ The search of the core from the block's three starts, with the bias chosen after
 | --- | --- | --- | --- |
 | before the fast lookups, this change's search at the hand layout's extraction allowances | 4608 | 1198.7 s | 3.8 |
 | the same after the fast lookups, and the same design | 4608 | 198.3 s | 23.2 |
-| the committed block, with the allowances of the tool's own layout (the design of `sizes/apf.tcl`) | 4761 | 216.9 s | 22.0 |
+| the block with the allowances of the tool's own layout (commit fd653f8) | 4761 | 216.9 s | 22.0 |
+| the committed block and model, with the substrate current (the design of `sizes/apf.tcl`, commit 51d7f95) | 5036 | 274.0 s | 18.4 |
 
-The aim of the whole core and bias search in under a minute on one core is not met. Each design is judged in about 45 ms, of which the operating points at the 11 corners of the constraints take most, and the search judges about 1,600 designs from each start. In CI the search runs once, in the `tool` fixture of `tests/test_predictions.py`.
+The aim of the whole core and bias search in under a minute on one core is not met. Each design is judged in about 50 ms, of which the operating points at the 11 corners of the constraints take most, and the search judges about 1,700 designs from each start. In CI the search runs once, in the `tool` fixture of `tests/test_predictions.py`.
 
 ## Tables of the search
 
-The search reads a full table (12 lengths, 10 VDS and 4 VSB values) of every finger width in `[search]`, nfet 2, 4, 6, 10 and 17.5 µm and pfet 2, 5, 10 and 17.5 µm, with noise at tt and 27 °C and without noise at the six other corners that its constraints read (tt at −40 and 125 °C, ss and ff at −40 and 125 °C). These are 9 tables with noise and 54 without, of which the pfet at 5 µm with noise is the one that `make tables` builds. They were built in one run of the Library with six jobs on this machine in about three minutes (`build/run_search/build_tables.py`, not committed). One dc table of one device took 8.6 s of ngspice on one core, so the 54 take about 8 minutes of ngspice and about 4 minutes on the two cores of CI. A noise table takes about three times as long.
+The search reads a full table (12 lengths, 10 VDS and 4 VSB values) of every finger width in `[search]`, nfet 2, 4, 6, 10 and 17.5 µm and pfet 2, 5, 10 and 17.5 µm, with noise at tt and 27 °C and without noise at the six other corners that its constraints read (tt at −40 and 125 °C, ss and ff at −40 and 125 °C). These are 9 tables with noise and 54 without (table format 3, which keeps the substrate current), of which the pfet at 5 µm with noise is the one that `make tables` builds. They were built in one run of the Library with six jobs on this machine in about three minutes (`build/run_search/build_tables.py`, not committed). One dc table of one device took 8.6 s of ngspice on one core, so the 54 take about 8 minutes of ngspice and about 4 minutes on the two cores of CI. A noise table takes about three times as long.
 
 The predictions of the chosen design at all 15 locked corners read tables swept at each device's own length, with noise, since a full table with noise at every corner would cost several times as much.

@@ -1,6 +1,6 @@
 # Sign-off run of apf after extraction
 
-This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, at commit fd653f8, on six cores (`taskset -c 2-7`). The design is the tool's own from end to end: `whichwidth size apf --write` searched the filter core from three fixed starts and sized the bias around it. The core has the input pair at 2 µm by 6 µm in 6 fingers each, the tail M4 and M5 and M11 at 2 µm by 20 µm, M2 and M3 at 2 µm by 2 µm in 3 fingers, M6 and M7 at 2 µm by 3 µm in 8 fingers, and M8 and M9 at 10 µm by 8 µm in 7 fingers (M9 two instances). The bias has M14 of 16 units, PMOS copies of 4 fingers of 4 µm by 16 µm, R1 of 2 × 24.63 µm and R2 of 5 × 33.99 µm. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
+This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, at commit 51d7f95, on six cores (`taskset -c 0-3,6,7`). The design is the tool's own from end to end: `whichwidth size apf --write` searched the filter core from three fixed starts and sized the bias around it. The core has the input pair at 2 µm by 8 µm in 6 fingers each, the tail M4 and M5 and M11 at 2 µm by 20 µm, M2 and M3 at 2 µm by 2 µm in 3 fingers, M6 and M7 at 2 µm by 3 µm in 3 fingers, and M8 and M9 at 17.5 µm by 12 µm in 11 fingers (M9 two instances). The bias has M14 of 6 units, PMOS copies of one finger of 4 µm by 16 µm, R1 of 1 × 31.77 µm and R2 of 5 × 33.96 µm. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
 
 The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is listed in `signoff/pending` and is not recorded as out of reach.
 
@@ -20,11 +20,11 @@ The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is lis
 
 | Fault | Caught by |
 | --- | --- |
-| M3 width halved | `spec:gain_flatness`, 6.22 dB at ss_125c |
-| R1 cut to half its length, first entry | `spec:fp`, 936.2 kHz at ss_125c |
-| R1 cut to half its length, second entry | `spec:supply_current`, 171.8 µA at fs_125c |
-| R1 shortened by a fifth | `spec:supply_current`, 109.2 µA at ff_125c |
-| MIM plate halved in layout | `spec:fp`, 1006.2 kHz at ff_125c |
+| M3 width halved | `spec:gain_flatness`, 5.49 dB at ss_125c |
+| R1 cut to half its length, first entry | `spec:fp`, 893.5 kHz at ss_125c |
+| R1 cut to half its length, second entry | `spec:supply_current`, 168.3 µA at ff_125c |
+| R1 shortened by a fifth | `spec:supply_current`, 106.9 µA at ff_125c |
+| MIM plate halved in layout | `spec:fp`, 809.7 kHz at ff_125c |
 | guard ring removed | the guard-ring check, which exited 1 and printed "guard ring missing" |
 
 The patches of M3 and R1 act on the lines of the rendered `sizes/apf.tcl`.
@@ -35,18 +35,18 @@ Every row was run at the 15 locked corners, and the mismatch row with 40 seeds a
 
 | Row | Limit | Worst | Where | Range over the corners | State |
 | --- | --- | --- | --- | --- | --- |
-| fp | 400 to 650 kHz | 446.4 kHz | sf_m40c | 446.4 to 570.6 kHz | met |
-| gain_flatness | at most 0.5 dB | 0.389 dB | sf_125c | 0.076 to 0.389 dB | met |
-| supply_current | at most 100 µA | 88.3 µA | ff_125c | 36.2 to 88.3 µA | met |
-| output_noise | at most 10 nA rms | 9.50 nA | ff_125c | 6.83 to 9.50 nA | met |
-| thd | at most 2% | 10.8% | ff_m40c | 3.18 to 10.8% | missed |
-| fp_mismatch | σ/mean at most 3% | 2.43% | tt_m40c | 1.08% to 2.43% | met |
-| area (stretch) | under 50,000 µm² | 71,161 µm² | bounding box of apf | | missed |
-| psrr (stretch) | at least 40 dB | 36.2 dB | ff_27c | 36.2 to 41.3 dB | missed |
-| startup (stretch) | at most 20 µs | 9.56 µs | sf_125c | 1.65 to 9.56 µs | met |
-| dynamic_range (stretch) | at least 60 dB | 51.4 dB | ff_125c | 51.4 to 54.3 dB | missed |
+| fp | 400 to 650 kHz | 422.0 kHz | sf_m40c | 422.0 to 561.3 kHz | met |
+| gain_flatness | at most 0.5 dB | 0.482 dB | ff_m40c | 0.138 to 0.482 dB | met |
+| supply_current | at most 100 µA | 86.3 µA | ff_125c | 35.4 to 86.3 µA | met |
+| output_noise | at most 10 nA rms | 9.02 nA | ff_125c | 6.43 to 9.02 nA | met |
+| thd | at most 2% | 12.0% | ff_m40c | 3.76 to 12.0% | missed |
+| fp_mismatch | σ/mean at most 3% | 2.86% | tt_m40c | 1.41% to 2.86% | met |
+| area (stretch) | under 50,000 µm² | 62,748 µm² | bounding box of apf | | missed |
+| psrr (stretch) | at least 40 dB | 42.4 dB | ff_m40c | 42.4 to 55.2 dB | met |
+| startup (stretch) | at most 20 µs | 13.9 µs | sf_27c | 8.1 to 13.9 µs | met |
+| dynamic_range (stretch) | at least 60 dB | 51.9 dB | ff_125c | 51.9 to 54.8 dB | missed |
 
-Against the hand core with the tool's bias (commit 36c1c3e: fp 453.0 to 550.4 kHz, gain 0.385 dB, 85.6 µA, 9.01 nA, σ(fp)/fp 2.68%, 36,982 µm²), the tool's core keeps every binding row but THD and holds σ(fp)/fp lower. It costs area and supply rejection: the core takes 27,974 µm² and the bias 25,141 µm², because the search sizes the core with M14 and the copies at their largest counts and no smaller bias then holds σ(fp)/fp (`doc/sizing.md`, The tool's own core). The area and PSRR stretch rows, met before, are missed.
+Against the hand core with the tool's bias (commit 36c1c3e: fp 453.0 to 550.4 kHz, gain 0.385 dB, 85.6 µA, 9.01 nA, σ(fp)/fp 2.68%, THD 10.3%, 36,982 µm²), the tool's core meets every binding row but THD with less margin on the gain error and on σ(fp)/fp, and its THD is worse at −40 °C. It takes more area: the core is 37,140 µm² because M8 and M9 are 17.5 µm by 12 µm in 33 fingers, and the block misses the area stretch row that the hand core met.
 
 ## With and without the resistor coefficient
 
