@@ -48,11 +48,11 @@ The sizing stages read `blocks/apf.toml`, which holds what a designer asks of th
 
 The tool sizes the whole block. The search of the core works group by group (the input pair, the tail with M5 and M11, each wideband mirror, M8 with M9, and the VCG stack): for the group it takes every finger width of `[search]`, every length and every finger count that a gm/ID of the grid gives, ranks these by the group's own integrated output noise, and takes the quietest that meets fp after extraction, the gain error over the band, the supply current at 125 °C with the resistor's coefficient, the noise, the room above VDSAT at ss and ff, −40 and 125 °C and 3.0 and 3.3 V, the wideband poles and σ(fp)/fp. A design that misses is mended first, from candidates taken along the whole range of noise. M8 and M9 are sized again after any other group changes, because they set fp. Passes repeat until one changes nothing.
 
-The result must not depend on where the search begins, so it starts from every start in `[search] starts` (each sets every core device to one gm/ID, length and finger width) and keeps, of the designs that meet every budget, the one of least output noise. `whichwidth/search.py` holds this machinery and knows no device of the filter; `whichwidth/apf.py` hands it the groups, candidates and constraints. The JSON report says for each start whether its design meets every budget, or else its worst shortfall. The finger widths must each lie strictly inside one of the kit's width bins, which the tool reads from the binned models of the kit (nfet: 1 to 3, 3 to 5, 5 to 7, 7 to 15, 15 to 20 and 20 to 1010 µm among others, pfet: 1 to 3, 3 to 7, 7 to 15 and so on), with at most one width in a bin, because each bin has its own parameters and a table is exact only at its own finger width. `[search] most_fingers` keeps each row of the layout short.
+The result must not depend on where the search begins, so it starts from every start in `[search] starts` (each sets every core device to one gm/ID, length and finger width) and keeps, of the designs that meet every budget, the one of least output noise. `whichwidth/search.py` holds this machinery and knows no device of the filter; `whichwidth/apf.py` hands it the groups, candidates and constraints. The JSON report says for each start whether its design meets every budget, or else its worst shortfall. The finger widths must each lie strictly inside one of the kit's width bins, which the tool reads from the binned models of the kit (nfet: 1 to 3, 3 to 5, 5 to 7, 7 to 15, 15 to 20 and 20 to 1010 µm among others, pfet: 1 to 3, 3 to 7, 7 to 15 and so on), with at most one width in a bin, because each bin has its own parameters and a table is exact only at its own finger width. The model files of this kit hold 1 to 3 µm as one bin of each device and 7 to 15 µm as another, and 3 to 7 µm as one bin of the pfet, so the search uses nfet fingers of 2, 4, 6, 10 and 17.5 µm and pfet fingers of 2, 5, 10 and 17.5 µm. `[search] most_fingers` keeps each row of the layout short.
 
 The copy ratio of the tail to M11 sets the PTAT current. Once the core is sized with M14 and the PMOS copies at their largest counts, the tool chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, as straight res_xhigh_po segments whose length comes from the kit's model with its effective width and heads, and it is then trimmed until the PTAT core solved from the tables carries the target current. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5.
 
-With the tables built, the search of the core and the bias took 274 s on one core, judging 5,036 designs, (`runs/search-benchmark.md`), and a design is judged about 29 times a second. A block file with a `core` line that names a sizes file (such as the hand core in `tests/cases/hand_core.tcl`) keeps that core and sizes only the bias around it.
+With the tables built, the search of the core and the bias took 274 s on one core and judged 5,036 designs (`runs/search-benchmark.md`), and a design is judged about 29 times a second. A block file with a `core` line that names a sizes file (such as the hand core in `tests/cases/hand_core.tcl`) keeps that core and sizes only the bias around it.
 
 `size` and `predict` print each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions there, and a table with one row for every locked corner: fp, the gain error at 100 Hz and at 5 MHz, I_B (the current of M5), the supply current, the output noise and the least room above VDSAT with its device, all on the schematic with the resistor coefficient. The JSON report holds that table as `corners`, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner as `bias`.
 

@@ -180,7 +180,7 @@ The gain error was the larger fault. A probe of the schematic at ss_125c and tt_
 
 The mismatch miss is within the sampling error of 40 seeds (about 11%), and the schematic's 40 seeds read 2.47% for the same sizes. The budget stays at 0.8 of the row, and the bias stage now chooses the bias of least area that holds it.
 
-With the VB term in the model, the core search finds no design that meets every budget. The wide tail that it chose before now misses the gain error, a tail of 1 µm fingers raises VDSAT of M4 so far that the input pair cannot grow, and the search settles at σ(fp)/fp of 2.60% at tt and −40 °C against the budget of 2.4%. The hand core meets every budget in the same model (0.391 dB of gain error at ss_125c and 2.34% of σ(fp)/fp with the hand bias), but it uses finger widths that the search does not have tables for. The block therefore keeps the hand core, `tests/test_predictions.py` holds the search's failure as a listed miss, and `signoff/pending` lists `whichwidth:apf` until the search finds a core of its own.
+With the VB term in the model, the core search finds no design that meets every budget. The wide tail that it chose before now misses the gain error, a tail of 1 µm fingers raises VDSAT of M4 so far that the input pair cannot grow, and the search settles at σ(fp)/fp of 2.60% at tt and −40 °C against the budget of 2.4%. The hand core meets every budget in the same model (0.391 dB of gain error at ss_125c and 2.34% of σ(fp)/fp with the hand bias), but it uses finger widths that the search does not have tables for. The block therefore keeps the hand core, `tests/test_predictions.py` holds the search's failure as a listed miss, and `signoff/pending` listed `whichwidth:apf` until the search found a core of its own. With one finger width inside each of the kit's width bins and a start at several points of the grid it now does, as the next section tells.
 
 ## The tool's own core
 
