@@ -213,11 +213,11 @@ def operating_point(block, library, sizes, process, temperature, vdd, bias_cache
         points["m0"] = point("m0", currents["m0"], d0 - inp, inp)
         inp = vcg - points["m0"].vgs
         currents["m3"], points["m3"] = copy("m3", points["m2"].vgs, vdd - d3)
-        points["m6"] = diode("m6", currents["m3"] * (1 + points["m3"].isub_id), d3)
+        currents["m6"] = currents["m3"] * (1 + points["m3"].isub_id)
+        points["m6"] = diode("m6", currents["m6"], d3)
         d3 = points["m6"].vgs
         currents["m7"], points["m7"] = copy("m7", d3, out)
         currents["m9"], points["m9"] = copy("m9", points["m8"].vgs, vdd - out)
-    currents["m6"] = currents["m3"] * (1 + points["m3"].isub_id)
     currents["m2"], currents["m8"] = currents["m0"], currents["m1"]
     points["m1"] = point("m1", currents["m1"], d1 - inp, inp)
 
@@ -874,7 +874,8 @@ class Sizer:
             for width in widths(self.block, kind):
                 found = kit.width_bin(kind, width, self.library.pdk_root)
                 if found is None:
-                    edges = ", ".join(f"{low:g} to {high:g}" for low, high in kit.width_bins(tables.DEVICES[kind]))
+                    edges = ", ".join(f"{low:g} to {high:g}"
+                                      for low, high in kit.width_bins(tables.DEVICES[kind], self.library.pdk_root))
                     raise DesignError(f"the {kind} finger width of {width:g} um in [search] lies on an edge of the "
                                       f"kit's width bins or outside them ({edges} um)")
                 if found in taken:

@@ -154,8 +154,8 @@ def vth_shift(corner, model, length, width, pdk_root=None):
 
 
 @functools.lru_cache(maxsize=None)
-def _delvto(corner, model, pdk_root):
-    """The delvto expression of a device without its Monte Carlo terms, and its kit parameters at a corner."""
+def _subckt(corner, model, pdk_root):
+    """The logical lines of a device's subckt in the first of the corner's model files that holds it."""
     root = tables.kit_root(pdk_root)
     opening = re.compile(rf"^\.subckt\s+{model}\s", re.M)
     for path in tables.model_files(root.joinpath(*tables.LIBRARY), corner):
@@ -163,26 +163,36 @@ def _delvto(corner, model, pdk_root):
         found = opening.search(text)
         if not found:
             continue
-        body = "\n".join(tempco.logical_lines(text[found.start():text.find(".ends", found.start())]))
-        expressions = set(re.findall(r"\bdelvto\s*=\s*(\{[^}]*\}|\S+)", body))
-        if len(expressions) != 1:
-            raise KitError(f"{model} gives {len(expressions)} expressions for delvto, not one")
-        expression = expressions.pop().strip("{}")
-        try:
-            tree = _drop_switched(ast.parse(expression.strip(), mode="eval").body)
-        except SyntaxError:
-            raise KitError(f"the delvto of {model}, {expression}, cannot be read") from None
-        if tree is None:
-            return None
-        kept = ast.unparse(tree)
-        # read the corner's own factor, which parameter() otherwise holds at zero
-        factor = {"corner_factor": tempco.evaluate(_definitions(root, corner).get("corner_factor", "1"), {})}
-        names = {}
-        for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", kept):
-            if word not in ("l", "w") and word not in names:
-                names[word] = parameter(corner, word, pdk_root, fixed=factor)
-        return expression, kept, names
+        end = text.find(".ends", found.start())
+        if end < 0:
+            raise KitError(f"the subckt {model} has no .ends")
+        return "\n".join(tempco.logical_lines(text[found.start():end]))
     raise KitError(f"the kit's {corner} section has no subckt {model}")
+
+
+@functools.lru_cache(maxsize=None)
+def _delvto(corner, model, pdk_root):
+    """The delvto expression of a device without its Monte Carlo terms, and its kit parameters at a corner."""
+    root = tables.kit_root(pdk_root)
+    body = _subckt(corner, model, pdk_root)
+    expressions = set(re.findall(r"\bdelvto\s*=\s*(\{[^}]*\}|\S+)", body))
+    if len(expressions) != 1:
+        raise KitError(f"{model} gives {len(expressions)} expressions for delvto, not one")
+    expression = expressions.pop().strip("{}")
+    try:
+        tree = _drop_switched(ast.parse(expression.strip(), mode="eval").body)
+    except SyntaxError:
+        raise KitError(f"the delvto of {model}, {expression}, cannot be read") from None
+    if tree is None:
+        return None
+    kept = ast.unparse(tree)
+    # read the corner's own factor, which parameter() otherwise holds at zero
+    factor = {"corner_factor": tempco.evaluate(_definitions(root, corner).get("corner_factor", "1"), {})}
+    names = {}
+    for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", kept):
+        if word not in ("l", "w") and word not in names:
+            names[word] = parameter(corner, word, pdk_root, fixed=factor)
+    return expression, kept, names
 
 
 @functools.lru_cache(maxsize=None)
@@ -191,34 +201,23 @@ def width_bins(model, pdk_root=None):
 
     They are read from the binned models that the device's subckt names in the typical section.
     """
-    root = tables.kit_root(pdk_root)
-    opening = re.compile(rf"^\.subckt\s+{model}\s", re.M)
-    for path in tables.model_files(root.joinpath(*tables.LIBRARY), "tt"):
-        text = path.read_text(errors="replace")
-        found = opening.search(text)
-        if not found:
+    body = _subckt("tt", model, pdk_root)
+    names = set(re.findall(rf"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\w+)", body, re.M | re.I))
+    if len(names) != 1:
+        raise KitError(f"the subckt {model} names {len(names)} models for its device, not one")
+    name = names.pop()
+    bins = set()
+    for line in body.splitlines():
+        if not re.match(rf"^\.model\s+{re.escape(name)}\.\d+\s", line, re.I):
             continue
-        end = text.find(".ends", found.start())
-        if end < 0:
-            raise KitError(f"the subckt {model} has no .ends")
-        body = "\n".join(tempco.logical_lines(text[found.start():end]))
-        names = set(re.findall(rf"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\w+)", body, re.M | re.I))
-        if len(names) != 1:
-            raise KitError(f"the subckt {model} names {len(names)} models for its device, not one")
-        name = names.pop()
-        bins = set()
-        for line in body.splitlines():
-            if not re.match(rf"^\.model\s+{re.escape(name)}\.\d+\s", line, re.I):
-                continue
-            values = dict((key.lower(), value) for key, value in PARAM.findall(line))
-            try:
-                bins.add((round(float(values["wmin"]) * 1e6, 6), round(float(values["wmax"]) * 1e6, 6)))
-            except (KeyError, ValueError):
-                raise KitError(f"a binned model {name} of {model} gives no readable wmin and wmax") from None
-        if not bins:
-            raise KitError(f"the subckt {model} holds no binned models of {name}")
-        return tuple(sorted(bins))
-    raise KitError(f"the kit's tt section has no subckt {model}")
+        values = dict((key.lower(), value) for key, value in PARAM.findall(line))
+        try:
+            bins.add((round(float(values["wmin"]) * 1e6, 6), round(float(values["wmax"]) * 1e6, 6)))
+        except (KeyError, ValueError):
+            raise KitError(f"a binned model {name} of {model} gives no readable wmin and wmax") from None
+    if not bins:
+        raise KitError(f"the subckt {model} holds no binned models of {name}")
+    return tuple(sorted(bins))
 
 
 def width_bin(kind, width, pdk_root=None):
