@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from whichwidth.tempco import TempcoError, scaled_netlist  # noqa: E402
+from whichwidth.tempco import TempcoError, scaled_diffusion, scaled_netlist  # noqa: E402
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|^\s*error:|timestep too small|simulation\(s\) aborted|"
                      r"unable to open input file|^\s*undefined parameter", re.I | re.M)
@@ -58,13 +58,18 @@ def main(argv):
         fail(f"SIGNOFF_TEMP is '{settings['SIGNOFF_TEMP']}', not a temperature")
 
     # Scale every res_xhigh_po body to its resistance at the corner's temperature
+    # Move every n-diffusion length to its card's own reference temperature
     try:
         text, scale, total, rs = scaled_netlist(header.read_text(), netlist.read_text(), temp)
+        text, moved, shifts = scaled_diffusion(header.read_text(), text, temp)
     except TempcoError as error:
         fail(str(error))
     scaled = folder / "scaled.spice"
-    scaled.write_text(f"* {netlist.name} with {total} res_xhigh_po bodies scaled by {scale:.6f} for {temp:g} C\n" + text)
+    scaled.write_text(f"* {netlist.name} with {total} res_xhigh_po bodies scaled by {scale:.6f} and {moved} "
+                      f"n-diffusion lengths moved to their card's tref for {temp:g} C\n" + text)
     print(f"res_tempco: {total} res_xhigh_po bodies at rs = {rs:g} ohm/sq scaled by {scale:.6f} for {temp:g} C")
+    for device, shift in shifts.items():
+        print(f"res_tempco: {device} lengths scaled by {shift:.6f} for its tref at {temp:g} C")
 
     # Run the bench on one ngspice
     deck = folder / "run.sp"

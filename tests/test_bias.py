@@ -45,6 +45,7 @@ def test_a_common_centroid_row_holds_at_most_one_odd_count(m13, m14, holds):
 # R1 and R2 segments, a case just past each limit
 
 RULES = (0.69, 5.0, 40.0, 16)
+ALONE = bias.Composition((bias.XHIGH,), (0.69,), (1.0,), (-2.46e-3,))
 
 
 def one_segment(length):
@@ -101,9 +102,9 @@ def test_m14_just_past_the_least_count(design, ratio, fails):
     block, library, sizes = design
     if fails:
         with pytest.raises(bias.BiasError, match="at least 2"):
-            bias.size_core(library, sizes, 0.625e-6, ratio, RULES, 3.3)
+            bias.size_core(library, sizes, 0.625e-6, ratio, RULES[1:], 3.3, ALONE)
     else:
-        core, changed = bias.size_core(library, sizes, 0.625e-6, ratio, RULES, 3.3)
+        core, changed = bias.size_core(library, sizes, 0.625e-6, ratio, RULES[1:], 3.3, ALONE)
         print(core)
         assert abs(core.current / 0.625e-6 - 1) < 2e-3 and changed["m14_count"] == 2
 
@@ -111,7 +112,7 @@ def test_m14_just_past_the_least_count(design, ratio, fails):
 def test_the_design_equation_and_the_solved_core_agree_on_m(design):
     # I = m*V_T*ln(n)/R1 with m from M14's table, against the core solved from all three tables
     block, library, sizes = design
-    core, _ = bias.size_core(library, sizes, 0.625e-6, int(sizes["m14_count"]), RULES, 3.3)
+    core, _ = bias.size_core(library, sizes, 0.625e-6, int(sizes["m14_count"]), RULES[1:], 3.3, ALONE)
     print(f"m {core.slope_table:.3f} from the table, {core.slope_solved:.3f} solved")
     assert 1.2 < core.slope_table < 2.0
     assert abs(core.slope_table / core.slope_solved - 1) < 0.05

@@ -26,14 +26,22 @@ def test_sizes_are_read():
     ("set m0_w\n", "not a 'set name value' line"),
     ("set m0_w sixteen\n", "not a number"),
     ("set m0_w 0\n", "not a positive size"),
-    ("set m0_w -1\n", "not a positive size"),
-    ("set m0_w nan\n", "not a positive size"),
+    ("set m0_w -1\n", "not a size"),
+    ("set m0_w nan\n", "not a size"),
+    ("set r1n_count 1\nset r1n_l 0\n", "r1n_l is 0"),
+    ("set r1n_l 0\n", "r1n_l is 0"),
+    ("set r1n_count -1\n", "not a size"),
     ("set m0_w 1\nset m0_w 2\n", "set twice"),
     ("# nothing\n", "sets no size"),
 ])
 def test_garbled_sizes_fail(text, message):
     with pytest.raises(sizes.SizesError, match=message):
         sizes.parse(text)
+
+
+def test_a_part_counted_zero_may_have_no_size():
+    values = sizes.parse("set r1n_w 0\nset r1n_l 0\nset r1n_count 0\nset r1_l 12\n")
+    assert values["r1n_count"] == 0 and values["r1_l"] == 12
 
 
 def test_missing_sizes_file_fails(tmp_path):

@@ -152,7 +152,7 @@ def test_deck_puts_the_corner_parameters_last(tmp_path):
     assert text.rstrip().endswith(".end")
 
 
-def run_command(tmp_path, bench, temp=None, env=None):
+def run_command(tmp_path, bench, temp=None, env=None, netlist="resistor.spice"):
     """Run the bench command as signoff would, at temp with the nominal header."""
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
@@ -160,7 +160,7 @@ def run_command(tmp_path, bench, temp=None, env=None):
     if temp is not None:
         tables.write_spiceinit(tables.kit_root(), folder)
         (folder / "header.spice").write_text(header(temp=temp))
-        (folder / "cells.spice").write_text((CASES / "resistor.spice").read_text())
+        (folder / "cells.spice").write_text((CASES / netlist).read_text())
         environment.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                            SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(folder))
     environment.update(env or {})
@@ -213,3 +213,49 @@ def test_every_signoff_bench_applies_the_coefficient():
         assert words[:2] == ["python3", "benches/res_tempco.py"] and len(words) == 3
         assert (ROOT / words[2]).is_file()
         assert bench["cell"] == "apf"
+
+
+# The n-diffusion resistor, whose card ngspice applies about 27 C instead of its tref of 30 C
+
+def diffusion_by_hand(temp):
+    """One 1 x 40 um res_generic_nd__hv at tt: 114 ohm/sq over a width grown by 2 x 8.5 nm."""
+    step = temp - 30
+    return 114.0 * 40 / 1.017 * (1 + 1.405e-3 * step + 4.233e-7 * step**2)
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_diffusion_segment_matches_the_hand_value(tmp_path, temp):
+    done = run_command(tmp_path, CASES / "resistance.sp", temp=temp, netlist="diffusion.spice")
+    simulated = resistance(done)
+    print(done.stdout.splitlines()[:3])
+    print(f"n-diffusion segment at {temp} C: {simulated:.1f} ohm simulated, {diffusion_by_hand(temp):.1f} ohm by hand")
+    assert simulated == pytest.approx(diffusion_by_hand(temp), rel=0.001)
+
+
+def test_diffusion_card_is_read_from_the_kit():
+    found = tempco.diffusion_card(header(), "sky130_fd_pr__res_generic_nd__hv")
+    print(f"card: {found}")
+    assert found == pytest.approx({"tc1": 1.405e-3, "tc2": 4.233e-7, "tref": 30.0})
+    shift = tempco.reference_shift(27.0, found)
+    print(f"shift at 27 C: {shift:.6f}")
+    assert shift == pytest.approx(1 - 3 * 1.405e-3 + 9 * 4.233e-7, rel=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("X1 p VSS VSS sky130_fd_pr__res_generic_nd__hv w=1 l={lr}\n", "no one plain length"),
+    ("X1 p VSS VSS sky130_fd_pr__res_generic_nd__hv w=1\n", "no one plain length"),
+], ids=["length not a number", "no length"])
+def test_garbled_diffusion_line_fails(text, message):
+    with pytest.raises(tempco.TempcoError, match=message):
+        tempco.scaled_diffusion(header(), text, 125.0)
+
+
+def test_diffusion_without_its_models_fails():
+    bare = "\n".join(line for line in header().splitlines() if "models_resistors" not in line)
+    with pytest.raises(tempco.TempcoError, match="no included model file"):
+        tempco.scaled_diffusion(bare, "X1 p VSS VSS sky130_fd_pr__res_generic_nd__hv w=1 l=40\n", 125.0)
+
+
+def test_header_with_its_own_tnom_fails():
+    with pytest.raises(tempco.TempcoError, match="tnom"):
+        tempco.scaled_diffusion(header() + "\n.options tnom=30\n", "", 125.0)

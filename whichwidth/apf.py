@@ -14,6 +14,8 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 NOMINAL = ("tt", 27.0)
 NOMINAL_PASSIVES = ("nom", "nom")
+LOW_R = ("low", "nom")
+LOW_R_TEXT = "low R"
 MODELS = {"nfet": tables.DEVICES["nfet"], "pfet": tables.DEVICES["pfet"]}
 
 # Devices of the sizes file: kind and the key of a repeated-instance count
@@ -63,7 +65,8 @@ COPIES = ("m15", "m16", "m12", "m17")
 BRANCHES = 4
 # Sizes that the sizer chooses, beside those of [drawn] in the block file
 CHOSEN = (*(f"{name}_{suffix}" for name in (*CORE, "m11") for suffix in ("w", "l", "nf")),
-          "m4_count", "m9_count", "m14_count", "r1_w", "r1_l", "r1_count", "r2_w", "r2_l", "r2_count", "c2_count",
+          "m4_count", "m9_count", "m14_count", "r1_w", "r1_l", "r1_count", "r1n_w", "r1n_l", "r1n_count",
+          "r2_w", "r2_l", "r2_count", "c2_count",
           "m18_nf", "m19_nf", "m15_nf", "m16_nf", "m12_nf", "m17_nf")
 
 
@@ -258,6 +261,20 @@ def operating_point(block, library, sizes, process, temperature, vdd, bias_cache
                                passives=kit.passives(*passives))
     found.c2 = int(sizes["c2_count"]) * mim_unit(process, sizes["c2_w"], sizes["c2_l"], passives)
     return found
+
+
+def r1_figures(sizes):
+    """R1's share of each material, its first-order coefficient and its area at tt and 27 C."""
+    parts = {}
+    for material, prefix in bias.MATERIALS.items():
+        count = int(sizes.get(f"{prefix}_count", 0))
+        if count:
+            parts[material] = bias.material_resistance(material, "tt", 27.0, sizes[f"{prefix}_w"], sizes[f"{prefix}_l"],
+                                                       count)
+    total = sum(parts.values())
+    low, high = (bias.r1_resistance(sizes, "tt", temperature) for temperature in (25.0, 29.0))
+    return {"shares": {material: value / total for material, value in parts.items()},
+            "coefficient_ppm": 1e6 * (high - low) / (4.0 * total), "area_um2": bias.r1_area(sizes)}
 
 
 def mim_unit(process, width, length, passives=NOMINAL_PASSIVES):
@@ -614,12 +631,23 @@ class Evaluator:
         return noise_terms(self.block, self.library, operating, reply, self.frequencies)
 
     def supply_hot(self, sizes, operating):
-        """Supply current at each 125 C corner, the tt 27 C figure scaled by the PTAT current."""
+        """Supply current at each 125 C corner, the tt 27 C figure scaled by the PTAT current.
+
+        Each corner is also taken with the kit's low resistor corner, the low-R hot crossing,
+        where R1 is shortest and the block draws most.
+        """
         found = {}
         for name in corners_at(self.block, 125.0):
-            hot = cached_ptat(self.library, sizes, *self.block.corners[name], self.bias_cache)
-            found[name] = operating.supply * hot.current / operating.ptat.current
+            for passives, label in ((NOMINAL_PASSIVES, name), (LOW_R, f"{name}, {LOW_R_TEXT}")):
+                hot = cached_ptat(self.library, sizes, *self.block.corners[name], self.bias_cache, passives)
+                found[label] = operating.supply * hot.current / operating.ptat.current
         return found
+
+    def low_r_margin(self, supply):
+        """How much more the low-R hot crossing draws than its nominal corner, at the corner drawing most."""
+        nominal = {name: value for name, value in supply.items() if not name.endswith(LOW_R_TEXT)}
+        worst = max(nominal, key=nominal.get)
+        return worst, supply[f"{worst}, {LOW_R_TEXT}"] / supply[worst]
 
     def bias_figures(self, sizes, nominal):
         """I_PTAT, I_B, VB and the supply current at tt and 27 C and at every -40 and 125 C corner.
@@ -649,7 +677,7 @@ class Evaluator:
                                   ptat.current / ratio, vds, ptat.current * ptat.r1)
         return {"ratio": ratio, "copy_ratio": nominal.parts["m5"].total_width / nominal.parts["m11"].total_width,
                 "r1_kohm": ptat.r1 / 1e3, "r2_kohm": nominal.r2 / 1e3, "slope_table": slope,
-                "slope_solved": ptat.slope}
+                "slope_solved": ptat.slope, "r1": r1_figures(sizes)}
 
     def corner_figures(self, sizes, name, extracted=False):
         """The figures at one corner: fp, both gain-error edges, I_B, supply, noise and room.
@@ -690,6 +718,8 @@ class Evaluator:
                                                            self.bias_relative(sizes, operating))
         gm = {name: nominal.small(name)[0] for name in CORE}
         gm["m11"] = nominal.small("m11")[0]
+        supply = {"tt_27c": nominal.supply * 1e6,
+                  **{name: value * 1e6 for name, value in self.supply_hot(sizes, nominal).items()}}
         margins = {device: {} for device in (*HEADROOM, *BIAS_HEADROOM)}
         for name in block["headroom.corners"]:
             for vdd in (block["supply.vdd"], block["supply.lowest_vdd"]):
@@ -713,8 +743,8 @@ class Evaluator:
             "gain_error_db": {"100 Hz": float(extracted.error_db(edges[0])),
                               "5 MHz": float(extracted.error_db(edges[1])),
                               "band": float(np.max(extracted.error_db(band)))},
-            "supply_ua": {"tt_27c": nominal.supply * 1e6,
-                          **{name: value * 1e6 for name, value in self.supply_hot(sizes, nominal).items()}},
+            "supply_ua": supply,
+            "low_r_margin": dict(zip(("corner", "ratio"), self.low_r_margin(supply))),
             "ptat_ua": nominal.ptat.current * 1e6,
             "tail_ua": nominal.currents["m0"] * 1e6,
             "bias": {**self.bias_design(sizes, nominal), "corners": self.bias_figures(sizes, nominal)},
@@ -776,7 +806,7 @@ class Evaluator:
 
         # supply, noise and room above VDSAT
         supply = max(self.supply_hot(sizes, nominal).values()) * 1e6
-        if judge("supply", search.at_most("supply current at 125 C", supply,
+        if judge("supply", search.at_most("supply current at 125 C with low R", supply,
                                 block["budgets.supply"] * limits["supply_current.max"], "uA")):
             return found
         if "noise" in kinds:
@@ -852,6 +882,16 @@ class Sizer:
         self.checks = 0
         self.reached = {}
         self.present = None
+        self._composition = None
+
+    @property
+    def composition(self):
+        """R1's materials and the share of each for the block's target coefficient, read from the kit once."""
+        if self._composition is None:
+            block = self.block
+            self._composition = bias.composition(block["bias.r1_materials"], block["bias.r1_widths"],
+                                                 block["bias.r1_coefficient_ppm"])
+        return self._composition
 
     def check_target(self):
         """Refuse an fp target outside the window of the specification's fp row, before any table is read."""
@@ -1109,12 +1149,29 @@ class Sizer:
     def size_bias(self, sizes, ratio, fingers):
         """The sizes with M14 of `ratio` units, PMOS copies of `fingers` and R1 for the planned PTAT current."""
         sizes = {**sizes, **{f"{name}_nf": fingers for name in COPIES}}
-        core, changed = bias.size_core(self.library, sizes, self.target, int(ratio), self.rules(),
-                                       self.block["supply.vdd"])
+        core, changed = bias.size_core(self.library, sizes, self.target, int(ratio), self.rules()[1:],
+                                       self.block["supply.vdd"], self.composition)
         return core, changed
 
+    def first_bias(self, sizes):
+        """The bias with the PMOS copies at the largest count and M14 at the largest count that R1 can be drawn for."""
+        block = self.block
+        failures = []
+        for ratio in reversed(block["bias.ratios"]):
+            try:
+                return self.size_bias(sizes, ratio, int(block["bias.copy_fingers"][-1]))
+            except bias.BiasError as error:
+                failures.append(f"M14 of {int(ratio)} units: {error}")
+        raise bias.BiasError("no count of M14's units gives an R1 that can be drawn (" + "; ".join(failures) + ")")
+
+    def composition_line(self):
+        found = self.composition
+        parts = [f"{100 * share:.1f}% {material[14:]} ({1e6 * value:.0f} ppm/K)"
+                 for material, share, value in zip(found.materials, found.shares, found.coefficients)]
+        return f"bias: R1 is {' and '.join(parts)}, {1e6 * found.coefficient():.0f} ppm/K at 27 C"
+
     def bias_line(self, core):
-        return (f"bias: M14 of {core.ratio} units, R1 {core.r1_count} x {core.r1_length:g} um, m {core.slope_table:.3f} "
+        return (f"bias: M14 of {core.ratio} units, R1 {core.r1_text()}, m {core.slope_table:.3f} "
                 f"from M14's table and {core.slope_solved:.3f} solved, PTAT current {1e6 * core.current:.4f} uA")
 
     def choose_bias(self, sizes):
@@ -1133,7 +1190,11 @@ class Sizer:
         choices = sorted(((int(ratio), int(fingers)) for ratio in block["bias.ratios"]
                           for fingers in block["bias.copy_fingers"]), key=lambda choice: (area(choice), choice))
         for ratio, fingers in choices:
-            core, changed = self.size_bias(sizes, ratio, fingers)
+            try:
+                core, changed = self.size_bias(sizes, ratio, fingers)
+            except bias.BiasError as error:
+                self.report(f"bias: M14 of {ratio} units and copies of {fingers} fingers cannot be drawn, because {error}")
+                continue
             missing = search.worst(self.check(changed))
             if missing.met:
                 self.report(self.bias_line(core) + f", PMOS copies of {fingers} fingers, {area((ratio, fingers)):.0f} "
@@ -1147,7 +1208,7 @@ class Sizer:
         supply = max(self.evaluator.supply_hot(sizes, self.evaluator.operating(sizes, "tt_27c")).values()) * 1e6
         bound = self.block["budgets.supply"] * self.block.limits["supply_current.max"]
         if supply > bound:
-            shortfall = search.at_most("supply current at 125 C", supply, bound, "uA", "supply")
+            shortfall = search.at_most("supply current at 125 C with low R", supply, bound, "uA", "supply")
             raise search.Infeasible(f"the tail and the bias draw too much: {shortfall} "
                                     f"(short by {100 * shortfall.fraction:.1f}%)", shortfall, kind="supply")
         return supply
@@ -1174,7 +1235,7 @@ class Sizer:
         self.report(f"bias: the core keeps its tail of {unit:g} of M11's units, so the PTAT current is "
                     f"{1e6 * self.target:.4f} uA for {1e6 * tail:.2f} uA in M5, and the bias branches draw "
                     f"{1e6 * BRANCHES * self.target:.3f} uA")
-        core, sizes = self.size_bias(sizes, block["bias.ratios"][-1], int(block["bias.copy_fingers"][-1]))
+        core, sizes = self.first_bias(sizes)
         sizes.update(self.vb_resistor(sizes))
         self.report(f"bias: R2 {sizes['r2_count']} x {sizes['r2_l']:g} um with {sizes['c2_count']} units of C2 "
                     f"for a VB corner of {block['bias.vb_corner_khz']:g} kHz")
@@ -1198,7 +1259,7 @@ class Sizer:
         sizes = dict(block.sizes)
         sizes.update({"m4_count": block["topology.m4_per_m5"], "m9_count": block["topology.m9_per_m8"]})
         unit, self.target = self.bias_plan()
-        core, sizes = self.size_bias(sizes, block["bias.ratios"][-1], int(block["bias.copy_fingers"][-1]))
+        core, sizes = self.first_bias(sizes)
         self.report(f"bias: {unit} of M11's units in the tail for {1e6 * self.target * unit:.2f} uA, "
                     f"PTAT current {1e6 * self.target:.4f} uA, {BRANCHES} branches of the bias "
                     f"{1e6 * BRANCHES * self.target:.3f} uA")

@@ -67,16 +67,169 @@ def resistance(corner, temperature, width, length, count=1, pdk_root=None, passi
     return count * (body + 2 * head)
 
 
+def corner_fixed(corner, pdk_root=None, passives=None):
+    """The fixed parameters of a corner: its own corner factor and the passive corner's values."""
+    root = tables.kit_root(pdk_root)
+    factor = tempco.evaluate(kit._definitions(kit._checked(root, corner), corner).get("corner_factor", "1"), {})
+    return {"corner_factor": factor, **(passives or {})}
+
+
 def resistor_parameters(corner, pdk_root=None, passives=None):
     """The sheet resistance, poly CD offset and head factor of res_xhigh_po at a corner and passive corner.
 
     Each is read from the kit once, because every kit parameter reads the kit's library file again.
+    The poly CD offset follows the process corner, so the corner's own factor is read with it.
     """
     key = (corner, pdk_root, tuple(sorted(passives.items())) if passives else None)
     if key not in PARAMETERS:
-        PARAMETERS[key] = tuple(kit.parameter(corner, name, pdk_root, fixed=passives)
+        fixed = corner_fixed(corner, pdk_root, passives)
+        PARAMETERS[key] = tuple(kit.parameter(corner, name, pdk_root, fixed=fixed)
                                 for name in (tempco.SHEET, "sw_polycd", "sw_poly_head_res"))
     return PARAMETERS[key]
+
+
+# Materials of R1
+
+XHIGH = tempco.DEVICE
+DIFFUSION = "sky130_fd_pr__res_generic_nd__hv"
+# Materials that the schematic and the layout draw, and the keys of their segments in the sizes
+MATERIALS = {XHIGH: "r1", DIFFUSION: "r1n"}
+CARD_KEYS = ("tc1", "tc2", "rsh", "dw", "tref")
+
+
+@functools.lru_cache(maxsize=None)
+def diffusion_card(corner, material, pdk_root=None):
+    """The body card of a diffusion resistor: the expressions of tc1, tc2, rsh, dw and tref.
+
+    The subckt's resistor names its model, whose card is looked up in every file of the corner.
+    """
+    body = kit._subckt(corner, material, pdk_root)
+    found = re.search(r"^r\w*\s+\S+\s+\S+\s+(\w+)\s+w\s*=\s*\{?\s*w\s*\}?\s+l\s*=\s*\{?\s*l\s*\}?\s*$",
+                      body, re.M | re.I)
+    if not found:
+        raise KitError(f"the subckt {material} holds no resistor of its w and l in the expected form")
+    name = found[1]
+    root = tables.kit_root(pdk_root)
+    opening = re.compile(rf"^\.model\s+{re.escape(name)}\s+r\s+(.*)$", re.I)
+    for path in tables.model_files(root.joinpath(*tables.LIBRARY), corner):
+        for line in tempco.logical_lines(path.read_text(errors="replace")):
+            match = opening.match(line)
+            if not match:
+                continue
+            values = {key.lower(): value.strip("{}'\"") for key, value in kit.PARAM.findall(match[1])}
+            missing = [key for key in CARD_KEYS if key not in values]
+            if missing:
+                raise KitError(f"the model {name} of {material} has no {', '.join(missing)}")
+            return {key: values[key] for key in CARD_KEYS}
+    raise KitError(f"the kit's {corner} section has no model card {name} for {material}")
+
+
+def diffusion_parameters(corner, material, pdk_root=None, passives=None):
+    """tc1, tc2, rsh (ohm/sq), dw (um) and tref (C) of a diffusion resistor at a corner and passive corner."""
+    key = (corner, material, pdk_root, tuple(sorted(passives.items())) if passives else None)
+    if key not in PARAMETERS:
+        card = diffusion_card(corner, material, pdk_root)
+        fixed = corner_fixed(corner, pdk_root, passives)
+        values = {}
+        for name, expression in card.items():
+            words = set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression))
+            try:
+                values[name] = tempco.evaluate(kit.unscaled(expression),
+                                               {word: kit.parameter(corner, word, pdk_root, fixed=fixed)
+                                                for word in words})
+            except tempco.TempcoError as error:
+                raise KitError(f"the {name} of {material}, {expression}, cannot be read ({error})") from None
+        values["dw"] *= 1e6
+        PARAMETERS[key] = values
+    return PARAMETERS[key]
+
+
+def diffusion_resistance(corner, temperature, width, length, count=1, pdk_root=None, passives=None,
+                         material=DIFFUSION):
+    """Resistance (ohm) of `count` diffusion segments in series, at the card's own reference temperature."""
+    card = diffusion_parameters(corner, material, pdk_root, passives)
+    weff = width - 2 * card["dw"]
+    if not (weff > 0 and length > 0):
+        raise KitError(f"a {material} of {width:g} by {length:g} um has no body")
+    step = temperature - card["tref"]
+    scale = 1 + card["tc1"] * step + card["tc2"] * step * step
+    return count * card["rsh"] * length / weff * scale
+
+
+def material_resistance(material, corner, temperature, width, length, count=1, pdk_root=None, passives=None):
+    if material == XHIGH:
+        return resistance(corner, temperature, width, length, count, pdk_root, passives)
+    return diffusion_resistance(corner, temperature, width, length, count, pdk_root, passives, material)
+
+
+def check_material(material, pdk_root=None):
+    """Refuse a material that the kit lacks or that the layout does not draw."""
+    try:
+        kit._subckt("tt", material, pdk_root)
+    except KitError:
+        raise BiasError(f"the kit has no resistor {material}") from None
+    if material not in MATERIALS:
+        raise BiasError(f"R1 cannot be made of {material}: the layout draws only {', '.join(MATERIALS)}")
+
+
+def r1_resistance(sizes, corner, temperature, pdk_root=None, passives=None):
+    """R1 (ohm): its res_xhigh_po segments in series with its n-diffusion ones, either count may be zero."""
+    total = 0.0
+    for material, prefix in MATERIALS.items():
+        count = int(sizes.get(f"{prefix}_count", 0))
+        if count:
+            total += material_resistance(material, corner, temperature, sizes[f"{prefix}_w"], sizes[f"{prefix}_l"],
+                                         count, pdk_root, passives)
+    if total <= 0:
+        raise KitError("R1 has no segment of either material")
+    return total
+
+
+def coefficient(material, width, pdk_root=None):
+    """First-order temperature coefficient (1/K) of a material at tt and 27 C, from two degrees either side."""
+    low, middle, high = (material_resistance(material, "tt", temperature, width, 20.0, 1, pdk_root)
+                         for temperature in (25.0, 27.0, 29.0))
+    return (high - low) / (4.0 * middle)
+
+
+@dataclasses.dataclass
+class Composition:
+    """R1's materials, their widths and the share of R1 that each takes at tt and 27 C."""
+
+    materials: tuple
+    widths: tuple
+    shares: tuple
+    coefficients: tuple
+
+    def coefficient(self):
+        return sum(share * value for share, value in zip(self.shares, self.coefficients))
+
+
+def composition(materials, widths, target_ppm=None, pdk_root=None):
+    """The shares of R1's materials for a target first-order coefficient (ppm/K) at 27 C.
+
+    One material takes all of R1 and needs no target. Two share R1 in the one ratio that gives
+    the target, which must lie between their own coefficients.
+    """
+    if not materials or len(materials) != len(widths) or len(materials) > 2 or len(set(materials)) != len(materials):
+        raise BiasError("R1 must be one or two different materials, each with one width")
+    for material in materials:
+        check_material(material, pdk_root)
+    values = tuple(coefficient(material, width, pdk_root) for material, width in zip(materials, widths))
+    if len(materials) == 1:
+        if target_ppm is not None:
+            raise BiasError(f"R1 of {materials[0]} alone has the coefficient {1e6 * values[0]:.0f} ppm/K and no "
+                            f"other, so it takes no target")
+        return Composition(tuple(materials), tuple(widths), (1.0,), values)
+    if target_ppm is None:
+        raise BiasError("R1 of two materials needs a target coefficient to share them")
+    target = target_ppm * 1e-6
+    low, high = sorted(values)
+    if not low <= target <= high:
+        raise BiasError(f"no ratio of {materials[0]} ({1e6 * values[0]:.0f} ppm/K) and {materials[1]} "
+                        f"({1e6 * values[1]:.0f} ppm/K) reaches {target_ppm:g} ppm/K")
+    first = (target - values[1]) / (values[0] - values[1])
+    return Composition(tuple(materials), tuple(widths), (first, 1 - first), values)
 
 
 @dataclasses.dataclass
@@ -113,7 +266,7 @@ def ptat(library, sizes, corner, temperature, vdd, ratio=1.0, offsets=None, pdk_
     """
     parts = devices(sizes)
     offsets = offsets or {}
-    r1 = resistance(corner, temperature, sizes["r1_w"], sizes["r1_l"], int(sizes["r1_count"]), pdk_root, passives)
+    r1 = r1_resistance(sizes, corner, temperature, pdk_root, passives)
     count = parts["m14"].count
 
     def diode(device, current, guess):
@@ -201,20 +354,20 @@ def slope_factor(library, device, corner, temperature, current, vds, vsb):
     return 1 / (thermal_voltage(temperature) * point.gm_id * (1 + point.gmbs_gm))
 
 
-def segment_length(width, resistance_ohm, corner="tt", temperature=27.0, pdk_root=None):
-    """Length (um) of one res_xhigh_po segment of a resistance, heads included."""
+def segment_length(width, resistance_ohm, corner="tt", temperature=27.0, pdk_root=None, material=XHIGH):
+    """Length (um) of one segment of a material for a resistance, heads included."""
     # the model is linear in length, so two points of it give the length
-    short = resistance(corner, temperature, width, 10.0, 1, pdk_root)
-    long = resistance(corner, temperature, width, 20.0, 1, pdk_root)
+    short = material_resistance(material, corner, temperature, width, 10.0, 1, pdk_root)
+    long = material_resistance(material, corner, temperature, width, 20.0, 1, pdk_root)
     return 10.0 + (resistance_ohm - short) * 10.0 / (long - short)
 
 
-def segments(name, resistance_ohm, width, shortest, longest, most, pdk_root=None):
+def segments(name, resistance_ohm, width, shortest, longest, most, pdk_root=None, material=XHIGH):
     """The fewest straight segments of at most `longest` um that make a resistance, and their length."""
     if not (math.isfinite(resistance_ohm) and resistance_ohm > 0):
         raise BiasError(f"{name} must be a positive resistance, not {resistance_ohm:g} ohm")
     for count in range(1, most + 1):
-        length = round(segment_length(width, resistance_ohm / count, pdk_root=pdk_root), 2)
+        length = round(segment_length(width, resistance_ohm / count, pdk_root=pdk_root, material=material), 2)
         if length <= longest:
             break
     else:
@@ -226,25 +379,51 @@ def segments(name, resistance_ohm, width, shortest, longest, most, pdk_root=None
     return count, length
 
 
+def r1_segments(resistance_ohm, composition, shortest, longest, most, pdk_root=None):
+    """The segments of each material of R1 for a resistance at tt and 27 C, as sizes."""
+    sizes = {}
+    for material, prefix in MATERIALS.items():
+        sizes.update({f"{prefix}_w": 0, f"{prefix}_l": 0, f"{prefix}_count": 0})
+    for material, width, share in zip(composition.materials, composition.widths, composition.shares):
+        if share <= 0:
+            continue
+        prefix = MATERIALS[material]
+        name = "R1" if len(composition.materials) == 1 else f"the {material} part of R1"
+        count, length = segments(name, resistance_ohm * share, width, shortest, longest, most, pdk_root, material)
+        sizes.update({f"{prefix}_w": width, f"{prefix}_l": length, f"{prefix}_count": count})
+    return sizes
+
+
+def r1_area(sizes, pitch=0.5):
+    """Area (um2) of R1's segments, each as long as drawn and as wide as drawn plus the pitch between them."""
+    return sum(int(sizes.get(f"{prefix}_count", 0)) * sizes.get(f"{prefix}_l", 0) * (sizes.get(f"{prefix}_w", 0) + pitch)
+               for prefix in MATERIALS.values())
+
+
 @dataclasses.dataclass
 class Core:
     """The PTAT core that the bias stage chose."""
 
     ratio: int
-    r1_count: int
-    r1_length: float
+    segments: dict
     target: float
     current: float
     slope_table: float
     slope_solved: float
 
+    def r1_text(self):
+        parts = [f"{self.segments[prefix + '_count']} x {self.segments[prefix + '_l']:g} um of {material[14:]}"
+                 for material, prefix in MATERIALS.items() if self.segments[prefix + "_count"]]
+        return " and ".join(parts)
 
-def size_core(library, sizes, target, ratio, rules, vdd, pdk_root=None):
+
+def size_core(library, sizes, target, ratio, rules, vdd, composition, pdk_root=None):
     """M14's count and R1 for a PTAT current of `target` (A) at tt and 27 C.
 
-    `rules` holds the resistor width, the shortest and longest segment and the most segments.
-    The first R1 comes from I = m*V_T*ln(n)/R1 with m of M14 at its bias, and the solution of
-    the core from the tables then trims it.
+    `rules` holds the shortest and longest segment and the most segments of each material, and
+    `composition` the share of R1 that each material takes. The first R1 comes from
+    I = m*V_T*ln(n)/R1 with m of M14 at its bias, and the solution of the core from the tables
+    then trims it.
     """
     if ratio != int(ratio) or ratio < 2:
         raise BiasError(f"M14 must be a whole count of at least 2 units of M13, not {ratio:g}")
@@ -254,8 +433,8 @@ def size_core(library, sizes, target, ratio, rules, vdd, pdk_root=None):
     if not centroid_holds(m13_fingers, m14_fingers):
         raise BiasError(f"a common-centroid array cannot hold {m13_fingers} fingers of M13 and {m14_fingers} of "
                         f"M14, because both counts are odd")
-    width, shortest, longest, most = rules
-    sizes = {**sizes, "m14_count": ratio, "r1_w": width}
+    shortest, longest, most = rules
+    sizes = {**sizes, "m14_count": ratio}
     thermal = thermal_voltage(27.0)
 
     # m of one M14 unit, with its source at m*V_T*ln(n)
@@ -267,16 +446,16 @@ def size_core(library, sizes, target, ratio, rules, vdd, pdk_root=None):
 
     # trim R1 until the solved core carries the target
     for _ in range(6):
-        count, length = segments("R1", wanted, width, shortest, longest, most, pdk_root)
-        sizes.update({"r1_count": count, "r1_l": length})
+        chosen = r1_segments(wanted, composition, shortest, longest, most, pdk_root)
+        sizes.update(chosen)
         found = ptat(library, sizes, "tt", 27.0, vdd, pdk_root=pdk_root)
         if abs(found.current / target - 1) < 5e-4:
             break
         wanted = found.r1 * found.current / target
-    return Core(ratio, count, length, target, found.current, slope, found.slope), sizes
+    return Core(ratio, chosen, target, found.current, slope, found.slope), sizes
 
 
 def vb_resistor(corner_hz, capacitance, rules, pdk_root=None):
-    """R2 segments for the VB low-pass corner with the capacitance on VB."""
+    """R2 segments of res_xhigh_po for the VB low-pass corner with the capacitance on VB."""
     width, shortest, longest, most = rules
     return segments("R2", 1 / (2 * math.pi * corner_hz * capacitance), width, shortest, longest, most, pdk_root)

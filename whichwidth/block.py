@@ -16,8 +16,11 @@ SECTIONS = {
     "headroom": ("margin_v", "corners"),
     "mirrors": ("pole_mhz", "pole_corner", "d0_wiring_ff", "d3_wiring_ff"),
     "search": ("gm_id", "lengths", "nfet_widths", "pfet_widths", "most_fingers", "passes", "checks", "starts"),
-    "bias": ("current_ua", "ratios", "copy_fingers", "resistor_width", "segment_um", "segments", "vb_corner_khz"),
+    "bias": ("current_ua", "ratios", "copy_fingers", "resistor_width", "segment_um", "segments", "vb_corner_khz",
+             "r1_materials", "r1_widths"),
 }
+# Keys that a section may leave out
+OPTIONAL = {("bias", "r1_coefficient_ppm")}
 # Sizes that the tool takes as drawn, each a positive number
 DRAWN = ("c_w", "c_l", "c_count", "m13_w", "m13_l", "m13_nf", "m14_w", "m14_l", "m14_nf", "m15_w", "m15_l",
          "m15_nf", "m16_w", "m16_l", "m16_nf", "m12_w", "m12_l", "m12_nf", "c2_w", "c2_l", "c2_count",
@@ -27,10 +30,13 @@ WHOLE = ("_nf", "_count")
 # Sizes of a core file, which the sizer then keeps and sizes only the bias around
 CORE_SIZES = (*(f"{name}_{suffix}" for name in ("m0", "m1", "m4", "m5", "m2", "m3", "m6", "m7", "m8", "m9", "m11")
                 for suffix in ("w", "l", "nf")), "m4_count", "m9_count")
-TEXTS = {("headroom", "corners"), ("mirrors", "pole_corner")}
+TEXTS = {("headroom", "corners"): "a corner name", ("mirrors", "pole_corner"): "a corner name",
+         ("bias", "r1_materials"): "a resistor of the kit"}
 LISTS = {("headroom", "corners"), ("search", "gm_id"), ("search", "lengths"), ("search", "nfet_widths"),
          ("search", "pfet_widths"), ("bias", "ratios"), ("bias", "copy_fingers"),
-         ("bias", "segment_um")}
+         ("bias", "segment_um"), ("bias", "r1_materials"), ("bias", "r1_widths")}
+# Numbers that may take either sign
+SIGNED = {("bias", "r1_coefficient_ppm")}
 # Keys of a start of the search, and the finger widths that it may name
 START_KEYS = ("gm_id", "length", "width")
 START_WIDTHS = ("narrowest", "middle", "widest")
@@ -57,6 +63,7 @@ class Block:
     values: dict
     core: dict = None
     pending_path: pathlib.Path = None
+    variant: bool = False
 
     def __getitem__(self, key):
         return self.values[key]
@@ -102,11 +109,49 @@ def _limits(path):
     return limits, corners, spread
 
 
+def _variant(path, root, data):
+    """A variant's block: its base block file with the variant's keys in place of the base's.
+
+    A variant names its base and changes keys of the base's sections, or names a core file.
+    """
+    base = data.get("base")
+    if not isinstance(base, str):
+        raise BlockError(f"{path}: 'base' must name a block file")
+    found = _read_toml(root / base, "the base block file")
+    if "base" in found:
+        raise BlockError(f"{path}: the base {base} is itself a variant")
+    unknown = set(data) - {"base", "core", *SECTIONS}
+    if unknown:
+        raise BlockError(f"{path}: a variant may change only the sections {', '.join(SECTIONS)} and 'core', "
+                         f"not {', '.join(sorted(unknown))}")
+    for section, table in data.items():
+        if section in ("base", "core"):
+            continue
+        if not isinstance(table, dict):
+            raise BlockError(f"{path}: [{section}] must be a table")
+        allowed = {*SECTIONS[section], *(key for (name, key) in OPTIONAL if name == section)}
+        extra = set(table) - allowed
+        if extra:
+            raise BlockError(f"{path}: [{section}] has unknown keys {', '.join(sorted(extra))}")
+        merged = {**found.get(section, {}), **table}
+
+        # A coefficient belongs to the materials it shares, so new materials drop the base's
+        if section == "bias" and "r1_materials" in table and "r1_coefficient_ppm" not in table:
+            merged.pop("r1_coefficient_ppm", None)
+        found[section] = merged
+    if "core" in data:
+        found["core"] = data["core"]
+    return found
+
+
 def load(path, root="."):
-    """Read and check a block file; its paths are relative to the project's root."""
+    """Read and check a block file or a variant of one; its paths are relative to the project's root."""
     path = pathlib.Path(path)
     root = pathlib.Path(root)
     data = _read_toml(path, "the block file")
+    variant = "base" in data
+    if variant:
+        data = _variant(path, root, data)
 
     # check every section and key
     unknown = set(data) - set(SECTIONS) - {"limits", "pending", "sizes", "template", "drawn", "core"}
@@ -120,7 +165,8 @@ def load(path, root="."):
         table = data.get(section)
         if not isinstance(table, dict):
             raise BlockError(f"{path}: the section [{section}] is missing")
-        extra = set(table) - set(keys)
+        optional = [key for (name, key) in OPTIONAL if name == section]
+        extra = set(table) - set(keys) - set(optional)
         if extra:
             raise BlockError(f"{path}: [{section}] has unknown keys {', '.join(sorted(extra))}")
         for key in keys:
@@ -129,6 +175,8 @@ def load(path, root="."):
             if (section, key) == ("search", "starts"):
                 continue
             values[f"{section}.{key}"] = _value(path, section, key, table[key])
+        for key in optional:
+            values[f"{section}.{key}"] = _value(path, section, key, table[key]) if key in table else None
 
     # read what the block refers to
     limits, corners, spread = _limits(root / data["limits"])
@@ -168,8 +216,10 @@ def load(path, root="."):
         raise BlockError(f"{path}: [bias] segment_um must be [shortest, longest] in um")
     if values["bias.segments"] != int(values["bias.segments"]):
         raise BlockError(f"{path}: [bias] segments must be a whole count")
+    if len(values["bias.r1_materials"]) != len(values["bias.r1_widths"]):
+        raise BlockError(f"{path}: [bias] r1_widths must give one width for each of r1_materials")
     return Block(path.stem, path, root, root / data["sizes"], root / data["template"], sizes, limits, corners,
-                 spread, values, core, root / data["pending"])
+                 spread, values, core, root / data["pending"], variant)
 
 
 def _starts(path, starts, values):
@@ -224,20 +274,22 @@ def _value(path, section, key, value):
     if (section, key) in LISTS:
         if not isinstance(value, list) or not value:
             raise BlockError(f"{where} must be a list")
-        return [_value(path, section, key + "[]", item) if (section, key) not in TEXTS else _text(where, item)
-                for item in value]
+        return [_value(path, section, key + "[]", item) if (section, key) not in TEXTS
+                else _text(where, item, TEXTS[(section, key)]) for item in value]
     if (section, key) in TEXTS:
-        return _text(where, value)
+        return _text(where, value, TEXTS[(section, key)])
     if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
         raise BlockError(f"{where} is '{value}', not a number")
+    if (section, key) in SIGNED:
+        return float(value)
     if value < 0 or (value == 0 and (section, key) not in ZERO):
         raise BlockError(f"{where} is {value}, which must be positive")
     return float(value)
 
 
-def _text(where, value):
+def _text(where, value, what="a corner name"):
     if not isinstance(value, str) or not value:
-        raise BlockError(f"{where} must be a corner name")
+        raise BlockError(f"{where} must be {what}")
     return value
 
 

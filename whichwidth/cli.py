@@ -187,6 +187,9 @@ def size_command(command_name, argv, command):
         writable(args.out, "the report")
         if args.plots:
             writable(args.plots, "the plots")
+        if sizing and args.write and block.variant:
+            raise block_file.BlockError(f"{block.path} is a variant, whose sizes go only into --out, so that the "
+                                        f"block's own {block.sizes_path.name} is never overwritten")
         if sizing and args.write:
             writable(block.sizes_path.parent, "the sizes file")
 
@@ -196,6 +199,7 @@ def size_command(command_name, argv, command):
         if sizing:
             sizer.check_target()
             sizer.check_widths()
+            say(sizer.composition_line())
             sizes = dict(block.sizes)
             render.check(block.template_path, [*apf.CHOSEN, *block.sizes])
         else:

@@ -8,6 +8,13 @@ from . import tables, tempco
 from .tables import KitError
 
 PARAM = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
+SCALED = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(meg|[fpnumkgt])(?![\w.])", re.I)
+SCALES = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3", "k": "e3", "meg": "e6", "g": "e9", "t": "e12"}
+
+
+def unscaled(expression):
+    """An expression with SPICE's scale suffixes on numbers written as exponents (0.017u as 0.017e-6)."""
+    return SCALED.sub(lambda match: match[1] + SCALES[match[2].lower()], expression)
 
 
 @functools.lru_cache(maxsize=None)
@@ -73,7 +80,7 @@ def _resolve(corner, name, pdk_root, fixed):
             raise KitError(f"the kit's {corner} section sets no parameter {key}")
         if depth > 20:
             raise KitError(f"the kit's parameter {key} refers to itself")
-        expression = definitions[key]
+        expression = unscaled(definitions[key])
         names = {word: None for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression)}
         for word in names:
             names[word] = resolve(word, depth + 1)

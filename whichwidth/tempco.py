@@ -9,6 +9,9 @@ DEVICE = "sky130_fd_pr__res_xhigh_po"
 SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 INSTANCE = re.compile(rf"^x\S*\s.*\s{DEVICE}(?:_\w+)?(?:\s|$)", re.I)
+DIFFUSION = re.compile(r"^x\S*\s.*\s(sky130_fd_pr__res_generic_nd(?:__hv)?)(?:\s|$)", re.I)
+# ngspice's own reference temperature, about which it applies a resistor card's tc1 and tc2
+NGSPICE_TNOM = 27.0
 LENGTH = re.compile(r"(?<![\w.])(l\s*=\s*)(\S+)", re.I)
 
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
@@ -147,6 +150,83 @@ def scale_lengths(netlist, scale, offset):
     return "\n".join(lines) + "\n", total
 
 
+def model_texts(header):
+    """The text of every file that the header includes, and of every file that those include."""
+    texts = []
+    for match in re.finditer(r"^\.include\s+(\S+)", header, re.M | re.I):
+        path = pathlib.Path(match[1].strip('"\''))
+        if not path.is_file():
+            raise TempcoError(f"{path} is missing")
+        text = path.read_text(errors="replace")
+        texts.append(text)
+        for inner in re.finditer(r"^\.include\s+(\S+)", text, re.M | re.I):
+            nested = path.parent / inner[1].strip('"\'')
+            if nested.is_file():
+                texts.append(nested.read_text(errors="replace"))
+    return texts
+
+
+def diffusion_card(header, device):
+    """tc1, tc2 and tref of a diffusion resistor's body card, as numbers from the included model files."""
+    texts = model_texts(header)
+    params = {}
+    for text in texts:
+        params.update(header_params(text))
+    model = None
+    for text in texts:
+        found = re.search(rf"^\.subckt\s+{device}\s.*?^r\w*\s+\S+\s+\S+\s+(\w+)\s", text, re.M | re.S | re.I)
+        if found:
+            model = found[1]
+            break
+    if model is None:
+        raise TempcoError(f"no included model file holds the subckt {device}")
+    for text in texts:
+        for line in logical_lines(text):
+            match = re.match(rf"^\.model\s+{model}\s+r\s+(.*)$", line, re.I)
+            if not match:
+                continue
+            values = dict((key.lower(), value.strip("{}")) for key, value in
+                          re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", match[1]))
+            try:
+                return {key: evaluate(values[key], params) for key in ("tc1", "tc2", "tref")}
+            except KeyError as error:
+                raise TempcoError(f"the model {model} of {device} has no {error.args[0]}") from None
+    raise TempcoError(f"no included model file holds the card {model} of {device}")
+
+
+def reference_shift(temp, card, tnom=NGSPICE_TNOM):
+    """The card's resistance at temp about its own tref, over what ngspice gives about tnom."""
+    def scale(reference):
+        step = temp - reference
+        return 1 + card["tc1"] * step + card["tc2"] * step * step
+
+    return scale(card["tref"]) / scale(tnom)
+
+
+def scale_diffusion(netlist, header, temp):
+    """The netlist with every n-diffusion resistor's length moved to its card's own tref, and their count.
+
+    ngspice ignores the card's tref and applies tc1 and tc2 about its own tnom of 27 C.
+    """
+    lines = []
+    total = 0
+    cards = {}
+    for line in logical_lines(netlist):
+        match = DIFFUSION.match(line)
+        if match:
+            device = match[1].lower()
+            if device not in cards:
+                cards[device] = reference_shift(temp, diffusion_card(header, device))
+            found = LENGTH.findall(line)
+            if len(found) != 1 or not re.fullmatch(NUMBER, found[0][1]):
+                raise TempcoError(f"the n-diffusion line '{line.strip()}' has no one plain length in um")
+            scaled = float(found[0][1]) * cards[device]
+            line = LENGTH.sub(lambda item: f"{item[1]}{scaled:.6f}", line)
+            total += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", total, cards
+
+
 def scaled_netlist(header, netlist, temp):
     """The netlist at temp, with the scale and count applied."""
     models = included(header, "models_resistors.spice").read_text()
@@ -155,3 +235,10 @@ def scaled_netlist(header, netlist, temp):
     scale = body_scale(temp, rs, card)
     text, total = scale_lengths(netlist, scale, card["offset"])
     return text, scale, total, rs
+
+
+def scaled_diffusion(header, netlist, temp):
+    """The n-diffusion part of the netlist at temp: text, count and the shift of each device."""
+    if re.search(r"^\.options?\s.*\btnom\b", header, re.M | re.I):
+        raise TempcoError("the header sets tnom, so ngspice's reference temperature is not its own 27 C")
+    return scale_diffusion(netlist, header, temp)
