@@ -19,12 +19,14 @@ SYMBOLS = {
     "nfet": "sky130_fd_pr/nfet_g5v0d10v5.sym",
     "pfet": "sky130_fd_pr/pfet_g5v0d10v5.sym",
     "res": "sky130_fd_pr/res_xhigh_po.sym",
+    "ndres": "sky130_fd_pr/res_generic_nd.sym",
     "cap": "sky130_fd_pr/cap_mim_m3_1.sym",
 }
 PINS = {
     "nfet": {"D": (20, -30, "up"), "G": (-20, 0, "left"), "S": (20, 30, "down"), "B": (20, 0, "right")},
     "pfet": {"S": (20, -30, "up"), "G": (-20, 0, "left"), "D": (20, 30, "down"), "B": (20, 0, "right")},
     "res": {"P": (0, -30, "up"), "M": (0, 30, "down"), "B": (-20, 0, "left")},
+    "ndres": {"P": (0, -30, "up"), "M": (0, 30, "down"), "B": (-20, 0, "left")},
     "cap": {"c0": (0, -30, "up"), "c1": (0, 30, "down")},
     "apf_core": {"IN": (-100, -20, "left"), "OUT": (100, -20, "right"), "VB": (-100, 20, "left"),
                  "VCG": (-100, 40, "left"), "VDD": (0, -80, "up"), "VSS": (0, 80, "down")},
@@ -40,7 +42,8 @@ PORTS = {
 }
 
 # Devices of each cell by group: name, kind, drain, gate, source, size prefix
-# Repeated instances take a letter after the name, or their number in place of a #.
+# Repeated instances take a letter after the name, or their number in place of a #. A list in
+# place of a device is a series chain whose parts may have no segments (see series).
 CORE = {
     "Input pair and tail": [
         ("M0", "nfet", "d0", "VCG", "IN", "m0"),
@@ -69,7 +72,10 @@ BIAS = {
         ("M14", "nfet", "pg", "ng", "nr", "m14"),
         ("M15", "pfet", "ng", "pg", "VDD", "m15"),
         ("M16", "pfet", "pg", "pg", "VDD", "m16"),
-        ("R1", "res", "nr", "", "VSS", "r1"),
+        [
+            ("R1", "res", "nr", "", "rm", "r1"),
+            ("R1N", "ndres", "rm", "", "VSS", "r1n"),
+        ],
     ],
     "VB copy, diode and low-pass": [
         ("M12", "pfet", "vbr", "pg", "VDD", "m12"),
@@ -90,6 +96,8 @@ BIAS = {
     ],
 }
 
+MODELS = {"res": "res_xhigh_po", "ndres": "res_generic_nd__hv"}
+
 MOS_TEMPLATE = """ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -106,12 +114,28 @@ def read_sizes(path):
     return sizes
 
 
-def count(sizes, prefix):
-    """How many repeated instances a device has, 1 where the sizes give no count."""
-    text = sizes.get(f"{prefix}_count", "1")
-    if not re.fullmatch(r"[1-9]\d*", text):
-        sys.exit(f"draw: {prefix}_count in {SIZES.name} is {text}, not a whole number above zero")
+def count(sizes, prefix, default="1", least=1):
+    """How many repeated instances a device has, default where the sizes give no count."""
+    text = sizes.get(f"{prefix}_count", default)
+    if not re.fullmatch(r"\d+", text) or int(text) < least:
+        sys.exit(f"draw: {prefix}_count in {SIZES.name} is {text}, not a whole number of at least {least}")
     return int(text)
+
+
+def series(parts, sizes):
+    """The parts of a chain that have segments, rewired end to end.
+
+    The first part is always in the sizes. A later part that the sizes do not count has no
+    segments, so that sizes files written before the part existed still draw.
+    """
+    counts = [count(sizes, part[5], "1" if index == 0 else "0", 0) for index, part in enumerate(parts)]
+    kept = [part for part, total in zip(parts, counts) if total]
+    if not kept:
+        names = " and ".join(f"{part[5]}_count" for part in parts)
+        sys.exit(f"draw: {names} in {SIZES.name} are all 0, so {parts[0][0]} has no segments")
+    ends = [parts[0][2], *(part[4] for part in kept[:-1]), parts[-1][4]]
+    return [(name, kind, ends[index], gate, ends[index + 1], prefix)
+            for index, (name, kind, _, gate, _, prefix) in enumerate(kept)]
 
 
 def letters(index):
@@ -151,7 +175,7 @@ def instances(entry, sizes):
                 f"model={kind}_g5v0d10v5",
                 "spiceprefix=X",
             ])
-        elif kind == "res":
+        elif kind in ("res", "ndres"):
             # Chain the segments from the drain column's net to the source column's net.
             ends = [drain, *(f"{drain}{step}" for step in range(1, total)), source]
             nets = {"M": ends[index], "P": ends[index + 1], "B": "VSS"}
@@ -159,7 +183,7 @@ def instances(entry, sizes):
                 f"name={label}",
                 f"W={size(prefix + '_w')}",
                 f"L={size(prefix + '_l')}",
-                "model=res_xhigh_po",
+                f"model={MODELS[kind]}",
                 "spiceprefix=X",
                 "mult=1",
             ])
@@ -226,7 +250,9 @@ def draw_cell(cell, groups, sizes, title):
     y = -320
     for group, entries in groups.items():
         sheet.text(group, -60, y - 120)
-        rows = [row for entry in entries for row in instances(entry, sizes)]
+        devices = [part for entry in entries
+                   for part in (series(entry, sizes) if isinstance(entry, list) else [entry])]
+        rows = [row for entry in devices for row in instances(entry, sizes)]
         for index, (label, kind, nets, properties) in enumerate(rows):
             if index and index % PER_ROW == 0:
                 y += PITCH_Y
