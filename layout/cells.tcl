@@ -23,6 +23,7 @@ set strap_w 1.0
 set bus_h 1.2
 set band_overhead 3.5
 set res_gap 0.6
+set res_tap_clear 0.5
 set ring_w 0.6
 set ring_clear 1.0
 set stack_tap_clear 0.4
@@ -106,20 +107,32 @@ proc cap_unit {w l} {
     return $units($key)
 }
 
-# Make one straight res_xhigh_po segment and measure its end pads
+# Resistor materials: the kit's name, body and outline layers, and segments between tap rows
+# The poly resistor's generator is named by its width, which must be one of the kit's. The
+# n-diffusion ends must lie within 15 um of a p+ tap (LU.2), so a long chain of them takes a
+# tap row after every eighth segment.
+set materials {
+    xhigh {name res_xhigh_po body xpres outline xpc tap_every 0}
+    ndiff {name res_generic_nd__hv body mvrdn outline mvndiff tap_every 8}
+}
+
+# Make one straight resistor segment and measure its end pads
 # The kit draws the segment along y; it is placed turned by 90 degrees, along x.
-proc res_unit {w l} {
+proc res_unit {material w l} {
     global units
-    set key "xhigh $w $l"
+    set key "$material $w $l"
     if {[info exists units($key)]} { return $units($key) }
-    set device sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]]
+    set info [dict get $::materials $material]
+    set device sky130_fd_pr__[dict get $info name]
+    if {$material eq "xhigh"} { append device _[string map {. p} [format %.2f $w]] }
     set cell [magic::gencell_makecell sky130::$device w $w l $l nx 1 guard 0]
     load $cell
-    lassign [extent xpres] - - - body_top
-    lassign [extent xpc] x1 y1 x2 y2
+    lassign [extent [dict get $info body]] - - - body_top
+    lassign [extent [dict get $info outline]] x1 y1 x2 y2
     lassign [extent m1 [list -1000 $body_top 1000 1000]] px1 py1 px2 py2
     load $::cell
-    set units($key) [dict create cell $cell length [expr {$y2 - $y1}] height [expr {$x2 - $x1}] \
+    set units($key) [dict create cell $cell name [dict get $info name] tap_every [dict get $info tap_every] \
+        length [expr {$y2 - $y1}] height [expr {$x2 - $x1}] \
         pad_inner $py1 pad_outer $py2 pad_half [expr {($px2 - $px1) / 2.0}]]
     return $units($key)
 }
@@ -767,20 +780,29 @@ proc draw_bands {bands x0 widest y} {
 
 # Draw a resistor of straight segments in series, from one net's spine to another's
 # The segments run along x with their right ends at x2 and are stacked from y up. Neighbours
-# are joined in metal 1 at alternate ends, so that no bend changes the value.
-proc resistor {w l count from to x2 y} {
-    set info [res_unit $w $l]
+# are joined in metal 1 at alternate ends, so that no bend changes the value. A material with
+# tap rows gets a VSS tap between segments, cut short of the join that crosses it.
+proc resistor {material w l count from to x2 y} {
+    set info [res_unit $material $w $l]
     set length [dict get $info length]
     set height [dict get $info height]
     set inner [dict get $info pad_inner]
     set outer [dict get $info pad_outer]
     set half [dict get $info pad_half]
+    set every [dict get $info tap_every]
     set pitch [grid [expr {$height + $::res_gap}]]
+    set tap_pitch [grid [expr {$height + 2 * $::res_tap_clear + $::tap_h}]]
     set xc [grid [expr {$x2 - $length / 2.0}]]
-    set y [grid [expr {$y + $height / 2.0}]]
+    set yc [grid [expr {$y + $height / 2.0}]]
     set centres {}
+    set taps {}
     for {set k 0} {$k < $count} {incr k} {
-        set yc [expr {$y + $k * $pitch}]
+        if {$k > 0 && $every > 0 && $k % $every == 0} {
+            lappend taps [expr {$k - 1}]
+            set yc [expr {$yc + $tap_pitch}]
+        } elseif {$k > 0} {
+            set yc [expr {$yc + $pitch}]
+        }
         getcell [dict get $info cell] 90 child 0 0 parent [i $xc] [i $yc]
         select clear
         lappend centres $yc
@@ -793,6 +815,16 @@ proc resistor {w l count from to x2 y} {
         set b [expr {$xc + $side * $outer}]
         rect m1 [expr {min($a, $b)}] [expr {[lindex $centres $k] - $half}] [expr {max($a, $b)}] \
             [expr {[lindex $centres [expr {$k + 1}]] + $half}]
+    }
+
+    # Tie the tap rows to VSS
+    foreach k $taps {
+        set ty [grid [expr {[lindex $centres $k] + $height / 2.0 + $::res_tap_clear}]]
+        if {$k % 2} {
+            tap n VSS [grid [expr {$xc - $length / 2.0}]] [grid [expr {$xc + $inner - 0.3}]] $ty
+        } else {
+            tap n VSS [grid [expr {$xc - $inner + 0.3}]] [grid [expr {$xc + $length / 2.0}]] $ty
+        }
     }
 
     # Take the free ends to their spines
@@ -816,7 +848,7 @@ proc resistor {w l count from to x2 y} {
     }
     via 1 $x $y
     to_spine $to [expr {$x - 0.3}] $y $::track_w
-    puts "layout: $count res_xhigh_po segments of $w x $l from $from to $to"
+    puts "layout: $count [dict get $info name] segments of $w x $l from $from to $to"
     return $top
 }
 

@@ -51,15 +51,47 @@ proc guard_ring {x1 y1 x2 y2} {
         [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
 }
 
+# List the parts of R1 that have segments, as {material w l count}
+# Sizes written before R1 had an n-diffusion part hold no r1n keys, and R1 is then res_xhigh_po alone.
+proc r1_parts {sizes} {
+    if {![dict exists $sizes r1n_count]} { dict set sizes r1n_count 0 }
+    set parts {}
+    foreach material {xhigh ndiff} prefix {r1 r1n} {
+        set count [dict get $sizes ${prefix}_count]
+        if {![string is integer -strict $count] || $count < 0} {
+            error "${prefix}_count is $count, not a whole number of at least 0"
+        }
+        if {$count > 0} {
+            lappend parts [list $material [dict get $sizes ${prefix}_w] [dict get $sizes ${prefix}_l] $count]
+        }
+    }
+    if {![llength $parts]} { error "r1_count and r1n_count are both 0, so R1 has no segments" }
+    return $parts
+}
+
+# Name the nets along R1, with rm between the two materials
+proc r1_nets {parts} {
+    return [expr {[llength $parts] > 1 ? {nr rm VSS} : {nr VSS}}]
+}
+
 # Draw the core: R1, the M13/M14 group and the M15/M16 mirror inside the guard ring
 # Returns the box of the ring.
-proc draw_ptat_core {r1 bands x0 widest channel_end} {
+proc draw_ptat_core {r1_parts bands x0 widest channel_end} {
     global spine_high
-    lassign $r1 w l count
     open_cell ptat_core
     clear_reach
 
-    set y [resistor $w $l $count nr VSS [expr {$x0 + $widest}] 0.0]
+    # Stack the parts of R1, one chain for each material
+    set nets [r1_nets $r1_parts]
+    set y -1.0
+    set length 0
+    foreach part $r1_parts from [lrange $nets 0 end-1] to [lrange $nets 1 end] {
+        lassign $part material w l count
+        set y [resistor $material $w $l $count $from $to [expr {$x0 + $widest}] [expr {$y + 1.0}]]
+        set length [expr {max($length, [dict get [res_unit $material $w $l] length])}]
+    }
+    puts "layout: R1 takes [format %.2f $length] x [format %.2f $y] um,\
+        [format %.0f [expr {$length * $y}]] um2"
     draw_bands $bands $x0 $widest [expr {$y + 1.0}]
 
     select top cell
@@ -71,14 +103,17 @@ proc draw_ptat_core {r1 bands x0 widest channel_end} {
     # Enclose the core in its guard ring
     guard_ring {*}$ring
 
-    draw_spines {nr ng pg VDD VSS}
+    draw_spines [concat [lrange $nets 0 end-1] {ng pg VDD VSS}]
     return $ring
 }
 
 proc draw_ptat_bias {} {
     global root spine_x spine_width spine_high
     source [file join $root sizes apf.tcl]
-    set spine_order {nr ng pg VDD vbr su vs VB VSS VCG}
+    set r1_sizes {}
+    foreach name [info locals r1*] { dict set r1_sizes $name [set $name] }
+    set r1_parts [r1_parts $r1_sizes]
+    set spine_order [concat [lrange [r1_nets $r1_parts] 0 end-1] {ng pg VDD vbr su vs VB VSS VCG}]
     set rails {VSS VDD}
 
     start
@@ -115,8 +150,9 @@ proc draw_ptat_bias {} {
         lassign [group_size $kind $letters] pitch total
         if {$total <= 4} { set target [expr {max($target, ($total + 2) * $pitch)}] }
     }
-    foreach size [list [list $r1_w $r1_l] [list $r2_w $r2_l]] {
-        set target [expr {max($target, [dict get [res_unit {*}$size] length])}]
+    foreach part [concat $r1_parts [list [list xhigh $r2_w $r2_l $r2_count]]] {
+        lassign $part material w l
+        set target [expr {max($target, [dict get [res_unit $material $w $l] length])}]
     }
 
     # Arrange the matched groups
@@ -137,7 +173,7 @@ proc draw_ptat_bias {} {
     set channel_end [lay_spines $spine_order $rails [grid [expr {$x0 + $widest + 1.5}]]]
 
     # Draw the core in its own cell
-    lassign [draw_ptat_core [list $r1_w $r1_l $r1_count] $core_bands $x0 $widest $channel_end] \
+    lassign [draw_ptat_core $r1_parts $core_bands $x0 $widest $channel_end] \
         ring_x1 ring_y1 ring_x2 ring_y2
     foreach net {pg VDD VSS} { set core_high($net) $spine_high($net) }
     open_cell ptat_bias
@@ -150,7 +186,7 @@ proc draw_ptat_bias {} {
     puts "layout: [llength $core_bands] core bands and [llength $bias_bands] bias bands up to y = [format %.2f $y] um"
 
     # Draw the VB low-pass resistor
-    set y [resistor $r2_w $r2_l $r2_count vbr VB [expr {$x0 + $widest}] [expr {$y + 0.7}]]
+    set y [resistor xhigh $r2_w $r2_l $r2_count vbr VB [expr {$x0 + $widest}] [expr {$y + 0.7}]]
 
     # Place the VB and VCG capacitors, each array within the width left of the VCG spine
     set limit [expr {$spine_x(VSS) + $spine_width(VSS) / 2.0}]
