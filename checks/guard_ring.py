@@ -18,7 +18,8 @@ closed met1 loop, and if it is tied through metal to the net labelled VSS in
 CELL. Neighbouring contacts along a row, and around a corner, may be at most
 2 um apart, centre to centre and measured in x plus y. The devices of a
 ptat_core are its transistor gates (poly over diff) and its resistor bodies
-(poly under 66/13, 79/20 or 86/20, as Magic writes res_xhigh_po).
+(poly under 66/13, 79/20 or 86/20, as Magic writes res_xhigh_po, and diff
+under 65/13, as it writes res_generic_nd__hv).
 
 Exit status:
   0  guard ring present
@@ -35,6 +36,7 @@ PITCH_UM = 2.0
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
+    "diffres": (65, 13),
     "tap": (65, 44),
     "psdm": (94, 20),
     "poly": (66, 20),
@@ -249,7 +251,7 @@ def core_devices(db, layout, cell):
     poly = flat(db, layout, core, "poly")
     gates = poly & flat(db, layout, core, "diff")
     markers = flat(db, layout, core, "polyres") + flat(db, layout, core, "urpm") + flat(db, layout, core, "rpm")
-    resistors = poly & markers.merged()
+    resistors = (poly & markers.merged()) + (flat(db, layout, core, "diff") & flat(db, layout, core, "diffres"))
     pfets = gates.interacting(flat(db, layout, core, "nwell")).count()
     say(f"{len(placements)} instance(s) of {CORE_CELL}, each with {gates.count()} transistor gates "
         f"({gates.count() - pfets} outside nwell, {pfets} in nwell) and {resistors.count()} resistor bodies")

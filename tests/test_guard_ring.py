@@ -52,6 +52,8 @@ VERDICTS = {
     "outer_ring_broken": ({"rings": (Ring(), Ring(grow=3.0, licon_gap=3.0))}, 0, "guard ring present"),
     "both_rings_broken": ({"rings": (Ring(mcon_gap=3.0), Ring(grow=3.0, licon_gap=3.0))}, 1,
                           "mcon stitching has a gap"),
+    "diffusion_resistor_inside": ({"diffusion_x": 14.0}, 0, "and 3 resistor bodies"),
+    "diffusion_resistor_outside": ({"diffusion_x": 17.5}, 1, "(the best encloses 6)"),
 }
 
 

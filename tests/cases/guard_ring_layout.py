@@ -7,6 +7,7 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
+    "diffres": (65, 13),
     "tap": (65, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -118,8 +119,9 @@ def ring_shapes(ring):
     return shapes, y0
 
 
-def core_cell(layout, name):
-    """Two nfet and two pfet gates, and two res_xhigh_po bodies in a subcell."""
+def core_cell(layout, name, diffusion_x=None):
+    """Two nfet and two pfet gates, two res_xhigh_po bodies in a subcell, and a res_generic_nd__hv
+    body at diffusion_x where one is given."""
     core = layout.create_cell(name)
     resistor = layout.create_cell("res_xhigh_po_unit")
     layer = {key: layout.layer(*value) for key, value in LAYERS.items()}
@@ -141,15 +143,21 @@ def core_cell(layout, name):
     resistor.shapes(layer["psdm"]).insert(box(-0.2, -0.2, 0.89, 7.2))
     for x in (11.0, 12.5):
         core.insert(db.CellInstArray(resistor.cell_index(), db.Trans(db.Vector(nm(x), nm(-1)))))
+
+    # Add the n-diffusion body with its contact ends
+    if diffusion_x is not None:
+        core.shapes(layer["diff"]).insert(box(diffusion_x, -1, diffusion_x + 1, 6))
+        core.shapes(layer["diffres"]).insert(box(diffusion_x, -0.5, diffusion_x + 1, 5.5))
+        core.shapes(layer["nsdm"]).insert(box(diffusion_x - 0.125, -1.125, diffusion_x + 1.125, 6.125))
     return core
 
 
-def build(path, rings=(Ring(),), core_name="ptat_core", placement=None, net="VSS"):
+def build(path, rings=(Ring(),), core_name="ptat_core", placement=None, net="VSS", diffusion_x=None):
     """Write a ptat_bias with one core instance, the given rings and a bar on met2 labelled net."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("ptat_bias")
-    core = core_cell(layout, core_name)
+    core = core_cell(layout, core_name, diffusion_x)
     placement = placement or db.Trans(db.Vector(nm(20), nm(10)))
     top.insert(db.CellInstArray(core.cell_index(), placement))
     layer = {key: layout.layer(*value) for key, value in LAYERS.items()}
