@@ -111,7 +111,9 @@ proc draw_ptat_bias {} {
     global root spine_x spine_width spine_high
     source [file join $root sizes apf.tcl]
     set r1_sizes {}
-    foreach name [info locals r1*] { dict set r1_sizes $name [set $name] }
+    foreach key {r1_w r1_l r1_count r1n_w r1n_l r1n_count} {
+        if {[info exists $key]} { dict set r1_sizes $key [set $key] }
+    }
     set r1_parts [r1_parts $r1_sizes]
     set spine_order [concat [lrange [r1_nets $r1_parts] 0 end-1] {ng pg VDD vbr su vs VB VSS VCG}]
     set rails {VSS VDD}
