@@ -4,12 +4,12 @@
 # multiple of another is that many repeated instances of the unit, never m=.
 
 # Filter core, input pair and tail
-set m0_w 2
-set m0_l 8
-set m0_nf 6
-set m1_w 2
-set m1_l 8
-set m1_nf 6
+set m0_w 6
+set m0_l 6
+set m0_nf 3
+set m1_w 6
+set m1_l 6
+set m1_nf 3
 set m4_w 2
 set m4_l 20
 set m4_nf 14
@@ -21,24 +21,24 @@ set m5_nf 14
 # Filter core, wideband mirrors
 set m2_w 2
 set m2_l 2
-set m2_nf 3
+set m2_nf 6
 set m3_w 2
 set m3_l 2
-set m3_nf 3
+set m3_nf 6
 set m6_w 2
-set m6_l 3
-set m6_nf 3
+set m6_l 4
+set m6_nf 2
 set m7_w 2
-set m7_l 3
-set m7_nf 3
+set m7_l 4
+set m7_nf 2
 
 # Filter core, capacitor node
-set m8_w 17.5
-set m8_l 12
-set m8_nf 11
-set m9_w 17.5
-set m9_l 12
-set m9_nf 11
+set m8_w 5
+set m8_l 8
+set m8_nf 14
+set m9_w 5
+set m9_l 8
+set m9_nf 14
 set m9_count 2
 
 # Pole capacitor, an array of cap_mim_m3_1 units
@@ -53,7 +53,7 @@ set m13_nf 4
 set m14_w 14.1
 set m14_l 3.54
 set m14_nf 4
-set m14_count 6
+set m14_count 3
 set m15_w 4
 set m15_l 16
 set m15_nf 1
@@ -61,8 +61,11 @@ set m16_w 4
 set m16_l 16
 set m16_nf 1
 set r1_w 0.69
-set r1_l 31.77
+set r1_l 7.09
 set r1_count 1
+set r1n_w 0.69
+set r1n_l 34.64
+set r1n_count 7
 
 # VB copy, diode and low-pass
 set m12_w 4
@@ -72,7 +75,7 @@ set m11_w 2
 set m11_l 20
 set m11_nf 1
 set r2_w 0.69
-set r2_l 33.96
+set r2_l 34
 set r2_count 5
 set c2_w 12.35
 set c2_l 12.35

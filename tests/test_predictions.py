@@ -135,10 +135,7 @@ def test_the_core_search_finds_a_design(tool):
 
 
 # Starts of the search that do not reach a design within every budget, each a listed strict xfail
-START_MISSES = {
-    "gm/ID 8, L 6 um, widest fingers": "settles where sigma(fp)/fp at tt_m40c is 2.8 %, at most 2.4 %",
-    "gm/ID 5, L 12 um, middle fingers": "settles where sigma(fp)/fp at tt_m40c is 2.464 %, at most 2.4 %",
-}
+START_MISSES = {}
 STARTS = [block_file.start_name(start) for start in block_file.load(BLOCK, ROOT)["search.starts"]]
 
 

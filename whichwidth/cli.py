@@ -247,7 +247,10 @@ def size_command(command_name, argv, command):
         (out / f"{name}.json").write_text(report.as_json(prediction, sizes, extra))
         say(f"wrote {out / f'{name}.json'}")
         if sizing:
-            text, _ = render.render(block.template_path, sizes, block.path, block.root)
+            rendering = render.COMMAND
+            if block.variant:
+                rendering = f"whichwidth size apf --block-file {render.shown(block.path, block.root)} --out DIR"
+            text, _ = render.render(block.template_path, sizes, block.path, block.root, rendering)
             render.write(out / f"{args.block}.tcl", text)
             say(f"wrote {out / f'{args.block}.tcl'}")
             if args.write:

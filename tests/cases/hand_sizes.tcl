@@ -64,6 +64,9 @@ set m16_nf 1
 set r1_w 0.69
 set r1_l 20.0
 set r1_count 2
+set r1n_w 0
+set r1n_l 0
+set r1n_count 0
 
 # VB copy, diode and low-pass
 set m12_w 4.0
