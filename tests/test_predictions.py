@@ -36,16 +36,7 @@ CORNERS = ("tt_m40c", "tt_27c", "tt_125c", "ss_m40c", "ss_27c", "ss_125c", "ff_m
 EDGE_DB = 0.05
 
 # Corners of a design that miss, each a listed strict xfail with its figures
-# The tool's design reads the gain-error edges beyond 0.05 dB at the 125 C corners (tool against ngspice on
-# the schematic); every gm, I_B, the supply current, fp and the noise hold within 5% there. doc/sizing.md
-# gives what is known of the cause.
-MISSES = {
-    ("tool", "tt_125c"): "gain-error edges 100 Hz 0.054 against 0.139 dB, 5 MHz 0.028 against 0.126 dB",
-    ("tool", "ss_125c"): "gain-error edges 100 Hz 0.075 against 0.168 dB, 5 MHz 0.018 against 0.133 dB",
-    ("tool", "ff_125c"): "gain-error edges 100 Hz 0.055 against 0.150 dB",
-    ("tool", "sf_125c"): "gain-error edges 100 Hz 0.034 against 0.135 dB, 5 MHz 0.154 against 0.025 dB",
-    ("tool", "fs_125c"): "gain-error edges 100 Hz 0.067 against 0.143 dB, 5 MHz 0.102 against 0.199 dB",
-}
+MISSES = {}
 
 
 def comparisons(predicted, figures):
