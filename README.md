@@ -2,7 +2,7 @@
 
 whichwidth is a Python sizing tool for the SKY130 analog block catalogue. It turns a block's design equations and a noise budget into device sizes, writes them into xschem schematics and Magic layout scripts, and shows on real blocks that its predictions hold in ngspice and after extraction.
 
-The first block is `apf`, a resistor-less current-mode first-order all-pass filter with its PTAT bias, at 3.3 V with the kit's nfet_g5v0d10v5 and pfet_g5v0d10v5, a 20 pF cap_mim_m3_1 and a res_xhigh_po bias resistor. Its response is 1 − 2·LPF, T(s) = ½·(sC − gmp)/(sC + gmn), and its phase falls from 180 degrees to 0 through the pole frequency. The specification table is `signoff/apf.limits.toml`.
+The first block is `apf`, a resistor-less current-mode first-order all-pass filter with its PTAT bias, at 3.3 V with the kit's nfet_g5v0d10v5 and pfet_g5v0d10v5, a 20 pF cap_mim_m3_1 and a bias resistor R1. R1 is no longer res_xhigh_po alone as the request names it: it is res_xhigh_po in series with the kit's n-diffusion resistor sky130_fd_pr__res_generic_nd__hv, shared so that its first-order temperature coefficient is zero at 27 °C. With res_xhigh_po alone the PTAT current rose 2.45 times from −40 °C to 125 °C, which put fp outside the window at four crossings of the resistor and MIM corners. With the zero-coefficient mix it follows V_T alone and every crossing meets its rows after extraction (Crossings study of the bias temperature law). Its response is 1 − 2·LPF, T(s) = ½·(sC − gmp)/(sC + gmn), and its phase falls from 180 degrees to 0 through the pole frequency. The specification table is `signoff/apf.limits.toml`.
 
 ## Quick start
 
@@ -50,7 +50,7 @@ The tool sizes the whole block. The search of the core works group by group (the
 
 The result must not depend on where the search begins, so it starts from every start in `[search] starts` (each sets every core device to one gm/ID, length and finger width) and keeps, of the designs that meet every budget, the one of least output noise. `whichwidth/search.py` holds this machinery and knows no device of the filter; `whichwidth/apf.py` hands it the groups, candidates and constraints. The JSON report says for each start whether its design meets every budget, or else its worst shortfall. The finger widths must each lie strictly inside one of the kit's width bins, which the tool reads from the binned models of the kit (nfet: 1 to 3, 3 to 5, 5 to 7, 7 to 15, 15 to 20 and 20 to 1010 µm among others, pfet: 1 to 3, 3 to 7, 7 to 15 and so on), with at most one width in a bin, because each bin has its own parameters and a table is exact only at its own finger width. The model files of this kit hold 1 to 3 µm as one bin of each device and 7 to 15 µm as another, and 3 to 7 µm as one bin of the pfet, so the search uses nfet fingers of 2, 4, 6, 10 and 17.5 µm and pfet fingers of 2, 5, 10 and 17.5 µm. `[search] most_fingers` keeps each row of the layout short.
 
-The copy ratio of the tail to M11 sets the PTAT current. Once the core is sized with M14 and the PMOS copies at their largest counts, the tool chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, as straight res_xhigh_po segments whose length comes from the kit's model with its effective width and heads, and it is then trimmed until the PTAT core solved from the tables carries the target current. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5.
+The copy ratio of the tail to M11 sets the PTAT current. Once the core is sized with M14 and the PMOS copies at their largest counts, the tool chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, and it is then trimmed until the PTAT core solved from the tables carries the target current. Its materials and their widths are `[bias] r1_materials` and `r1_widths`, res_xhigh_po, sky130_fd_pr__res_generic_nd__hv or both. With both, the tool shares R1 between them so that its first-order coefficient at 27 °C is `r1_coefficient_ppm` (ppm/K), from each material's coefficient in the kit's model card. Each material is drawn as straight segments whose length comes from the kit's model with its effective width (and, for res_xhigh_po, its heads), the res_xhigh_po ones as `r1_*` and the n-diffusion ones as `r1n_*` in the sizes file, and either count may be zero. The report gives each material's share, R1's coefficient and the area of its segments. The supply budget is held at the low-R hot crossing, each 125 °C corner with the kit's low resistor corner, and the report gives how much more that crossing draws than its nominal corner. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5.
 
 With the tables built, the search of the core and the bias took 274 s on one core and judged 5,036 designs (`runs/search-benchmark.md`), and a design is judged about 29 times a second. A block file with a `core` line that names a sizes file (such as the hand core in `tests/cases/hand_core.tcl`) keeps that core and sizes only the bias around it.
 
@@ -62,7 +62,7 @@ With the tables built, the search of the core and the bias took 274 s on one cor
 
 Each predicted figure is held against its row of the specification: fp on the schematic and with the extraction allowance, the gain error over the band, the supply current at every corner printed, the output noise, σ(fp)/fp at each mismatch corner and the THD estimate. A line with a figure past its row ends with `MISSED`, and the run ends with a summary of the missed rows. Each row there names the row of the pending list (the block file's `pending`, here `signoff/pending`) that carries it, or says that it is not in the list. The key of a row is `apf:spec:ROW` (for example `apf:spec:thd`), and a row of the list carries it when its key matches, where `*` matches anything and `NAME:CHECK` carries all of its items. The JSON report holds the same as `spec_rows` and `missed_rows`. A missed row, carried or not, leaves the exit status at 0, because `size` and `predict` predict and do not sign off. `signoff run` gives the verdict.
 
-A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block, core, sizes, template or pending file, a finger width of `[search]` on an edge of the kit's width bins or outside them, two widths in one bin, a search limit (`passes`, `checks` or `most_fingers`) of zero, a garbled start, a template that asks for a size that the sizer does not produce, an n or R1 outside what the kit, the block's segment rules and the supply budget allow, a corner that the kit does not have, or a device outside its table. An fp target outside the fp row of the specification is refused in the same way, and so is an `--out` or `--plots` folder, or with `--write` the folder of the sizes file, in which no file can be written. These are checked before any table is built. A kept core whose fp after extraction lies outside the target's tolerance is refused before the bias is chosen, because R1 is trimmed to the same PTAT current for every choice of the bias. A run that ends with exit status 2 leaves `sizes/apf.tcl` as it was, and `--write` replaces the file whole and keeps its mode (0644 for a new file). `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice.
+A budget that no size meets ends with exit status 2 and the smallest shortfall, as does a missing or garbled block, core, sizes, template or pending file, a finger width of `[search]` on an edge of the kit's width bins or outside them, two widths in one bin, a search limit (`passes`, `checks` or `most_fingers`) of zero, a garbled start, a template that asks for a size that the sizer does not produce, an n or R1 outside what the kit, the block's segment rules and the supply budget allow, an R1 material that the kit lacks or that the layout does not draw, a target coefficient that no share of the two materials reaches, a corner that the kit does not have, or a device outside its table. An fp target outside the fp row of the specification is refused in the same way, and so is an `--out` or `--plots` folder, or with `--write` the folder of the sizes file, in which no file can be written. These are checked before any table is built. A kept core whose fp after extraction lies outside the target's tolerance is refused before the bias is chosen, because R1 is trimmed to the same PTAT current for every choice of the bias. A run that ends with exit status 2 leaves `sizes/apf.tcl` as it was, and `--write` replaces the file whole and keeps its mode (0644 for a new file). `--plots` draws the noise per µA of supply against gm/ID of each group and the predicted Bode plot beside the schematic's in ngspice.
 
 The first `size` run builds the tables that the search reads (a full table of every finger width of `[search]` at tt and 27 °C with noise and at six other corners without) and then the tables with noise, swept at each device's own length, that the predictions at every locked corner read, in one ngspice run each. `--jobs` sets how many of these run at a time, each on one thread. `runs/search-benchmark.md` gives their cost. Later runs reuse the tables.
 
@@ -116,7 +116,7 @@ which exits with status 2 and names the file on a missing run folder or file, a 
 
 `signoff run signoff/apf.toml` runs the kit's DRC and LVS, extracts parasitics, runs the benches in `benches/` at every locked corner and the Monte Carlo seeds, holds each figure against the specification table and plants the faults listed in `signoff/apf.toml`. The project writes no check of its own for anything that the command judges.
 
-ngspice 45 ignores the temperature coefficient of the res_xhigh_po body, because the kit writes the body as an expression of its own voltage. Every bench is therefore run through `benches/res_tempco.py`, which signoff calls once for each corner and sample. It reads the corner's sheet resistance and the model card's coefficient from the kit files that signoff's header includes, scales every res_xhigh_po body length of the netlist so that the body has the model card's resistance at the corner's temperature, and runs the bench's deck on that copy. It prints `res_body_scale` beside the bench's own figures (0.780 at 125 °C and 1.172 at −40 °C with nominal resistors) and exits non-zero when ngspice reports an error. You can run a bench by hand in the same way:
+ngspice 45 ignores the temperature coefficient of the res_xhigh_po body, because the kit writes the body as an expression of its own voltage. Every bench is therefore run through `benches/res_tempco.py`, which signoff calls once for each corner and sample. It reads the corner's sheet resistance and the model card's coefficient from the kit files that signoff's header includes, scales every res_xhigh_po body length of the netlist so that the body has the model card's resistance at the corner's temperature, and runs the bench's deck on that copy. ngspice does apply the n-diffusion resistor's coefficient, because its body is a plain resistor, but it takes the card's tc1 and tc2 about its own reference of 27 °C instead of the card's tref of 30 °C. The command therefore also scales each n-diffusion length by the ratio of the two, about 0.996. It prints `res_body_scale` beside the bench's own figures (0.780 at 125 °C and 1.172 at −40 °C with nominal resistors) and exits non-zero when ngspice reports an error. You can run a bench by hand in the same way:
 
     signoff sim signoff/apf.toml dc --corner tt_125c
 

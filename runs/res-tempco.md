@@ -36,6 +36,32 @@ The planted case `tests/faults/r1_fifth_shorter.patch` cuts each R1 segment from
 
 Without the coefficient the copy reads about 88 µA and passes the 100 µA row, which is the miss that CI could not see before. With it every 125 °C corner fails, and `signoff run` holds this as the fault `r1_fifth_shorter_current` against `spec:supply_current`.
 
+## The n-diffusion segment
+
+R1 is now res_xhigh_po in series with the kit's sky130_fd_pr__res_generic_nd__hv. Its body is a plain resistor of the model card rndiff_v5 (tc1 1.405e-3 /K, tc2 4.233e-7 /K², rsh 0.95 × 120 Ω/sq, dw −8.5 nm, tref 30 °C), so ngspice applies the coefficient itself. One 1 × 40 µm segment, run alone in ngspice 45 at tt with the combined library, read:
+
+| Temperature | ngspice | Model card by hand, about tref 30 °C | Ratio |
+| --- | --- | --- | --- |
+| −40 °C | 4,070.2 Ω | 4,052.1 Ω | 1.00446 |
+| 27 °C | 4,483.8 Ω | 4,464.9 Ω | 1.00423 |
+| 125 °C | 5,119.4 Ω | 5,099.4 Ω | 1.00394 |
+
+ngspice applies tc1 and tc2, but about its own reference of 27 °C instead of the card's tref, which it does not read (it warns about the card). Its resistance is therefore 0.39% to 0.45% above the card's at every temperature. The width is taken as w + 17 nm, as the card's dw gives. `benches/res_tempco.py` now scales each n-diffusion length by the card's resistance over ngspice's at the corner's temperature. `tests/test_tempco.py` runs the segment through the command at −40 °C and 125 °C and holds it within 0.1% of the hand value from the card.
+
+## The case that guards the coefficient
+
+With R1 of zero coefficient the case "R1 a fifth shorter", every segment of both materials cut by a fifth, no longer reaches the supply limit: the tool predicts 89.4 µA at ss_125c. It was replaced by `tests/faults/r1_poly_fifth_shorter.patch`, which draws R1 of res_xhigh_po alone, a fifth shorter than the design's R1 at 27 °C (1 × 15.59 µm). Its PTAT current then follows the poly's coefficient. The copy was laid out with `make netlist layout` at commit 5ec2985 and run at the five 125 °C corners, once through the command and once with the plain `dc` deck.
+
+| Corner | Without the coefficient | With the coefficient |
+| --- | --- | --- |
+| tt_125c | 84.37 µA | 107.13 µA |
+| ss_125c | 84.09 µA | 106.81 µA |
+| ff_125c | 84.69 µA | 107.46 µA |
+| sf_125c | 84.28 µA | 106.99 µA |
+| fs_125c | 84.49 µA | 107.28 µA |
+
+Only with the coefficient does the copy fail the 100 µA row, and `signoff run` holds this as the fault `r1_poly_fifth_shorter_current` against `spec:supply_current`. The fault above, `r1_fifth_shorter_current`, was of the earlier design and has been removed.
+
 ## What the scaling does not follow
 
 The kit's mismatch term of the body and the parasitic capacitance of the resistor also depend on the drawn length. Both therefore follow the scaled length, so at 125 °C the R1 mismatch is about 13% larger than the drawn resistor's, and at −40 °C about 8% smaller. Process Monte Carlo, which draws rs inside ngspice, is refused by the command because the scale could not follow it.
