@@ -207,9 +207,6 @@ def test_the_compiled_model_follows_its_equations(tmp_path):
     assert figures["out_rms_na"] == pytest.approx(checked["noise_na"], rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="the tool's searched core: at ff_125c the model's gain differs from the extracted "
-                                       "transistor bench by 0.209 dB at 5 MHz (fp +1.72%), the tool's reading of the "
-                                       "edges of this design at 125 C (tt_27c -0.057 dB and ss_m40c -0.052 dB hold)")
 def test_the_model_holds_the_transistor_bench(tmp_path):
     """fp within 5% and gain within 0.2 dB over 100 Hz to 5 MHz, after extraction, at three corners."""
     assert OSDI.is_file(), f"{OSDI} is missing; make models compiles it"

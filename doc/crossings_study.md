@@ -37,7 +37,7 @@ Each attempt was laid out in its own clone of the project and run with `signoff 
 
 | Attempt | fp (kHz) | Gain error (dB) | Supply (µA) | Noise (nA rms) | σ(fp)/fp at tt_m40c | THD (%) |
 | --- | --- | --- | --- | --- | --- | --- |
-ZEROSPEC
+| Zero coefficient (the design) | 479.5 to 493.8 | 0.346 (sf_125c) | 70.3 (ss_125c) | 7.93 | 2.44% | 4.31 to 9.21 (ff_m40c) |
 | Least fp spread | 477.0 to 495.0 | 0.345 (sf_125c) | 69.2 (ss_125c) | 7.90 | 2.45% | 4.39 to 9.09 (ff_m40c) |
 | n-diffusion alone | 452.5 to 521.7 | 0.338 (sf_125c) | 63.7 (ss_125c) | 7.71 | 2.72% | 4.92 to 8.36 (ff_m40c) |
 
@@ -53,4 +53,10 @@ The tool's predictions at the crossings lie within 0.7% of ngspice in fp and wit
 
 ## Outcome
 
-OUTCOME
+The zero-coefficient law is the design. It and the least-spread law meet every binding row at every locked corner but THD, which every attempt misses and which has its own study, and both meet every row at every crossing. No crossing is left in the pending list.
+
+The two mixed laws differ by little. The least-spread law keeps 3 kHz more above 400 kHz at the coldest high-R-and-C crossing, draws 1.3 µA less at the hottest and reads THD 0.12 points lower at ff_m40c, and each of these is within the tool's own error at the crossings. The zero-coefficient law was kept because its PTAT current follows V_T alone whatever the core, so the supply budget at the low-R hot crossing and the cold tail current do not hang on the fit of two cards' coefficients. Sizing the whole block with 200 ppm/K also led the search to another core, with M8 and M9 of 17.5 µm by 12 µm in 10 fingers, 3.5 times the gate area of the present core's (predicted with `whichwidth size`, not laid out).
+
+The n-diffusion resistor alone gives the flattest current, I_B 1.32 times from −40 °C to 125 °C at the typical corner against 1.64 times for the zero coefficient (predicted), and the lowest THD at −40 °C (8.36%), but its fp then falls with temperature, and cx_ff_highrc_125c reads 391.9 kHz. With R1 of res_xhigh_po alone the earlier design missed four crossings (fp from 361.1 to 679.8 kHz). The window is therefore met only by a law near a zero coefficient, where the sheet corners of R1 and of the MIM set almost all of the spread.
+
+The supply budget is now held at the low-R hot crossing, where the design draws 1.121 times its nominal current at ss_125c in the tool's prediction (80.8 µA against 72.0 µA). After extraction it draws at most 78.6 µA at cx_ss_lowrc_125c, so the 100 µA row keeps 21% of margin there.

@@ -44,6 +44,25 @@ and with the table's m = 1.508 it is 0.611 µA, 2% lower. I_B is sixteen times I
 
 Note that ngspice 45 applies no temperature coefficient to res_xhigh_po from this kit, although the model card carries TC1 = −2.47e-3 /K. Every bench therefore scales the resistor lengths to the model card's resistance at the corner's temperature (see the README, section Sign-off), and with that the PTAT current rises about 1.64 times from 27 °C to 125 °C, which is what the supply budget below allows for.
 
+## Temperature law of R1
+
+The figures above are of the hand design, whose R1 was res_xhigh_po alone. Its first-order coefficient of −2464 ppm/K at 27 °C made the PTAT current rise 2.45 times from −40 °C to 125 °C, which put fp outside the window at four crossings of the passive corners (Crossings study of the bias temperature law). R1 of the present design is res_xhigh_po in series with the kit's n-diffusion resistor sky130_fd_pr__res_generic_nd__hv, whose card gives +1408 ppm/K at 27 °C about its tref of 30 °C. The block file asks for a coefficient of zero, so the tool gives res_xhigh_po the share
+
+    1408 / (1408 + 2464) = 36.4%
+
+of R1 at tt and 27 °C, and the PTAT current follows V_T alone, 1.64 times from −40 °C to 125 °C in the tool's I_B at tt.
+
+| Figure at tt and 27 °C | whichwidth | Hand calculation |
+| --- | --- | --- |
+| res_xhigh_po, 1 × 0.69 × 7.09 µm | 22.25 kΩ | 2000 Ω × 7.031 / 0.634 + 2 × 92 Ω = 22.36 kΩ |
+| n-diffusion, 7 × 0.69 × 34.64 µm | 38.93 kΩ | 7 × 114 Ω × 34.64 / 0.707 × (1 − 3 × 1.405e-3) = 38.93 kΩ |
+| share of res_xhigh_po | 36.4% | 36.4% |
+| I_PTAT with M14 of 3 units, m = 1.538 | 0.7144 µA | 1.538 × 25.87 mV × ln 3 / 61.19 kΩ = 0.7142 µA |
+
+The n-diffusion segment is 0.707 µm wide in the card, because its dw of −8.5 nm widens each side. ngspice applies that card's coefficient about 27 °C instead of 30 °C, and the benches correct it (see the README, section Sign-off). The hand value of res_xhigh_po takes the effective width of 0.634 µm used above, and the tool's figure, from the kit's expression of the effective width, is 0.5% lower.
+
+The supply budget is held at the low-R hot crossing, each 125 °C corner with the kit's low resistor corner, where R1 is 11.8% shorter. The tool predicts 80.8 µA there at ss_125c, 1.121 times the 72.0 µA of the nominal corner.
+
 ## Supply current
 
 The filter draws 5·I_B from VDD (M2, M3, M8 and the two instances of M9), and the bias 4·I_PTAT. The tool scales the total at tt and 27 °C by the PTAT current that it solves at each 125 °C corner with the resistor's coefficient.
@@ -186,14 +205,14 @@ With the VB term in the model, the core search finds no design that meets every 
 
 The search was first run with the extraction allowances that the hand layout had shown (1.0 pF on d1, 40 fF on d0 and 25 fF on d3). Its core (M8 and M9 of 9 fingers of 17.5 µm by 12 µm, the tail of 2 µm by 20 µm) was drawn, extracted and signed off during this change, and missed gain_flatness at ss_125c with 0.527 dB after extraction, fp at tt_27c reading 478.0 kHz against the tool's 485.5 kHz. The extracted netlist of `apf_core` held 1.32 pF of wiring on d1, 72.7 fF on d0 and 56.9 fF on d3. The spines of d0 and d3 run the height of the core, which the large M8, M9 and tail had doubled, so the hand layout's allowances did not hold for it. With 1.5 pF, 75 fF and 60 fF the tool read that design's fp at tt_27c within 0.1 kHz of the extracted figure and its 5 MHz edge within 0.03 to 0.06 dB below it, and the block now carries these allowances.
 
-The next core met every binding row but THD after extraction, but on the schematic the tool read its gain-error edges up to 0.12 dB away from ngspice at 11 of the 15 locked corners, although every device's gm, gds and current were within 2% of ngspice. Its M3 is a pfet of 2 µm length at 2.3 V, and ngspice's operating point put the substrate current of impact ionisation at 2.3% of M3's drain current at tt_27c and 6.0% at ff_m40c, against 0.34% at most for the hand design's M3. The AC node voltages of d0 and d3 at 100 Hz matched the model only with the drain conductance of that current (about 1 µS at tt_27c) on d3. The tables therefore keep the substrate current (table format 3), blended in its logarithm between the swept VDS values because it rises about exponentially with VDS. The operating point reads its conductances to the gate and to the drain from the tables at 10 mV steps and adds them to gm and gds of each device where it exceeds one millionth of the drain current, and the current that M3 hands to M6 carries it. `tests/test_substrate.py` holds the table's reading of a 2 µm pfet at 2.3 V within 25% of ngspice (2.30% against 2.64%). With this term the tool read that design's edges within 0.05 dB at tt_27c, ff_m40c and fs_m40c, and still 0.06 to 0.12 dB off at sf_125c. For the present core the edges hold within 0.05 dB at the ten corners at −40 °C and 27 °C, and at the five at 125 °C the tool reads them 0.08 to 0.13 dB apart from the schematic, mostly low, which `tests/test_predictions.py` lists. The cause at 125 °C was not found.
+The next core met every binding row but THD after extraction, but on the schematic the tool read its gain-error edges up to 0.12 dB away from ngspice at 11 of the 15 locked corners, although every device's gm, gds and current were within 2% of ngspice. Its M3 is a pfet of 2 µm length at 2.3 V, and ngspice's operating point put the substrate current of impact ionisation at 2.3% of M3's drain current at tt_27c and 6.0% at ff_m40c, against 0.34% at most for the hand design's M3. The AC node voltages of d0 and d3 at 100 Hz matched the model only with the drain conductance of that current (about 1 µS at tt_27c) on d3. The tables therefore keep the substrate current (table format 3), blended in its logarithm between the swept VDS values because it rises about exponentially with VDS. The operating point reads its conductances to the gate and to the drain from the tables at 10 mV steps and adds them to gm and gds of each device where it exceeds one millionth of the drain current, and the current that M3 hands to M6 carries it. `tests/test_substrate.py` holds the table's reading of a 2 µm pfet at 2.3 V within 25% of ngspice (2.30% against 2.64%). With this term the tool read that design's edges within 0.05 dB at tt_27c, ff_m40c and fs_m40c, and still 0.06 to 0.12 dB off at sf_125c. For that core the edges held within 0.05 dB at the ten corners at −40 °C and 27 °C, and at the five at 125 °C the tool read them 0.08 to 0.13 dB apart from the schematic, mostly low. The cause at 125 °C was not found. The core searched again with R1 of zero coefficient holds every edge within 0.05 dB at all 15 corners in `tests/test_predictions.py`.
 
 Two other changes were tried and not kept:
 
 - The drain conductance of each device of the common-gate pair joins its drain to IN and not to ground, so it belongs to the pair's source admittance, reduced by G/(G + gds) with G the conductance of the diode on its drain, and not to the load of d0 and d1. With that change the hand design's 100 Hz edge was read within 0.013 dB at five corners against 0.034 dB before. Its search then chose a core whose input pair took two rows of the layout, and the layout scripts joined only one row's sources to IN, so LVS failed. The layout now keeps the input pair in one row whatever its width, but the change of the model was not tried again.
 - The substrate current held as a constraint of at most 0.4% at the headroom corners left no start with a design that met every budget. The starts settled at σ(fp)/fp of 2.64% at tt_m40c or at a d0 pole of 39.7 MHz.
 
-The search ranks candidates by noise alone and sizes the core with the bias at its largest. The present core uses M8 and M9 of 33 fingers of 17.5 µm by 12 µm, and the block is larger than the hand design's (`runs/signoff.md`), which misses the area stretch row.
+The search ranks candidates by noise alone and sizes the core with the bias at its largest. That core used M8 and M9 of 33 fingers of 17.5 µm by 12 µm and missed the area stretch row. With R1 of zero coefficient every start reaches a design within every budget, and the search keeps M8 of 14 fingers of 5 µm by 8 µm (M9 twice that), so the block meets the area stretch row (`runs/signoff.md`).
 
 ## Predictions away from tt and 27 °C
 

@@ -1,6 +1,6 @@
 # Sign-off run of apf after extraction
 
-This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, at commit 51d7f95, on six cores (`taskset -c 0-3,6,7`). The design is the tool's own from end to end: `whichwidth size apf --write` searched the filter core from three fixed starts and sized the bias around it. The core has the input pair at 2 µm by 8 µm in 6 fingers each, the tail M4 and M5 and M11 at 2 µm by 20 µm, M2 and M3 at 2 µm by 2 µm in 3 fingers, M6 and M7 at 2 µm by 3 µm in 3 fingers, and M8 and M9 at 17.5 µm by 12 µm in 11 fingers (M9 two instances). The bias has M14 of 6 units, PMOS copies of one finger of 4 µm by 16 µm, R1 of 1 × 31.77 µm and R2 of 5 × 33.96 µm. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature.
+This is the sign-off run that `.ci/run` makes, `signoff run signoff/apf.toml`, at commit 965274f, on four cores (`taskset -c 2-5`). The design is the tool's own from end to end. R1 of the PTAT bias is res_xhigh_po in series with the kit's n-diffusion resistor, shared by the tool for a first-order coefficient of zero at 27 °C (1 × 7.09 µm of res_xhigh_po and 7 × 34.64 µm of sky130_fd_pr__res_generic_nd__hv, both 0.69 µm wide), and the core was searched again with that law. The core has the input pair at 6 µm by 6 µm in 3 fingers each, the tail M4, M5 and M11 at 2 µm by 20 µm, M2 and M3 at 2 µm by 2 µm in 6 fingers, M6 and M7 at 2 µm by 4 µm in 2 fingers, and M8 and M9 at 5 µm by 8 µm in 14 fingers (M9 two instances). The bias has M14 of 3 units, PMOS copies of one finger of 4 µm by 16 µm and R2 of 5 × 34 µm. All three cells are laid out, so signoff ran DRC, LVS and extraction on `apf_core`, `ptat_bias` and `apf` and judged every row of the specification on the extracted netlist of `apf`. Every bench ran through `benches/res_tempco.py`, so each res_xhigh_po carried the model card's resistance at the corner's temperature and each n-diffusion segment its card's resistance about the card's own tref.
 
 The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is listed in `signoff/pending` and is not recorded as out of reach.
 
@@ -20,14 +20,14 @@ The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is lis
 
 | Fault | Caught by |
 | --- | --- |
-| M3 width halved | `spec:gain_flatness`, 5.49 dB at ss_125c |
-| R1 cut to half its length, first entry | `spec:fp`, 893.5 kHz at ss_125c |
-| R1 cut to half its length, second entry | `spec:supply_current`, 168.3 µA at ff_125c |
-| R1 shortened by a fifth | `spec:supply_current`, 106.9 µA at ff_125c |
-| MIM plate halved in layout | `spec:fp`, 809.7 kHz at ff_125c |
+| M3 width halved | `spec:gain_flatness`, 5.43 dB at ss_125c |
+| R1 cut to half its length, both materials, first entry | `spec:fp`, 689.9 kHz at fs_m40c |
+| R1 cut to half its length, both materials, second entry | `spec:supply_current`, 137.3 µA at ss_125c |
+| R1 of res_xhigh_po alone, a fifth shorter | `spec:supply_current`, 107.5 µA at ff_125c |
+| MIM plate halved in layout | `spec:fp`, 855.1 kHz at fs_27c |
 | guard ring removed | the guard-ring check, which exited 1 and printed "guard ring missing" |
 
-The patches of M3 and R1 act on the lines of the rendered `sizes/apf.tcl`.
+The patches of M3 and R1 act on the lines of the rendered `sizes/apf.tcl`. The case "R1 a fifth shorter" of every segment no longer reaches the supply limit with the zero-coefficient R1, so it was replaced by the poly-only case, which fails only when the benches apply the coefficient (`runs/res-tempco.md`).
 
 ## Rows of the specification
 
@@ -35,18 +35,18 @@ Every row was run at the 15 locked corners, and the mismatch row with 40 seeds a
 
 | Row | Limit | Worst | Where | Range over the corners | State |
 | --- | --- | --- | --- | --- | --- |
-| fp | 400 to 650 kHz | 422.0 kHz | sf_m40c | 422.0 to 561.3 kHz | met |
-| gain_flatness | at most 0.5 dB | 0.482 dB | ff_m40c | 0.138 to 0.482 dB | met |
-| supply_current | at most 100 µA | 86.3 µA | ff_125c | 35.4 to 86.3 µA | met |
-| output_noise | at most 10 nA rms | 9.02 nA | ff_125c | 6.43 to 9.02 nA | met |
-| thd | at most 2% | 12.0% | ff_m40c | 3.76 to 12.0% | missed |
-| fp_mismatch | σ/mean at most 3% | 2.86% | tt_m40c | 1.41% to 2.86% | met |
-| area (stretch) | under 50,000 µm² | 62,748 µm² | bounding box of apf | | missed |
-| psrr (stretch) | at least 40 dB | 42.4 dB | ff_m40c | 42.4 to 55.2 dB | met |
-| startup (stretch) | at most 20 µs | 13.9 µs | sf_27c | 8.1 to 13.9 µs | met |
-| dynamic_range (stretch) | at least 60 dB | 51.9 dB | ff_125c | 51.9 to 54.8 dB | missed |
+| fp | 400 to 650 kHz | 479.5 kHz | sf_m40c | 479.5 to 493.8 kHz | met |
+| gain_flatness | at most 0.5 dB | 0.346 dB | sf_125c | 0.072 to 0.346 dB | met |
+| supply_current | at most 100 µA | 70.3 µA | ss_125c | 40.4 to 70.3 µA | met |
+| output_noise | at most 10 nA rms | 7.93 nA | ss_125c | 6.56 to 7.93 nA | met |
+| thd | at most 2% | 9.21% | ff_m40c | 4.31 to 9.21% | missed |
+| fp_mismatch | σ/mean at most 3% | 2.44% | tt_m40c | 1.26% to 2.44% | met |
+| area (stretch) | under 50,000 µm² | 49,987 µm² | bounding box of apf | | met |
+| psrr (stretch) | at least 40 dB | 42.5 dB | ff_m40c | 42.5 to 52.8 dB | met |
+| startup (stretch) | at most 20 µs | 14.7 µs | sf_m40c | 10.9 to 14.7 µs | met |
+| dynamic_range (stretch) | at least 60 dB | 53.0 dB | ss_125c | 53.0 to 54.6 dB | missed |
 
-Against the hand core with the tool's bias (commit 36c1c3e: fp 453.0 to 550.4 kHz, gain 0.385 dB, 85.6 µA, 9.01 nA, σ(fp)/fp 2.68%, THD 10.3%, 36,982 µm²), the tool's core meets every binding row but THD with less margin on the gain error and on σ(fp)/fp, and its THD is worse at −40 °C. It takes more area: the core is 37,140 µm² because M8 and M9 are 17.5 µm by 12 µm in 33 fingers, and the block misses the area stretch row that the hand core met.
+Against the earlier design with R1 of res_xhigh_po alone (commit 51d7f95: fp 422.0 to 561.3 kHz, gain 0.482 dB, 86.3 µA, 9.02 nA, σ(fp)/fp 2.86%, THD 12.0%, 62,748 µm²), fp now stays within 479.5 to 493.8 kHz over every corner, the supply at 125 °C is 16 µA lower, and THD at −40 °C falls from 12.0% to 9.21% because the cold tail current is higher. M8 and M9 are far smaller (5 µm by 8 µm in 14 fingers against 17.5 µm by 12 µm in 11), so the block meets the area stretch row again, by 13 µm².
 
 ## With and without the resistor coefficient
 
@@ -69,7 +69,7 @@ With the coefficient the currents spread as the supply budget planned, 37 µA at
 
 ## What was not run here
 
-The crossings, the 500-seed Monte Carlo, the coefficient checks and the PTAT check are separate runs, reported in `runs/crossings.md`, `runs/mc500.md`, `runs/res-tempco.md` and `runs/bias-ptat.md`. The PTAT check is from an earlier design without the coefficient, and the 500-seed Monte Carlo is of the bias of f6532e4 and was not made again for the present one. The THD attempts are in `doc/thd_study.md`.
+The crossings, the 500-seed Monte Carlo, the coefficient checks and the PTAT check are separate runs, reported in `runs/crossings.md`, `runs/mc500.md`, `runs/res-tempco.md` and `runs/bias-ptat.md`. The PTAT check is from an earlier design without the coefficient, and the 500-seed Monte Carlo is of the earlier design with R1 of res_xhigh_po alone (commit 51d7f95) and was not made again for the present one. The THD attempts are in `doc/thd_study.md`.
 
 ## Run time
 

@@ -1,5 +1,17 @@
 # Verilog-A model against the transistor bench
 
+R1 of the design is now a zero-coefficient mix of res_xhigh_po and n-diffusion, and the core was searched again with it. `models/apf_corners.spice` was written again for that design with `whichwidth model apf sizes/apf.tcl --out models/apf_corners.spice` at commit 965274f, and `python3 benches/verilog_a.py` ran on the same tree. It exited 0:
+
+| Corner | fp, model | fp, bench | Difference | Largest gain difference | At | Limits |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_27c | 489.42 kHz | 488.50 kHz | +0.19% | −0.030 dB | 102 Hz | within 5% and 0.2 dB |
+| ss_m40c | 489.46 kHz | 488.28 kHz | +0.24% | −0.023 dB | 114 Hz | within 5% and 0.2 dB |
+| ff_125c | 483.18 kHz | 482.55 kHz | +0.13% | −0.022 dB | 5 MHz | within 5% and 0.2 dB |
+
+The model draws 53.67, 43.41 and 65.90 µA and gives 7.33, 6.72 and 7.99 nA rms over the band at these corners. `tests/test_verilog_a.py` holds the run again as a plain test.
+
+## The tool's searched core with R1 of res_xhigh_po alone
+
 The design is now the tool's searched core, and `models/apf_corners.spice` was written again for it at commit 51d7f95. `tests/test_verilog_a.py` ran `benches/verilog_a.py` on that design in the same way, and it exited 1:
 
 | Corner | fp, model | fp, bench | Difference | Largest gain difference | At | Limits |
