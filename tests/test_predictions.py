@@ -142,7 +142,7 @@ def test_the_report_holds_every_locked_corner(tool):
     predicted, _ = tool
     assert tuple(predicted["corners"]) == CORNERS
     for corner, figures in predicted["corners"].items():
-        assert set(figures) == {"gm_us", "fp_khz", "error_100hz_db", "error_5mhz_db", "tail_ua", "supply_ua",
+        assert set(figures) == {"gm_us", "fp_khz", "error_100hz_db", "error_5mhz_db", "ptat_ua", "tail_ua", "supply_ua",
                                 "noise_na", "room_v", "room_device"}, corner
 
 

@@ -680,7 +680,7 @@ class Evaluator:
                 "slope_solved": ptat.slope, "r1": r1_figures(sizes)}
 
     def corner_figures(self, sizes, name, extracted=False):
-        """The figures at one corner: fp, both gain-error edges, I_B, supply, noise and room.
+        """The figures at one corner: fp, both gain-error edges, I_PTAT, I_B, supply, noise and room.
 
         With `extracted`, fp and the edges carry the block's extraction allowance.
         """
@@ -695,6 +695,7 @@ class Evaluator:
             "fp_khz": reply.fp() / 1e3,
             "error_100hz_db": float(reply.error_db(edges[0])),
             "error_5mhz_db": float(reply.error_db(edges[1])),
+            "ptat_ua": operating.ptat.current * 1e6,
             "tail_ua": operating.currents["m5"] * 1e6,
             "supply_ua": operating.supply * 1e6,
             "noise_na": noise.total(terms) * 1e9,

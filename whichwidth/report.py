@@ -184,6 +184,7 @@ def corner_lines(prediction, key="corners"):
         ("fp (kHz)", lambda row: f"{row['fp_khz']:.1f}"),
         ("error 100 Hz (dB)", lambda row: f"{row['error_100hz_db']:.3f}"),
         ("error 5 MHz (dB)", lambda row: f"{row['error_5mhz_db']:.3f}"),
+        ("I_PTAT (uA)", lambda row: f"{row['ptat_ua']:.4f}"),
         ("I_B (uA)", lambda row: f"{row['tail_ua']:.2f}"),
         ("supply (uA)", lambda row: f"{row['supply_ua']:.2f}"),
         ("noise (nA rms)", lambda row: f"{row['noise_na']:.3f}"),

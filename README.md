@@ -54,7 +54,7 @@ The copy ratio of the tail to M11 sets the PTAT current. Once the core is sized 
 
 With the tables built, the search of the core and the bias took 274 s on one core and judged 5,036 designs (`runs/search-benchmark.md`), and a design is judged about 29 times a second. A block file with a `core` line that names a sizes file (such as the hand core in `tests/cases/hand_core.tcl`) keeps that core and sizes only the bias around it.
 
-`size` and `predict` print each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions there, and a table with one row for every locked corner: fp, the gain error at 100 Hz and at 5 MHz, I_B (the current of M5), the supply current, the output noise and the least room above VDSAT with its device, all on the schematic with the resistor coefficient. The JSON report holds that table as `corners`, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner as `bias`.
+`size` and `predict` print each device's gm/ID, L, W per finger, fingers and instances, the operating point at tt and 27 °C, the predictions there, and a table with one row for every locked corner: fp, the gain error at 100 Hz and at 5 MHz, I_PTAT, I_B (the current of M5), the supply current, the output noise and the least room above VDSAT with its device, all on the schematic with the resistor coefficient. The JSON report holds that table as `corners`, and the PTAT current, the tail current, VB and the supply current at tt and 27 °C and at every −40 °C and 125 °C corner as `bias`.
 
     whichwidth predict apf sizes/apf.tcl --crossings   # adds the corners of signoff/crossings.toml
 
@@ -80,6 +80,12 @@ Two runs are kept outside CI because they take longer or use corners that the sp
 
     make crossings   # the dc and ac benches at the crossings of signoff/crossings.toml, beside the tool's predictions
     make mc500       # the ac bench with 500 mismatch seeds at the three typical corners
+
+`benches/coefficient_sweep.py` sizes the bias around a core for R1 of each coefficient given and predicts fp at every crossing, which is how the study of the temperature law chose its attempts:
+
+    python3 benches/coefficient_sweep.py -- 0 100 200 400
+
+The attempts themselves are variants of the block file under `blocks/` (`apf_r1_zero.toml`, `apf_r1_flat.toml` and `apf_r1_ndiff.toml`). A variant names its base block file, changes keys of its sections and may name a core to size the bias around. It renders only into `--out`, never over `sizes/apf.tcl`, and a variant of a variant, an unknown section or key, or a garbled file ends with exit status 2. Crossings study of the bias temperature law (`doc/crossings_study.md`) gives the attempts and their runs.
 
 `make crossings` ends with a table of every crossing, fp, the gain error over the band and the supply current of ngspice beside the tool's, printed by `benches/crossings_table.py` from the run's logs and the JSON of `whichwidth predict --crossings`. The script exits with status 2 and names the file on a missing or garbled file, a crossing that the run left no log of, or a figure that is not a number.
 
@@ -174,18 +180,18 @@ The file is generated and must not be edited. Every card takes its noise from th
 | Folder | Contents |
 | --- | --- |
 | `whichwidth/` | the package: the gm/ID tables and their lookup (`tables.py`, `lookup.py`), the machinery that every block reuses (`library.py`, `noise.py`, `search.py`, `kit.py`, `sizes.py`, `block.py`), the apf and bias equations (`apf.py`, `bias.py`), the rendering of the sizes file (`render.py`), the recomputation of the paper's example (`paper.py`), the reports and plots, and `ngspice.py`, the schematic run for the predictions |
-| `blocks/` | `apf.toml`, what a designer asks of the block, and `apf_paper.toml`, the figures of the reference paper's example |
+| `blocks/` | `apf.toml`, what a designer asks of the block, the variants `apf_r1_*.toml` of the crossings study, and `apf_paper.toml`, the figures of the reference paper's example |
 | `sizes/` | `apf.tcl`, the one parameter file read by the schematics and the layout scripts, rendered by whichwidth |
 | `templates/` | `apf.tcl.j2`, the Jinja2 template of that file |
 | `xschem/` | schematics, symbols, the netlist script and `apf_tb.sch`, the bench schematic of the symbol |
 | `layout/` | Magic Tcl scripts that draw each cell from `sizes/apf.tcl` and write the LEF of `apf` |
 | `lef/` | `apf.lef`, the block's LEF abstract as `make layout` writes it |
 | `models/` | `apf.va`, the Verilog-A model, and `apf_corners.spice`, its parameter cards of every locked corner |
-| `benches/` | ngspice testbenches (the datasheet's own are `noise_density.sp` and `thd_sweep.sp`), `res_tempco.py` that runs them with the resistor coefficient, `gain_yield.py` for Monte Carlo runs, `symbol_bench.py`, which holds the bench schematic against the ac bench, and `verilog_a.py`, which holds the Verilog-A model against the transistor bench |
+| `benches/` | ngspice testbenches (the datasheet's own are `noise_density.sp` and `thd_sweep.sp`), `res_tempco.py` that runs them with the resistor coefficient, `gain_yield.py` for Monte Carlo runs, `symbol_bench.py`, which holds the bench schematic against the ac bench, `verilog_a.py`, which holds the Verilog-A model against the transistor bench, and `coefficient_sweep.py`, which predicts fp at the crossings over R1's coefficient |
 | `checks/` | `guard_ring.py`, the KLayout check that the bias core has its closed substrate ring |
 | `signoff/` | `apf.toml`, the locked limits, `pending`, and the crossings, predictions and datasheet configurations |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (deliberate test bugs applied to copies) |
-| `doc/` | the hand sizing, the design review table, the THD study and the datasheet, `datasheet.md`, with its plots and their scripts in `datasheet/` |
+| `doc/` | the hand sizing, the design review table, the THD study, the crossings study of the bias temperature law and the datasheet, `datasheet.md`, with its plots and their scripts in `datasheet/` |
 | `runs/` | short reports of the runs that produced figures |
 
 Everything that is built goes into `build/`, which is never committed, and neither are GDS, waveforms or extraction output. The one built file that is committed is the LEF, as `lef/apf.lef`.

@@ -1,6 +1,26 @@
 # Predictions against ngspice
 
-The design is now the tool's searched core (commit 51d7f95). `tests/test_predictions.py` holds it at all 15 locked corners on the schematic: every gm, fp, I_B, the supply current and the noise are within 5% of ngspice at every corner, and the gain-error edges are within 0.05 dB at the ten corners at −40 °C and 27 °C and miss by 0.08 to 0.13 dB at the five at 125 °C (the test lists each with its figures, from `pytest -s tests/test_predictions.py` at the working tree of 51d7f95). The tables below are of the earlier design and were not run again.
+The design is now the tool's core searched with R1 of zero coefficient (commit 7ed3684, whose `blocks/apf.toml` the tool fixture of `tests/test_predictions.py` sized; the same sizes were committed at 3dd9382). The test held it at all 15 locked corners on the schematic, and every figure held: each gm, fp, I_B, the supply current and the noise within 5% of ngspice, and both gain-error edges within 0.05 dB. The worst figure of each corner is the one furthest from ngspice in percent. The gain-error columns give the tool and then ngspice.
+
+| Corner | fp, tool (kHz) | fp, ngspice (kHz) | Worst figure | Gain error at 100 Hz (dB) | Gain error at 5 MHz (dB) |
+| --- | --- | --- | --- | --- | --- |
+| tt_m40c | 517.1 | 512.5 | +1.79% (I_B) | 0.075, 0.051 | 0.072, 0.058 |
+| tt_27c | 520.6 | 515.9 | +2.03% (I_B) | 0.012, 0.019 | 0.023, 0.041 |
+| tt_125c | 518.2 | 511.8 | +1.99% (I_B) | 0.045, 0.047 | 0.147, 0.136 |
+| ss_m40c | 525.5 | 520.4 | +1.90% (I_B) | 0.065, 0.041 | 0.048, 0.036 |
+| ss_27c | 528.4 | 521.4 | +2.11% (I_B) | 0.008, 0.008 | 0.054, 0.040 |
+| ss_125c | 523.2 | 517.2 | +2.03% (I_B) | 0.026, 0.043 | 0.142, 0.136 |
+| ff_m40c | 506.6 | 502.4 | +2.54% (gm of M3) | 0.097, 0.074 | 0.108, 0.095 |
+| ff_27c | 513.8 | 509.7 | +1.95% (I_B) | 0.006, 0.041 | 0.028, 0.052 |
+| ff_125c | 511.3 | 507.1 | +1.94% (I_B) | 0.054, 0.086 | 0.143, 0.169 |
+| sf_m40c | 500.1 | 494.8 | +2.02% (gm of M3) | 0.092, 0.073 | 0.068, 0.060 |
+| sf_27c | 508.0 | 502.9 | +2.16% (I_B) | 0.011, 0.018 | 0.041, 0.058 |
+| sf_125c | 507.5 | 502.2 | +2.15% (I_B) | 0.023, 0.055 | 0.152, 0.169 |
+| fs_m40c | 534.3 | 529.9 | +1.67% (I_B) | 0.061, 0.034 | 0.079, 0.061 |
+| fs_27c | 535.9 | 528.9 | +1.90% (I_B) | 0.026, 0.018 | 0.043, 0.024 |
+| fs_125c | 527.1 | 521.7 | +1.84% (I_B) | 0.026, 0.041 | 0.111, 0.109 |
+
+The core searched with R1 of res_xhigh_po alone (commit 51d7f95) held every figure within 5%, but its gain-error edges missed 0.05 dB by 0.08 to 0.13 dB at the five corners at 125 °C. The tables below are of the design before that.
 
 The tool's predictions of `sizes/apf.tcl` (the design, the hand core with the bias that the tool sized) and of `tests/cases/hand_sizes.tcl` (the design before the bias stage) were held against the schematic at all 15 locked corners at commit 42381fb. Each design was netlisted in a copy of the project and simulated with `signoff sim signoff/predictions.toml op ac dc noise --corner` (all 15) `--schematic --samples 0`, with the benches' resistor coefficient, and predicted with `whichwidth predict`. The tables below were written by a script outside the repository from the same calls that `tests/test_predictions.py` makes, on two cores (`taskset -c 0,1`). Each error is the prediction over ngspice, less one. The test fails on any error beyond 5% or any gain-error edge more than 0.05 dB from ngspice, and no corner of either design does.
 
