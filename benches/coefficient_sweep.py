@@ -39,7 +39,11 @@ def main(argv):
     parser.add_argument("--tables", default=str(ROOT / "build" / "tables"))
     args = parser.parse_args(argv)
 
-    crossings = block_file.crossings(ROOT / args.crossings)
+    try:
+        crossings = block_file.crossings(ROOT / args.crossings)
+    except block_file.BlockError as error:
+        print(f"coefficient_sweep: {error}", file=sys.stderr)
+        return 2
     rows = []
     with tempfile.TemporaryDirectory() as folder:
         for coefficient in args.coefficients:

@@ -21,8 +21,8 @@ DESIGNS = ("tests/cases/tool_sizes_6098927.tcl", "tests/cases/hand_sizes.tcl")
 # Figures of Evaluator.predict for the tool's sizes of commit 6098927 and the hand sizes, written by
 # `python tests/test_fast_lookup.py --write`. At 6098927 they were written with the slow lookups, and
 # the fast ones met them within 4.4e-12. The block's extraction allowances then changed, so they were
-# written again with the fast lookups, and again when the predictions gained the low-R hot crossing and
-# R1's composition, which moved no earlier figure by more than 0.1%. A later change of the equations,
+# written again with the fast lookups, and again when the predictions gained the low-R hot crossing, R1's
+# composition and I_PTAT at each corner, which moved no earlier figure by more than 0.1%. A later change of the equations,
 # the block or the kit needs them written again.
 REFERENCE = ROOT / "tests" / "cases" / "predictions_reference.json"
 RELATIVE = 1e-4

@@ -1,11 +1,15 @@
 """R1 of two materials"""
 
+import dataclasses
 import pathlib
+import subprocess
+import sys
 
 import pytest
 
 from whichwidth import apf, bias, block
 from whichwidth.cli import main
+from whichwidth.library import Library
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VARIANTS = sorted((ROOT / "blocks").glob("apf_r1_*.toml"))
@@ -139,3 +143,64 @@ def test_each_variant_renders_with_the_tool(tmp_path, path):
     text = (tmp_path / "apf.tcl").read_text()
     print(text[text.index("set r1_w"):text.index("# VB copy")])
     assert "set r1n_count" in text
+
+
+# The corner that draws most, and the sweep's lowest and highest fp, in both orders
+
+@pytest.mark.parametrize("first, second", [(70.0, 72.0), (72.0, 70.0)], ids=["second draws more", "first draws more"])
+def test_the_low_r_margin_is_read_at_the_corner_that_draws_most(first, second):
+    supply = {"tt_125c": first, "tt_125c, low R": first * 1.10, "ss_125c": second, "ss_125c, low R": second * 1.12}
+    corner, ratio = apf.Evaluator.low_r_margin(None, supply)
+    print(f"{corner}: {ratio:.3f}")
+    assert corner == ("ss_125c" if second > first else "tt_125c")
+    assert ratio == pytest.approx(1.12 if second > first else 1.10)
+
+
+@pytest.mark.parametrize("values", [(410.0, 580.0), (580.0, 410.0)], ids=["rising", "falling"])
+def test_the_sweep_takes_the_lowest_and_highest_fp(values):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import coefficient_sweep
+
+    class Fake:
+        def corner_figures(self, sizes, name, extracted):
+            return {"fp_khz": dict(zip(("cx_a", "cx_b"), values))[name]}
+
+    found, low, high = coefficient_sweep.spread(Fake(), {}, ["cx_a", "cx_b"])
+    print(found, low, high)
+    assert found[low] == 410.0 and found[high] == 580.0
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["zero"], "invalid float value"),
+    (["0", "--core", "none.tcl"], "none.tcl is missing"),
+    (["0", "--crossings", "none.toml"], "none.toml is missing"),
+], ids=["garbled coefficient", "missing core", "missing crossings"])
+def test_the_sweep_refuses_bad_input(argv, message):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "coefficient_sweep.py"), *argv], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 2
+    assert message in done.stderr
+
+
+def test_the_first_bias_takes_the_most_units_that_r1_can_be_drawn_for(tmp_path):
+    # n-diffusion alone needs more segments than the block allows at the largest counts of M14
+    found = block.load(ROOT / "blocks" / "apf_r1_ndiff.toml", ROOT)
+    found = dataclasses.replace(found, values={**found.values, "bias.segments": 16.0})
+    library = Library(ROOT / "build" / "tables", 1, full_widths={kind: apf.widths(found, kind)
+                                                                  for kind in ("nfet", "pfet")})
+    sizer = apf.Sizer(found, library, report=print)
+    sizes = {**found.sizes, **found.core}
+    unit, sizer.target, _ = sizer.core_plan(found.core)
+    drawn = []
+    for ratio in found["bias.ratios"]:
+        try:
+            sizer.size_bias(sizes, ratio, 4)
+            drawn.append(int(ratio))
+        except bias.BiasError:
+            pass
+    core, _ = sizer.first_bias(sizes)
+    print(f"counts that draw: {drawn}, first bias: {core.ratio}")
+    assert drawn and max(drawn) < found["bias.ratios"][-1]
+    assert core.ratio == max(drawn)
