@@ -204,3 +204,12 @@ def test_the_first_bias_takes_the_most_units_that_r1_can_be_drawn_for(tmp_path):
     print(f"counts that draw: {drawn}, first bias: {core.ratio}")
     assert drawn and max(drawn) < found["bias.ratios"][-1]
     assert core.ratio == max(drawn)
+
+
+def test_the_area_of_r1_is_its_bodies_at_the_pitch():
+    # the design's R1 by hand: 1 x 7.09 um and 7 x 34.64 um, 0.69 um wide with 0.5 um between them
+    sizes = {"r1_w": 0.69, "r1_l": 7.09, "r1_count": 1, "r1n_w": 0.69, "r1n_l": 34.64, "r1n_count": 7}
+    hand = (7.09 + 7 * 34.64) * (0.69 + 0.5)
+    print(f"R1 area {bias.r1_area(sizes):.2f} um2, by hand {hand:.2f} um2")
+    assert bias.r1_area(sizes) == pytest.approx(hand, rel=1e-9)
+    assert bias.r1_area({**sizes, "r1n_count": 0}) == pytest.approx(7.09 * 1.19, rel=1e-9)

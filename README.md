@@ -50,7 +50,7 @@ The tool sizes the whole block. The search of the core works group by group (the
 
 The result must not depend on where the search begins, so it starts from every start in `[search] starts` (each sets every core device to one gm/ID, length and finger width) and keeps, of the designs that meet every budget, the one of least output noise. `whichwidth/search.py` holds this machinery and knows no device of the filter; `whichwidth/apf.py` hands it the groups, candidates and constraints. The JSON report says for each start whether its design meets every budget, or else its worst shortfall. The finger widths must each lie strictly inside one of the kit's width bins, which the tool reads from the binned models of the kit (nfet: 1 to 3, 3 to 5, 5 to 7, 7 to 15, 15 to 20 and 20 to 1010 µm among others, pfet: 1 to 3, 3 to 7, 7 to 15 and so on), with at most one width in a bin, because each bin has its own parameters and a table is exact only at its own finger width. The model files of this kit hold 1 to 3 µm as one bin of each device and 7 to 15 µm as another, and 3 to 7 µm as one bin of the pfet, so the search uses nfet fingers of 2, 4, 6, 10 and 17.5 µm and pfet fingers of 2, 5, 10 and 17.5 µm. `[search] most_fingers` keeps each row of the layout short.
 
-The copy ratio of the tail to M11 sets the PTAT current. Once the core is sized with M14 and the PMOS copies at their largest counts, the tool chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, and it is then trimmed until the PTAT core solved from the tables carries the target current. Its materials and their widths are `[bias] r1_materials` and `r1_widths`, res_xhigh_po, sky130_fd_pr__res_generic_nd__hv or both. With both, the tool shares R1 between them so that its first-order coefficient at 27 °C is `r1_coefficient_ppm` (ppm/K), from each material's coefficient in the kit's model card. Each material is drawn as straight segments whose length comes from the kit's model with its effective width (and, for res_xhigh_po, its heads), the res_xhigh_po ones as `r1_*` and the n-diffusion ones as `r1n_*` in the sizes file, and either count may be zero. The report gives each material's share, R1's coefficient and the area of its segments. The supply budget is held at the low-R hot crossing, each 125 °C corner with the kit's low resistor corner, and the report gives how much more that crossing draws than its nominal corner. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5.
+The copy ratio of the tail to M11 sets the PTAT current. Once the core is sized with M14 and the PMOS copies at their largest counts, the tool chooses, from the counts that the block lists, the count n of M14's units and the fingers of the PMOS copies (M15, M16, M12 and M17) of least gate area with which the design meets every budget, because these set the share of the bias in σ(fp)/fp. R1 is sized from I = m·V_T·ln(n)/R1 with m read from M14's table at its bias, and it is then trimmed until the PTAT core solved from the tables carries the target current. Its materials and their widths are `[bias] r1_materials` and `r1_widths`, res_xhigh_po, sky130_fd_pr__res_generic_nd__hv or both. With both, the tool shares R1 between them so that its first-order coefficient at 27 °C is `r1_coefficient_ppm` (ppm/K), from each material's coefficient in the kit's model card. Each material is drawn as straight segments whose length comes from the kit's model with its effective width (and, for res_xhigh_po, its heads), the res_xhigh_po ones as `r1_*` and the n-diffusion ones as `r1n_*` in the sizes file, and either count may be zero. The report gives each material's share, R1's coefficient and the area of its segment bodies at a 0.5 µm pitch (the drawn R1, with its contacts and spacing, is about 1.5 times that). The supply budget is held at the low-R hot crossing, each 125 °C corner with the kit's low resistor corner, and the report gives how much more that crossing draws than its nominal corner. R2 is sized for the corner of the VB low-pass with C2 and the gates of M4 and M5.
 
 With the tables built, the search of the core and the bias took 274 s on one core and judged 5,036 designs (`runs/search-benchmark.md`), and a design is judged about 29 times a second. A block file with a `core` line that names a sizes file (such as the hand core in `tests/cases/hand_core.tcl`) keeps that core and sizes only the bias around it.
 

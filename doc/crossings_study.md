@@ -23,13 +23,13 @@ The temperature law adds the rest. With res_xhigh_po alone V_T rises 1.71 times 
 
 Each attempt is a variant of the block file that the tool sizes around the design's core (`core = "sizes/apf.tcl"`), so only the bias changes: the count of M14's units, the PMOS copies, R1 and R2. `tests/test_r1.py` renders each variant with the tool, so that an attempt stays applicable as the design moves. `benches/coefficient_sweep.py` predicts fp at every crossing for R1 of any coefficient around a core. For the design's core it gave the least span, 1.411 to 1, for every coefficient from 0 to 200 ppm/K, 1.423 at −200 ppm/K, 1.433 at 400 ppm/K and 1.486 at 800 ppm/K.
 
-| Attempt | Variant | R1 | Coefficient at 27 °C | Area of R1's segments |
-| --- | --- | --- | --- | --- |
-| Zero coefficient | `blocks/apf_r1_zero.toml` | 1 × 7.09 µm res_xhigh_po and 7 × 34.64 µm n-diffusion, 0.69 µm wide | 5 ppm/K | 297 µm² |
-| Least fp spread | `blocks/apf_r1_flat.toml` | 1 × 6.08 µm res_xhigh_po and 7 × 37.46 µm n-diffusion | 206 ppm/K | 319 µm² |
-| n-diffusion alone | `blocks/apf_r1_ndiff.toml` | 10 × 38.11 µm n-diffusion | 1408 ppm/K | 454 µm² |
+| Attempt | Variant | R1 | Coefficient at 27 °C | Segment bodies at a 0.5 µm pitch (tool) | R1 as drawn (layout) |
+| --- | --- | --- | --- | --- | --- |
+| Zero coefficient | `blocks/apf_r1_zero.toml` | 1 × 7.09 µm res_xhigh_po and 7 × 34.64 µm n-diffusion, 0.69 µm wide | 5 ppm/K | 297 µm² | 35.67 × 12.65 µm, 451 µm² |
+| Least fp spread | `blocks/apf_r1_flat.toml` | 1 × 6.08 µm res_xhigh_po and 7 × 37.46 µm n-diffusion | 206 ppm/K | 319 µm² | 38.49 × 12.65 µm, 487 µm² |
+| n-diffusion alone | `blocks/apf_r1_ndiff.toml` | 10 × 38.11 µm n-diffusion | 1408 ppm/K | 454 µm² | 39.14 × 13.20 µm, 517 µm² |
 
-Every attempt keeps M14 of 3 units and PMOS copies of one finger, the choice of least gate area that meets every budget. The zero-coefficient attempt is the block file's own law, so its rendering equals `sizes/apf.tcl`.
+Every attempt keeps M14 of 3 units and PMOS copies of one finger, the choice of least gate area that meets every budget. The drawn R1 is the bounding box that the layout script reports, with the end contacts, the spacing and a VSS tap row, about 1.1 to 1.5 times the tool's figure of bodies at a 0.5 µm pitch. The zero-coefficient attempt is the block file's own law, so its rendering equals `sizes/apf.tcl`.
 
 Each attempt was laid out in its own clone of the project and run with `signoff run signoff/apf.toml --only spec` at the 15 locked corners and with `make crossings` at the 16 crossings. The zero-coefficient attempt is the design, whose runs are in `runs/signoff.md` and `runs/crossings.md`.
 
