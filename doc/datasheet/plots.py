@@ -18,16 +18,20 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "apf.limits.toml"
-BODE_CORNERS = ("ss_m40c", "tt_27c", "ff_125c")
-THD_CORNERS = ("tt_27c", "fs_m40c")
+BODE_CORNERS = ("sf_m40c", "tt_27c", "fs_27c")
+THD_CORNERS = ("tt_27c", "ff_m40c")
 NOISE_CORNER = "tt_27c"
-SUPPLY_CORNERS = ("tt_27c", "ff_125c")
+SUPPLY_CORNERS = ("tt_27c", "ss_125c")
 BAND_HZ = (100.0, 5e6)
 INPUT_PEAK_UA = 10.0
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Figures that the plots re-read from a bench's own file must agree with signoff's to this share
 AGREE = 0.01
+
+# The tail sweep scales both materials of R1 together, so every point keeps R1's coefficient near zero.
+# The 5 nm grid of the scaled lengths alone moves it by a few ppm/K.
+R1_COEFFICIENT_PPM = 10.0
 
 
 class DatasheetError(RuntimeError):
@@ -204,16 +208,31 @@ def prediction(path):
     try:
         data = json.loads(existing(path).read_text())
         supply = {name: float(value) for name, value in data["supply_ua"].items()}
-        found = {"tail": float(data["tail_ua"]), "thd": float(data["thd_pct"]), "supply": supply["tt_27c"]}
+        found = {"tail": float(data["tail_ua"]), "thd": float(data["thd_pct"]), "supply": supply["tt_27c"],
+                 "coefficient": float(data["bias"]["r1"]["coefficient_ppm"])}
         hot = {name: value for name, value in supply.items() if name.endswith("_125c")}
     except (KeyError, TypeError, ValueError, AttributeError) as error:
-        raise DatasheetError(f"{path}: no tail_ua, thd_pct or supply_ua at tt_27c ({error})") from None
+        raise DatasheetError(f"{path}: no tail_ua, thd_pct, supply_ua at tt_27c or R1 coefficient ({error})") from None
     if not hot:
         raise DatasheetError(f"{path}: no supply_ua at a 125 C corner")
     found["hot_corner"], found["hot"] = worst(hot)
     if not all(math.isfinite(value) for value in found.values() if isinstance(value, float)):
         raise DatasheetError(f"{path}: a figure is not a finite number")
+    if abs(found["coefficient"]) > R1_COEFFICIENT_PPM:
+        raise DatasheetError(f"{path}: R1 has {found['coefficient']:.1f} ppm/K at 27 C, more than "
+                             f"{R1_COEFFICIENT_PPM:g} ppm/K from zero, so its composition was not kept")
     return found
+
+
+def scale_of(folder):
+    """The factor on R1 of a tail sweep folder named r1_xFACTOR."""
+    try:
+        scale = float(folder.name.removeprefix("r1_x"))
+    except ValueError:
+        scale = math.nan
+    if not (folder.name.startswith("r1_x") and math.isfinite(scale) and scale > 0):
+        raise DatasheetError(f"{folder}: not a folder name of the form r1_xFACTOR")
+    return scale
 
 
 def tail(build, out, bounds):
@@ -221,7 +240,7 @@ def tail(build, out, bounds):
     points = []
     for variant in sorted(folder.glob("r1_*")):
         point = prediction(variant / "predict" / "apf_predicted.json")
-        point["length"] = variant.name.removeprefix("r1_")
+        point["scale"] = scale_of(variant)
         if (variant / "sim").exists():
             found = values(variant / "sim")
             point["sim"] = {**{("thd", corner): figure(found, "thd", corner, variant) for corner in THD_CORNERS},
@@ -230,11 +249,13 @@ def tail(build, out, bounds):
         points.append(point)
     simulated = [point for point in points if "sim" in point]
     if len(points) < 2 or not simulated:
-        raise DatasheetError(f"{folder} holds {len(points)} predicted and {len(simulated)} simulated R1 lengths")
+        raise DatasheetError(f"{folder} holds {len(points)} predicted and {len(simulated)} simulated scales of R1")
     points.sort(key=lambda point: point["tail"])
-    say(f"tail: {len(points)} predicted R1 lengths, {len(simulated)} simulated")
+    say(f"tail: {len(points)} predicted scales of R1, {len(simulated)} simulated, R1 coefficient "
+        f"{min(point['coefficient'] for point in points):.1f} to {max(point['coefficient'] for point in points):.1f} "
+        f"ppm/K")
     for point in simulated:
-        say(f"R1 {point['length']} um: I_B {point['tail']:.2f} uA; THD {point['thd']:.2f}% predicted at tt_27c, "
+        say(f"R1 x{point['scale']:g}: I_B {point['tail']:.2f} uA; THD {point['thd']:.2f}% predicted at tt_27c, "
             f"{point['sim']['thd', 'tt_27c']:.2f}% simulated; supply {point['supply']:.1f} uA predicted at tt_27c, "
             f"{point['sim']['supply', 'tt_27c']:.1f} uA simulated")
 

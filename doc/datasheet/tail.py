@@ -2,6 +2,7 @@
 """Tail current sweep of apf"""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -14,28 +15,53 @@ sys.path.insert(0, str(ROOT))
 
 from whichwidth.ngspice import SimulationError, copy_tracked  # noqa: E402
 
-R1_LINE = re.compile(r"^set r1_l \S+$", re.M)
-CORNERS = "tt_27c,fs_m40c,ff_125c"
+# R1 segment lengths of each material, scaled together so that R1 keeps its composition and coefficient
+R1_KEYS = ("r1_l", "r1n_l")
+SCALES = (0.25, 4.0)
+GRID_UM = 0.005
+CORNERS = "tt_27c,ff_m40c,ss_125c"
 
 
 class SweepError(RuntimeError):
     pass
 
 
-def patched(text, length):
-    """The sizes file with each R1 segment of this length in um."""
-    if len(R1_LINE.findall(text)) != 1:
-        raise SweepError("the sizes file must hold exactly one 'set r1_l' line")
-    return R1_LINE.sub(f"set r1_l {length:g}", text)
+def line_of(key):
+    return re.compile(rf"^set {key} (\S+)$", re.M)
 
 
 def lengths(text):
+    """The R1 segment length of each material in the sizes file, by key."""
+    found = {}
+    for key in R1_KEYS:
+        values = line_of(key).findall(text)
+        if len(values) != 1:
+            raise SweepError(f"the sizes file must hold exactly one 'set {key}' line, not {len(values)}")
+        try:
+            found[key] = float(values[0])
+        except ValueError:
+            raise SweepError(f"'set {key} {values[0]}' is not a length in um") from None
+        if not (math.isfinite(found[key]) and found[key] > 0):
+            raise SweepError(f"'set {key} {values[0]}' is not a positive length in um")
+    return found
+
+
+def patched(text, scale):
+    """The sizes file with every R1 segment of both materials `scale` times as long, on the 5 nm grid."""
+    for key, length in lengths(text).items():
+        scaled = round(length * scale / GRID_UM) * GRID_UM
+        text = line_of(key).sub(f"set {key} {round(scaled, 3):g}", text)
+    return text
+
+
+def scales(text):
     try:
         found = sorted({float(word) for word in text.split(",")})
     except ValueError:
-        raise SweepError(f"'{text}' is not a list of lengths in um") from None
-    if not all(0 < length < 1000 for length in found):
-        raise SweepError(f"'{text}' holds a length outside 0 to 1000 um")
+        raise SweepError(f"'{text}' is not a list of scale factors of R1") from None
+    least, most = SCALES
+    if not all(least <= scale <= most for scale in found):
+        raise SweepError(f"'{text}' holds a scale factor of R1 outside {least:g} to {most:g}")
     return found
 
 
@@ -49,36 +75,43 @@ def run(command, folder, environment, log, allowed=(0,)):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Predict and simulate apf over R1 lengths.")
+    parser = argparse.ArgumentParser(description="Predict and simulate apf with R1 scaled by a factor.")
     parser.add_argument("--tables", required=True, help="folder of the gm/ID tables")
-    parser.add_argument("--predict", required=True, help="R1 segment lengths in um for whichwidth predict")
-    parser.add_argument("--simulate", required=True, help="R1 segment lengths in um to lay out and simulate")
+    parser.add_argument("--predict", required=True, help="scale factors of R1 for whichwidth predict")
+    parser.add_argument("--simulate", required=True, help="scale factors of R1 to lay out and simulate")
+    parser.add_argument("--sizes", default=str(ROOT / "sizes" / "apf.tcl"), help="sizes file of the design")
     parser.add_argument("--out", default="build/datasheet/tail", help="folder emptied and written")
     args = parser.parse_args(argv)
 
     try:
-        predict = lengths(args.predict)
-        simulate = lengths(args.simulate)
-        sizes = (ROOT / "sizes" / "apf.tcl").read_text()
+        predict = scales(args.predict)
+        simulate = scales(args.simulate)
+        sizes = pathlib.Path(args.sizes).read_text()
+        design = lengths(sizes)
+        print("tail: R1 of the design, " + ", ".join(f"{key} {value:g} um" for key, value in design.items()),
+              flush=True)
         out = pathlib.Path(args.out).resolve()
         shutil.rmtree(out, ignore_errors=True)
         environment = dict(os.environ, PYTHONPATH=str(ROOT))
 
-        # predict every length, simulated ones too
-        for length in sorted(set(predict) | set(simulate)):
-            folder = out / f"r1_{length:g}" / "predict"
+        # Predict every scale, simulated ones too
+        for scale in sorted(set(predict) | set(simulate)):
+            folder = out / f"r1_x{scale:g}" / "predict"
             folder.mkdir(parents=True)
-            (folder / "apf.tcl").write_text(patched(sizes, length))
+            text = patched(sizes, scale)
+            (folder / "apf.tcl").write_text(text)
+            print(f"tail: R1 x{scale:g}, " + ", ".join(f"{key} {value:g} um" for key, value in lengths(text).items()),
+                  flush=True)
             run([sys.executable, "-m", "whichwidth", "predict", "apf", str(folder / "apf.tcl"),
                  "--tables", args.tables, "--out", str(folder)], ROOT, environment, folder / "predict.log")
 
-        # lay out and simulate a copy of the project for each simulated length
-        for length in simulate:
-            folder = out / f"r1_{length:g}"
+        # Lay out and simulate a copy of the project for each simulated scale
+        for scale in simulate:
+            folder = out / f"r1_x{scale:g}"
             project = folder / "project"
             total = copy_tracked(project, ROOT)
             print(f"tail: copied {total} tracked files into {project}", flush=True)
-            (project / "sizes" / "apf.tcl").write_text(patched(sizes, length))
+            (project / "sizes" / "apf.tcl").write_text(patched(sizes, scale))
             home = project / "build" / "home"
             (home / ".xschem").mkdir(parents=True)
             local = dict(environment, HOME=str(home), PYTHONPATH=str(project))
@@ -92,7 +125,7 @@ def main(argv):
     except (SweepError, SimulationError, OSError) as error:
         print(f"tail: {error}", file=sys.stderr)
         return 2
-    print(f"tail: predicted {len(set(predict) | set(simulate))} lengths and simulated {len(simulate)} into {out}")
+    print(f"tail: predicted {len(set(predict) | set(simulate))} scales of R1 and simulated {len(simulate)} into {out}")
     return 0
 
 

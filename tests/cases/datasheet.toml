@@ -5,12 +5,12 @@
 [good]
 "bode/spec/values.csv" = """
 row,where,value,unit,netlist
-fp,ss_m40c,550,kHz,layout
+fp,sf_m40c,550,kHz,layout
 fp,tt_27c,550,kHz,layout
-fp,ff_125c,550,kHz,layout
+fp,fs_27c,550,kHz,layout
 gain_flatness,tt_27c,0.2,dB,layout
 """
-"bode/spec/bode/ss_m40c/bode.txt" = """
+"bode/spec/bode/sf_m40c/bode.txt" = """
  1.0e+02 -6.10 1.0e+02 179.0
  1.0e+04 -6.10 1.0e+04 170.0
  1.0e+05 -6.12 1.0e+05 150.0
@@ -24,7 +24,7 @@ gain_flatness,tt_27c,0.2,dB,layout
  1.0e+06 -6.20 1.0e+06 30.0
  1.0e+07 -6.50 1.0e+07 340.0
 """
-"bode/spec/bode/ff_125c/bode.txt" = """
+"bode/spec/bode/fs_27c/bode.txt" = """
  1.0e+02 -6.10 1.0e+02 179.0
  1.0e+04 -6.10 1.0e+04 170.0
  1.0e+05 -6.12 1.0e+05 150.0
@@ -44,30 +44,32 @@ dynamic_range,tt_27c,52.0,dB,layout
 "thd/spec/values.csv" = """
 row,where,value,unit,netlist
 thd,tt_27c,6.0,%,layout
-thd,fs_m40c,10.0,%,layout
+thd,ff_m40c,10.0,%,layout
 """
 "thd/spec/thd_sweep/tt_27c/thd_sweep.txt" = """
 2 1.2
 10 6.0
 14 8.6
 """
-"thd/spec/thd_sweep/fs_m40c/thd_sweep.txt" = """
+"thd/spec/thd_sweep/ff_m40c/thd_sweep.txt" = """
 2 2.0
 10 10.0
 14 15.8
 """
-"tail/r1_20/predict/apf_predicted.json" = """
-{"tail_ua": 12.0, "thd_pct": 4.6, "supply_ua": {"tt_27c": 63.0, "ff_125c": 104.5, "tt_125c": 104.0}}
+"tail/r1_x0.8/predict/apf_predicted.json" = """
+{"tail_ua": 12.0, "thd_pct": 4.6, "supply_ua": {"tt_27c": 63.0, "ss_125c": 104.5, "tt_125c": 104.0},
+ "bias": {"r1": {"coefficient_ppm": -2.1}}}
 """
-"tail/r1_25/predict/apf_predicted.json" = """
-{"tail_ua": 9.4, "thd_pct": 5.9, "supply_ua": {"tt_27c": 50.0, "tt_125c": 82.0, "ff_125c": 82.2}}
+"tail/r1_x1/predict/apf_predicted.json" = """
+{"tail_ua": 9.4, "thd_pct": 5.9, "supply_ua": {"tt_27c": 50.0, "tt_125c": 82.0, "ss_125c": 82.2},
+ "bias": {"r1": {"coefficient_ppm": 0.4}}}
 """
-"tail/r1_25/sim/spec/values.csv" = """
+"tail/r1_x1/sim/spec/values.csv" = """
 row,where,value,unit,netlist
 supply_current,tt_27c,50.5,uA,layout
-supply_current,fs_m40c,36.0,uA,layout
-supply_current,ff_125c,82.6,uA,layout
+supply_current,ff_m40c,36.0,uA,layout
+supply_current,ss_125c,82.6,uA,layout
 thd,tt_27c,6.3,%,layout
-thd,fs_m40c,10.5,%,layout
-thd,ff_125c,3.1,%,layout
+thd,ff_m40c,10.5,%,layout
+thd,ss_125c,3.1,%,layout
 """

@@ -91,7 +91,7 @@ Their results, and the figures of the sign-off run, are reported in `runs/`.
 
 ## Datasheet
 
-`doc/datasheet.md` is the block's datasheet for a designer who places it: its ports and pins, the specification table at every locked corner, the Monte Carlo figures, the Bode plot, the output noise density, THD against the input amplitude and the trade of THD against supply current over the tail current. Its plots are drawn by `doc/datasheet/plots.py` from the runs of `signoff/datasheet.toml`, which adds the noise density and THD sweep benches to the sign-off configuration, and of `doc/datasheet/tail.py`, which predicts and simulates the block over R1 lengths. `runs/datasheet.md` lists the commands and their commit. After those runs you redraw the four PNG files in `doc/datasheet/` with
+`doc/datasheet.md` is the block's datasheet for a designer who places it: its ports and pins, the specification table at every locked corner, the Monte Carlo figures, the Bode plot, the output noise density, THD against the input amplitude and the trade of THD against supply current over the tail current. Its plots are drawn by `doc/datasheet/plots.py` from the runs of `signoff/datasheet.toml`, which adds the noise density and THD sweep benches to the sign-off configuration, and of `doc/datasheet/tail.py`, which predicts and simulates the block with R1 scaled by a list of factors. It scales the segment length of both of R1's materials (`r1_l` and `r1n_l`) by the same factor, so that R1 keeps its composition and its zero coefficient at 27 °C, and exits with status 2 on a factor outside 0.25 to 4, a garbled list, or a sizes file without exactly one line of each length. `runs/datasheet.md` lists the commands and their commit. After those runs you redraw the four PNG files in `doc/datasheet/` with
 
     python3 doc/datasheet/plots.py
 
