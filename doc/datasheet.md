@@ -6,7 +6,7 @@
 
 so the gain is flat at −6 dB over the band and the phase falls from 180 degrees to 0 through the pole frequency fp, near 490 kHz. The block carries its own PTAT bias with a start-up circuit, so it needs nothing but the supply. The filter follows the ten-transistor topology of "New CMOS-based Resistor-less Current-mode First-order All-pass Filter Using only Ten Transistors and One External Capacitor". Its sizes are the whichwidth tool's own, searched for the core and the bias together, and the tool's method is described in Sizing of the apf block.
 
-fp is gm of the diode M8 on the capacitor node over 2π·C, and gm follows the PTAT current I = m·V_T·ln(n)/R1 of the bias. R1 is no longer res_xhigh_po alone. It is one segment of res_xhigh_po (0.69 × 7.09 µm) in series with seven segments of the kit's thick-oxide n-diffusion resistor sky130_fd_pr__res_generic_nd__hv (0.69 × 34.64 µm each). The tool shares R1 between the two materials so that its first-order temperature coefficient is zero at 27 °C, with 36.4% of the resistance in the poly at −2464 ppm/K and 63.6% in the n-diffusion at +1408 ppm/K. The PTAT current then follows V_T alone and rises about 1.7 times from −40 °C to 125 °C, where res_xhigh_po alone made it rise 2.45 times. This was changed because the old law moved fp with temperature as much as the process and the passives did. At the crossings of the resistor and MIM sheet corners against the process, fp fell outside the 400 to 650 kHz window, the block drew up to 99.7 µA at the low-R hot crossing, and THD was worst at −40 °C, where the current was least (Crossings study of the bias temperature law). With the new law fp stays within 479.5 to 493.8 kHz over every locked corner, the block draws at most 70.3 µA at 125 °C, and THD is at most 9.21%, still at ff_m40c. The last core with R1 of res_xhigh_po alone (commit 51d7f95) read fp from 422.0 to 561.3 kHz, at most 86.3 µA and THD up to 12.0% at the same corners (Sign-off run of apf after extraction, section Rows of the specification), though its core sizes differ from these as well.
+fp is gm of the diode M8 on the capacitor node over 2π·C, and gm follows the PTAT current I = m·V_T·ln(n)/R1 of the bias. R1 is no longer res_xhigh_po alone. It is one segment of res_xhigh_po (0.69 × 7.09 µm) in series with seven segments of the kit's thick-oxide n-diffusion resistor sky130_fd_pr__res_generic_nd__hv (0.69 × 34.64 µm each). The tool shares R1 between the two materials so that its first-order temperature coefficient is zero at 27 °C, with 36.4% of the resistance in the poly at −2464 ppm/K and 63.6% in the n-diffusion at +1408 ppm/K. The PTAT current then follows V_T alone and rises about 1.7 times from −40 °C to 125 °C, where res_xhigh_po alone made it rise 2.45 times. This was changed because with the old law fp followed temperature on top of the process and the passives. At the crossings of the resistor and MIM sheet corners against the process, fp fell outside the 400 to 650 kHz window, the block drew up to 99.7 µA at the low-R hot crossing, and THD was worst at −40 °C, where the current was least (Crossings study of the bias temperature law). With the new law fp stays within 479.5 to 493.8 kHz over every locked corner, the block draws at most 70.3 µA at 125 °C, and THD is at most 9.21%, still at ff_m40c. The last core with R1 of res_xhigh_po alone (commit 51d7f95) read fp from 422.0 to 561.3 kHz, at most 86.3 µA and THD up to 12.0% at the same corners (Sign-off run of apf after extraction, section Rows of the specification), though its core sizes differ from these as well.
 
 Every figure on this page is from a simulation of the netlist that Magic extracted from the layout, unless a line says otherwise. Every bench scales each res_xhigh_po body to the model card's resistance at the corner's temperature and moves each n-diffusion length from ngspice's reference of 27 °C to the card's own reference of 30 °C (`benches/res_tempco.py`). The tables are taken from the sign-off run at commit 5ec2985. The plots were drawn by `doc/datasheet/plots.py` at commit e9b1377, which changes only the datasheet's scripts and tests, from the runs listed in Runs of the datasheet (`runs/datasheet.md`).
 
@@ -36,7 +36,7 @@ Every other piece of metal from li1 to met4, and the n-well, is obstruction, so 
 
 ## Specification
 
-The figures are from `signoff run signoff/apf.toml` at commit 5ec2985. DRC, LVS, extraction, the LEF and the rebuilt LEF passed, and the only failing row of the specification is THD, which stays open in `signoff/pending`. The run ended with SIGNOFF FAIL all the same, because one of the six planted faults could not be built. The fault `r1_poly_fifth_shorter_current` patches R1 of the sizes file to res_xhigh_po alone, and its build, `make netlist layout`, refuses the schematic, which no longer matches the patched sizes until `xschem/draw.py` draws it again. The other five faults were caught. The fault does not touch the design, so the figures below stand, but the block is not signed off until that fault runs. Every corner is at 3.3 V with typical resistors and capacitors.
+The figures are from `signoff run signoff/apf.toml` at commit 5ec2985. DRC, LVS, extraction, the LEF and the rebuilt LEF passed, and the only failing row of the specification is THD, which stays open in `signoff/pending`. The run ended with SIGNOFF FAIL all the same, because one of the six planted faults could not be built. The fault `r1_poly_fifth_shorter_current` patches R1 of the sizes file to res_xhigh_po alone, and its build, `make netlist layout`, refuses the schematic, which no longer matches the patched sizes until `xschem/draw.py` draws it again. The other five faults were caught. A faults-only run with the schematic drawn again before the build caught it too, at 107.5 µA at ff_125c (Runs of the datasheet, section Results). The fault does not touch the design, so the figures below stand, but the block is not signed off until the fault's build in `signoff/apf.toml` draws the schematic and a whole run passes it. Every corner is at 3.3 V with typical resistors and capacitors.
 
 | Row | Limit | Worst | Where | Range over the corners | State |
 | --- | --- | --- | --- | --- | --- |
@@ -133,7 +133,7 @@ Runs, all at commit e9b1377: `python3 doc/datasheet/tail.py --tables build/table
 
 | View | File | What it gives |
 | --- | --- | --- |
-| Symbol | `xschem/apf.sym` | the four ports, for your schematic. `xschem/apf_tb.sch` places it in the ac testbench. Its comparison with `benches/ac.sp` (Bench schematic against the ac bench) was made at commit 28efb6f on an earlier design and was not run again on this one |
+| Symbol | `xschem/apf.sym` | the four ports, for your schematic. `xschem/apf_tb.sch` places it in the ac testbench, and on the schematic at tt_27c its run agrees with `benches/ac.sp` within 0.22% in fp (514.8 against 515.9 kHz) and 0.001 dB in gain error (`python3 benches/symbol_bench.py` at commit 2f7663a, which has the design of 5ec2985) |
 | LEF | `lef/apf.lef` | the abstract above, which sign-off holds against the layout |
 | Verilog-A | `models/apf.va` with the cards of `models/apf_corners.spice` | a linear behavioural model of the response, the supply current and the output noise at each locked corner |
 

@@ -27,8 +27,9 @@ The corners follow the present design. The bode run takes the lowest and highest
 | thd_sweep and thd | 54 s | THD at 2, 4, ..., 14 µA peak: 1.22 to 9.00% at tt_27c, 1.77 to 13.67% at ff_m40c |
 | `doc/datasheet/tail.py` | 304 s | 17 predicted scales of R1, 3 laid out and simulated (table below) |
 | `doc/datasheet/plots.py` | 2 s | four PNG files, every cross-check within 0.01% |
+| `python3 benches/symbol_bench.py`, at commit 2f7663a | 5 s | PASS, on the schematic at tt_27c: fp 514.756 kHz from the bench schematic against 515.868 kHz from `benches/ac.sp` (−0.22%), gain error 0.0400 against 0.0406 dB |
 
-The faults that were caught: M3 width halved by `spec:gain_flatness` (5.43 dB at ss_125c), R1 at half its length by `spec:fp` (689.9 kHz at fs_m40c) and by `spec:supply_current` (137.3 µA at ss_125c), the MIM plate halved by `spec:fp` (855.1 kHz at fs_27c), and the guard ring removed by the guard-ring check. `r1_poly_fifth_shorter_current` applies `tests/faults/r1_poly_fifth_shorter.patch`, which sets R1 of the sizes file to one res_xhigh_po segment of 15.59 µm and no n-diffusion, and builds with `make netlist layout`. `xschem/draw.py --check` in `make netlist` then stops with "out of date with the counts in sizes/apf.tcl: ptat_bias.sch", because nothing draws the schematic again under the patch. The fault's build in `signoff/apf.toml` was not changed here.
+The faults that were caught: M3 width halved by `spec:gain_flatness` (5.43 dB at ss_125c), R1 at half its length by `spec:fp` (689.9 kHz at fs_m40c) and by `spec:supply_current` (137.3 µA at ss_125c), the MIM plate halved by `spec:fp` (855.1 kHz at fs_27c), and the guard ring removed by the guard-ring check. `r1_poly_fifth_shorter_current` applies `tests/faults/r1_poly_fifth_shorter.patch`, which sets R1 of the sizes file to one res_xhigh_po segment of 15.59 µm and no n-diffusion, and builds with `make netlist layout`. `xschem/draw.py --check` in `make netlist` then stops with "out of date with the counts in sizes/apf.tcl: ptat_bias.sch", because nothing draws the schematic again under the patch. The fault's build in `signoff/apf.toml` was not changed here. To see whether drawing the schematic is all it lacks, an untracked copy of `signoff/apf.toml` with that fault's build set to `python3 xschem/draw.py && make netlist layout` was run as `taskset -c 6,7 signoff run signoff/faultcheck.toml --only faults` at commit 2f7663a (297 s, SIGNOFF PARTIAL). All six faults were caught, `r1_poly_fifth_shorter_current` by `spec:supply_current` at 107.5 µA at ff_125c (5 of 15 corners past 100 µA), and the copy was then deleted.
 
 `tail.py` writes each factor's sizes file with only `set r1_l` and `set r1n_l` changed, each multiplied by the factor and put on the 5 nm grid, and runs `whichwidth predict apf SIZES --tables DIR --out DIR` on it. For each simulated factor it copies the tracked files of the project, writes the patched `sizes/apf.tcl`, and runs `make netlist layout` and `signoff sim signoff/apf.toml thd dc --corner tt_27c,ff_m40c,ss_125c --samples 0` in the copy. Every copy drew apf at 227.42 × 219.44 µm. The design point is simulated in a copy too, and it gives the figures of the sign-off run.
 
@@ -58,4 +59,4 @@ It also fails on a predicted R1 whose coefficient lies more than 10 ppm/K from z
 
 ## What was not run
 
-The 500-seed Monte Carlo, the crossings, the schematic runs, the symbol bench and the Verilog-A bench were not run on this design, and `models/apf_corners.spice` was not written again. The datasheet gives the crossings from the Crossings study of the bias temperature law and says which of the others belong to earlier designs. The THD sweep and the tail points ran only at the corners named above. Noise density was run only at tt_27c.
+The 500-seed Monte Carlo, the crossings, the schematic runs of the predictions and the Verilog-A bench were not run on this design, and `models/apf_corners.spice` was not written again. The datasheet gives the crossings from the Crossings study of the bias temperature law and says which of the others belong to earlier designs. The THD sweep and the tail points ran only at the corners named above. Noise density was run only at tt_27c.
