@@ -55,7 +55,7 @@ It also fails on a predicted R1 whose coefficient lies more than 10 ppm/K from z
 
 ## Tests
 
-`build/venv/bin/python -m pytest -q tests/test_datasheet_plots.py tests/test_plots.py` passed, 41 tests in 32 s on `taskset -c 6,7`, at commit e9b1377.
+`build/venv/bin/python -m pytest -q tests/test_datasheet_plots.py tests/test_plots.py` passed, 41 tests in 32 s on `taskset -c 6,7`, at commit e9b1377, and again in 31 s at commit 620ab41.
 
 ## What was not run
 
