@@ -36,7 +36,7 @@ Every other piece of metal from li1 to met4, and the n-well, is obstruction, so 
 
 ## Specification
 
-The figures are from `signoff run signoff/apf.toml` at commit 5ec2985. DRC, LVS, extraction, the LEF and the rebuilt LEF passed, and the only failing row of the specification is THD, which stays open in `signoff/pending`. The run ended with SIGNOFF FAIL all the same, because one of the six planted faults could not be built. The fault `r1_poly_fifth_shorter_current` patches R1 of the sizes file to res_xhigh_po alone, and its build, `make netlist layout`, refuses the schematic, which no longer matches the patched sizes until `xschem/draw.py` draws it again. The other five faults were caught. A faults-only run with the schematic drawn again before the build caught it too, at 107.5 µA at ff_125c (Runs of the datasheet, section Results). The fault does not touch the design, so the figures below stand, but the block is not signed off until the fault's build in `signoff/apf.toml` draws the schematic and a whole run passes it. Every corner is at 3.3 V with typical resistors and capacitors.
+The figures are from `signoff run signoff/apf.toml` at commit 5ec2985. DRC, LVS, extraction, the LEF and the rebuilt LEF passed, and the only failing row of the specification is THD, which stays open in `signoff/pending`. That run caught five of the six planted faults. The sixth, `r1_poly_fifth_shorter_current`, could not be built there, because its patch drops R1's n-diffusion segments and its build did not yet draw the schematic again. The whole run at commit 965274f, with the same design and that build fixed, gave the same table of rows, caught all six faults and ended with SIGNOFF OPEN, THD being the only open item (Sign-off run of apf after extraction). Every corner is at 3.3 V with typical resistors and capacitors.
 
 | Row | Limit | Worst | Where | Range over the corners | State |
 | --- | --- | --- | --- | --- | --- |
@@ -137,7 +137,7 @@ Runs, all at commit e9b1377: `python3 doc/datasheet/tail.py --tables build/table
 | LEF | `lef/apf.lef` | the abstract above, which sign-off holds against the layout |
 | Verilog-A | `models/apf.va` with the cards of `models/apf_corners.spice` | a linear behavioural model of the response, the supply current and the output noise at each locked corner |
 
-The cards of the Verilog-A model were last written at commit 51d7f95, for the core before R1 became a mix of res_xhigh_po and n-diffusion, and have not been written again for this design, so they do not describe it. On that earlier core the model already missed the transistor bench by 0.209 dB at 5 MHz at ff_125c (Verilog-A model against the transistor bench), which stays open in `signoff/pending`. The model has no distortion, no headroom limit and no start-up in any case, so simulate the transistor netlist wherever those matter.
+The cards of the Verilog-A model were written again for this design at commit 965274f. There the model holds the extracted transistor bench within 0.24% in fp and 0.030 dB in gain at tt_27c, ss_m40c and ff_125c (Verilog-A model against the transistor bench). The model has no distortion, no headroom limit and no start-up in any case, so simulate the transistor netlist wherever those matter.
 
 ## Rows that are not met
 

@@ -59,4 +59,4 @@ It also fails on a predicted R1 whose coefficient lies more than 10 ppm/K from z
 
 ## What was not run
 
-The 500-seed Monte Carlo, the crossings, the schematic runs of the predictions and the Verilog-A bench were not run on this design, and `models/apf_corners.spice` was not written again. The datasheet gives the crossings from the Crossings study of the bias temperature law and says which of the others belong to earlier designs. The THD sweep and the tail points ran only at the corners named above. Noise density was run only at tt_27c.
+The crossings, the schematic runs of the predictions and the Verilog-A bench were not part of these runs. They were run on the same design for `runs/crossings.md`, `runs/predictions.md` and `runs/verilog-a.md`, where `models/apf_corners.spice` was written again at commit 965274f. The 500-seed Monte Carlo was not run on this design. The THD sweep and the tail points ran only at the corners named above. Noise density was run only at tt_27c.
