@@ -150,7 +150,7 @@ def test_each_variant_renders_with_the_tool(tmp_path, path):
 @pytest.mark.parametrize("first, second", [(70.0, 72.0), (72.0, 70.0)], ids=["second draws more", "first draws more"])
 def test_the_low_r_margin_is_read_at_the_corner_that_draws_most(first, second):
     supply = {"tt_125c": first, "tt_125c, low R": first * 1.10, "ss_125c": second, "ss_125c, low R": second * 1.12}
-    corner, ratio = apf.Evaluator.low_r_margin(None, supply)
+    corner, ratio = apf.Evaluator.low_r_margin(supply)
     print(f"{corner}: {ratio:.3f}")
     assert corner == ("ss_125c" if second > first else "tt_125c")
     assert ratio == pytest.approx(1.12 if second > first else 1.10)
@@ -213,3 +213,17 @@ def test_the_area_of_r1_is_its_bodies_at_the_pitch():
     print(f"R1 area {bias.r1_area(sizes):.2f} um2, by hand {hand:.2f} um2")
     assert bias.r1_area(sizes) == pytest.approx(hand, rel=1e-9)
     assert bias.r1_area({**sizes, "r1n_count": 0}) == pytest.approx(7.09 * 1.19, rel=1e-9)
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("0.017u", "0.017e-6"), ("3meg", "3e6"), ("5m", "5e-3"), ("2K", "2e3"), (".5n", ".5e-9"),
+    ("1e-3 + w", "1e-3 + w"), ("-sw_activecd-nfom_dw/2", "-sw_activecd-nfom_dw/2"), ("tc1u", "tc1u"),
+], ids=["micro", "mega", "milli", "kilo upper case", "nano without a leading digit", "exponent and a name",
+        "names only", "a name ending in a suffix"])
+def test_scale_suffixes_become_exponents(text, expected):
+    assert apf.kit.unscaled(text) == expected
+
+
+def test_a_suffixed_kit_parameter_is_read():
+    # nfom_dw is 0.017u in the kit's resistor models
+    assert apf.kit.parameter("tt", "nfom_dw") == pytest.approx(1.7e-8)

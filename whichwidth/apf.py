@@ -643,7 +643,8 @@ class Evaluator:
                 found[label] = operating.supply * hot.current / operating.ptat.current
         return found
 
-    def low_r_margin(self, supply):
+    @staticmethod
+    def low_r_margin(supply):
         """How much more the low-R hot crossing draws than its nominal corner, at the corner drawing most."""
         nominal = {name: value for name, value in supply.items() if not name.endswith(LOW_R_TEXT)}
         worst = max(nominal, key=nominal.get)
@@ -1167,7 +1168,7 @@ class Sizer:
 
     def composition_line(self):
         found = self.composition
-        parts = [f"{100 * share:.1f}% {material[14:]} ({1e6 * value:.0f} ppm/K)"
+        parts = [f"{100 * share:.1f}% {bias.short_name(material)} ({1e6 * value:.0f} ppm/K)"
                  for material, share, value in zip(found.materials, found.shares, found.coefficients)]
         return f"bias: R1 is {' and '.join(parts)}, {1e6 * found.coefficient():.0f} ppm/K at 27 C"
 
@@ -1194,7 +1195,8 @@ class Sizer:
             try:
                 core, changed = self.size_bias(sizes, ratio, fingers)
             except bias.BiasError as error:
-                self.report(f"bias: M14 of {ratio} units and copies of {fingers} fingers cannot be drawn, because {error}")
+                self.report(f"bias: M14 of {ratio} units and copies of {fingers} fingers cannot be drawn, "
+                            f"because {error}")
                 continue
             missing = search.worst(self.check(changed))
             if missing.met:

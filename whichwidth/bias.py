@@ -162,6 +162,10 @@ def material_resistance(material, corner, temperature, width, length, count=1, p
     return diffusion_resistance(corner, temperature, width, length, count, pdk_root, passives, material)
 
 
+def short_name(material):
+    return material.removeprefix("sky130_fd_pr__")
+
+
 def check_material(material, pdk_root=None):
     """Refuse a material that the kit lacks or that the layout does not draw."""
     try:
@@ -396,8 +400,8 @@ def r1_segments(resistance_ohm, composition, shortest, longest, most, pdk_root=N
 
 def r1_area(sizes, pitch=0.5):
     """Area (um2) of R1's segments, each as long as drawn and as wide as drawn plus the pitch between them."""
-    return sum(int(sizes.get(f"{prefix}_count", 0)) * sizes.get(f"{prefix}_l", 0) * (sizes.get(f"{prefix}_w", 0) + pitch)
-               for prefix in MATERIALS.values())
+    return sum(int(sizes.get(f"{prefix}_count", 0)) * sizes.get(f"{prefix}_l", 0)
+               * (sizes.get(f"{prefix}_w", 0) + pitch) for prefix in MATERIALS.values())
 
 
 @dataclasses.dataclass
@@ -412,7 +416,7 @@ class Core:
     slope_solved: float
 
     def r1_text(self):
-        parts = [f"{self.segments[prefix + '_count']} x {self.segments[prefix + '_l']:g} um of {material[14:]}"
+        parts = [f"{self.segments[prefix + '_count']} x {self.segments[prefix + '_l']:g} um of {short_name(material)}"
                  for material, prefix in MATERIALS.items() if self.segments[prefix + "_count"]]
         return " and ".join(parts)
 

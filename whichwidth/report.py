@@ -138,8 +138,10 @@ def prediction_lines(prediction, block, missed=()):
         add(f"the low-R hot crossing draws {margin['ratio']:.3f} times the nominal current at {margin['corner']}")
     r1 = prediction.get("bias", {}).get("r1")
     if r1:
-        parts = ", ".join(f"{100 * share:.1f}% {material[14:]}" for material, share in r1["shares"].items())
-        add(f"R1 of {parts}: {r1['coefficient_ppm']:.0f} ppm/K at 27 C, {r1['area_um2']:.0f} um2 of segment bodies at a 0.5 um pitch")
+        parts = ", ".join(f"{100 * share:.1f}% {material.removeprefix('sky130_fd_pr__')}"
+                          for material, share in r1["shares"].items())
+        add(f"R1 of {parts}: {r1['coefficient_ppm']:.0f} ppm/K at 27 C, {r1['area_um2']:.0f} um2 of segment bodies "
+            f"at a 0.5 um pitch")
     add(f"PTAT current {prediction['ptat_ua']:.3f} uA, tail {2 * prediction['tail_ua']:.2f} uA")
     terms = sorted(prediction["noise_terms_na"].items(), key=lambda item: -item[1])
     add(f"output noise, 100 Hz to 5 MHz: {prediction['noise_na']:.3f} nA rms "
