@@ -169,12 +169,12 @@ The design signed off at commit 24a696b was read again with short runs on a clon
      - At ss with low R and C, 125 °C and 3.0 V the gain error is 0.511 dB after extraction, a crossing that was not run, and ff at the same point reads fp 654.7 kHz.
      - high
      - Both crossings are added to ``signoff/crossings.toml`` and their misses are listed in ``signoff/pending``. The cure, less current at the hot corners, waits for the bias temperature law.
-     - Covered after extraction: with R1 of zero coefficient cx_ss_lowrc_125c_3v0 reads 0.428 dB and 571.2 kHz, and cx_ff_lowrc_125c_3v0 0.345 dB and 558.0 kHz (``runs/crossings.md``).
+     - Covered after extraction: with R1 of zero coefficient cx_ss_lowrc_125c_3v0 reads 0.428 dB and 571.2 kHz, and cx_ff_lowrc_125c_3v0 0.345 dB and 558.0 kHz (Crossings of the apf block).
    * - U3
      - cx_ff_lowrc_125c draws 99.7 µA, and with 40 mismatch seeds 13 exceed 100 µA.
      - medium
      - The supply budget is held at the low-R hot crossing (V3), and R1 of zero coefficient lowers the hot current.
-     - Covered after extraction: the low-R hot crossings draw at most 78.6 µA (cx_ss_lowrc_125c, ``runs/crossings.md``). The 40 mismatch seeds at that crossing were not run again.
+     - Covered after extraction: the low-R hot crossings draw at most 78.6 µA (cx_ss_lowrc_125c, Crossings of the apf block). The 40 mismatch seeds at that crossing were not run again.
    * - U4
      - The pending rows of the fp crossings named the constant-gm bias of a later release as the way out, although with res_xhigh_po alone fp would then follow 1/(R1·C), about 2.5 to 1 over the crossings against 1.71 to 1 now.
      - medium
@@ -189,7 +189,7 @@ The design signed off at commit 24a696b was read again with short runs on a clon
      - At fs_m40c the tool reads fp 5.0% low and I_B 8.9% low, at ff_125c and sf_125c it gives no noise, and each gain-error edge reads 9% to 154% high.
      - high
      - Every copy is solved at its own gate and drain voltages with the kit's corner shift of the threshold, which follows the instance's whole width and which the one-finger tables do not carry. Noise is read from the table nodes that hold it. The gain-error model carries each drain current's lag (cdg) and the tail's whole gate-drain capacitance, which the tables now keep (Sizing of the apf block, section Predictions away from tt and 27 °C).
-     - Covered for the hand sizes: ``tests/test_predictions.py`` holds gm of every core device, fp, I_B, supply and noise within 5% and each gain-error edge within 0.05 dB at all 15 locked corners, and ``tests/test_corners.py`` holds the shift by hand and a 16-finger copy against ngspice. Open for the tool's searched core, which is now the design: with the substrate current of impact ionisation in the model its gain-error edges hold at the ten corners at −40 °C and 27 °C and miss 0.05 dB at the five at 125 °C by up to 0.13 dB, listed in the test (Sizing of the apf block, section The tool's own core). With R1 of zero coefficient the core was searched again, and for that design every edge holds within 0.05 dB at all 15 corners. The tool's prediction of the crossings runs on it and reads fp within 0.7% of ngspice after extraction (``runs/crossings.md``).
+     - Covered for the hand sizes: ``tests/test_predictions.py`` holds gm of every core device, fp, I_B, supply and noise within 5% and each gain-error edge within 0.05 dB at all 15 locked corners, and ``tests/test_corners.py`` holds the shift by hand and a 16-finger copy against ngspice. Open for the tool's searched core, which is now the design: with the substrate current of impact ionisation in the model its gain-error edges hold at the ten corners at −40 °C and 27 °C and miss 0.05 dB at the five at 125 °C by up to 0.13 dB, listed in the test (Sizing of the apf block, section The tool's own core). With R1 of zero coefficient the core was searched again, and for that design every edge holds within 0.05 dB at all 15 corners. The tool's prediction of the crossings runs on it and reads fp within 0.7% of ngspice after extraction (Crossings of the apf block).
    * - V1
      - Two tables in each of eight width bins and tables at the other locked corners would take CI to about 85 to 90 minutes against 60.
      - high
@@ -199,12 +199,12 @@ The design signed off at commit 24a696b was read again with short runs on a clon
      - With a zero-coefficient R1 the case "R1 a fifth shorter" reads about 84 µA and is no longer caught, and halving only the res_xhigh_po part of a mixed R1 moves the current by 1.16 to 1.27 times, which no row catches.
      - high
      - The R1 fault patches scale every segment of both materials. "R1 a fifth shorter" of both materials reads 89.4 µA at ss_125c in the tool's prediction and would not be caught, so it is replaced by R1 of res_xhigh_po alone, a fifth shorter than R1, which fails the supply row only when the benches apply the coefficient.
-     - Covered after extraction: R1 at half length is caught at 689.9 kHz and 137.3 µA, and the poly-only case at 107.5 µA, where the plain ``dc`` deck reads 84.7 µA (``runs/signoff.md``, ``runs/res-tempco.md``).
+     - Covered after extraction: R1 at half length is caught at 689.9 kHz and 137.3 µA, and the poly-only case at 107.5 µA, where the plain ``dc`` deck reads 84.7 µA (Sign-off run of apf after extraction, and Resistor coefficient in the benches, section The case that guards the coefficient).
    * - V3
      - The low-R hot crossing draws 1.146 times the nominal ff_125c current, so a nominal budget of 92 µA gives 105 µA there.
      - medium
      - The tool holds the supply budget at each 125 °C corner with the kit's low resistor corner, and reports how much more that crossing draws than its nominal corner.
-     - Covered: the design's low-R hot crossing draws 1.121 times its nominal ss_125c current in the tool's prediction (80.8 against 72.0 µA) and 78.6 µA after extraction (``runs/crossings.md``). ``tests/test_bias.py`` holds the budget just past its limit.
+     - Covered: the design's low-R hot crossing draws 1.121 times its nominal ss_125c current in the tool's prediction (80.8 against 72.0 µA) and 78.6 µA after extraction (Crossings of the apf block). ``tests/test_bias.py`` holds the budget just past its limit.
    * - V4
      - gm/ID of M8 is set by I_B once C and fp are fixed, so the inversion level is no second lever for THD, and a variant that holds THD as a budget yields no sizes to simulate.
      - medium

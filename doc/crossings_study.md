@@ -2,7 +2,7 @@
 
 The pole frequency of `apf` is gm of the diode M8 over 2π·C, and gm of M8 follows the tail current, which the PTAT bias copies from I_PTAT = m·V_T·ln(n)/R1. fp therefore moves with the temperature law of R1 and with the sheet corners of R1 and of the MIM capacitor. The crossings of `signoff/crossings.toml` put those corners against the process corners and the supply, at −40 °C, 27 °C and 125 °C. They are run outside CI with `make crossings`, on the extracted netlist, with every resistor body at the model card's resistance for the corner's temperature.
 
-With R1 of res_xhigh_po alone (first-order coefficient −2464 ppm/K at 27 °C) the PTAT current rose 2.45 times from −40 °C to 125 °C. fp at the crossings spanned 361.1 to 679.8 kHz, 1.88 to 1 against the window's 400 to 650 kHz (1.625 to 1), and four crossings missed (runs/crossings.md, Earlier runs). This study gives R1 a second material, the kit's thick-oxide n-diffusion resistor `sky130_fd_pr__res_generic_nd__hv` (+1408 ppm/K), and lets the tool choose the share of each for a target coefficient. The n-well resistor is not a candidate, because the combined library has no device for it, Magic extracts none, and its sheet spreads ±27%.
+With R1 of res_xhigh_po alone (first-order coefficient −2464 ppm/K at 27 °C) the PTAT current rose 2.45 times from −40 °C to 125 °C. fp at the crossings spanned 361.1 to 679.8 kHz, 1.88 to 1 against the window's 400 to 650 kHz (1.625 to 1), and four crossings missed (Crossings of the apf block, section Earlier runs). This study gives R1 a second material, the kit's thick-oxide n-diffusion resistor `sky130_fd_pr__res_generic_nd__hv` (+1408 ppm/K), and lets the tool choose the share of each for a target coefficient. The n-well resistor is not a candidate, because the combined library has no device for it, Magic extracts none, and its sheet spreads ±27%.
 
 ## What bounds the spread
 
@@ -31,7 +31,7 @@ Each attempt is a variant of the block file that the tool sizes around the desig
 
 Every attempt keeps M14 of 3 units and PMOS copies of one finger, the choice of least gate area that meets every budget. The drawn R1 is the bounding box that the layout script reports, with the end contacts, the spacing and a VSS tap row, about 1.1 to 1.5 times the tool's figure of bodies at a 0.5 µm pitch. The zero-coefficient attempt is the block file's own law, so its rendering equals `sizes/apf.tcl`.
 
-Each attempt was laid out in its own clone of the project and run with `signoff run signoff/apf.toml --only spec` at the 15 locked corners and with `make crossings` at the 16 crossings. The zero-coefficient attempt is the design, whose runs are in `runs/signoff.md` and `runs/crossings.md`.
+Each attempt was laid out in its own clone of the project and run with `signoff run signoff/apf.toml --only spec` at the 15 locked corners and with `make crossings` at the 16 crossings. The zero-coefficient attempt is the design, whose runs are in Sign-off run of apf after extraction and Crossings of the apf block.
 
 ### At the locked corners
 
@@ -53,10 +53,10 @@ The tool's predictions at the crossings lie within 0.7% of ngspice in fp and wit
 
 ## Outcome
 
-The zero-coefficient law is the design. It and the least-spread law meet every binding row at every locked corner but THD, which every attempt misses and which has its own study, and both meet every row at every crossing. No crossing is left in the pending list.
+The zero-coefficient law is the design. It and the least-spread law meet every binding row at every locked corner but THD, which every attempt misses and which its own study takes up (Distortion against supply current), and both meet every row at every crossing. No crossing is left in the pending list.
 
-The two mixed laws differ by little. The least-spread law keeps 3 kHz more above 400 kHz at the coldest high-R-and-C crossing, draws 1.3 µA less at the hottest and reads THD 0.12 points lower at ff_m40c, and each of these is within the tool's own error at the crossings. The zero-coefficient law was kept because its PTAT current follows V_T alone whatever the core, so the supply budget at the low-R hot crossing and the cold tail current do not hang on the fit of two cards' coefficients. Sizing the whole block with 200 ppm/K also led the search to another core, with M8 and M9 of 17.5 µm by 12 µm in 10 fingers, 3.5 times the gate area of the present core's (predicted with `whichwidth size`, not laid out).
+The two mixed laws differ by little. The least-spread law keeps 3 kHz more above 400 kHz at the coldest high-R-and-C crossing, draws 1.3 µA less at the hottest and reads THD 0.12 points lower at ff_m40c, and the first two are within the tool's own error at the crossings (0.7% in fp and 2% in the supply). The zero-coefficient law was kept because its PTAT current follows V_T alone whatever the core, so the supply budget at the low-R hot crossing and the cold tail current do not hang on the fit of two cards' coefficients. Sizing the whole block with 200 ppm/K also led the search to another core, with M8 and M9 of 17.5 µm by 12 µm in 10 fingers, 3.5 times the gate area of the present core's (predicted with `whichwidth size`, not laid out).
 
-The n-diffusion resistor alone gives the flattest current, I_B 1.32 times from −40 °C to 125 °C at the typical corner against 1.64 times for the zero coefficient (predicted), and the lowest THD at −40 °C (8.36%), but its fp then falls with temperature, and cx_ff_highrc_125c reads 391.9 kHz. With R1 of res_xhigh_po alone the earlier design missed four crossings (fp from 361.1 to 679.8 kHz). The window is therefore met only by a law near a zero coefficient, where the sheet corners of R1 and of the MIM set almost all of the spread.
+The n-diffusion resistor alone gives the flattest current, I_B 1.32 times from −40 °C to 125 °C at the typical corner against 1.64 times for the zero coefficient (predicted), and the lowest THD at −40 °C (8.36%), but its fp then falls with temperature, and cx_ff_highrc_125c reads 391.9 kHz. With R1 of res_xhigh_po alone the earlier design missed four crossings (fp from 361.1 to 679.8 kHz). The sweep keeps the lowest crossing above 405 kHz only from about −200 to 600 ppm/K, and near a zero coefficient the sheet corners of R1 and of the MIM set almost all of the spread.
 
 The supply budget is now held at the low-R hot crossing, where the design draws 1.121 times its nominal current at ss_125c in the tool's prediction (80.8 µA against 72.0 µA). After extraction it draws at most 78.6 µA at cx_ss_lowrc_125c, so the 100 µA row keeps 21% of margin there.

@@ -212,7 +212,7 @@ Two other changes were tried and not kept:
 - The drain conductance of each device of the common-gate pair joins its drain to IN and not to ground, so it belongs to the pair's source admittance, reduced by G/(G + gds) with G the conductance of the diode on its drain, and not to the load of d0 and d1. With that change the hand design's 100 Hz edge was read within 0.013 dB at five corners against 0.034 dB before. Its search then chose a core whose input pair took two rows of the layout, and the layout scripts joined only one row's sources to IN, so LVS failed. The layout now keeps the input pair in one row whatever its width, but the change of the model was not tried again.
 - The substrate current held as a constraint of at most 0.4% at the headroom corners left no start with a design that met every budget. The starts settled at σ(fp)/fp of 2.64% at tt_m40c or at a d0 pole of 39.7 MHz.
 
-The search ranks candidates by noise alone and sizes the core with the bias at its largest. That core used M8 and M9 of 33 fingers of 17.5 µm by 12 µm and missed the area stretch row. With R1 of zero coefficient every start reaches a design within every budget, and the search keeps M8 of 14 fingers of 5 µm by 8 µm (M9 twice that), so the block meets the area stretch row (`runs/signoff.md`).
+The search ranks candidates by noise alone and sizes the core with the bias at its largest. That core used M8 and M9 of 33 fingers of 17.5 µm by 12 µm and missed the area stretch row. With R1 of zero coefficient every start reaches a design within every budget, and the search keeps M8 of 14 fingers of 5 µm by 8 µm (M9 twice that), so the block meets the area stretch row (Sign-off run of apf after extraction).
 
 ## Predictions away from tt and 27 °C
 

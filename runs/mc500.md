@@ -2,7 +2,7 @@
 
 ## The tool's searched core
 
-`make mc500` was run on the tool's own design at commit 51d7f95, the design with R1 of res_xhigh_po alone that `runs/signoff.md` then held (the present design, with the zero-coefficient R1, was not run with 500 seeds), as
+`make mc500` was run on the tool's own design at commit 51d7f95, the design with R1 of res_xhigh_po alone that Sign-off run of apf after extraction then held (the present design, with the zero-coefficient R1, was not run with 500 seeds), as
 
     signoff sim signoff/apf.toml ac --samples 500 --corner tt_m40c,tt_27c,tt_125c --out build/mc500_tool2
     python3 benches/gain_yield.py build/mc500_tool2 --samples 500 --corner tt_m40c,tt_27c,tt_125c

@@ -27,7 +27,7 @@ The verdict was SIGNOFF OPEN. The only failing item is the THD row, which is lis
 | MIM plate halved in layout | `spec:fp`, 855.1 kHz at fs_27c |
 | guard ring removed | the guard-ring check, which exited 1 and printed "guard ring missing" |
 
-The patches of M3 and R1 act on the lines of the rendered `sizes/apf.tcl`. The case "R1 a fifth shorter" of every segment no longer reaches the supply limit with the zero-coefficient R1, so it was replaced by the poly-only case, which fails only when the benches apply the coefficient (`runs/res-tempco.md`).
+The patches of M3 and R1 act on the lines of the rendered `sizes/apf.tcl`. The case "R1 a fifth shorter" of every segment no longer reaches the supply limit with the zero-coefficient R1, so it was replaced by the poly-only case, which fails only when the benches apply the coefficient (Resistor coefficient in the benches, section The case that guards the coefficient).
 
 ## Rows of the specification
 
