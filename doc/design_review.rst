@@ -174,7 +174,7 @@ The design signed off at commit 24a696b was read again with short runs on a clon
      - cx_ff_lowrc_125c draws 99.7 µA, and with 40 mismatch seeds 13 exceed 100 µA.
      - medium
      - The supply budget is held at the low-R hot crossing (V3), and R1 of zero coefficient lowers the hot current.
-     - Covered after extraction: the low-R hot crossings draw at most 78.6 µA (cx_ss_lowrc_125c, Crossings of the apf block). The 40 mismatch seeds at that crossing were not run again.
+     - Covered after extraction: the low-R hot crossings draw at most 78.6 µA (cx_ss_lowrc_125c, Crossings of the apf block), and with 40 mismatch seeds at most 81.4 µA at cx_ss_lowrc_125c and 75.1 µA at cx_ff_lowrc_125c.
    * - U4
      - The pending rows of the fp crossings named the constant-gm bias of a later release as the way out, although with res_xhigh_po alone fp would then follow 1/(R1·C), about 2.5 to 1 over the crossings against 1.71 to 1 now.
      - medium

@@ -23,7 +23,7 @@ R1 of this design is res_xhigh_po in series with the kit's n-diffusion resistor,
 | cx_ss_lowrc_125c_3v0 | 571.2 | 573.9 | 0.428 | 0.507 | 77.7 | 79.4 | none |
 | cx_ff_lowrc_125c_3v0 | 558.0 | 559.2 | 0.345 | 0.384 | 71.5 | 73.0 | none |
 
-fp spans 409.8 to 578.1 kHz, 1.41 to 1 against the window's 1.625 to 1, and at 27 °C alone the passive corners already span 417.6 to 576.3 kHz. The tool reads fp within 0.7% of ngspice, the supply 1.2% to 2.4% high and the gain error up to 0.08 dB high at the hot 3.0 V crossings. The two other laws of R1 that were tried, and the analysis of what bounds the spread, are in Crossings study of the bias temperature law.
+fp spans 409.8 to 578.1 kHz, 1.41 to 1 against the window's 1.625 to 1, and at 27 °C alone the passive corners already span 417.6 to 576.3 kHz. With 40 mismatch seeds (`signoff sim signoff/crossings.toml dc --corner cx_ss_lowrc_125c,cx_ff_lowrc_125c --samples 40`, on the same tree) the two low-R hot crossings draw 75.9 to 81.4 µA (σ 1.41 µA) and 70.0 to 75.1 µA (σ 1.32 µA). The tool reads fp within 0.7% of ngspice, the supply 1.2% to 2.4% high and the gain error up to 0.08 dB high at the hot 3.0 V crossings. The two other laws of R1 that were tried, and the analysis of what bounds the spread, are in Crossings study of the bias temperature law.
 
 ## Earlier runs
 
