@@ -69,9 +69,7 @@ def resistance(corner, temperature, width, length, count=1, pdk_root=None, passi
 
 def corner_fixed(corner, pdk_root=None, passives=None):
     """The fixed parameters of a corner: its own corner factor and the passive corner's values."""
-    root = tables.kit_root(pdk_root)
-    factor = tempco.evaluate(kit._definitions(kit._checked(root, corner), corner).get("corner_factor", "1"), {})
-    return {"corner_factor": factor, **(passives or {})}
+    return {"corner_factor": kit.corner_factor(corner, pdk_root), **(passives or {})}
 
 
 def resistor_parameters(corner, pdk_root=None, passives=None):

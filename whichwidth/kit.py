@@ -93,6 +93,13 @@ def _resolve(corner, name, pdk_root, fixed):
     return resolve(name, 0)
 
 
+@functools.lru_cache(maxsize=None)
+def corner_factor(corner, pdk_root=None):
+    """The corner's own factor, which parameter() otherwise holds at zero."""
+    root = _checked(tables.kit_root(pdk_root), corner)
+    return tempco.evaluate(_definitions(root, corner).get("corner_factor", "1"), {})
+
+
 PASSIVES = ("low", "nom", "high")
 
 
@@ -180,7 +187,6 @@ def _subckt(corner, model, pdk_root):
 @functools.lru_cache(maxsize=None)
 def _delvto(corner, model, pdk_root):
     """The delvto expression of a device without its Monte Carlo terms, and its kit parameters at a corner."""
-    root = tables.kit_root(pdk_root)
     body = _subckt(corner, model, pdk_root)
     expressions = set(re.findall(r"\bdelvto\s*=\s*(\{[^}]*\}|\S+)", body))
     if len(expressions) != 1:
@@ -193,8 +199,7 @@ def _delvto(corner, model, pdk_root):
     if tree is None:
         return None
     kept = ast.unparse(tree)
-    # read the corner's own factor, which parameter() otherwise holds at zero
-    factor = {"corner_factor": tempco.evaluate(_definitions(root, corner).get("corner_factor", "1"), {})}
+    factor = {"corner_factor": corner_factor(corner, pdk_root)}
     names = {}
     for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", kept):
         if word not in ("l", "w") and word not in names:
