@@ -14,6 +14,26 @@ PENDING = ROOT / "signoff" / "pending"
 HAND_CORE = ROOT / "tests" / "cases" / "hand_core.tcl"
 
 
+def refused(capsys, tmp_path, path, message, write=True):
+    """Run the size command on a block file that it must refuse with exit 2, before building any table.
+
+    A copy of the sizes file beside the block, where there is one, must come out untouched.
+    """
+    from whichwidth.cli import main
+
+    sizes = tmp_path / "apf.tcl"
+    before = sizes.read_bytes() if sizes.exists() else None
+    status = main(["size", "apf", "--block-file", str(path), "--root", str(ROOT), "--tables", str(tmp_path / "tables"),
+                   "--out", str(tmp_path / "out"), *(["--write"] if write else [])])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 2
+    assert message in error
+    if before is not None:
+        assert sizes.read_bytes() == before
+    assert not (tmp_path / "tables").exists() or not any((tmp_path / "tables").glob("*.npz"))
+
+
 def with_core(text):
     """A block that keeps the hand core and sizes only the bias around it."""
     line = 'template = "templates/apf.tcl.j2"\n'

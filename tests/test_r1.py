@@ -11,6 +11,8 @@ from whichwidth import apf, bias, block
 from whichwidth.cli import main
 from whichwidth.library import Library
 
+from conftest import refused
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VARIANTS = sorted((ROOT / "blocks").glob("apf_r1_*.toml"))
 MATERIALS = ["sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__res_generic_nd__hv"]
@@ -78,16 +80,6 @@ def test_a_bad_composition_is_refused(materials, widths, target, message):
         bias.composition(materials, widths, target)
 
 
-def refused(capsys, tmp_path, path, message, write=False):
-    status = main(["size", "apf", "--block-file", str(path), "--root", str(ROOT), "--tables", str(tmp_path / "tables"),
-                   "--out", str(tmp_path / "out"), *(["--write"] if write else [])])
-    error = capsys.readouterr().err
-    print(error)
-    assert status == 2
-    assert message in error
-    assert not (tmp_path / "tables").exists() or not any((tmp_path / "tables").glob("*.npz"))
-
-
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("r1_coefficient_ppm = 0.0", "r1_coefficient_ppm = 2000.0"), "no ratio"),
     (lambda text: text.replace('"sky130_fd_pr__res_generic_nd__hv"]', '"nokit"]'), "the kit has no resistor nokit"),
@@ -95,7 +87,7 @@ def refused(capsys, tmp_path, path, message, write=False):
     (lambda text: text.replace("r1_coefficient_ppm = 0.0", 'r1_coefficient_ppm = "zero"'), "not a number"),
 ], ids=["unreachable target", "material not in the kit", "widths short", "garbled target"])
 def test_the_size_command_refuses_a_bad_r1(capsys, tmp_path, block_copy, edit, message):
-    refused(capsys, tmp_path, block_copy(edit), message)
+    refused(capsys, tmp_path, block_copy(edit), message, write=False)
 
 
 # Variants of the block file
@@ -115,14 +107,14 @@ def variant(tmp_path, text):
     ("bias = 3\n", "must be a table"),
 ], ids=["unknown key", "garbled", "drawn sizes", "sizes file", "unknown section", "section not a table"])
 def test_a_bad_variant_is_refused(capsys, tmp_path, text, message):
-    refused(capsys, tmp_path, variant(tmp_path, text), message)
+    refused(capsys, tmp_path, variant(tmp_path, text), message, write=False)
 
 
 def test_a_variant_of_a_variant_is_refused(capsys, tmp_path):
     first = variant(tmp_path, "[bias]\nr1_coefficient_ppm = 100.0\n")
     second = tmp_path / "second.toml"
     second.write_text(f'base = "{first}"\n')
-    refused(capsys, tmp_path, second, "is itself a variant")
+    refused(capsys, tmp_path, second, "is itself a variant", write=False)
 
 
 def test_a_variant_never_writes_the_block_sizes(capsys, tmp_path):

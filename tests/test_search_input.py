@@ -6,22 +6,11 @@ import re
 import pytest
 
 from whichwidth import kit, tables
-from whichwidth.cli import main
+
+from conftest import refused
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizes" / "apf.tcl"
-
-
-def refused(capsys, tmp_path, path, message):
-    before = (tmp_path / "apf.tcl").read_bytes()
-    status = main(["size", "apf", "--block-file", str(path), "--root", str(ROOT), "--tables", str(tmp_path / "tables"),
-                   "--out", str(tmp_path / "out"), "--write"])
-    error = capsys.readouterr().err
-    print(error)
-    assert status == 2
-    assert message in error
-    assert (tmp_path / "apf.tcl").read_bytes() == before
-    assert not (tmp_path / "tables").exists() or not any((tmp_path / "tables").glob("*.npz"))
 
 
 def test_the_kit_bins_hold_the_widths_of_the_block():
