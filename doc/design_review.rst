@@ -215,3 +215,8 @@ The design signed off at commit 24a696b was read again with short runs on a clon
      - medium
      - Only the n-diffusion resistor (its ``__hv`` form inside HVI) is named as the partner of res_xhigh_po, and the tool refuses any other material.
      - Covered: ``tests/test_r1.py`` refuses a material that the kit lacks (``nokit``) and one that the layout does not draw. A constant-gm bias was not tried.
+   * - V6
+     - The datasheet stated neither the supply nor the source at IN under which the rows hold. Above 3.3 V, or with a real source at IN, gain flatness can fail.
+     - medium
+     - The Ports section states both.
+     - Not simulated here.

@@ -14,12 +14,12 @@ Every figure on this page is from a simulation of the netlist that Magic extract
 
 | Port | Direction | Carries | DC level |
 | --- | --- | --- | --- |
-| IN | input | the signal current, into the sources of the common-gate input pair M0 and M1, a low-impedance node | set by the block, 0.98 V at tt and 27 °C as the tool predicts it on the schematic (the design point of the tail sweep below) |
+| IN | input | the signal current, into the sources of the common-gate input pair M0 and M1, an input of a few kilohms (4.64 kΩ at ss_m40c to 5.84 kΩ at ff_125c, 1/g_in of the Verilog-A cards, which are the tool's prediction for the extracted block and not a simulation) | set by the block, 0.98 V at tt and 27 °C as the tool predicts it on the schematic (the design point of the tail sweep below) |
 | OUT | output | the output current, from the drains of M9 (two instances), M7 and M5, a high-impedance node | held by your load at 1.65 V, the level at which every bench runs |
-| VDD | inout | the supply of filter and bias | 3.3 V |
+| VDD | inout | the supply of filter and bias | 3.3 V. The rows are met at 3.3 V, and at 3.0 V at the crossings. Above 3.3 V the gain flatness row fails at the fast process and 125 °C with low resistors and capacitors. No run of this page sets the supply above 3.3 V. |
 | VSS | inout | ground and substrate | 0 V |
 
-Drive IN from a current source whose DC current is zero, because a DC current at IN shifts the operating point of the input pair. The load on OUT must be a low-impedance current input that holds OUT at 1.65 V, as the sense source of the benches does. The block was not simulated with OUT at any other level.
+Drive IN from a current source whose DC current is zero, because a DC current at IN shifts the operating point of the input pair. The rows are for the current that enters IN, as from an ideal current source. A source's own resistance and capacitance at IN take a share of that current, most near 5 MHz, and add to the gain error, which has the least margin at 125 °C, so keep the capacitance at IN small. The load on OUT must be a low-impedance current input that holds OUT at 1.65 V, as the sense source of the benches does. The block was not simulated with OUT at any other level.
 
 ## Placing the block
 
@@ -137,7 +137,7 @@ Runs, all at commit e9b1377: `python3 doc/datasheet/tail.py --tables build/table
 | LEF | `lef/apf.lef` | the abstract above, which sign-off holds against the layout |
 | Verilog-A | `models/apf.va` with the cards of `models/apf_corners.spice` | a linear behavioural model of the response, the supply current and the output noise at each locked corner |
 
-The cards of the Verilog-A model were written again for this design at commit 965274f. There the model holds the extracted transistor bench within 0.24% in fp and 0.030 dB in gain at tt_27c, ss_m40c and ff_125c (Verilog-A model against the transistor bench). The model has no distortion, no headroom limit and no start-up in any case, so simulate the transistor netlist wherever those matter.
+The cards of the Verilog-A model were written again for this design at commit 965274f. There the model holds the extracted transistor bench within 0.24% in fp and 0.030 dB in gain at tt_27c, ss_m40c and ff_125c (Verilog-A model against the transistor bench). The model has no distortion, no headroom limit and no start-up in any case, so simulate the transistor netlist wherever those matter. With an ideal source the response follows how g_in splits between M0 and M1 far more than g_in itself, so that comparison does not hold the input resistance of the Ports table, which was held by hand at tt_27c instead. Each device of the pair (three fingers of 6 µm by 6 µm) takes the signal at its source with sqrt(2·n·β·I_B), with I_B = 10.07 µA as the tool predicts it, β = 366 µA/V² from u0, toxe, wint and lint of the kit's card of that bin, and n = 1 + k1/(2·sqrt(2φF + VSB)) = 1.33 from its k1 and ndep at VSB = 0.98 V. The two devices give 5.06 kΩ against 5.12 kΩ on the card.
 
 ## Rows that are not met
 
@@ -147,7 +147,7 @@ The cards of the Verilog-A model were written again for this design at commit 96
 
 The area stretch row is now met, at 49,987 µm² for the bounding box of the block against 50,000 µm².
 
-**Crossings** of the passives and the supply are not run in CI. With the new temperature law every crossing of `signoff/crossings.toml` meets its rows after extraction, with fp from 409.8 to 578.1 kHz, the gain error at most 0.428 dB and the supply current at most 78.6 µA (Crossings study of the bias temperature law). Those runs are the study's and were not repeated for this page.
+**Crossings** of the passives and of a 3.0 V supply are not run in CI. With the new temperature law every crossing of `signoff/crossings.toml` meets its rows after extraction, with fp from 409.8 to 578.1 kHz, the gain error at most 0.428 dB and the supply current at most 78.6 µA (Crossings study of the bias temperature law). Those runs are the study's and were not repeated for this page.
 
 ## Remaking the plots
 
