@@ -14,7 +14,7 @@ Every figure on this page is from a simulation of the netlist that Magic extract
 
 | Port | Direction | Carries | DC level |
 | --- | --- | --- | --- |
-| IN | input | the signal current, into the sources of the common-gate input pair M0 and M1, an input of a few kilohms (4.64 kΩ at ss_m40c to 5.84 kΩ at ff_125c, 1/g_in of the Verilog-A cards, which are the tool's prediction for the extracted block and not a simulation) | set by the block, 0.98 V at tt and 27 °C as the tool predicts it on the schematic (the design point of the tail sweep below) |
+| IN | input | the signal current, into the sources of the common-gate input pair M0 and M1, an input of a few kilohms (4.64 kΩ at ss_m40c to 5.84 kΩ at ff_125c at low frequency, 1/g_in of the Verilog-A cards, which are the tool's prediction for the extracted block and not a simulation) | set by the block, 0.98 V at tt and 27 °C as the tool predicts it on the schematic (the design point of the tail sweep below) |
 | OUT | output | the output current, from the drains of M9 (two instances), M7 and M5, a high-impedance node | held by your load at 1.65 V, the level at which every bench runs |
 | VDD | inout | the supply of filter and bias | 3.3 V. The rows are met at 3.3 V, and at 3.0 V at the crossings. Above 3.3 V the gain flatness row fails at the fast process and 125 °C with low resistors and capacitors. No run of this page sets the supply above 3.3 V. |
 | VSS | inout | ground and substrate | 0 V |
